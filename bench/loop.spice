@@ -1,5 +1,4 @@
-* ilmota loop bench: open-loop gain at the gates, Tian loop gain of the DM and CM loops
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ilmota loop bench: open-loop gain broken at the gates, Tian loop gain of the DM and CM loops
 .include network.spice
 .param vdd=1.8 quarter=0
 
@@ -24,22 +23,46 @@ xnet vdd 0 srcp srcn ninp ninn outp outn vcmi rst network
 * differential loop with unity gain, through inductors that are open at every
 * frequency of the sweep. A resistive path through Cf's 100 GOhm let ngspice's
 * operating point land on the latched state (pair off, outputs at vss).
-bdcp dcp 0 v = v(vcmi) + 0.5*(v(outn) - v(outp))
-bdcn dcn 0 v = v(vcmi) + 0.5*(v(outp) - v(outn))
+* The B-sources read DC copies of the outputs, so they carry no AC signal into
+* the gates or the network while the loop is broken.
+lqp outp oqp 1T
+lqn outn oqn 1T
+cqp oqp 0 1
+cqn oqn 0 1
+bdcp dcp 0 v = v(vcmi) + 0.5*(v(oqn) - v(oqp))
+bdcn dcn 0 v = v(vcmi) + 0.5*(v(oqp) - v(oqn))
 ldcp dcp ninp 1T
 ldcn dcn ninn 1T
+lgp dcp inp 1T
+lgn dcn inn 1T
 
 * open for the network runs, 1 Ohm for the held-CM run
 rhp ninp vcmi 1e15
 rhn ninn vcmi 1e15
 
 * Tian probes: DM at both gates, CM between cmfb (driving) and cmc (loaded)
-vtp inp ninp 0 ac 0
-vtn inn ninn 0 ac 0
+vtp inp tpp 0 ac 0
+vtn inn tpn 0 ac 0
 itp 0 inp 0 ac 0
 itn 0 inn 0 ac 0
 vtc cmc cmfb 0 ac 0
 itc 0 cmc 0 ac 0
+
+* loop break between the probes and the network's input nodes, closed (1 mOhm)
+* except in the broken-loop runs
+rbp tpp ninp 1m
+rbn tpn ninn 1m
+
+* broken-loop drive: a DM source on the gates through 1 F, connected (1 mOhm) only
+* in the broken-loop runs; injection into the network's input nodes for the second run
+vgp gsp 0 0 ac 0
+vgn gsn 0 0 ac 0
+cgp gsp gcp 1
+cgn gsn gcn 1
+rgp gcp inp 1e15
+rgn gcn inn 1e15
+ixp 0 ninp 0 ac 0
+ixn 0 ninn 0 ac 0
 
 xbias vdd 0 ibias pd quarter vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_bias
 xcore vdd 0 inp inn outp outn vocm rst cmfb cmc vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_core
@@ -65,13 +88,13 @@ let vid = v(inp) - v(inn)
 let ocm = (v(outp) + v(outn))/2
 wrdata mc_op.txt vid ocm v(vocm)
 
-* open loop
+* vod/vid at the gates with the loop closed, for comparison with the broken loop
 ac dec 20 1 3g
 let re_vod = real(v(outp) - v(outn))
 let im_vod = imag(v(outp) - v(outn))
 let re_vid = real(v(inp) - v(inn))
 let im_vid = imag(v(inp) - v(inn))
-wrdata loop_ol.txt re_vod im_vod re_vid im_vid
+wrdata loop_closed.txt re_vod im_vod re_vid im_vid
 
 * DM loop, voltage then current injection
 alter vsrcp acmag=0
@@ -126,5 +149,46 @@ let im_vx = imag(ac6.vx_cmh)
 let re_ip = real(ip_cmh)
 let im_ip = imag(ip_cmh)
 wrdata loop_cmh.txt re_vx im_vx re_ip im_ip
+
+* Loop broken at the gates. The gates are driven, and the network's input nodes
+* keep Cs, Cf and the switches but lose the gates. meas.loop adds the gates'
+* admittance back onto those nodes from the two runs (drive, then a current
+* injected into the network's input nodes with the gates held).
+alter rhp 1e15
+alter rhn 1e15
+alter itc acmag=0
+alter rbp 1e15
+alter rbn 1e15
+alter rgp 1m
+alter rgn 1m
+alter vgp acmag=0.5
+alter vgn acmag=0.5
+alter vgn acphase=180
+ac dec 20 1 3g
+let vod_a = v(outp) - v(outn)
+let vid_a = v(inp) - v(inn)
+let ig_a = (i(vgn) - i(vgp))/2
+let vn_a = v(ninp) - v(ninn)
+alter vgp acmag=0
+alter vgn acmag=0
+alter ixp acmag=1
+alter ixn acmag=1
+alter ixn acphase=180
+ac dec 20 1 3g
+let vod_b = v(outp) - v(outn)
+let vn_b = v(ninp) - v(ninn)
+let re_vod = real(ac8.vod_a)
+let im_vod = imag(ac8.vod_a)
+let re_vid = real(ac8.vid_a)
+let im_vid = imag(ac8.vid_a)
+let re_ig = real(ac8.ig_a)
+let im_ig = imag(ac8.ig_a)
+let re_vn = real(ac8.vn_a)
+let im_vn = imag(ac8.vn_a)
+let re_vod_inj = real(vod_b)
+let im_vod_inj = imag(vod_b)
+let re_vn_inj = real(vn_b)
+let im_vn_inj = imag(vn_b)
+wrdata loop_ol.txt re_vod im_vod re_vid im_vid re_ig im_ig re_vn im_vn re_vod_inj im_vod_inj re_vn_inj im_vn_inj
 .endc
 .end

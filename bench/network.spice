@@ -19,10 +19,10 @@ xcln outn vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 * reset switches
 xrip rstb rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrin rstb rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsnp inp rst vcmi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xspp inp rstb vcmi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
-xsnn inn rst vcmi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-xspn inn rstb vcmi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
+xsnp inp rst vcmi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xspp inp rstb vcmi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xsnn inn rst vcmi vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xspn inn rstb vcmi vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 .ends
 
 * 10 uA reference from vdd, gated by pd, as the chip's bias generator would be. The ideal

@@ -1,5 +1,4 @@
 * ilmota noise bench: input-referred noise density at 1 MHz, network connected
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ilmota.spice
 .include network.spice
 .param vdd=1.8 quarter=0

@@ -1,5 +1,4 @@
 * ilmota power bench: idle supply current running and in power-down
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ilmota.spice
 .include network.spice
 .param vdd=1.8 quarter=0

@@ -1,5 +1,4 @@
 * ilmota ranges bench: supply current and bias lines at full-rate and quarter-rate
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ilmota.spice
 .include network.spice
 .param vdd=1.8

@@ -1,5 +1,4 @@
 * ilmota step bench: settling, settled error and overshoot in the gain-of-two network
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ilmota.spice
 .include network.spice
 .param vdd=1.8 quarter=0
@@ -13,12 +12,15 @@
 
 vdd vdd 0 {vdd}
 vgen vgen 0 {vdd}
-vpd pd 0 0
-vquarter quarter 0 {quarter*vdd}
+vpd pd_src 0 0
+rpd pd_src pd 200
+vquarter quarter_src 0 {quarter*vdd}
+rquarter quarter_src quarter 200
 vvcmi vcmi 0 1.0
 
 * reset until t1, then again with the output at full scale (td to te)
-vrst rst 0 pwl(0 {vdd} {t1} {vdd} {t1+1n} 0 {td} 0 {td+1n} {vdd} {te} {vdd} {te+1n} 0)
+vrst rst_src 0 pwl(0 {vdd} {t1} {vdd} {t1+1n} 0 {td} 0 {td+1n} {vdd} {te} {vdd} {te+1n} 0)
+rrst rst_src rst 200
 
 * sources: 0.4 V differential steps up, down, up, (reset), down; then 10 mV
 vsrcp srcp 0 pwl(0 0.9 {ta} 0.9 {ta+1n} 1.1 {tb} 1.1 {tb+1n} 0.9 {tc} 0.9 {tc+1n} 1.1

@@ -1,7 +1,6 @@
 * ilmota system bench: supply ramp, wake, steps in both ranges, rate change, power-down
 * pd, quarter and rst come from bench sources with 1 ns edges until the controller's
 * netlist exists to drive them.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ilmota.spice
 .include network.spice
 .param vdd=1.8

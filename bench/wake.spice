@@ -1,5 +1,4 @@
 * ilmota wake bench: supply ramp, power-down release, reset release, large step, rate change
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/ilmota.spice
 .include network.spice
 .param vdd=1.8 quarter=0

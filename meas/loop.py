@@ -113,13 +113,60 @@ def probe_loop_gain(path):
         return data.scale, finite(loop_gain, "the loop gain")
 
 
-def read_open_loop(path):
+def read_closed_loop(path):
+    """vod/vid at the gates with the loop closed, which also counts the signal
+    that Cf passes from the gates to the outputs."""
     data = read_frequency(path)
     data.require("re_vod", "im_vod", "re_vid", "im_vid")
     with np.errstate(divide="ignore", invalid="ignore"):
         gain = complex_column(data, "vod") / complex_column(data, "vid")
     with wave.about(path):
         return data.scale, finite(gain, "vod/vid")
+
+
+def broken_loop_gain(drive, injection):
+    """vod/vid with the loop broken at the gates and the gates' admittance on
+    the network's input nodes.
+
+    drive holds the DM run with the gates driven and the network's input
+    nodes free of the gates: vod, vid, the gate current per side (ig) and
+    the network's DM input voltage (vn). injection holds the run with the
+    gates held and 1 A per side into the network's input nodes: vod and vn.
+    A copy of the gates on each network node draws ig/(vid/2) times its
+    voltage vn/2, which by superposition scales the injection run by
+    -ig/vid * vn.
+    """
+    vod, vid, ig, vn = drive
+    vod_inj, vn_inj = injection
+    admittance = ig / vid
+    loaded = vn / (1 + admittance * vn_inj)
+    return (vod - admittance * loaded * vod_inj) / vid
+
+
+def read_open_loop(path):
+    data = read_frequency(path)
+    names = ("vod", "vid", "ig", "vn", "vod_inj", "vn_inj")
+    data.require(*(f"{part}_{name}" for name in names for part in ("re", "im")))
+    vod, vid, ig, vn, vod_inj, vn_inj = (complex_column(data, name) for name in names)
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        gain = broken_loop_gain((vod, vid, ig, vn), (vod_inj, vn_inj))
+    with wave.about(path):
+        return data.scale, finite(gain, "the broken-loop gain")
+
+
+def same_sweep(path, frequency, reference_path, reference):
+    """Every file of a run holds the same sweep, so a file cut at a line fails."""
+    if frequency.shape != reference.shape or not np.allclose(frequency, reference):
+        raise wave.FormatError(f"{path}: frequencies differ from {Path(reference_path).name}")
+
+
+def open_loop(directory):
+    """Frequency and broken-loop gain, checked against the DM probe's sweep."""
+    directory = Path(directory)
+    path, reference_path = directory / "loop_ol.txt", directory / "loop_dm.txt"
+    frequency, gain = read_open_loop(path)
+    same_sweep(path, frequency, reference_path, read_frequency(reference_path).scale)
+    return frequency, gain
 
 
 def measure_probe(directory, loop):
@@ -129,14 +176,23 @@ def measure_probe(directory, loop):
 
 
 def measure(directory):
-    path = Path(directory) / "loop_ol.txt"
-    frequency, gain = read_open_loop(path)
+    directory = Path(directory)
+    path = directory / "loop_ol.txt"
+    frequency, gain = open_loop(directory)
     with wave.about(path):
         ugf = unity_crossing(frequency, gain)[0]
-    figures = {"gain_db": dc_gain_db(gain), "ugf_mhz": ugf / 1e6}
+    closed_path = directory / "loop_closed.txt"
+    closed_frequency, closed = read_closed_loop(closed_path)
+    same_sweep(closed_path, closed_frequency, path, frequency)
+    with wave.about(closed_path):
+        closed_ugf = unity_crossing(closed_frequency, closed)[0]
+    figures = {"gain_db": dc_gain_db(gain), "ugf_mhz": ugf / 1e6,
+               "ugf_closed_mhz": closed_ugf / 1e6}
 
     margin, crossing, dc_gain = measure_probe(directory, "dm")
     figures |= {"pm_dm_deg": margin, "fc_dm_mhz": crossing / 1e6, "t0_dm_db": dc_gain}
+    held_path = directory / "loop_cmh.txt"
+    same_sweep(held_path, read_frequency(held_path).scale, path, frequency)
     figures |= common_mode(directory)
     return figures
 
@@ -158,8 +214,7 @@ def common_mode(directory):
     with wave.about(held_path):
         cmfb_margin, cmfb_crossing, cmfb_dc = phase_margin(frequency, held)
     net_frequency, net = probe_loop_gain(net_path)
-    if net_frequency.shape != frequency.shape or not np.allclose(net_frequency, frequency):
-        raise wave.FormatError(f"{net_path}: frequencies differ from {held_path.name}")
+    same_sweep(net_path, net_frequency, held_path, frequency)
     input_loop = (1 - held[0] / net[0]).real
     with wave.about(net_path):
         margin, crossing, dc_gain = phase_margin(frequency, net, 1 if input_loop > 1 else 0)

@@ -24,7 +24,7 @@ def measure(directory):
         raise wave.FormatError(
             f"{operating_point.path}: {len(operating_point)} data rows, one expected")
 
-    _, gain = loop.read_open_loop(directory / "loop_ol.txt")
+    _, gain = loop.open_loop(directory)
     figures = {
         "vos_mv": operating_point["vid"][0] * 1e3,
         "ocm_err_mv": abs(operating_point["ocm"][0] - operating_point["vocm"][0]) * 1e3,

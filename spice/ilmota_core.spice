@@ -16,11 +16,11 @@ xcca cza outp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 xrzb o1n czb vss sky130_fd_pr__res_high_po W=0.69 L=2.5 mult=1 m=1
 xccb czb outn sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
 
-* CM sense, 2 x 60 kOhm, each bypassed by about 1 pF, several times the error pairs' gate
+* CM sense, 2 x 60 kOhm at tt, each bypassed by about 1 pF, several times the error pairs' gate
 * load, so the sense node has no pole near the CM crossover; 60 rather than 120 kOhm halves
 * the slow tail that the bypass leaves after a large CM excursion (wake-up)
-xrsa outp sense vss sky130_fd_pr__res_high_po W=0.35 L=64.5 mult=1 m=1
-xrsb outn sense vss sky130_fd_pr__res_high_po W=0.35 L=64.5 mult=1 m=1
+xrsa outp sense vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
+xrsb outn sense vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
 xcsa outp sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xcsb outn sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
@@ -30,9 +30,9 @@ xcsb outn sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xe1n o1p rst o1n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xe1p o1p rstb o1n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xe2n outp rst outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xe2p outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xe1p o1p rstb o1n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xe2n outp rst outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xe2p outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * vbt decoupling: the error tails' drains follow vocm and the sensed CM and couple into
 * vbt, which moves every tail current; 2 pF cut a vocm step's CM overshoot at 1.62 V,
@@ -40,33 +40,10 @@ xe2p outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.32 as=
 xcdt vbt vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 
 * power-down pulls on the shared nodes
-xd1 o1p enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd2 o1n enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd3 outp enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd4 outn enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd5 cmfb enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xd6 cmc enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* estimated wire loads on the long shared nodes, which run past all four slices
-cw1 o1p vss 20f
-cw2 o1n vss 20f
-cw3 outp vss 30f
-cw4 outn vss 30f
-cw5 sense vss 10f
-cw6 cmfb vss 15f
-cw7 cmc vss 15f
-cw8 vbn vss 20f
-cw9 vbnc vss 20f
-cw10 vbp vss 20f
-cw11 vbpc vss 20f
-cw12 vbpo vss 20f
-cw13 vbt vss 20f
-cw14 en0 vss 10f
-cw15 en1 vss 10f
-cw16 en2 vss 10f
-cw17 en3 vss 10f
-cw18 enb0 vss 10f
-cw19 enb1 vss 10f
-cw20 enb2 vss 10f
-cw21 enb3 vss 10f
+xd1 o1p enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2 o1n enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3 outp enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4 outn enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd5 cmfb enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd6 cmc enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

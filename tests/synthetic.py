@@ -69,7 +69,7 @@ def write_probe(path, loop_gain, frequency=FREQUENCY):
     })
 
 
-def write_open_loop(path, gain, frequency=FREQUENCY):
+def write_closed_loop(path, gain, frequency=FREQUENCY):
     vid = 1e-3 * np.exp(1j * np.linspace(0.1, 2.0, frequency.size))
     vod = gain * vid
     wave.write(path, {
@@ -77,6 +77,73 @@ def write_open_loop(path, gain, frequency=FREQUENCY):
         "re_vod": vod.real, "im_vod": vod.imag,
         "re_vid": vid.real, "im_vid": vid.imag,
     })
+
+
+def write_broken_loop(path, drive, injection, frequency=FREQUENCY):
+    """Broken-loop file from the drive run (vod, vid, ig, vn) and the
+    injection run (vod, vn), DM quantities."""
+    columns = {"frequency": frequency}
+    names = ("vod", "vid", "ig", "vn", "vod_inj", "vn_inj")
+    for name, values in zip(names, (*drive, *injection)):
+        columns[f"re_{name}"] = np.real(values)
+        columns[f"im_{name}"] = np.imag(values)
+    wave.write(path, columns)
+
+
+def write_open_loop(path, gain, frequency=FREQUENCY):
+    """Broken-loop file whose gain, with the gates' copy added, is gain.
+
+    The gate and injection terms are arbitrary but not small, so a reader
+    that drops them reads a different gain.
+    """
+    vid = 1e-3 * np.exp(1j * np.linspace(0.1, 2.0, frequency.size))
+    s = 2j * np.pi * frequency
+    ig = s * 0.5e-12 * vid / 2
+    vn = 0.3 * gain * vid
+    vn_inj = 1 / (s * 3e-12)
+    vod_inj = -0.5 * vn_inj
+    admittance = ig / vid
+    vod = gain * vid + admittance * vn / (1 + admittance * vn_inj) * vod_inj
+    write_broken_loop(path, (vod, vid, ig, vn), (vod_inj, vn_inj), frequency)
+
+
+# A two-stage OTA in the gain-of-two network, DM half circuit: gate g, first
+# stage o1, output o, network input node n. Cf runs from the other side's
+# output (-o) to n. The output stage integrates into its load, and the gates'
+# capacitance is large, so the copy on n moves the crossing by about 10 %.
+AMPLIFIER = {"gm1": 1e-3, "r1": 1e4, "c1": 0.01e-12, "cc": 0.0, "gm2": 1e-4, "r2": 1e6,
+             "cl": 1e-12, "cf": 1e-12, "cs": 2e-12, "cg": 4e-12}
+
+
+def amplifier_nodes(frequency, gate, injection, copy, values=AMPLIFIER):
+    """o1, o and n for a gate voltage, a current injected into n, and a copy
+    of the gate capacitance on n (0 or 1)."""
+    v = values
+    result = []
+    for f in np.atleast_1d(frequency):
+        s = 2j * np.pi * f
+        matrix = np.array([
+            [1 / v["r1"] + s * (v["c1"] + v["cc"]), -s * v["cc"], 0],
+            [v["gm2"] - s * v["cc"], 1 / v["r2"] + s * (v["cc"] + v["cl"] + v["cf"]), s * v["cf"]],
+            [0, s * v["cf"], s * (v["cs"] + v["cf"] + copy * v["cg"])],
+        ], dtype=complex)
+        result.append(np.linalg.solve(matrix, np.array([-v["gm1"] * gate, 0, injection],
+                                                          dtype=complex)))
+    return np.array(result).T
+
+
+def amplifier_runs(frequency=FREQUENCY, values=AMPLIFIER):
+    """The two broken-loop runs of the loop bench on the model, DM."""
+    _, output, node = amplifier_nodes(frequency, 0.5, 0, 0, values)
+    vid = np.ones(frequency.shape, dtype=complex)
+    drive = (2 * output, vid, 2j * np.pi * frequency * values["cg"] * 0.5, 2 * node)
+    _, output, node = amplifier_nodes(frequency, 0, 1, 0, values)
+    return drive, (2 * output, 2 * node)
+
+
+def amplifier_gain(frequency, values=AMPLIFIER):
+    """vod/vid with the gates driven and a copy of their capacitance on n."""
+    return 2 * amplifier_nodes(frequency, 0.5, 0, 1, values)[1]
 
 
 def write_loop_files(directory, margin_dm=60.0, margin_cm=60.0, gain=None):
@@ -88,6 +155,7 @@ def write_loop_files(directory, margin_dm=60.0, margin_cm=60.0, gain=None):
     if gain is None:
         gain = two_pole(3000, 30e3, 300e6)
     write_open_loop(directory / "loop_ol.txt", gain)
+    write_closed_loop(directory / "loop_closed.txt", 1.3 * gain)
 
 
 # ---- transient benches -------------------------------------------------------
@@ -220,3 +288,23 @@ def wake_run(path, tau_p=15 * NS, tau_n=25 * NS, ocm_held=0.005, ocm_end=-0.012,
     window = release_at - 0.5 * NS - wake_at
     return max(-tau * np.log(0.8e-3 / abs(held - start) + np.exp(-window / tau))
                for tau, start in ((tau_p, start_p), (tau_n, start_n)))
+
+
+# ---- power-down bench ----------------------------------------------------------
+
+def write_raw(path, vectors, points=3):
+    """ASCII raw file as ngspice writes it; vectors maps a name to its final value
+    (voltages as v(...), currents as i(...)), held over every point."""
+    names = ["time", *vectors]
+    kinds = ["time"] + ["current" if name.startswith("i(") else "voltage" for name in vectors]
+    lines = ["Title: synthetic power-down run", "Date: none", "Command: synthetic",
+             "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    for point in range(points):
+        values = [1.5e-6 + point * 1e-9, *vectors.values()]
+        lines.append(f" {point}\t{values[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in values[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")

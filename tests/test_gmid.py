@@ -239,14 +239,30 @@ def test_sizing_round_trip(device, gmid, loaded):
         assert point["ft"] > 0 and point["gm_gds"] > 1
 
 
-def test_command_line(folder):
-    result = subprocess.run([sys.executable, "-m", "meas.gmid", "nfet_01v8", "--L", "0.5",
-                             "--gmid", "10", "--vds", "0.6", "--folder", str(folder)],
+@pytest.mark.parametrize("device", DEVICES)
+def test_command_line(device, folder, diodes):
+    # known answer: the moderate-inversion diode at L = 0.5 um, looked up at
+    # its own gm/ID and VDS = VGS, must come back at its VGS, ID/W and gm/gds
+    length, level, current = 0.5, "moderate", CURRENTS[device][0.5][1] * 1e-6
+    measured = diodes[(device, length, level, current, tables.WIDTH, 1)]
+    gmid = measured["gm"] / measured["id"]
+    result = subprocess.run([sys.executable, "-m", "meas.gmid", device, "--L", "0.5",
+                             "--gmid", f"{gmid:.6f}", "--vds", f"{measured['vgs']:.6f}",
+                             "--folder", str(folder)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    row = result.stdout.splitlines()[-1].split()
-    assert [float(field) for field in row[:3]] == [0.5, 0.6, 10.0]
+    lines = result.stdout.splitlines()
+    assert lines[1].split() == ["L/um", "VSD/V" if device.startswith("pfet") else "VDS/V",
+                                "gm/ID", "VSG/V" if device.startswith("pfet") else "VGS/V",
+                                "ID/W", "uA/um", "gm/gds", "fT/GHz"]
+    row = [float(field) for field in lines[-1].split()]
     assert len(row) == 7
+    assert row[:3] == pytest.approx([0.5, measured["vgs"], gmid], rel=1e-5)
+    assert row[3] == pytest.approx(measured["vgs"], abs=VGS_TOLERANCE + 0.5e-3)
+    assert row[4] == pytest.approx(measured["id"] / tables.WIDTH * 1e6, rel=GM_TOLERANCE)
+    assert row[5] == pytest.approx(measured["gm"] / measured["gds"],
+                                   rel=GM_TOLERANCE + GDS_TOLERANCE)
+    assert row[6] > 0
 
 
 # look-up on broken files

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 import synthetic
 from meas import loop, wave
@@ -139,7 +140,92 @@ def test_no_crossing(tmp_path):
         measured(tmp_path, 1e6 / (1 + 1j * synthetic.FREQUENCY / 1e6))
 
 
-# ---- open loop and command line -------------------------------------------------
+# ---- several unity crossings --------------------------------------------------
+
+def resonance(t0, p1, p2, f0, q_zero, q_pole):
+    """Two-pole loop times a pair of complex zeros and poles at f0: a peak
+    where q_pole > q_zero, a notch where q_pole < q_zero."""
+    w1, w2, w0 = (2 * np.pi * f for f in (p1, p2, f0))
+    numerator = np.polymul([t0 * w1 * w2], [1, w0 / q_zero, w0 ** 2])
+    denominator = np.polymul(np.polymul([1, w1], [1, w2]), [1, w0 / q_pole, w0 ** 2])
+    return numerator, denominator
+
+
+def exact_margins(polynomials):
+    """Every unity crossing and its margin, by root finding on a fine grid."""
+    def level(log_f):
+        return np.log(abs(rational(polynomials, np.exp(log_f))))
+
+    grid = np.log(np.logspace(3, 10, 20001))
+    levels = level(grid)
+    margins = []
+    for index in np.flatnonzero(np.sign(levels[:-1]) != np.sign(levels[1:])):
+        crossing = np.exp(brentq(level, grid[index], grid[index + 1]))
+        angle = np.degrees(np.angle(rational(polynomials, crossing)))
+        margins.append((crossing, 180 + angle if angle <= 0 else angle - 180))
+    return margins
+
+
+# The peak's last crossing lags; the notch's first crossing, into the notch, lags.
+SEVERAL = {"peak": (resonance(1000, 20e3, 400e6, 60e6, 1, 4), 2),
+           "notch": (resonance(1000, 10e3, 300e6, 2e6, 4, 0.5), 0)}
+
+
+@pytest.mark.parametrize("shape", SEVERAL)
+def test_several_crossings_take_the_worst(tmp_path, shape):
+    polynomials, worst_index = SEVERAL[shape]
+    numerator, denominator = polynomials
+    assert np.all(np.roots(np.polyadd(numerator, denominator)).real < 0)
+    margins = exact_margins(polynomials)
+    assert len(margins) == 3
+    crossing, margin = min(margins, key=lambda item: item[1])
+    assert margins.index((crossing, margin)) == worst_index
+    assert max(item[1] for item in margins) - margin > 30
+
+    # a fine sweep, so the interpolation between points is not what is tested
+    frequency = np.logspace(3, 10, 1401)
+    synthetic.write_probe(tmp_path / "loop_dm.txt", rational(polynomials, frequency), frequency)
+    pm, fc, _ = loop.measure_probe(tmp_path, "dm")
+    assert pm == pytest.approx(margin, abs=0.5)
+    assert fc == pytest.approx(crossing, rel=0.01)
+
+
+# ---- open loop broken at the gates ---------------------------------------------
+
+def test_broken_loop_on_an_amplifier_model(tmp_path):
+    drive, injection = synthetic.amplifier_runs()
+    synthetic.write_broken_loop(tmp_path / "loop_ol.txt", drive, injection)
+    frequency, gain = loop.read_open_loop(tmp_path / "loop_ol.txt")
+    expected = synthetic.amplifier_gain(frequency)
+    np.testing.assert_allclose(gain, expected, rtol=1e-6)
+
+    # the copy of the gates moves the crossing
+    crossing = exact_crossing(lambda f: synthetic.amplifier_gain(f)[0])
+    unloaded = exact_crossing(lambda f: 2 * synthetic.amplifier_nodes(f, 0.5, 0, 0)[1][0])
+    assert unloaded / crossing > 1.08
+    assert loop.unity_crossing(frequency, gain)[0] == pytest.approx(crossing, rel=0.005)
+    assert loop.dc_gain_db(gain) == pytest.approx(20 * np.log10(abs(expected[0])), abs=0.01)
+
+
+@pytest.mark.parametrize("mistake", ["gate current sign", "gate current doubled",
+                                     "injection sign", "injected output sign", "copy left out"])
+def test_broken_loop_mistakes_are_caught(mistake):
+    (vod, vid, ig, vn), (vod_inj, vn_inj) = synthetic.amplifier_runs()
+    if mistake == "gate current sign":
+        ig = -ig
+    elif mistake == "gate current doubled":
+        ig = 2 * ig
+    elif mistake == "injection sign":
+        vn_inj = -vn_inj
+    elif mistake == "injected output sign":
+        vod_inj = -vod_inj
+    else:
+        ig = np.zeros_like(ig)
+    frequency = synthetic.FREQUENCY
+    gain = loop.broken_loop_gain((vod, vid, ig, vn), (vod_inj, vn_inj))
+    crossing = loop.unity_crossing(frequency, synthetic.amplifier_gain(frequency))[0]
+    assert abs(loop.unity_crossing(frequency, gain)[0] / crossing - 1) > 0.02
+
 
 def test_open_loop(tmp_path):
     gain = lambda f: synthetic.two_pole(3000, 30e3, 300e6, np.asarray(f))
@@ -150,6 +236,8 @@ def test_open_loop(tmp_path):
     assert loop.unity_crossing(frequency, measured_gain)[0] == pytest.approx(
         exact_crossing(gain), rel=0.005)
 
+
+# ---- command line --------------------------------------------------------------
 
 def parse(text):
     return {name: float(value) for name, value in
@@ -162,14 +250,20 @@ def test_command_line(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     figures = parse(run.stdout)
-    assert list(figures) == ["gain_db", "ugf_mhz", "pm_dm_deg", "fc_dm_mhz", "t0_dm_db",
-                             "pm_cm_deg", "fc_cm_mhz", "t0_cm_db", "pm_cmfb_deg", "fc_cmfb_mhz",
-                             "t0_cmfb_db", "cm_input_loop"]
+    assert list(figures) == ["gain_db", "ugf_mhz", "ugf_closed_mhz", "pm_dm_deg", "fc_dm_mhz",
+                             "t0_dm_db", "pm_cm_deg", "fc_cm_mhz", "t0_cm_db", "pm_cmfb_deg",
+                             "fc_cmfb_mhz", "t0_cmfb_db", "cm_input_loop"]
     assert figures["pm_dm_deg"] == pytest.approx(65, abs=0.5)
     assert figures["pm_cm_deg"] == pytest.approx(55, abs=0.5)
     assert figures["fc_dm_mhz"] == pytest.approx(50, rel=0.01)
     assert figures["fc_cm_mhz"] == pytest.approx(20, rel=0.01)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(3000), abs=0.01)
+
+    # the closed-loop reading is written 1.3 times the broken-loop gain
+    gain = lambda f: synthetic.two_pole(3000, 30e3, 300e6, np.asarray(f))
+    assert figures["ugf_mhz"] == pytest.approx(exact_crossing(gain) / 1e6, rel=0.005)
+    assert figures["ugf_closed_mhz"] == pytest.approx(
+        exact_crossing(lambda f: 1.3 * gain(f)) / 1e6, rel=0.005)
 
 
 def test_command_line_missing_file(tmp_path):
@@ -209,6 +303,20 @@ def test_broken_probe_file(tmp_path, capsys, kind):
     output = capsys.readouterr()
     assert output.out == ""
     assert "loop_dm.txt" in output.err
+
+
+@pytest.mark.parametrize("name", ["loop_ol.txt", "loop_closed.txt", "loop_dm.txt",
+                                  "loop_cm.txt", "loop_cmh.txt"])
+def test_file_cut_at_a_line_fails(tmp_path, capsys, name):
+    synthetic.write_loop_files(tmp_path)
+    path = tmp_path / name
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:-30]))
+
+    assert loop.main([str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "frequencies differ" in output.err
 
 
 # ---- CM loop with the network's positive input loop --------------------------

@@ -1,6 +1,7 @@
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -48,13 +49,28 @@ def test_offset_keeps_its_sign(tmp_path):
     assert mc.measure(tmp_path)["vos_mv"] == pytest.approx(-2.25)
 
 
+def specification_limits():
+    """The yield conditions as the locked rows give them, at both rates."""
+    with open(ROOT / "signoff" / "ilmota.limits.toml", "rb") as file:
+        rows = {row["name"]: row for row in tomllib.load(file)["spec"]}
+    limits = {}
+    for name, row, bound in (("gain_db", "gain", "min"), ("pm_dm_deg", "pm_dm", "min"),
+                             ("pm_cm_deg", "pm_cm", "min")):
+        values = {rows[f"{row}_{rate}"][bound] for rate in ("full", "quarter")}
+        assert len(values) == 1, row
+        limits[name] = values.pop()
+    assert rows["startup"]["figure"] == "wake.ocm_err_mv"
+    limits["ocm_err_mv"] = rows["startup"]["max"]
+    return limits
+
+
 def test_limits():
-    assert mc.LIMITS == {"gain_db": 60, "pm_dm_deg": 55, "pm_cm_deg": 50, "ocm_err_mv": 30}
-    edge = {"gain_db": 60, "pm_dm_deg": 55, "pm_cm_deg": 50, "ocm_err_mv": 30}
+    assert mc.LIMITS == specification_limits()
+    edge = dict(mc.LIMITS)
     assert mc.passes(edge)
-    for name, worse in (("gain_db", 59.9), ("pm_dm_deg", 54.9), ("pm_cm_deg", 49.9),
-                        ("ocm_err_mv", 30.1)):
-        assert not mc.passes({**edge, name: worse})
+    for name, step in (("gain_db", -0.1), ("pm_dm_deg", -0.1), ("pm_cm_deg", -0.1),
+                       ("ocm_err_mv", 0.1)):
+        assert not mc.passes({**edge, name: edge[name] + step})
 
 
 def test_ngspice_operating_point(tmp_path):
@@ -67,7 +83,8 @@ def test_ngspice_operating_point(tmp_path):
     assert figures["pass"] == 0
 
 
-@pytest.mark.parametrize("broken", ["two rows", "missing column", "nan", "no file", "no loop"])
+@pytest.mark.parametrize("broken", ["two rows", "missing column", "nan", "no file", "no loop",
+                                    "open loop cut at a line"])
 def test_broken_sample(tmp_path, capsys, broken):
     write_sample(tmp_path)
     if broken == "two rows":
@@ -80,6 +97,9 @@ def test_broken_sample(tmp_path, capsys, broken):
         (tmp_path / "mc_op.txt").write_text(f"{text[0]}\n 0.0 nan 0.9 0.9 \n")
     elif broken == "no file":
         (tmp_path / "mc_op.txt").unlink()
+    elif broken == "open loop cut at a line":
+        lines = (tmp_path / "loop_ol.txt").read_text().splitlines(keepends=True)
+        (tmp_path / "loop_ol.txt").write_text("".join(lines[:20]))
     else:
         (tmp_path / "loop_dm.txt").unlink()
     with pytest.raises(wave.MeasureError):

@@ -1,4 +1,4 @@
-"""xschem netlists of the ilmota leaf cells: ports, junction areas and the slicing rules."""
+"""ilmota netlists, xschem and hand-written: ports, junction areas and the slicing rules."""
 
 import ast
 import operator
@@ -162,6 +162,52 @@ def test_junctions_and_multipliers(netlists, cell):
         for key in JUNCTIONS:
             assert key in parameters, (name, key)
             assert evaluate(parameters[key], names) == pytest.approx(formula[key], rel=1e-9), (name, key)
+
+
+HAND_WRITTEN = sorted([*(ROOT / "spice").glob("*.spice"), *(ROOT / "bench").glob("*.spice")])
+
+
+def hand_written_mosfets(path):
+    """MOSFET lines of a deck or netlist outside its .control block, as (name, parameters)."""
+    mosfets, mentions, control = [], 0, False
+    for line in logical_lines(path)[1:]:
+        stripped = line.strip()
+        keyword = stripped.split()[0].lower() if stripped else ""
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        if control or not stripped or stripped.startswith("*"):
+            continue
+        if any(model in stripped.lower() for model in MOSFETS):
+            mentions += 1
+        tokens = stripped.split()
+        positional = [token for token in tokens if "=" not in token]
+        if positional[-1].lower() in MOSFETS:
+            parameters = dict(token.lower().split("=", 1) for token in tokens if "=" in token)
+            mosfets.append((tokens[0], parameters))
+    assert len(mosfets) == mentions, f"{path}: a MOSFET line was not read"
+    return mosfets
+
+
+def test_hand_written_netlists_are_found():
+    names = {path.name for path in HAND_WRITTEN}
+    assert {"ilmota_core.spice", "network.spice", "loop.spice"} <= names
+    counts = {path.name: len(hand_written_mosfets(path)) for path in HAND_WRITTEN}
+    assert counts["ilmota_core.spice"] >= 6 and counts["network.spice"] >= 6
+
+
+@pytest.mark.parametrize("path", HAND_WRITTEN, ids=[f"{p.parent.name}/{p.name}" for p in HAND_WRITTEN])
+def test_hand_written_junctions(path):
+    """Junction areas and perimeters as the kit's xschem symbols compute them."""
+    for name, parameters in hand_written_mosfets(path):
+        assert "nf" in parameters, (path.name, name)
+        width, fingers = float(parameters["w"]), int(parameters["nf"])
+        formula = kit_junctions(width, fingers)
+        for key in JUNCTIONS:
+            assert key in parameters, (path.name, name, key)
+            assert float(parameters[key]) == pytest.approx(formula[key], rel=1e-6), \
+                (path.name, name, key, formula[key])
 
 
 def transmission_gates(devices, line):

@@ -38,16 +38,17 @@ SLICE = {
         {
             "title": "Fold sources and cascodes",
             "at": (1000, 0),
-            "text": "m3a/b: 40 uA at gm/ID about 8, 96 um2 for offset. 3 um fingers as the vbp replica.\n"
+            "text": "m3a/b: 40 uA at gm/ID about 6 (L = 4), 192 um2, so their current error stays small\n"
+                    "against gm1 (offset) and against the CMFB's correction. 3 um fingers as the vbp replica.\n"
                     "m4a/b: short L for a low |VT| at 1.62 V. 1.33 um fingers as the replica.\n"
-                    "m5a/b: 0.5 um fingers as the vbn cascode replica.",
+                    "m5a/b: wide, so sa sits high enough for m6 at 1.62 V. 1 um fingers as the vbn cascode replica.",
             "devices": [
-                ("m3a", "p", "fa vbp_l vdd vdd", 2, 48, 16, 0, 0),
-                ("m3b", "p", "fb vbp_l vdd vdd", 2, 48, 16, 1, 0),
+                ("m3a", "p", "fa vbp_l vdd vdd", 4, 48, 16, 0, 0),
+                ("m3b", "p", "fb vbp_l vdd vdd", 4, 48, 16, 1, 0),
                 ("m4a", "p", "o1p vbpc_l fa vdd", 0.18, 11.97, 9, 0, 1),
                 ("m4b", "p", "o1n vbpc_l fb vdd", 0.18, 11.97, 9, 1, 1),
-                ("m5a", "n", "o1p vbnc_l sa vss", 0.5, 4.5, 9, 0, 2),
-                ("m5b", "n", "o1n vbnc_l sb vss", 0.5, 4.5, 9, 1, 2),
+                ("m5a", "n", "o1p vbnc_l sa vss", 0.5, 14, 14, 0, 2),
+                ("m5b", "n", "o1n vbnc_l sb vss", 0.5, 14, 14, 1, 2),
             ],
         },
         {
@@ -82,7 +83,7 @@ SLICE = {
             "text": "me1/2: error pair at gm/ID 18 to 20, sense against vocm.\n"
                     "me0: tail in weak inversion like m0, 7 um fingers as the vbt replica.\n"
                     "me3/4: PMOS diode loads, me5 mirrors eb into the diode me6 (equal to m7a/b).\n"
-                    "me6c, two 0.5 um fingers like m5, holds me6 at the sinks' drain voltage,\n"
+                    "me6c, 1 um fingers at m5's density, holds me6 at the sinks' drain voltage,\n"
                     "so m7a/b copy it exactly instead of 4 % short at 1.62 V, -40 C.",
             "devices": [
                 ("me1", "n", "ea sense etail vss", 1, 4, 1, 0, 1),
@@ -92,7 +93,7 @@ SLICE = {
                 ("me4", "p", "eb eb vdd vdd", 0.8, 3.5, 1, 1, 0),
                 ("me5", "p", "cmfb_l eb vdd vdd", 0.8, 3.5, 1, 2, 0),
                 ("me6", "n", "xe6 cmfb_l vss vss", 1, 2.6, 2, 2, 2),
-                ("me6c", "n", "cmfb_l vbnc_l xe6 vss", 0.5, 1, 2, 2, 1),
+                ("me6c", "n", "cmfb_l vbnc_l xe6 vss", 0.5, 3, 3, 2, 1),
             ],
         },
         {
@@ -134,7 +135,11 @@ SLICE = {
             "at": (1800, 1000),
             "text": "While the slice is disabled every local gate is pulled to its off rail,\n"
                     "NMOS gates to vss and PMOS gates to vdd. The tail, fold and error nodes\n"
-                    "go to vdd, so the pair and the error amplifier stay off.",
+                    "go to vdd, so the pair and the error amplifier stay off. The nodes between\n"
+                    "two off devices (sa, sb, xe6) go to vss, or they float and drift for microseconds.\n"
+                    "With fa at vdd, m4a/b (L = 0.18, VGS = 0) leak about 12 nA each into o1 at ff, 85 C.\n"
+                    "That is common to both sides and small against the 5 uA per side the CMFB controls,\n"
+                    "and pulling fa low instead would open a path from the tail pull-up through the pair.",
             "devices": [
                 ("sq1", "n", "vbn_l enb vss vss", 0.15, 0.42, 1, 0, 0),
                 ("sq2", "n", "vbnc_l enb vss vss", 0.15, 0.42, 1, 1, 0),
@@ -152,6 +157,9 @@ SLICE = {
                 ("sq14", "p", "fb en vdd vdd", 0.15, 0.42, 1, 2, 3),
                 ("sq15", "p", "ea en vdd vdd", 0.15, 0.42, 1, 3, 3),
                 ("sq16", "p", "eb en vdd vdd", 0.15, 0.42, 1, 0, 4),
+                ("sq17", "n", "sa enb vss vss", 0.15, 0.42, 1, 1, 4),
+                ("sq18", "n", "sb enb vss vss", 0.15, 0.42, 1, 2, 4),
+                ("sq19", "n", "xe6 enb vss vss", 0.15, 0.42, 1, 3, 4),
             ],
         },
     ],
@@ -182,7 +190,8 @@ BIAS_SLICE = {
             "title": "Line switches and pulls",
             "at": (0, 500),
             "text": "Each local line passes a transmission gate onto the shared line.\n"
-                    "While the branch is off the local node is pulled to its off rail.\n"
+                    "While the branch is off the local node is pulled to its off rail, and so is\n"
+                    "every node between a device and its cascode (q14 to q18).\n"
                     "Gates as in the slice: a low-threshold NMOS half, which conducts from 0.8 to 1.0 V\n"
                     "at 1.62 V and -40 C, and a standard PMOS half.",
             "devices": [
@@ -204,11 +213,16 @@ BIAS_SLICE = {
                 ("s13", "nl", "vbt en vbt_l vss", 0.15, 8, 2, 0, 5),
                 ("s14", "p", "vbt enb vbt_l vdd", 0.15, 4, 1, 1, 5),
                 ("q13", "n", "vbt_l enb vss vss", 0.15, 0.42, 1, 2, 5),
+                ("q14", "p", "xp1 en vdd vdd", 0.15, 0.42, 1, 3, 0),
+                ("q15", "p", "xp4 en vdd vdd", 0.15, 0.42, 1, 3, 1),
+                ("q16", "p", "xp6 en vdd vdd", 0.15, 0.42, 1, 3, 2),
+                ("q17", "n", "xn4 enb vss vss", 0.15, 0.42, 1, 3, 3),
+                ("q18", "n", "xn6 enb vss vss", 0.15, 0.42, 1, 3, 4),
             ],
         },
         {
             "title": "Sinks from the reference",
-            "at": (1400, 0),
+            "at": (1800, 0),
             "text": "n1-n3 each equal the reference diode r0 (four 2 um fingers),\n"
                     "so each pulls 10 uA out of a PMOS line. Four fingers per replica\n"
                     "halve the replicas' mismatch, which reaches the output common mode\n"
@@ -221,45 +235,48 @@ BIAS_SLICE = {
         },
         {
             "title": "PMOS lines",
-            "at": (1400, 500),
+            "at": (1800, 500),
             "text": "vbp: p1 is four 3 um fold-source fingers (m3) under its cascode p1c,\n"
-                    "four 1.33 um fingers of m4. vbpc: low-density diode p2.\n"
+                    "four 1.33 um fingers of m4. vbpc: low-density diode p2, long enough that\n"
+                    "the fold sources keep 90 mV over VDSAT at 1.62 V, -40 C.\n"
                     "vbpo: p3 is four 1.27 um fingers of the output load m9.",
             "devices": [
-                ("p1", "p", "xp1 vbp_l vdd vdd", 2, 12, 4, 0, 0),
+                ("p1", "p", "xp1 vbp_l vdd vdd", 4, 12, 4, 0, 0),
                 ("p1c", "p", "vbp_l vbpc_l xp1 vdd", 0.18, 5.32, 4, 0, 1),
-                ("p2", "p", "vbpc_l vbpc_l vdd vdd", 1, 1.68, 4, 1, 0),
+                ("p2", "p", "vbpc_l vbpc_l vdd vdd", 1.3, 1.68, 4, 1, 0),
                 ("p3", "p", "vbpo_l vbpo_l vdd vdd", 0.5, 5.08, 4, 2, 0),
             ],
         },
         {
             "title": "PMOS sources for the NMOS lines",
-            "at": (1400, 1100),
-            "text": "p4-p6 with cascodes p4c-p6c copy the fold-source branch\n"
-                    "and feed 10 uA into each NMOS line. Taking these currents from vbp\n"
+            "at": (1800, 1100),
+            "text": "p4 and p6 with cascodes p4c and p6c copy the fold-source branch\n"
+                    "and feed the vbn and vbt lines. Taking these currents from vbp\n"
                     "makes the sinks and tails track the fold sources, so p1's own\n"
-                    "mismatch cancels out of the current the CMFB has to supply.",
+                    "mismatch cancels out of the current the CMFB has to supply.\n"
+                    "p5 feeds the cascode line vbnc, whose current need not be exact, so it has\n"
+                    "no cascode: one left p5 in triode at 1.62 V, 85 C.",
             "devices": [
-                ("p4", "p", "xp4 vbp_l vdd vdd", 2, 24, 8, 0, 0),
+                ("p4", "p", "xp4 vbp_l vdd vdd", 4, 24, 8, 0, 0),
                 ("p4c", "p", "vbn_l vbpc_l xp4 vdd", 0.18, 10.64, 8, 0, 1),
-                ("p5", "p", "xp5 vbp_l vdd vdd", 2, 12, 4, 1, 0),
-                ("p5c", "p", "vbnc_l vbpc_l xp5 vdd", 0.18, 5.32, 4, 1, 1),
-                ("p6", "p", "xp6 vbp_l vdd vdd", 2, 24, 8, 2, 0),
+                ("p5", "p", "vbnc_l vbp_l vdd vdd", 4, 12, 4, 1, 0),
+                ("p6", "p", "xp6 vbp_l vdd vdd", 4, 24, 8, 2, 0),
                 ("p6c", "p", "vbt_l vbpc_l xp6 vdd", 0.18, 10.64, 8, 2, 1),
             ],
         },
         {
             "title": "NMOS lines",
-            "at": (1400, 1700),
-            "text": "vbn: n4 is four 0.94 um fingers of the sink m6 under n4c, four 0.5 um fingers of m5.\n"
-                    "vbnc: low-density diode n5.\n"
-                    "vbt: n6 is four 3.5 um fingers of the tail m0, under the long cascode n6c,\n"
-                    "which holds n6's drain near the tail's own 0.2 V.",
+            "at": (1800, 1700),
+            "text": "vbn: n4 is eight 0.94 um fingers of the sink m6 under n4c, 1 um fingers at m5's density.\n"
+                    "vbnc: low-density diode n5, low enough for p5 at 85 C, high enough for m6.\n"
+                    "vbt: n6 is eight 7 um fingers of the tail m0 under the wide cascode n6c on vbn,\n"
+                    "which holds n6's drain within 40 mV of the tail's own 0.16 to 0.24 V. Its gate\n"
+                    "was on vbnc, 1.2 V, which left it in triode at ff, 85 C.",
             "devices": [
-                ("n4c", "n", "vbn_l vbnc_l xn4 vss", 0.5, 4, 8, 0, 0),
+                ("n4c", "n", "vbn_l vbnc_l xn4 vss", 0.5, 13, 13, 0, 0),
                 ("n4", "n", "xn4 vbn_l vss vss", 4, 7.52, 8, 0, 1),
-                ("n5", "n", "vbnc_l vbnc_l vss vss", 7, 1.68, 4, 1, 0),
-                ("n6c", "n", "vbt_l vbnc_l xn6 vss", 2.4, 3.36, 8, 2, 0),
+                ("n5", "n", "vbnc_l vbnc_l vss vss", 6, 1.68, 4, 1, 0),
+                ("n6c", "n", "vbt_l vbn_l xn6 vss", 1, 32, 8, 2, 0),
                 ("n6", "n", "xn6 vbt_l vss vss", 2, 56, 8, 2, 1),
             ],
         },
@@ -293,7 +310,9 @@ BIAS = {
             "title": "Decode",
             "at": (0, 500),
             "text": "en0 = not pd, en1 to en3 = not (pd or quarter),\n"
-                    "each with its complement enb.",
+                    "each with its complement enb. o3n holds the NOR's inner node at vss\n"
+                    "in power-down, where pd and quarter high would leave it floating.\n"
+                    "It goes to vss, where o2p and o1n already hold it when quarter is low.",
             "devices": [
                 ("i1p", "p", "en0x pd vdd vdd", 0.15, 1, 1, 0, 0),
                 ("i1n", "n", "en0x pd vss vss", 0.15, 0.5, 1, 0, 1),
@@ -305,6 +324,7 @@ BIAS = {
                 ("o2p", "p", "nor quarter no1 vdd", 0.15, 2, 1, 0, 3),
                 ("o1n", "n", "nor pd vss vss", 0.15, 0.5, 1, 0, 4),
                 ("o2n", "n", "nor quarter vss vss", 0.15, 0.5, 1, 1, 4),
+                ("o3n", "n", "no1 pd vss vss", 0.15, 0.42, 1, 1, 5),
                 ("i3p", "p", "enb1 nor vdd vdd", 0.15, 1, 1, 1, 2),
                 ("i3n", "n", "enb1 nor vss vss", 0.15, 0.5, 1, 1, 3),
                 ("i4p", "p", "en1 enb1 vdd vdd", 0.15, 1, 1, 2, 2),
@@ -330,6 +350,20 @@ BIAS = {
                 ("l4", "p", "vbp en0 vdd vdd", 0.15, 0.42, 1, 0, 1),
                 ("l5", "p", "vbpc en0 vdd vdd", 0.15, 0.42, 1, 1, 1),
                 ("l6", "p", "vbpo en0 vdd vdd", 0.15, 0.42, 1, 2, 1),
+            ],
+        },
+        {
+            "title": "Start-up",
+            "at": (1400, 700),
+            "text": "vbp carries every fold source's gate, over 10 pF, and its 40 uA sinks took\n"
+                    "300 ns to pull it down after pd, while the lines fed from it waited.\n"
+                    "k2/k3 pull vbp down until vbn, the last line to come up, passes the\n"
+                    "threshold of the starved inverter k1p/k1n, then let go.",
+            "devices": [
+                ("k1p", "p", "kg vbn vdd vdd", 8, 0.42, 1, 0, 0),
+                ("k1n", "n", "kg vbn vss vss", 0.5, 1, 1, 0, 1),
+                ("k2", "n", "vbp en0 xk vss", 0.15, 2, 1, 1, 0),
+                ("k3", "n", "xk kg vss vss", 0.15, 2, 1, 1, 1),
             ],
         },
     ],
