@@ -40,13 +40,13 @@ lgn dcn inn 1T
 rhp ninp vcmi 1e15
 rhn ninn vcmi 1e15
 
-* Tian probes: DM at both gates, CM between cmfb (driving) and cmc (loaded)
+* Tian probes: DM at both gates, CM between sense (driving) and sensg (loaded)
 vtp inp tpp 0 ac 0
 vtn inn tpn 0 ac 0
 itp 0 inp 0 ac 0
 itn 0 inn 0 ac 0
-vtc cmc cmfb 0 ac 0
-itc 0 cmc 0 ac 0
+vtc sensg sense 0 ac 0
+itc 0 sensg 0 ac 0
 
 * loop break between the probes and the network's input nodes, closed (1 mOhm)
 * except in the broken-loop runs
@@ -65,18 +65,18 @@ ixp 0 ninp 0 ac 0
 ixn 0 ninn 0 ac 0
 
 xbias vdd 0 ibias pd quarter vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_bias
-xcore vdd 0 inp inn outp outn vocm rst cmfb cmc vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_core
+xcore vdd 0 inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_core
 
 * start the operating point near the working state
 .nodeset v(inp)=1.0 v(inn)=1.0 v(ninp)=1.0 v(ninn)=1.0 v(outp)=0.9 v(outn)=0.9
-+ v(xcore.o1p)=0.83 v(xcore.o1n)=0.83 v(xcore.sense)=0.9 v(cmfb)=0.8 v(cmc)=0.8
++ v(xcore.o1p)=0.83 v(xcore.o1n)=0.83 v(sense)=0.9 v(sensg)=0.9
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 op
-print v(outp) v(outn) v(inp) v(inn) v(cmfb) v(vbn) v(vbnc) v(vbp) v(vbpc) v(vbpo) v(vbt)
+print v(outp) v(outn) v(inp) v(inn) v(sense) v(vbn) v(vbnc) v(vbp) v(vbpc) v(vbpo) v(vbt)
 let ocm_v = (v(outp) + v(outn))/2
 print ocm_v
 
@@ -122,7 +122,7 @@ alter itp acmag=0
 alter itn acmag=0
 alter vtc acmag=1
 ac dec 20 1 3g
-let vx_cm = v(cmc)
+let vx_cm = v(sensg)
 alter vtc acmag=0
 alter itc acmag=1
 ac dec 20 1 3g
@@ -139,7 +139,7 @@ alter rhn 1
 alter itc acmag=0
 alter vtc acmag=1
 ac dec 20 1 3g
-let vx_cmh = v(cmc)
+let vx_cmh = v(sensg)
 alter vtc acmag=0
 alter itc acmag=1
 ac dec 20 1 3g

@@ -33,14 +33,14 @@ xdut vdd 0 inp ninn outp outn vocm ibias pd quarter rst ilmota
 
 * start the operating point near the working state
 .nodeset v(inp)=1.0 v(ninp)=1.0 v(ninn)=1.0 v(outp)=0.9 v(outn)=0.9
-+ v(xdut.xcore.o1p)=0.83 v(xdut.xcore.o1n)=0.83 v(xdut.xcore.sense)=0.9 v(xdut.cmfb)=0.8
++ v(xdut.xcore.o1p)=0.83 v(xdut.xcore.o1n)=0.83 v(xdut.sense)=0.9
 
 * KLU leaves .noise without results in ngspice 45, so the sparse solver is set
 .option sparse
 
 .control
 op
-print v(outp) v(outn) v(inp) v(ninn) v(xdut.cmfb)
+print v(outp) v(outn) v(inp) v(ninn) v(xdut.sense)
 let ocm_v = (v(outp) + v(outn))/2
 print ocm_v
 

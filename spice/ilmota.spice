@@ -2,7 +2,7 @@
 
 .subckt ilmota vdd vss inp inn outp outn vocm ibias pd quarter rst
 xbias vdd vss ibias pd quarter vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_bias
-xcore vdd vss inp inn outp outn vocm rst cmfb cmfb vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_core
+xcore vdd vss inp inn outp outn vocm rst sense sense vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_core
 
 * estimated wire loads on the long shared nodes, which run past all four slices
 cw8 vbn vss 20f

@@ -1,13 +1,16 @@
 * ilmota_core: four slices on shared o1p/o1n, compensation, CM sense, reset equalisers
 
-.subckt ilmota_core vdd vss inp inn outp outn vocm rst cmfb cmc vbn vbnc vbp vbpc vbpo vbt
+.subckt ilmota_core vdd vss inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt
 + en0 en1 en2 en3 enb0 enb1 enb2 enb3
 
+* sense (the resistors' midpoint) and sensg (the error pairs' gates) are one net, joined
+* at the level above, so the loop bench can break the CM loop between them
+
 * slices, repeated rather than multiplied so each keeps its own mismatch draw
-xs0 vdd vss inp inn o1p o1n outp outn sense vocm cmfb cmc vbn vbnc vbp vbpc vbpo vbt en0 enb0 ilmota_slice
-xs1 vdd vss inp inn o1p o1n outp outn sense vocm cmfb cmc vbn vbnc vbp vbpc vbpo vbt en1 enb1 ilmota_slice
-xs2 vdd vss inp inn o1p o1n outp outn sense vocm cmfb cmc vbn vbnc vbp vbpc vbpo vbt en2 enb2 ilmota_slice
-xs3 vdd vss inp inn o1p o1n outp outn sense vocm cmfb cmc vbn vbnc vbp vbpc vbpo vbt en3 enb3 ilmota_slice
+xs0 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en0 enb0 ilmota_slice
+xs1 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en1 enb1 ilmota_slice
+xs2 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en2 enb2 ilmota_slice
+xs3 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en3 enb3 ilmota_slice
 
 * Miller compensation, Cc 0.8 pF per side (gm1/Cc about 140 MHz at tt)
 * Rz near 1/gm2 plus a zero on the output pole; fixed, sized for full-rate
@@ -44,6 +47,4 @@ xd1 o1p enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1
 xd2 o1n enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd3 outp enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd4 outn enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd5 cmfb enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd6 cmc enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

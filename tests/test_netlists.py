@@ -17,7 +17,7 @@ SCRIPT = ROOT / "xschem" / "netlist.sh"
 # netlist file and port order of every subcircuit, as the SPICE above them uses them
 CELLS = {
     "ilmota_slice": ("ilmota_slice.spice",
-                     "vdd vss inp inn o1p o1n outp outn sense vocm cmfb cmc vbn vbnc vbp vbpc vbpo vbt en enb"),
+                     "vdd vss inp inn o1p o1n outp outn sense vocm vbn vbnc vbp vbpc vbpo vbt en enb"),
     "ilmota_bias": ("ilmota_bias.spice",
                     "vdd vss ibias pd quarter vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3"),
     "ilmota_bias_slice": ("ilmota_bias.spice", "vdd vss vr vbn vbnc vbp vbpc vbpo vbt en enb"),
@@ -25,7 +25,7 @@ CELLS = {
 
 # shared lines whose gates a slice may reach only through a pass switch
 SHARED = {
-    "ilmota_slice": ["vbn", "vbnc", "vbp", "vbpc", "vbpo", "vbt", "cmc", "cmfb", "o1p", "o1n"],
+    "ilmota_slice": ["vbn", "vbnc", "vbp", "vbpc", "vbpo", "vbt", "o1p", "o1n"],
     "ilmota_bias_slice": ["vr", "vbn", "vbnc", "vbp", "vbpc", "vbpo", "vbt"],
 }
 # gates a slice takes straight from a shared node, off through its tail instead

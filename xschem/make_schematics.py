@@ -17,7 +17,7 @@ SLICE = {
     "ports": [
         ("vdd", "iopin"), ("vss", "iopin"), ("inp", "ipin"), ("inn", "ipin"),
         ("o1p", "iopin"), ("o1n", "iopin"), ("outp", "opin"), ("outn", "opin"),
-        ("sense", "ipin"), ("vocm", "ipin"), ("cmfb", "opin"), ("cmc", "ipin"),
+        ("sense", "ipin"), ("vocm", "ipin"),
         ("vbn", "ipin"), ("vbnc", "ipin"), ("vbp", "ipin"), ("vbpc", "ipin"),
         ("vbpo", "ipin"), ("vbt", "ipin"), ("en", "ipin"), ("enb", "ipin"),
     ],
@@ -57,12 +57,12 @@ SLICE = {
             "text": "m6a/b: L = 4 for noise and offset. Sized below the fold current minus half\n"
                     "the pair current, so the CMFB cannot lock at a rail. 0.94 um fingers as the replica.\n"
                     "m7a/b: controlled by cmc, equal to the CMFB diode me6, 5 uA nominal per side.\n"
-                    "Both near weak inversion, so cmc sits low enough for the pass gates.",
+                    "Both near weak inversion for the CMFB's gain.",
             "devices": [
                 ("m6a", "n", "sa vbn_l vss vss", 4, 6.58, 7, 0, 0),
                 ("m6b", "n", "sb vbn_l vss vss", 4, 6.58, 7, 1, 0),
-                ("m7a", "n", "sa cmc_l vss vss", 1, 2.6, 2, 0, 1),
-                ("m7b", "n", "sb cmc_l vss vss", 1, 2.6, 2, 1, 1),
+                ("m7a", "n", "sa cmc vss vss", 1, 2.6, 2, 0, 1),
+                ("m7b", "n", "sb cmc vss vss", 1, 2.6, 2, 1, 1),
             ],
         },
         {
@@ -84,16 +84,19 @@ SLICE = {
                     "me0: tail in weak inversion like m0, 7 um fingers as the vbt replica.\n"
                     "me3/4: PMOS diode loads, me5 mirrors eb into the diode me6 (equal to m7a/b).\n"
                     "me6c, 1 um fingers at m5's density, holds me6 at the sinks' drain voltage,\n"
-                    "so m7a/b copy it exactly instead of 4 % short at 1.62 V, -40 C.",
+                    "so m7a/b copy it exactly instead of 4 % short at 1.62 V, -40 C.\n"
+                    "Each slice closes its own CMFB through cmc, with no switch or shared line in the\n"
+                    "loop. Shared through pass gates, the line's 0.65 pF of drawn wiring and the gates'\n"
+                    "resistance cost the extracted CM loop over 30 deg of phase margin.",
             "devices": [
                 ("me1", "n", "ea sense etail vss", 1, 4, 1, 0, 1),
                 ("me2", "n", "eb vocm etail vss", 1, 4, 1, 1, 1),
                 ("me0", "n", "etail vbt_l vss vss", 2, 28, 4, 0, 2),
                 ("me3", "p", "ea ea vdd vdd", 0.8, 3.5, 1, 0, 0),
                 ("me4", "p", "eb eb vdd vdd", 0.8, 3.5, 1, 1, 0),
-                ("me5", "p", "cmfb_l eb vdd vdd", 0.8, 3.5, 1, 2, 0),
-                ("me6", "n", "xe6 cmfb_l vss vss", 1, 2.6, 2, 2, 2),
-                ("me6c", "n", "cmfb_l vbnc_l xe6 vss", 0.5, 3, 3, 2, 1),
+                ("me5", "p", "cmc eb vdd vdd", 0.8, 3.5, 1, 2, 0),
+                ("me6", "n", "xe6 cmc vss vss", 1, 2.6, 2, 2, 2),
+                ("me6c", "n", "cmc vbnc_l xe6 vss", 0.5, 3, 3, 2, 1),
             ],
         },
         {
@@ -101,10 +104,10 @@ SLICE = {
             "at": (0, 1000),
             "text": "Every gate the slice takes from a shared line passes a transmission gate,\n"
                     "so a disabled slice is cut off from the lines. At 1.62 V and -40 C a standard gate\n"
-                    "is nearly off from 0.8 to 1.0 V (over 200 kOhm at 0.9 V), where o1, cmc, cmfb and vbn\n"
+                    "is nearly off from 0.8 to 1.0 V (over 200 kOhm at 0.9 V), where o1 and vbn\n"
                     "sit, so the NMOS half is a low-threshold device. Off, it has VGS = 0 on an NMOS line\n"
                     "and leaks well under 1 nA at ff, 85 C; a low-threshold PMOS there leaked 0.4 uA, and\n"
-                    "a wide one (L = 0.35) loaded cmc and cmfb enough to cost the CM loop 6 deg at tt.\n"
+                    "a wide one (L = 0.35) slowed the lines and the CM loop.\n"
                     "vbt gets 8 um: the error tail's drain, which follows vocm and sense, couples into it,\n"
                     "and a soft vbt turns that into a slow output CM disturbance.",
             "devices": [
@@ -120,10 +123,6 @@ SLICE = {
                 ("sp10", "p", "vbpc enb vbpc_l vdd", 0.15, 2, 1, 1, 2),
                 ("sp11", "nl", "vbpo en vbpo_l vss", 0.15, 2, 1, 2, 2),
                 ("sp12", "p", "vbpo enb vbpo_l vdd", 0.15, 2, 1, 3, 2),
-                ("sp13", "nl", "cmc en cmc_l vss", 0.15, 2, 1, 0, 3),
-                ("sp14", "p", "cmc enb cmc_l vdd", 0.15, 2, 1, 1, 3),
-                ("sp15", "nl", "cmfb en cmfb_l vss", 0.15, 2, 1, 2, 3),
-                ("sp16", "p", "cmfb enb cmfb_l vdd", 0.15, 2, 1, 3, 3),
                 ("sp17", "nl", "o1p en o1p_l vss", 0.15, 2, 1, 0, 4),
                 ("sp18", "p", "o1p enb o1p_l vdd", 0.15, 2, 1, 1, 4),
                 ("sp19", "nl", "o1n en o1n_l vss", 0.15, 2, 1, 2, 4),
@@ -144,8 +143,7 @@ SLICE = {
                 ("sq1", "n", "vbn_l enb vss vss", 0.15, 0.42, 1, 0, 0),
                 ("sq2", "n", "vbnc_l enb vss vss", 0.15, 0.42, 1, 1, 0),
                 ("sq3", "n", "vbt_l enb vss vss", 0.15, 0.42, 1, 2, 0),
-                ("sq4", "n", "cmc_l enb vss vss", 0.15, 0.42, 1, 3, 0),
-                ("sq5", "n", "cmfb_l enb vss vss", 0.15, 0.42, 1, 0, 1),
+                ("sq5", "n", "cmc enb vss vss", 0.15, 0.42, 1, 0, 1),
                 ("sq6", "n", "o1p_l enb vss vss", 0.15, 0.42, 1, 1, 1),
                 ("sq7", "n", "o1n_l enb vss vss", 0.15, 0.42, 1, 2, 1),
                 ("sq8", "p", "vbp_l en vdd vdd", 0.15, 0.42, 1, 0, 2),
