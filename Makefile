@@ -2,15 +2,21 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists tables test signoff check tt clean
+.PHONY: all netlists tables layout test signoff check tt clean
 
-all: netlists tables
+all: netlists tables layout
 
 netlists:
 	bash xschem/netlist.sh build/xschem
 
 tables:
 	$(PYTHON) -m meas.tables build/gmid
+
+# Magic exits 0 even when the script stops on an error, so the GDS must be new
+layout: netlists
+	rm -f build/layout/ilmota_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ilmota_core.tcl </dev/null
+	test -s build/layout/ilmota_core.gds
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -26,3 +32,16 @@ check: test signoff
 
 clean:
 	rm -rf build spec
+
+# records outside CI, each written into doc/ with its command and date
+YIELD_SAMPLES ?= 200
+.PHONY: saturation crossings yield
+
+saturation: all
+	$(PYTHON) tools/saturation.py
+
+crossings: all
+	$(PYTHON) tools/crossings.py
+
+yield: all
+	$(PYTHON) tools/mc_yield.py --samples $(YIELD_SAMPLES)

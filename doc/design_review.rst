@@ -121,3 +121,106 @@ Second review
      - Serious
      - ready forced low while the rate input differs from the applied rate.
      - Controller not built yet (pending ``controller``).
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read and re-measured at tt and ss_hot, both
+rates, with decks written apart from the project's. These are its findings,
+with one more that the drawn core showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1. UGF read with the loop closed: vod/vid at the gates also counts
+       the signal that Cf passes from the gates to the outputs.
+     - Minor (limits still met)
+     - The loop bench breaks the loop at the gates. The gates are driven
+       through their own DC feed and the network's input nodes keep Cs, Cf
+       and the switches; the gates' admittance, from a second run, is put
+       back on those nodes by superposition. At tt the whole run reads
+       @UGF_TT@.
+     - Rows ``ugf_full`` and ``ugf_quarter`` (figure ``loop.ugf_mhz``, with
+       ``loop.ugf_closed_mhz`` printed beside it), ``ugf_core`` on the
+       extracted core; ``tests/test_loop.py`` checks the superposition.
+   * - 2. A supply ramp with rst released early latches the outputs at vss:
+       the output CM feeds back to itself through Cf and the tails with a
+       gain near 100.
+     - Serious
+     - The fix is the controller's: rst high from its own reset and from pd
+       release until ready. The longer fold sources lowered the input-CM
+       loop's gain to 80 to 165 (loop bench, ``cm_input_loop``), which does
+       not remove the latch.
+     - Controller not built yet (pending ``controller``); its supply-ramp
+       row comes with it.
+   * - 3. Nodes between two off devices float in power-down: 36 nodes more
+       than 50 mV from a rail 5 us after pd (tt).
+     - Serious
+     - A pull on each (sa, sb and xe6 in the slice, the source-cascode nodes
+       of every bias branch, the decode NOR's inner node). Worst node after
+       the fix: @PD_FLOAT@.
+     - Project row ``pd_float`` (bench pdfloat) at every corner, both rates.
+   * - 4. Replica out of saturation: n6c in triode at ff_hot, p5c at 54 mV
+       at ss_cold (and, measured here, 190 mV into triode at ss_hot).
+     - Serious
+     - n6c takes its gate from vbn and is wide; p5 feeds vbnc without a
+       cascode; vbnc is lower, m5a/b wider. See the note on bias replicas
+       out of saturation.
+     - ``make saturation`` (record "Saturation margins"): no device below
+       50 mV at ss_cold and ff_hot, outputs at the common mode and held at
+       full scale.
+   * - 5. Mismatch margin at 1.62 V: offset sigma 2.52 mV, 39 of 40
+       quarter-rate samples, CM spread 14 mV.
+     - Serious
+     - Fold sources and PMOS bias sources at L = 4 (gm/ID about 6). Three
+       attempts at the CM spread are recorded in the note on the mismatch
+       margin at 1.62 V; each that met the aim cost the CM loop too much
+       phase margin. 200 samples per rate: offset sigma 0.99 and 1.78 mV,
+       198 of 200 quarter-rate samples within 30 mV (worst 32.8 mV), so the
+       CM aim (20 mV) is not met.
+     - Rows ``offset_sigma`` and ``mc_yield``; ``make yield`` (record
+       "Mismatch yield").
+   * - Wake-up not monotonic: the output CM reached 0.77 V, fell to 11 mV
+       and reached 0.9 V only 300 ns after pd release.
+     - Minor (stretch row)
+     - Traced line by line: vbp, which carries every fold source's gate, is
+       pulled down by 40 uA and took 300 ns, and the NMOS lines fed from it
+       waited. A start-up kick (k1 to k3 in the bias) pulls vbp down until
+       vbn comes up. The output CM now rises once, to 0.9 V about 130 ns
+       after release at tt.
+     - Row ``startup`` and the stretch row ``wakeup`` (bench wake).
+   * - Minor: a loop_ol.txt cut at a line boundary was accepted; no loop
+       test had several unity crossings; two tests could not fail; junction
+       perimeters 5 to 7 % high in the hand-written SPICE; the kit's path in
+       the decks; rst driven without source resistance; the sense resistor
+       at 65 kOhm.
+     - Minor
+     - Each mended: every AC file must hold the same sweep; a three-crossing
+       case in both orders; the gm/ID test checks its figures against
+       diodes and the mismatch test reads the locked limits; the kit's
+       formula everywhere; no absolute path; 200 Ohm on rst, pd and quarter;
+       L = 59.35 um for 60 kOhm at tt.
+     - ``tests/test_mc.py``, ``tests/test_loop.py``, ``tests/test_gmid.py``,
+       ``tests/test_netlists.py`` (every hand-written netlist).
+   * - Minor: disabled slices leak 11.6 nA each at ff_hot through m4a/b
+       into o1.
+     - Minor
+     - Kept, with the reason beside the pulls in the slice: the leak is
+       common to both sides and small against the 5 uA per side the CMFB
+       controls, and pulling fa low instead would open a path from the tail
+       pull-up through the pair.
+     - Row ``startup`` and the loop bench's ``ocm_v`` at ff_hot.
+   * - Drawn core: the shared CMFB line and its pass gates carried 0.65 pF
+       of wiring, and the extracted CM loop's phase margin fell to 20 to
+       30 deg.
+     - Serious
+     - Each slice closes its own CMFB through a local node, with no switch
+       or shared line in the loop; the CM loop is broken at the sense node.
+       The layout keeps the inputs away from the outputs (a first draw
+       coupled 35 fF from outp to inn, a 3.5 % Cf mismatch).
+     - Rows ``pm_cm_full`` and ``pm_cm_quarter`` on the extracted core.

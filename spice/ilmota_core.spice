@@ -12,12 +12,13 @@ xs1 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en1 
 xs2 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en2 enb2 ilmota_slice
 xs3 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en3 enb3 ilmota_slice
 
-* Miller compensation, Cc 0.8 pF per side (gm1/Cc about 140 MHz at tt)
+* Miller compensation, Cc 1.0 pF per side (gm1/Cc about 110 MHz at tt). 0.8 pF left the
+* extracted CM loop 52 deg at ff and its small-step overshoot at 22 %
 * Rz near 1/gm2 plus a zero on the output pole; fixed, sized for full-rate
 xrza o1p cza vss sky130_fd_pr__res_high_po W=0.69 L=2.5 mult=1 m=1
-xcca cza outp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xcca cza outp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 xrzb o1n czb vss sky130_fd_pr__res_high_po W=0.69 L=2.5 mult=1 m=1
-xccb czb outn sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1
+xccb czb outn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 
 * CM sense, 2 x 60 kOhm at tt, each bypassed by about 1 pF, several times the error pairs' gate
 * load, so the sense node has no pole near the CM crossover; 60 rather than 120 kOhm halves

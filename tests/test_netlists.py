@@ -150,6 +150,10 @@ def test_junctions_and_multipliers(netlists, cell):
     devices = load(netlists, cell)["devices"]
     assert devices
     for name, device in devices.items():
+        if name.lower().startswith("c"):
+            # the bias's estimated wire loads, single capacitors
+            assert device["parameters"] in ({}, {"m": "1"}), name
+            continue
         if device["model"] not in MOSFETS:
             # subcircuit instances carry no parameters, m= in particular
             assert device["parameters"] == {}, name

@@ -365,6 +365,19 @@ BIAS = {
             ],
         },
     ],
+    "wires": {
+        "title": "Wire loads",
+        "at": (3400, 0),
+        "text": "Estimated loads of the lines from the bias to the drawn core, whose\n"
+                "own wiring comes from its extraction.",
+        "loads": [
+            ("cw1", "vbn", "20f"), ("cw2", "vbnc", "20f"), ("cw3", "vbp", "20f"),
+            ("cw4", "vbpc", "20f"), ("cw5", "vbpo", "20f"), ("cw6", "vbt", "20f"),
+            ("cw7", "en0", "10f"), ("cw8", "en1", "10f"), ("cw9", "en2", "10f"),
+            ("cw10", "en3", "10f"), ("cw11", "enb0", "10f"), ("cw12", "enb1", "10f"),
+            ("cw13", "enb2", "10f"), ("cw14", "enb3", "10f"),
+        ],
+    },
     "blocks": {
         "title": "Bias branches",
         "at": (2200, 1300),
@@ -436,6 +449,13 @@ class Sheet:
         self.wire(x + 20, y, x + 20 + BODY_WIRE, y, body)
         self.label(x + 20 + BODY_WIRE, y, body, 1)
 
+    def capacitor(self, name, net, value, x, y):
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
+        self.wire(x, y - 30, x, y - 50, net)
+        self.label(x, y - 50, net, 1)
+        self.wire(x, y + 30, x, y + 50, "vss")
+        self.label(x, y + 50, "vss", 1)
+
     def block(self, name, nets, x, y):
         self.lines.append(f"C {{ilmota_bias_slice.sym}} {x} {y} 0 0 {{name={name}}}")
         for (_, _, px, py), net in zip(BLOCK_PINS, nets):
@@ -477,6 +497,10 @@ def main():
     (HERE / "ilmota_bias_slice.sym").write_text(bias_slice_symbol())
 
     bias = Sheet(BIAS)
+    wires = BIAS["wires"]
+    x, y = bias.heading(wires)
+    for index, (name, net, value) in enumerate(wires["loads"]):
+        bias.capacitor(name, net, value, x + (index % 4) * 200, y + (index // 4) * 180)
     blocks = BIAS["blocks"]
     x, y = bias.heading(blocks)
     for index in range(4):

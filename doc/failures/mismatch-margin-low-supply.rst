@@ -33,10 +33,12 @@ spread of 12.2 mV (worst 41 mV).
    at ff_hot. Rejected for the phase margin.
 
 Kept: the fold sources and the PMOS bias sources at L = 4 (gm/ID about 6,
-twice the area), which brings the quarter-rate offset sigma to 1.89 mV
-and leaves the CM loop as it was (pm_cm 58.5 deg worst, ff_hot). The CM
-spread stays near 11 mV in quarter-rate, with one sample in 40 beyond
-30 mV, so the CM aim is not met. Meeting it needs more correcting
-transconductance per slice without a lower CMFB pole, for example an error
-amplifier that uses both of its outputs, which changes the slice's topology
-and is left for later work.
+twice the area), which leaves the CM loop as it was. The record
+"Mismatch yield" (``make yield``, 200 samples per rate at ss_cold on the
+schematic) reads an offset sigma of 0.99 mV full-rate and 1.78 mV
+quarter-rate, so the offset aim is met. The output CM error has a sigma of
+4.9 mV full-rate (worst 16.5 mV, 200 of 200 pass) and 11.0 mV quarter-rate
+(worst 32.8 mV, 198 of 200 pass), so the CM aim is not met in quarter-rate.
+Meeting it needs more correcting transconductance per slice without a lower
+CMFB pole, for example an error amplifier that uses both of its outputs,
+which changes the slice's topology and is left for later work.

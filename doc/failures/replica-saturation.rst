@@ -16,5 +16,5 @@ lowers vbnc by about 50 mV. The cascodes m5a/b are wider (1 um fingers) so
 the sinks keep their margin with the lower vbnc, and the replicas n4c and
 me6c follow m5's current density. Every device meant to be saturated now
 keeps at least 70 mV over VDSAT at the common mode at the five corners of
-the specification (operating points, schematic); the saturation record in
-doc/ gives the full table with the outputs held at full scale.
+the specification (operating points, schematic). The record "Saturation
+margins" gives the full table with the outputs held at full scale.
