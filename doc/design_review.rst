@@ -222,5 +222,8 @@ with one more that the drawn core showed.
      - Each slice closes its own CMFB through a local node, with no switch
        or shared line in the loop; the CM loop is broken at the sense node.
        The layout keeps the inputs away from the outputs (a first draw
-       coupled 35 fF from outp to inn, a 3.5 % Cf mismatch).
+       coupled 35 fF from outp to inn, a 3.5 % Cf mismatch). Cc grew from
+       0.8 to 1.0 pF, which took the extracted CM loop from 52 to 60 deg at
+       ff_hot and its small-step overshoot from 22 to 12 %. See the note on
+       the CM loop on the extracted core.
      - Rows ``pm_cm_full`` and ``pm_cm_quarter`` on the extracted core.

@@ -55,8 +55,9 @@ def table_name(device, corner="tt", temp=27.0, width=WIDTH):
 
 
 def model_library():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return root / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("meas.tables: PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
 def vgs_grid():

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -25,7 +26,10 @@ def measured(tmp_path, vectors):
 def test_ngspice_raw_file(tmp_path, capsys):
     # tests/cases/pd_float.cir: inside xdut n1 0.42 V, x1.c 1.65 V, neg -0.1 V,
     # outputs 0.02 and 1.79 V; mid (0.9 V) lies outside
-    shutil.copy(CASES / "pd_float.raw", tmp_path / "pdfloat.raw")
+    shutil.copy(CASES / "pd_float.cir", tmp_path)
+    subprocess.run(["ngspice", "-b", "pd_float.cir"], cwd=tmp_path, check=True,
+                   capture_output=True, env={"PATH": os.environ["PATH"], "SPICE_USERINIT_DIR": str(tmp_path)})
+    (tmp_path / "pd_float.raw").rename(tmp_path / "pdfloat.raw")
     figures = pdfloat.measure(tmp_path)
     assert figures == {"worst_mv": pytest.approx(420, abs=1e-6), "nodes": 5}
     lines = capsys.readouterr().out.splitlines()

@@ -1,6 +1,5 @@
 Nodes inside and outside an instance, ASCII raw file for the power-down reader
-* pd_float.raw was written by this deck with ngspice 45:
-* cd tests/cases && SPICE_USERINIT_DIR=$PWD ngspice -b pd_float.cir
+* tests/test_pdfloat.py runs this deck with ngspice and reads the pd_float.raw it writes.
 *
 * At the end, inside xdut: n1 0.42 V, x1.c 1.65 V, neg -0.1 V; outputs outp 0.02 V,
 * outn 1.79 V. Outside: mid 0.9 V, which the reader must leave out.

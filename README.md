@@ -15,7 +15,9 @@ stage's gm scales by exactly four. Each slice is a folded cascode with an NMOS
 input pair at gm/ID 10, a common-source NMOS output stage with Miller
 compensation (cap_mim_m3_1 with a res_high_po nulling resistor), and a CMFB
 error amplifier that senses the outputs through res_high_po resistors and
-drives part of the first stage's sinks.
+drives part of the first stage's sinks through a node of its own, so the CM
+loop has no switch and no long line in it. The core (the four slices and the
+shared devices) is drawn in Magic; the bias distribution stays a schematic.
 
 ```
            vdd   ibias (10 uA)   pd   quarter
@@ -48,14 +50,22 @@ drives part of the first stage's sinks.
 
 ## Results
 
-Every figure below comes from the schematic: the xschem netlists of the leaf
-cells and the SPICE above them, with junction areas and estimated wire loads,
-simulated in ngspice 45 by `signoff run signoff/ilmota.toml`, the whole run that
-CI makes (no layout is drawn yet, so no figure is extracted). "At tt" is the
-typical corner (both rates where a row has two, full-rate first); "Worst" is the
-worst corner or mismatch statistic of that run, and "Where" names it. The table
-is printed from the run's `spec/table.md` and `spec/values.csv` by
-`doc/results_table.py`.
+![ilmota_core as drawn: four slices below, the shared devices and MIM capacitors above](doc/layout.png)
+
+The core is 206.6 x 210.5 um (43,055 um2), drawn by `layout/ilmota_core.tcl`
+with the kit's device generators; the picture is drawn from the built GDS.
+Magic DRC and the kit's KLayout deck are clean and netgen LVS matches
+(`signoff run signoff/ilmota_core.toml`, SIGNOFF PASS).
+
+Every figure below comes from the extracted core (Magic, capacitance only)
+with the bias distribution as schematic (its xschem netlist with junction areas
+and estimated wire loads on the lines to the core), simulated in ngspice 45 by
+`signoff run signoff/ilmota.toml`, the whole run that CI makes. The sign-off's
+status says "on the schematic" for every row because the bias is not drawn;
+no row is judged on a schematic core. "At tt" is the typical corner (both rates
+where a row has two, full-rate first); "Worst" is the worst corner or mismatch
+statistic of that run, and "Where" names it. The table is printed from the
+run's `spec/table.md` and `spec/values.csv` by `doc/results_table.py`.
 
 | Row | Limit | At tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -95,14 +105,33 @@ is printed from the run's `spec/table.md` and `spec/values.csv` by
 | bias_lines: Largest shift of a bias line between full-rate and quarter-rate (disabled slices leave the lines alone) | at most 10 mV | 0.0224 | 4.261 mV | ff_hot | met on the schematic |
 | mismatch_settle: Full-rate settling of a 0.8 V step to 0.1 % on 8 mismatch samples at 1.62 V, slow, -40 C | at most 100 ns | - | 32.62 ns | ss_cold quarter=0 sample 2 | met on the schematic |
 
-Rows not built yet (the model, the controller's logic) and the two stretch
-rows that are missed (noise, wake-up) are listed in `signoff/pending`, with
-their figures and reasons. The sign-off's verdict on this run is `SIGNOFF OPEN`:
-everything that fails is on that list.
+The open-loop figures (gain, UGF) are read with the loop broken at the OTA's
+gates and both ends loaded as in the network. Read with the loop closed, as
+the first circuit did, the crossing counts the signal that Cf passes from the
+gates to the outputs; the loop bench prints that figure too
+(`ugf_closed_mhz`): @UGF_BOTH@.
+
+Mismatch at 1.62 V, slow, -40 C, from `make yield` (200 samples per rate, on
+the schematic core; record "Mismatch yield"): the input offset sigma is
+0.99 mV full-rate and 1.78 mV quarter-rate, against an aim of 2.0 mV (the
+specification's limit is 3 mV). The output common-mode error has a sigma of
+4.9 mV full-rate (worst 16.5 mV, 200 of 200 samples pass) and 11.0 mV
+quarter-rate (worst 32.8 mV, 198 of 200 pass), against an aim of 20 mV and
+every sample, so that aim is missed in quarter-rate. The note "Mismatch
+margin at 1.62 V, -40 C" records the attempts, and the row `aim:mismatch_cm`
+in `signoff/pending` keeps the miss.
+
+Rows not built yet (the model, the controller's logic), the two stretch rows
+that are missed (noise, wake-up) and the mismatch aim are listed in
+`signoff/pending`, with their figures and reasons. The sign-off's verdict on
+this run is `SIGNOFF OPEN`: everything that fails is on that list.
 
 The whole CI run (`bash .ci/run` on a clean clone: packages, build, pytest and
-the whole sign-off run) took 7 min 27 s on this 8-core machine, 430 s of it in
-`make check`. The system bench alone, the whole circuit at tt, takes 28 s
+both sign-off runs) took @CI_TIME@ on this 8-core machine. Every bench now
+simulates the extracted core, whose 893 transistors (one per finger) and
+about 1,400 capacitors make each run several times slower than on the
+schematic; the mismatch rows (80 runs of the loop bench) take the largest
+share. The system bench alone, the whole circuit at tt, takes @TT_TIME@
 (`make tt`).
 
 ## Running it
@@ -113,14 +142,26 @@ On a fresh machine of this kind (ngspice 45, xschem, the sky130A kit under
     bash .ci/run
 
 installs the Python packages into `.venv`, builds everything from source (xschem
-netlists, gm/ID tables) and runs the test command, `make check`: pytest, then
-`signoff run` whole on each configuration in `signoff/`. The main job at typical,
+netlists, gm/ID tables, the core's GDS from its Magic script) and runs the test
+command, `make check`: pytest, then `signoff run` whole on each configuration
+in `signoff/`: `ilmota.toml` (kind models: every row of the specification, with
+the core extracted and the bias as schematic) and `ilmota_core.toml` (kind
+analog: the drawn core's DRC, LVS, extraction and its row `ugf_core`). The main job at typical,
 the whole circuit through wake-up, steps in both ranges, a rate change and
 power-down, is
 
     make tt
 
 (after `bash .ci/run` once, or with numpy, scipy and pytest on the path).
+
+Three records run outside CI and write their results into `doc/`, each with
+the command and the state that made them: `make saturation` (VDS - VDSAT of
+every device meant to be saturated, record "Saturation margins"), `make
+crossings` (the loop and step benches at the crossings of the specification's
+ranges, record "Crossings of the corners") and `make yield` (200 mismatch
+samples per rate at 1.62 V, slow, -40 C, record "Mismatch yield"). `make
+layout` writes the GDS under `build/layout/`, and
+`$PYTHON_EXE layout/plot_layout.py` draws the picture above from it.
 
 `signoff` is a required tool: it is the project's sign-off. Its last line is
 the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
@@ -132,11 +173,13 @@ that everything that failed stands in `signoff/pending`, which CI prints.
 |---|---|
 | xschem/ | leaf schematics ilmota_slice and ilmota_bias (written by `make_schematics.py` from its device tables), netlist script |
 | spice/ | ilmota_core (hand-written SPICE above the slices) and the top, ilmota |
-| bench/ | ngspice decks: network, loop, step, step_mc, mc, power, ranges, noise, wake, system |
-| meas/ | Python: gm/ID tables and look-up, loop gain (Tian), settling, wake, mismatch and system figures |
+| layout/ | Magic script that draws ilmota_core with the kit's device generators, and the picture script |
+| bench/ | ngspice decks: network, loop (and loop_core for the drawn core), step, step_mc, mc, power, ranges, noise, wake, system, pdfloat, saturation |
+| meas/ | Python: gm/ID tables and look-up, loop gain (Tian), settling, wake, mismatch, power-down and system figures |
+| tools/ | scripts of the records outside CI (saturation, crossings, yield) |
 | tests/ | pytest; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | configuration, the locked copy of the specification's limits, open items |
-| doc/ | design review table, notes on design failures |
+| doc/ | design review table, notes on design failures, the records, the layout picture |
 
 ## Design notes
 
