@@ -144,7 +144,7 @@ with one more that the drawn core showed.
        through their own DC feed and the network's input nodes keep Cs, Cf
        and the switches; the gates' admittance, from a second run, is put
        back on those nodes by superposition. At tt the whole run reads
-       @UGF_TT@.
+       101.4 MHz full-rate and 19.0 MHz quarter-rate with the loop broken, 136.0 and 21.7 MHz with it closed (extracted core).
      - Rows ``ugf_full`` and ``ugf_quarter`` (figure ``loop.ugf_mhz``, with
        ``loop.ugf_closed_mhz`` printed beside it), ``ugf_core`` on the
        extracted core; ``tests/test_loop.py`` checks the superposition.
@@ -163,7 +163,7 @@ with one more that the drawn core showed.
      - Serious
      - A pull on each (sa, sb and xe6 in the slice, the source-cascode nodes
        of every bias branch, the decode NOR's inner node). Worst node after
-       the fix: @PD_FLOAT@.
+       the fix: 0.25 mV at ff_hot (extracted core).
      - Project row ``pd_float`` (bench pdfloat) at every corner, both rates.
    * - 4. Replica out of saturation: n6c in triode at ff_hot, p5c at 54 mV
        at ss_cold (and, measured here, 190 mV into triode at ss_hot).
@@ -191,8 +191,8 @@ with one more that the drawn core showed.
      - Traced line by line: vbp, which carries every fold source's gate, is
        pulled down by 40 uA and took 300 ns, and the NMOS lines fed from it
        waited. A start-up kick (k1 to k3 in the bias) pulls vbp down until
-       vbn comes up. The output CM now rises once, to 0.9 V about 130 ns
-       after release at tt.
+       vbn comes up. In a wake run at tt on the schematic core the output CM
+       now rises once and reaches 0.9 V about 120 ns after release.
      - Row ``startup`` and the stretch row ``wakeup`` (bench wake).
    * - Minor: a loop_ol.txt cut at a line boundary was accepted; no loop
        test had several unity crossings; two tests could not fail; junction

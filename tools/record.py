@@ -121,14 +121,22 @@ def read_values(folder):
     return values
 
 
+def drawn_cells():
+    """Cells that signoff/ilmota.toml simulates from their layout."""
+    config = tomllib.loads((ROOT / "signoff" / "ilmota.toml").read_text())
+    return sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
+
+
 def source(netlists):
-    """Where the figures come from, by the netlist column of signoff's values."""
-    if set(netlists) == {"schematic"}:
-        return "the schematic (the xschem netlists with junction areas and estimated wire loads)"
+    """Where the figures come from. signoff marks a figure "schematic" while any
+    block of the run is a schematic, so the drawn cells come from the configuration."""
     if not netlists:
         raise RecordError("no figures, so no netlist to name")
-    return ("the extracted layout of each drawn block and the schematic of the rest "
-            f"(signoff marks the figures {', '.join(sorted(set(netlists)))})")
+    drawn = drawn_cells()
+    if not drawn:
+        return "the schematic (the xschem netlists with junction areas and estimated wire loads)"
+    return (f"the extracted layout of {', '.join(drawn)} (Magic, capacitance only) with the rest "
+            "as schematic (the bias's xschem netlist with junction areas and estimated wire loads)")
 
 
 def table(header, rows):

@@ -69,30 +69,30 @@ run's `spec/table.md` and `spec/values.csv` by `doc/results_table.py`.
 
 | Row | Limit | At tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| gain_full: DC differential gain, full-rate | at least 60 dB | 81.79 | 78.26 dB | ff_hot quarter=0 | met on the schematic |
-| gain_quarter: DC differential gain, quarter-rate | at least 60 dB | 79.71 | 75.33 dB | ff_hot quarter=1 | met on the schematic |
-| ugf_full: Open-loop unity-gain frequency with the network connected, full-rate | at least 60 MHz | 179.4 | 141.8 MHz | ss_hot quarter=0 | met on the schematic |
-| ugf_quarter: Open-loop unity-gain frequency with the network connected, quarter-rate | at least 12 MHz | 29.8 | 23.3 MHz | ss_hot quarter=1 | met on the schematic |
-| pm_dm_full: Phase margin of the differential loop (Tian), full-rate | at least 55 deg | 87.91 | 84.88 deg | ff_hot quarter=0 | met on the schematic |
-| pm_dm_quarter: Phase margin of the differential loop (Tian), quarter-rate | at least 55 deg | 77.27 | 76.7 deg | ss_cold quarter=1 | met on the schematic |
-| pm_cm_full: Phase margin of the common-mode loop (Tian), full-rate | at least 50 deg | 62.41 | 59.05 deg | ff_hot quarter=0 | met on the schematic |
-| pm_cm_quarter: Phase margin of the common-mode loop (Tian), quarter-rate | at least 50 deg | 73 | 71.92 deg | ff_hot quarter=1 | met on the schematic |
-| settle_full: Settling of a 0.8 V differential output step to 0.1 %, full-rate | at most 100 ns | 30.68 | 39.02 ns | ss_hot quarter=0 | met on the schematic |
-| settle_quarter: Settling of a 0.8 V differential output step to 0.1 %, quarter-rate | at most 400 ns | 79.84 | 103.5 ns | ss_hot quarter=1 | met on the schematic |
-| ovs_dm_full: Differential small-step overshoot, cross-check of pm_dm, full-rate | at most 13.3 % | 6.404e-06 | 8.116e-06 % | ss_hot quarter=0 | met on the schematic |
-| ovs_dm_quarter: Differential small-step overshoot, cross-check of pm_dm, quarter-rate | at most 13.3 % | 4.419e-06 | 1.301e-05 % | ff_cold quarter=1 | met on the schematic |
-| ovs_cm_full: Common-mode small-step overshoot, cross-check of pm_cm, full-rate | at most 18.1 % | 8.359 | 11.12 % | ff_cold quarter=0 | met on the schematic |
-| ovs_cm_quarter: Common-mode small-step overshoot, cross-check of pm_cm, quarter-rate | at most 18.1 % | 0.9587 | 1.318 % | ss_cold quarter=1 | met on the schematic |
-| function: Main function at every corner: settled output within 1 % of twice the input step, both rates | at most 1 % | 0.03188 / 0.03618 | 0.06016 % | ff_hot quarter=1 | met on the schematic |
-| function_tt: Whole circuit with its controller: wake, steps at both rates, rate change, power-down; worst settled error | at most 1 % | 0.03493 | 0.03493 % | tt | met on the schematic |
-| startup: Output common mode within 30 mV of 0.9 V after supply ramp and power-down release | at most 30 mV | 2.198 / 5.27 | 9.87 mV | ss_hot quarter=1 | met on the schematic |
-| wakeup: Wake-up from power-down to an output settled to 0.1 %, full-rate | at most 200 ns | 400 | 400 ns | tt quarter=0 | missed on the schematic (stretch) |
-| offset_sigma: Input offset sigma, untrimmed, 40 mismatch samples at 1.62 V, slow, -40 C | at most 3 mV | - | 2.515 mV | ss_cold quarter=1, sigma of 40 samples | met on the schematic |
+| gain_full: DC differential gain, full-rate | at least 60 dB | 83.4 | 80.68 dB | ff_hot quarter=0 | met on the schematic |
+| gain_quarter: DC differential gain, quarter-rate | at least 60 dB | 81.2 | 77.3 dB | ff_hot quarter=1 | met on the schematic |
+| ugf_full: Open-loop unity-gain frequency with the network connected, full-rate | at least 60 MHz | 101.4 | 80.11 MHz | ss_hot quarter=0 | met on the schematic |
+| ugf_quarter: Open-loop unity-gain frequency with the network connected, quarter-rate | at least 12 MHz | 19.03 | 14.89 MHz | ss_hot quarter=1 | met on the schematic |
+| pm_dm_full: Phase margin of the differential loop (Tian), full-rate | at least 55 deg | 86.56 | 83.77 deg | ff_hot quarter=0 | met on the schematic |
+| pm_dm_quarter: Phase margin of the differential loop (Tian), quarter-rate | at least 55 deg | 77.76 | 77.17 deg | ss_cold quarter=1 | met on the schematic |
+| pm_cm_full: Phase margin of the common-mode loop (Tian), full-rate | at least 50 deg | 64.58 | 60.29 deg | ff_hot quarter=0 | met on the schematic |
+| pm_cm_quarter: Phase margin of the common-mode loop (Tian), quarter-rate | at least 50 deg | 74.72 | 73.5 deg | ff_hot quarter=1 | met on the schematic |
+| settle_full: Settling of a 0.8 V differential output step to 0.1 %, full-rate | at most 100 ns | 43.18 | 54.53 ns | ss_hot quarter=0 | met on the schematic |
+| settle_quarter: Settling of a 0.8 V differential output step to 0.1 %, quarter-rate | at most 400 ns | 125.7 | 158.9 ns | ss_hot quarter=1 | met on the schematic |
+| ovs_dm_full: Differential small-step overshoot, cross-check of pm_dm, full-rate | at most 13.3 % | 3.143e-06 | 1.238e-05 % | ff_cold quarter=0 | met on the schematic |
+| ovs_dm_quarter: Differential small-step overshoot, cross-check of pm_dm, quarter-rate | at most 13.3 % | 1.683e-05 | 3.834e-05 % | ff_cold quarter=1 | met on the schematic |
+| ovs_cm_full: Common-mode small-step overshoot, cross-check of pm_cm, full-rate | at most 18.1 % | 9.028 | 12.27 % | ff_hot quarter=0 | met on the schematic |
+| ovs_cm_quarter: Common-mode small-step overshoot, cross-check of pm_cm, quarter-rate | at most 18.1 % | 1.444 | 1.815 % | ff_cold quarter=1 | met on the schematic |
+| function: Main function at every corner: settled output within 1 % of twice the input step, both rates | at most 1 % | 0.03127 / 0.03337 | 0.08408 % | ss_cold quarter=0 | met on the schematic |
+| function_tt: Whole circuit with its controller: wake, steps at both rates, rate change, power-down; worst settled error | at most 1 % | 0.0346 | 0.0346 % | tt | met on the schematic |
+| startup: Output common mode within 30 mV of 0.9 V after supply ramp and power-down release | at most 30 mV | 3.479 / 2.307 | 23.09 mV | ss_cold quarter=1 | met on the schematic |
+| wakeup: Wake-up from power-down to an output settled to 0.1 %, full-rate | at most 200 ns | 400 | 400 ns | ff_hot quarter=0 | missed on the schematic (stretch) |
+| offset_sigma: Input offset sigma, untrimmed, 40 mismatch samples at 1.62 V, slow, -40 C | at most 3 mV | - | 2.265 mV | ss_cold quarter=1, sigma of 40 samples | met on the schematic |
 | mc_yield: Share of 40 mismatch samples meeting gain, both phase margins and output common mode (38 of 40) | at least 0.95 | - | 0.975 | ss_cold quarter=1, mean of 40 samples | met on the schematic |
-| power_full: Power from vdd with the 10 uA reference, full-rate | at most 4 mW | 2.029 | 2.029 mW | tt quarter=0 | met on the schematic |
-| power_quarter: Power from vdd with the 10 uA reference, quarter-rate | at most 1.1 mW | 0.5207 | 0.5207 mW | tt quarter=1 | met on the schematic |
-| pd_current: Current from vdd in power-down | at most 2 uA | 0.01293 / 0.005936 | 0.01293 uA | tt quarter=0 | met on the schematic |
-| noise: Input-referred noise density at 1 MHz, full-rate, from .noise | at most 15 nV/rtHz | 25.52 | 25.52 nV/rtHz | tt quarter=0 | missed on the schematic (stretch) |
+| power_full: Power from vdd with the 10 uA reference, full-rate | at most 4 mW | 2.02 | 2.02 mW | tt quarter=0 | met on the schematic |
+| power_quarter: Power from vdd with the 10 uA reference, quarter-rate | at most 1.1 mW | 0.5184 | 0.5184 mW | tt quarter=1 | met on the schematic |
+| pd_current: Current from vdd in power-down | at most 2 uA | 0.004762 / 0.004765 | 0.004765 uA | tt quarter=1 | met on the schematic |
+| noise: Input-referred noise density at 1 MHz, full-rate, from .noise | at most 15 nV/rtHz | 25.76 | 25.76 nV/rtHz | tt quarter=0 | missed on the schematic (stretch) |
 | model_settle: Verilog-A model's settling time against the transistors', worst direction | at most 15 % | - | - | - | not measured |
 | ctrl_bench: Failures of the self-checking controller bench around the model | at most 0 | - | - | - | not measured |
 | ctrl_reset: Unknown outputs after reset in Icarus | at most 0 | - | - | - | not measured |
@@ -101,15 +101,16 @@ run's `spec/table.md` and `spec/values.csv` by `doc/results_table.py`.
 | ctrl_hold: Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | - | - | - | not measured |
 | ctrl_period: Clock period at which the controller is timed (50 MHz) | at most 20 ns | - | - | - | not measured |
 | ctrl_derate: On-chip variation derate applied in the controller's timing | at least 5 % | - | - | - | not measured |
-| quarter_current: Quarter-rate supply current against a quarter of full-rate, reference excluded (disabled slices draw nothing) | at most 10 % | 0.003121 | 0.6828 % | ff_hot | met on the schematic |
-| bias_lines: Largest shift of a bias line between full-rate and quarter-rate (disabled slices leave the lines alone) | at most 10 mV | 0.0224 | 4.261 mV | ff_hot | met on the schematic |
-| mismatch_settle: Full-rate settling of a 0.8 V step to 0.1 % on 8 mismatch samples at 1.62 V, slow, -40 C | at most 100 ns | - | 32.62 ns | ss_cold quarter=0 sample 2 | met on the schematic |
+| quarter_current: Quarter-rate supply current against a quarter of full-rate, reference excluded (disabled slices draw nothing) | at most 10 % | 0.001999 | 0.7341 % | ff_hot | met on the schematic |
+| bias_lines: Largest shift of a bias line between full-rate and quarter-rate (disabled slices leave the lines alone) | at most 10 mV | 0.02984 | 4.847 mV | ff_hot | met on the schematic |
+| mismatch_settle: Full-rate settling of a 0.8 V step to 0.1 % on 8 mismatch samples at 1.62 V, slow, -40 C | at most 100 ns | - | 46.44 ns | ss_cold quarter=0 sample 3 | met on the schematic |
+| pd_float: Largest distance of any node of the core and bias from its nearer rail, 1 us after pd rises | at most 50 mV | 0.05082 / 0.04897 | 0.2458 mV | ff_hot quarter=1 | met on the schematic |
 
 The open-loop figures (gain, UGF) are read with the loop broken at the OTA's
 gates and both ends loaded as in the network. Read with the loop closed, as
 the first circuit did, the crossing counts the signal that Cf passes from the
 gates to the outputs; the loop bench prints that figure too
-(`ugf_closed_mhz`): @UGF_BOTH@.
+(`ugf_closed_mhz`): at tt the loop broken reads 101.4 MHz full-rate and 19.0 MHz quarter-rate, the loop closed 136.0 and 21.7 MHz (one run, extracted core).
 
 Mismatch at 1.62 V, slow, -40 C, from `make yield` (200 samples per rate, on
 the schematic core; record "Mismatch yield"): the input offset sigma is
@@ -127,12 +128,13 @@ that are missed (noise, wake-up) and the mismatch aim are listed in
 this run is `SIGNOFF OPEN`: everything that fails is on that list.
 
 The whole CI run (`bash .ci/run` on a clean clone: packages, build, pytest and
-both sign-off runs) took @CI_TIME@ on this 8-core machine. Every bench now
+both sign-off runs) took 36 min (2159 s, 2144 s of it in `make check`) on this 8-core machine, while
+the crossings record ran beside it on two cores. Every bench now
 simulates the extracted core, whose 893 transistors (one per finger) and
 about 1,400 capacitors make each run several times slower than on the
 schematic; the mismatch rows (80 runs of the loop bench) take the largest
-share. The system bench alone, the whole circuit at tt, takes @TT_TIME@
-(`make tt`).
+share. The system bench alone, the whole circuit at tt, took 4 min 21 s
+(`make tt`, with other runs on the machine).
 
 ## Running it
 
@@ -185,6 +187,7 @@ that everything that failed stands in `signoff/pending`, which CI prints.
 
 Every device is sized from the gm/ID tables (`make tables`, then for example
 `python3 -m meas.gmid nfet_01v8 --L 1.5 --gmid 10 --vds 0.6`), and the reason
-for each size stands beside the device in the schematics. `doc/design_review.rst`
-holds the review of the plan and what covers each finding; `doc/failures/`
-keeps one short note for each design failure met, with its cause and fix.
+for each size stands beside the device in the schematics. The document
+"Design review" holds the reviews of the plan and of the first whole circuit,
+with what covers each finding, and the folder `doc/failures/` keeps one short
+note for each design failure met, with its cause and fix.
