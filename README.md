@@ -128,8 +128,9 @@ that are missed (noise, wake-up) and the mismatch aim are listed in
 this run is `SIGNOFF OPEN`: everything that fails is on that list.
 
 The whole CI run (`bash .ci/run` on a clean clone: packages, build, pytest and
-both sign-off runs) took 36 min (2159 s, 2144 s of it in `make check`) on this 8-core machine, while
-the crossings record ran beside it on two cores. Every bench now
+both sign-off runs) took 27 min 23 s (1643 s, 1630 s of it in `make check`) on this 8-core machine
+with nothing else running (36 min in an earlier run with the crossings record
+beside it on two cores). Every bench now
 simulates the extracted core, whose 893 transistors (one per finger) and
 about 1,400 capacitors make each run several times slower than on the
 schematic; the mismatch rows (80 runs of the loop bench) take the largest
