@@ -2,9 +2,9 @@
 PYTHON ?= python3
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists tables layout test signoff check tt clean
+.PHONY: all netlists tables layout model ctrl test signoff check tt clean
 
-all: netlists tables layout
+all: netlists tables layout model ctrl
 
 netlists:
 	bash xschem/netlist.sh build/xschem
@@ -18,11 +18,29 @@ layout: netlists
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ilmota_core.tcl </dev/null
 	test -s build/layout/ilmota_core.gds
 
+model: build/model/ilmota.osdi
+
+build/model/ilmota.osdi: model/ilmota.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# the controller through the stock flow, and its routed netlist as SPICE
+ctrl:
+	$(PYTHON) flow/run_flow.py build/flow
+	$(PYTHON) flow/gate_spice.py build/flow/results/sky130hd/ilmota_ctrl/base/6_final.v build/flow/ilmota_ctrl.spice
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed
+# when both have ended; the drawn core's DRC and LVS then overlap the long runs.
 signoff: all
-	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
+	    log=build/$$(basename $$config .toml).signoff.log; \
+	    signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # the main job at typical: the whole circuit through wake, steps at both rates and power-down
 tt: all

@@ -72,6 +72,10 @@ xcore vdd 0 inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt en
 + v(xcore.o1p)=0.83 v(xcore.o1n)=0.83 v(sense)=0.9 v(sensg)=0.9
 
 .control
+* points per decade of every sweep; the mismatch bench sets its own
+if $?ppd = 0
+  set ppd=20
+end
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -89,7 +93,7 @@ let ocm = (v(outp) + v(outn))/2
 wrdata mc_op.txt vid ocm v(vocm)
 
 * vod/vid at the gates with the loop closed, for comparison with the broken loop
-ac dec 20 1 3g
+ac dec $ppd 1 3g
 let re_vod = real(v(outp) - v(outn))
 let im_vod = imag(v(outp) - v(outn))
 let re_vid = real(v(inp) - v(inn))
@@ -102,14 +106,14 @@ alter vsrcn acmag=0
 alter vtp acmag=1
 alter vtn acmag=1
 alter vtn acphase=180
-ac dec 20 1 3g
+ac dec $ppd 1 3g
 let vx_dm = (v(inp) - v(inn))/2
 alter vtp acmag=0
 alter vtn acmag=0
 alter itp acmag=1
 alter itn acmag=1
 alter itn acphase=180
-ac dec 20 1 3g
+ac dec $ppd 1 3g
 let ip_dm = (i(vtp) - i(vtn))/2
 let re_vx = real(ac2.vx_dm)
 let im_vx = imag(ac2.vx_dm)
@@ -121,11 +125,11 @@ wrdata loop_dm.txt re_vx im_vx re_ip im_ip
 alter itp acmag=0
 alter itn acmag=0
 alter vtc acmag=1
-ac dec 20 1 3g
+ac dec $ppd 1 3g
 let vx_cm = v(sensg)
 alter vtc acmag=0
 alter itc acmag=1
-ac dec 20 1 3g
+ac dec $ppd 1 3g
 let ip_cm = i(vtc)
 let re_vx = real(ac4.vx_cm)
 let im_vx = imag(ac4.vx_cm)
@@ -138,11 +142,11 @@ alter rhp 1
 alter rhn 1
 alter itc acmag=0
 alter vtc acmag=1
-ac dec 20 1 3g
+ac dec $ppd 1 3g
 let vx_cmh = v(sensg)
 alter vtc acmag=0
 alter itc acmag=1
-ac dec 20 1 3g
+ac dec $ppd 1 3g
 let ip_cmh = i(vtc)
 let re_vx = real(ac6.vx_cmh)
 let im_vx = imag(ac6.vx_cmh)
@@ -164,7 +168,7 @@ alter rgn 1m
 alter vgp acmag=0.5
 alter vgn acmag=0.5
 alter vgn acphase=180
-ac dec 20 1 3g
+ac dec $ppd 1 3g
 let vod_a = v(outp) - v(outn)
 let vid_a = v(inp) - v(inn)
 let ig_a = (i(vgn) - i(vgp))/2
@@ -174,7 +178,7 @@ alter vgn acmag=0
 alter ixp acmag=1
 alter ixn acmag=1
 alter ixn acphase=180
-ac dec 20 1 3g
+ac dec $ppd 1 3g
 let vod_b = v(outp) - v(outn)
 let vn_b = v(ninp) - v(ninn)
 let re_vod = real(ac8.vod_a)

@@ -44,6 +44,14 @@ print v(outp) v(outn) v(inp) v(ninn) v(xdut.sense)
 let ocm_v = (v(outp) + v(outn))/2
 print ocm_v
 
+* density over frequency first, so its curves are the plot noise1
+noise v(outp, outn) vtest dec 10 1k 100meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata noise.txt inoise_spectrum
+
 noise v(outp, outn) vtest lin 1 1meg 1meg
 let vn_nv = inoise_spectrum*1e9
 print vn_nv

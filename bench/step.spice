@@ -38,7 +38,8 @@ xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 cinp cinn inp inn outp outn vcmi rst network
 xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst ilmota
 
-.tran 0.2n {tend}
+* the time step scales with the rate's windows: 0.2 ns full-rate, 0.8 ns quarter-rate
+.tran {0.2n*k} {tend}
 
 .control
 set wr_singlescale

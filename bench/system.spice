@@ -1,48 +1,61 @@
-* ilmota system bench: supply ramp, wake, steps in both ranges, rate change, power-down
-* pd, quarter and rst come from bench sources with 1 ns edges until the controller's
-* netlist exists to drive them.
+* ilmota system bench: the controller's netlist drives the OTA from a supply ramp
+* through a wake, samples at both rates, a rate change and power-down
 .include ../spice/ilmota.spice
 .include network.spice
+.include ../build/flow/ilmota_ctrl.spice
 .param vdd=1.8
 
-* event times. Every sample starts with a reset, the source returns to its
-* reset level while rst is high, and each step is held 250 ns at full-rate and 1 us
-* at quarter-rate.
-.param t_ramp=100n
-.param t_wake=200n
-.param t_release1={t_wake + 400n}
+* event times. The controller is held in reset through a 200 ns supply ramp (bench
+* ramp runs the 1 us ramp at every corner) and en is high from the start. The user's per-sample reset (sample_rst) stays high
+* until the controller can be ready: each wait must cover the synchroniser and the
+* rate's count, and meas.system fails if a sample is released before ready.
+* Every sample starts with a reset, the source returns to its reset level while
+* rst is high, and each step is held 200 ns at full-rate and 400 ns at quarter-rate.
+.param t_ramp=200n
+.param t_por={t_ramp + 100n}
+.param wait_full=0.95u wait_quarter=1.25u
+.param t_release1={t_por + wait_full}
 .param t_step1={t_release1 + 20n}
-.param t_reset2={t_step1 + 250n}
+.param t_reset2={t_step1 + 200n}
 .param t_release2={t_reset2 + 100n}
 .param t_step2={t_release2 + 20n}
-.param t_change={t_step2 + 250n}
-.param t_reset3={t_change + 500n}
-.param t_release3={t_reset3 + 200n}
+.param t_reset3={t_step2 + 200n}
+.param t_change={t_reset3 + 10n}
+.param t_release3={t_change + wait_quarter}
 .param t_step3={t_release3 + 20n}
-.param t_reset4={t_step3 + 1u}
-.param t_release4={t_reset4 + 200n}
+.param t_reset4={t_step3 + 400n}
+.param t_release4={t_reset4 + 100n}
 .param t_step4={t_release4 + 20n}
-.param t_sleep={t_step4 + 1u}
+.param t_sleep={t_step4 + 400n}
 .param t_end={t_sleep + 200n}
 
-* supplies and pins, each pin through 200 Ohm. pd and rst follow vdd up, and every
-* reference level ramps with it.
+* supply and references
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 vgen vgen 0 pwl(0 0 {t_ramp} {vdd})
-vpd pd_src 0 pwl(0 0 {t_ramp} {vdd} {t_wake - 0.5n} {vdd} {t_wake + 0.5n} 0
-+ {t_sleep - 0.5n} 0 {t_sleep + 0.5n} {vdd})
-rpd pd_src pd 200
-vrst rst_src 0 pwl(0 0 {t_ramp} {vdd}
-+ {t_release1 - 0.5n} {vdd} {t_release1 + 0.5n} 0 {t_reset2 - 0.5n} 0 {t_reset2 + 0.5n} {vdd}
-+ {t_release2 - 0.5n} {vdd} {t_release2 + 0.5n} 0 {t_reset3 - 0.5n} 0 {t_reset3 + 0.5n} {vdd}
-+ {t_release3 - 0.5n} {vdd} {t_release3 + 0.5n} 0 {t_reset4 - 0.5n} 0 {t_reset4 + 0.5n} {vdd}
-+ {t_release4 - 0.5n} {vdd} {t_release4 + 0.5n} 0)
-rrst rst_src rst 200
-vquarter quarter_src 0 pwl(0 0 {t_change - 0.5n} 0 {t_change + 0.5n} {vdd})
-rquarter quarter_src quarter 200
 vvocm vocm_src 0 pwl(0 0 {t_ramp} 0.9)
 rvocm vocm_src vocm 1k
 vvcmi vcmi 0 pwl(0 0 {t_ramp} 1.0)
+
+* controller inputs at the supply's level, 1 ns edges, 200 Ohm each; a 50 MHz clock
+vclk clk_unit 0 pulse(0 1 10n 1n 1n 9n 20n)
+bclk clk_src 0 v = v(vdd) * v(clk_unit)
+rclk clk_src clk 200
+vrstn rstn_unit 0 pwl(0 0 {t_por - 0.5n} 0 {t_por + 0.5n} 1)
+brstn rstn_src 0 v = v(vdd) * v(rstn_unit)
+rrstn rstn_src rst_n 200
+ven en_unit 0 pwl(0 1 {t_sleep - 0.5n} 1 {t_sleep + 0.5n} 0)
+ben en_src 0 v = v(vdd) * v(en_unit)
+ren en_src en 200
+vrate rate_unit 0 pwl(0 0 {t_change - 0.5n} 0 {t_change + 0.5n} 1)
+brate rate_src 0 v = v(vdd) * v(rate_unit)
+rrate rate_src rate 200
+vsample sample_unit 0 pwl(0 1
++ {t_release1 - 0.5n} 1 {t_release1 + 0.5n} 0 {t_reset2 - 0.5n} 0 {t_reset2 + 0.5n} 1
++ {t_release2 - 0.5n} 1 {t_release2 + 0.5n} 0 {t_reset3 - 0.5n} 0 {t_reset3 + 0.5n} 1
++ {t_release3 - 0.5n} 1 {t_release3 + 0.5n} 0 {t_reset4 - 0.5n} 0 {t_reset4 + 0.5n} 1
++ {t_release4 - 0.5n} 1 {t_release4 + 0.5n} 0)
+bsample sample_src 0 v = v(vdd) * v(sample_unit)
+rsample sample_src sample_rst 200
 
 * 0.4 V differential steps at the sources, back to 1.0 V during each reset
 vsrcp srcp 0 pwl(0 0 {t_ramp} 1.0
@@ -58,17 +71,22 @@ vsrcn srcn 0 pwl(0 0 {t_ramp} 1.0
 rsrcp srcp netp 200
 rsrcn srcn netn 200
 
+* The controller's rst closes the network's reset switches as well as the OTA's
+* equalisers, so the inputs sit at vcmi while the OTA wakes.
 xref vdd vgen 0 ibias pd benchref
+xctrl vdd 0 clk rst_n en rate sample_rst pd quarter rst ready ilmota_ctrl
 xnet vdd 0 netp netn inp inn outp outn vcmi rst network
 xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
 
-.tran 0.5n {t_end} uic
+* The standard cells' flops miscount above a 0.3 ns time step (a 40-cycle count
+* read 48 cycles at 0.5 ns and 1 ns), so the step is held at 0.25 ns.
+.tran 0.25n {t_end} uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata system.txt v(vdd) v(pd) v(rst) v(quarter) v(outp) v(outn) v(vocm) v(srcp) v(srcn)
+wrdata system.txt v(vdd) v(pd) v(rst) v(quarter) v(ready) v(outp) v(outn) v(vocm) v(srcp) v(srcn)
 .endc
 .end

@@ -3,12 +3,13 @@
 .include network.spice
 .param vdd=1.8 quarter=0
 
-* event times. Reset is held 400 ns after pd falls at full-rate (twice the wake-up
-* limit) and 1 us at quarter-rate, whose wake is expected to take over twice as long.
-* Each step window is at least twice the settling limit of its rate.
+* event times. Reset is held 1 us after pd falls at full-rate and 1.5 us at quarter-rate,
+* well past the controller's wake counts, so the wake time is measured at every corner
+* rather than cut off by the window. Each step window is at least twice the settling
+* limit of its rate.
 .param t_ramp=100n
 .param t_wake=200n
-.param t_release={t_wake + 400n + quarter*600n}
+.param t_release={t_wake + 1u + quarter*0.5u}
 .param t_step={t_release + 50n}
 .param t_change={t_step + 250n + quarter*750n}
 .param t_end={t_change + 500n}
@@ -38,7 +39,8 @@ xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 netp netn inp inn outp outn vcmi rst network
 xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
 
-.tran 0.5n {t_end} uic
+* 1 ns steps resolve the 0.8 mV wake band and the step's settled value
+.tran 1n {t_end} uic
 
 .control
 set wr_singlescale

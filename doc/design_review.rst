@@ -32,9 +32,9 @@ First review
        the outputs by about 0.2 V, which Cf stored.
      - Serious
      - Equalisers on o1p-o1n and outp-outn, closed by ``rst``.
-     - Rows ``function`` and ``settle_*`` (bench step resets twice). The
-       project row that runs step on 8 mismatch samples is not built yet
-       (pending ``mismatch_step``).
+     - Rows ``function`` and ``settle_*`` (bench step resets twice), and
+       the project row ``mismatch_settle`` (bench step_mc on 8 mismatch
+       samples at ss_cold).
    * - UGF at ss_hot: gm1/Cc of 73 MHz left the crossing at 57 to 62 MHz.
      - Serious
      - Cc 0.8 pF, tail 140 uA, output stage 220 uA per side.
@@ -57,12 +57,19 @@ First review
      - Rows ``power_full``, ``power_quarter``, ``pd_current``.
    * - ready came too early after a wake into quarter-rate.
      - Serious
-     - Separate counts per rate, from the measured wake times.
-     - Controller not built yet (pending ``controller``).
+     - Separate counts per rate in the controller: 40 cycles full-rate and
+       54 quarter-rate, the wake bench's slowest corner (ss_cold, 630 and
+       852 ns) plus 25 %.
+     - Project row ``wake_ready`` (count x 20 ns less the measured wake, every
+       corner, both rates, the counts read from the RTL); ``ctrl_sim``
+       checks each wake's count.
    * - A short low pulse on en left ready high.
      - Serious
-     - A flop set with pd holds ready low.
-     - Controller not built yet (pending ``controller``).
+     - A flop set asynchronously by every pd assertion holds ready low and
+       restarts the count.
+     - ``ctrl_sim`` case with a 5 ns pulse between clock edges (row
+       ``ctrl_bench``); the planted fault that sets the flop from the
+       synchronised en instead is caught by that row.
    * - Noise, rising-edge slew, headroom under o1, Rz switch, quarter-rate
        gain, rate-change charge sharing, CI time.
      - Minor
@@ -103,10 +110,12 @@ Second review
    * - 3. The only configuration is of kind models, so rows required after
        extraction pass without a layout.
      - Serious
-     - Layout not built yet: the extracted core gets its own configuration
-       of kind analog, running loop and step on the extracted core with the
+     - ilmota_core is drawn in Magic and has its own configuration of kind
+       analog (DRC, LVS, extraction and the UGF on the extracted core); every
+       bench of ``signoff/ilmota.toml`` simulates the extracted core with the
        schematic bias.
-     - Pending ``layout``.
+     - ``signoff/ilmota_core.toml`` (row ``ugf_core``) and the layout key of
+       ilmota_core in ``signoff/ilmota.toml``.
    * - 4. Waking with rst low locks the outputs at vss.
      - Serious
      - The case holds. A wake run at tt with rst held low (outside CI) left
@@ -114,13 +123,17 @@ Second review
        next input step moved the inputs, and that sample came out wrong; a
        reset then restored it. The loop bench's operating point found the
        same state until its DC path held the input CM at vcmi. rst must stay
-       high from pd release until ready; the wake bench does so.
-     - Wake bench holds rst high; the rst-low case belongs to the controller
-       (pending ``controller``).
+       high from pd release until ready, which the controller now does
+       whatever sample_rst is.
+     - ``ctrl_sim`` case of a wake requested with sample_rst low (row
+       ``ctrl_bench``); rows ``ramp_latch`` and ``function_tt`` run the
+       controller's routed netlist.
    * - 5. ready stays high for a few cycles after a rate change.
      - Serious
-     - ready forced low while the rate input differs from the applied rate.
-     - Controller not built yet (pending ``controller``).
+     - ready is forced low, without the clock, while the rate input differs
+       from the applied rate, and the new rate's count runs with rst high.
+     - ``ctrl_sim`` cases of a rate change each way, ready checked low
+       before the next clock edge (row ``ctrl_bench``).
 
 Review of the first whole circuit
 ---------------------------------
@@ -156,8 +169,10 @@ with one more that the drawn core showed.
        release until ready. The longer fold sources lowered the input-CM
        loop's gain to 80 to 165 (loop bench, ``cm_input_loop``), which does
        not remove the latch.
-     - Controller not built yet (pending ``controller``); its supply-ramp
-       row comes with it.
+     - Project row ``ramp_latch``: a 1 us supply ramp with the controller's
+       routed netlist (standard-cell SPICE) driving pd, quarter and rst, at
+       every corner, output common mode within 30 mV of 0.9 V; the
+       ``ctrl_sim`` ramp case checks pd and rst through the ramp.
    * - 3. Nodes between two off devices float in power-down: 36 nodes more
        than 50 mV from a rail 5 us after pd (tt).
      - Serious
@@ -191,9 +206,14 @@ with one more that the drawn core showed.
      - Traced line by line: vbp, which carries every fold source's gate, is
        pulled down by 40 uA and took 300 ns, and the NMOS lines fed from it
        waited. A start-up kick (k1 to k3 in the bias) pulls vbp down until
-       vbn comes up. In a wake run at tt on the schematic core the output CM
-       now rises once and reaches 0.9 V about 120 ns after release.
-     - Row ``startup`` and the stretch row ``wakeup`` (bench wake).
+       vbn comes up. On the extracted core (record "Wake-up") the outputs
+       are held at vss until the CMFB's tails come on (about 70 ns), rise
+       at 110 to 150 ns, overshoot to 0.943 V and settle with vbp's recovery
+       and the CM sense network's 65 ns tail: 423 ns at tt, 630 ns at
+       ss_cold. Three attempts at the bias start-up are recorded there; none
+       was kept, and the sense tail alone exceeds the 200 ns stretch limit.
+     - Row ``startup``, the project row ``wake_ready`` and the stretch row
+       ``wakeup`` (bench wake), listed unmet in ``signoff/pending``.
    * - Minor: a loop_ol.txt cut at a line boundary was accepted; no loop
        test had several unity crossings; two tests could not fail; junction
        perimeters 5 to 7 % high in the hand-written SPICE; the kit's path in

@@ -12,10 +12,11 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). A margin
 below 50 mV is shown in bold and listed at the end. VDSAT is BSIM4's own
 figure from the device models.
 
-The figures come from the schematic (the xschem netlists with junction areas
-and estimated wire loads), simulated in ngspice 45 by ``signoff sim`` on
-2026-12-25 15:58 UTC, commit 897cc69 with uncommitted changes (netlist digest
-ac4f77071461). The command was ``make saturation``, which runs::
+The figures come from the schematic (the xschem netlists with junction areas,
+and estimated wire loads on the bias lines only, since the core's wiring comes
+from its extraction), simulated in ngspice 45 by ``signoff sim`` on 2026-12-25
+19:34 UTC, commit 85b87b0 with uncommitted changes (netlist digest
+b402ba132100). The command was ``make saturation``, which runs::
 
     signoff sim build/saturation/saturation.toml saturation --corner ss_cold,ff_hot --at quarter=0,1 --at vod=0,0.8,-0.8 --schematic -j 2 --out build/saturation/run
 

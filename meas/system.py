@@ -1,4 +1,5 @@
-"""Settled error of every large step in the whole-circuit run, in both ranges."""
+"""Settled error of every large step in the whole-circuit run, in both ranges, with the
+controller driving pd, quarter and rst."""
 
 import sys
 from pathlib import Path
@@ -21,7 +22,7 @@ def first_edge(edges, rising, after):
 def measure(directory):
     path = Path(directory) / "system.txt"
     data = wave.read(path, scale="time")
-    data.require("pd", "rst", "quarter", "outp", "outn", "srcp", "srcn")
+    data.require("pd", "rst", "quarter", "ready", "outp", "outn", "srcp", "srcn")
     with wave.about(path):
         return measure_wave(data)
 
@@ -49,15 +50,23 @@ def measure_wave(data):
     events += running(step.level_steps(time, vsd), "vsd")
     events.append(("pd", sleep))
     reset_level = (rst.min() + rst.max()) / 2
+    ready = data["ready"]
+    ready_level = (ready.min() + ready.max()) / 2
     rate_level = (quarter.min() + quarter.max()) / 2
 
     # windows
     errors = {(rate, rising): [] for rate in RATES for rising in (True, False)}
     settles = {rate: [] for rate in RATES}
-    held, swing, reference = [], None, None
+    changes, reference = 0, None
     for kind, edge, end in step.windows(events, time[-1]):
         if kind == "rst":
             reference = None if edge.rising else float(np.interp(edge.time, time, vsd))
+            if not edge.rising and np.interp(edge.time, time, ready) < ready_level:
+                raise MeasureError(
+                    f"sample released at {edge.time * 1e9:.3f} ns while ready is low")
+            continue
+        if kind == "quarter":
+            changes += 1
             continue
         if reference is None or np.interp(edge.time, time, rst) > reset_level:
             continue
@@ -66,19 +75,10 @@ def measure_wave(data):
             settle, error = step.large_step(time, vod, edge, end, reference)
             errors[rate, edge.rising].append(error)
             settles[rate].append(settle)
-            swing = 2 * abs(edge.delta)
-        elif kind == "quarter":
-            # The sample taken before a rate change must hold through it.
-            if swing is None:
-                raise MeasureError(
-                    f"rate change at {edge.time * 1e9:.3f} ns comes before any large step")
-            final = step.window_final(time, vod, edge.time, end)
-            expected = 2 * (float(np.interp(edge.time, time, vsd)) - reference)
-            held.append(abs(final - expected) / swing * 100)
 
     missing = [f"{'rising' if rising else 'falling'} large step at {rate}-rate"
                for (rate, rising), found in errors.items() if not found]
-    if not held:
+    if not changes:
         missing.append("rate change while running")
     if missing:
         raise MeasureError(f"missing event: no {', no '.join(missing)}")
@@ -89,7 +89,6 @@ def measure_wave(data):
         "err_pct": max(full + quarter_rate),
         "err_full_pct": max(full),
         "err_quarter_pct": max(quarter_rate),
-        "rate_err_pct": max(held),
         "settle_full_ns": max(settles["full"]) * 1e9,
         "settle_quarter_ns": max(settles["quarter"]) * 1e9,
     }

@@ -1,5 +1,6 @@
 """Wake-up time, output common mode and settled error of the wake bench."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -8,11 +9,39 @@ import numpy as np
 from meas import step, wave
 from meas.wave import MeasureError
 
+ROOT = Path(__file__).resolve().parents[1]
+CONTROLLER = ROOT / "rtl" / "ilmota_ctrl.sv"
+CLOCK = 20e-9
+
 WAKE_BAND = 0.8e-3
+
+# The rst edge couples into the outputs before it has moved 10 %, so the
+# settled value is read this long before the edge's start.
+HOLD_LEAD = 2e-9
 
 # An output that settles far from vocm (at a rail, say) has not woken: its
 # common mode must be within the specification's start-up limit of vocm.
 WOKEN_CM = 30e-3
+
+
+def wake_counts(path):
+    """WAKE_FULL and WAKE_QUARTER of the controller, in clock cycles."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text()
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
+    text = re.sub(r"//[^\n]*", " ", text)
+
+    counts = {}
+    for name in ("WAKE_FULL", "WAKE_QUARTER"):
+        found = re.findall(rf"\bparameter\b[^;,()]*?\b{name}\s*=\s*([^,;)\s]+)", text)
+        if len(found) != 1:
+            raise MeasureError(f"{path}: {len(found)} definitions of parameter {name}, not one")
+        if not re.fullmatch(r"[0-9]+", found[0]) or int(found[0]) < 1:
+            raise MeasureError(f"{path}: {name} = {found[0]} is not a count of cycles")
+        counts[name] = int(found[0])
+    return counts
 
 
 def first_fall(edges, after):
@@ -22,15 +51,16 @@ def first_fall(edges, after):
     return None
 
 
-def measure(directory):
+def measure(directory, controller=None):
+    counts = wake_counts(CONTROLLER if controller is None else controller)
     path = Path(directory) / "wake.txt"
     data = wave.read(path, scale="time")
     data.require("vdd", "pd", "rst", "quarter", "outp", "outn", "vocm", "srcp", "srcn")
     with wave.about(path):
-        return measure_wave(data)
+        return measure_wave(data, counts)
 
 
-def measure_wave(data):
+def measure_wave(data, counts):
     time = data.scale
     outp, outn, vocm = data["outp"], data["outn"], data["vocm"]
     vod, vsd = step.differential(data)
@@ -45,15 +75,29 @@ def measure_wave(data):
         raise MeasureError("missing event: no rst fall after pd fall")
 
     # wake time against the outputs just before the reset release
+    held_at = release.start - HOLD_LEAD
+    if held_at <= wake.time:
+        raise MeasureError("rst falls too soon after pd falls")
     settle = 0.0
     for output in (outp, outn):
-        held = float(np.interp(release.start, time, output))
+        held = float(np.interp(held_at, time, output))
         settle = max(settle, step.settle_time(
-            time, output, wake.time, release.start, held, WAKE_BAND))
+            time, output, wake.time, held_at, held, WAKE_BAND))
 
-    held_cm = np.interp(release.start, time, ocm - vocm)
-    if settle >= release.start - wake.time or abs(held_cm) > WOKEN_CM:
+    held_cm = np.interp(held_at, time, ocm - vocm)
+    settled = settle < held_at - wake.time and abs(held_cm) <= WOKEN_CM
+    if not settled:
         settle = release.time - wake.time
+
+    # the controller's count for the rate held through the wake
+    supply = np.interp(release.time, time, data["vdd"])
+    quarter = np.interp(release.time, time, data["quarter"]) > supply / 2
+    count = counts["WAKE_QUARTER" if quarter else "WAKE_FULL"]
+    margin = count * CLOCK - settle
+    if not settled and margin >= 0:
+        raise MeasureError(
+            f"outputs not settled within the reset window of {settle * 1e9:.0f} ns, "
+            f"which the count of {count} cycles does not cover")
 
     # output common mode before the release and at the end of the run
     held_error = abs(held_cm)
@@ -76,11 +120,17 @@ def measure_wave(data):
         "wake_ns": settle * 1e9,
         "ocm_err_mv": max(held_error, end_error) * 1e3,
         "wake_err_pct": max(errors),
+        "count_margin_ns": margin * 1e9,
     }
 
 
 def main(argv=None):
-    return wave.main("meas.wake", measure, argv)
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m meas.wake DIR [CONTROLLER.sv]", file=sys.stderr)
+        return 2
+    controller = argv[1] if len(argv) == 2 else None
+    return wave.main("meas.wake", lambda directory: measure(directory, controller), argv[:1])
 
 
 if __name__ == "__main__":

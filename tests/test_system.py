@@ -17,11 +17,13 @@ VDD = synthetic.VDD
 STEPS = [(620, 0.4), (890, 0.0), (990, -0.4), (1760, 0.0), (1960, 0.4), (2980, 0.0), (3180, -0.4)]
 RELEASES = [600, 970, 1940, 3160]
 RESETS = [870, 1740, 2960]
-WAKE, CHANGE, SLEEP = 200, 1240, 4180
+# the rate changes during the third reset, as the controller holds rst through its count
+WAKE, CHANGE, SLEEP = 200, 1750, 4180
+READY = [(450, 1), (CHANGE, 0), (1900, 1), (SLEEP, 0)]
 
 
 def system_run(path, residues=None, tau=10 * NS, gain=2.0, rate_shift=0.0, drop=(),
-               reset_steps=False, change_at=CHANGE):
+               reset_steps=False, change_at=CHANGE, ready_edges=READY):
     """Whole-circuit run with known settled errors.
 
     residues maps (rate, rising) to the error of that step as a share of its
@@ -48,6 +50,7 @@ def system_run(path, residues=None, tau=10 * NS, gain=2.0, rate_shift=0.0, drop=
     pd = np.minimum(vdd, synthetic.ramp(time, pd_edges, VDD))
     rst = np.minimum(vdd, synthetic.ramp(time, rst_edges, VDD))
     quarter = synthetic.ramp(time, change, 0.0)
+    ready = synthetic.ramp(time, [(at * NS, level * VDD) for at, level in ready_edges], 0.0)
     vsd = synthetic.ramp(time, [(at * NS, value) for at, value in steps], 0.0)
 
     # differential output: gain times the source change since the last release
@@ -81,7 +84,7 @@ def system_run(path, residues=None, tau=10 * NS, gain=2.0, rate_shift=0.0, drop=
 
     ocm = 0.9 * vdd / VDD
     wave.write(path, {
-        "time": time, "vdd": vdd, "pd": pd, "rst": rst, "quarter": quarter,
+        "time": time, "vdd": vdd, "pd": pd, "rst": rst, "quarter": quarter, "ready": ready,
         "outp": ocm + vod / 2, "outn": ocm - vod / 2, "vocm": ocm,
         "srcp": (1.0 + vsd / 2) * vdd / VDD, "srcn": (1.0 - vsd / 2) * vdd / VDD,
     })
@@ -119,23 +122,20 @@ def test_inverted_output_fails(tmp_path):
     assert system.measure(tmp_path)["err_pct"] == pytest.approx(200, abs=0.1)
 
 
-@pytest.mark.parametrize("shift, expected", [(0.004, 0.5), (-0.008, 1.0)])
-def test_sample_held_through_rate_change(tmp_path, shift, expected):
-    system_run(tmp_path / "system.txt", rate_shift=shift)
-    figures = system.measure(tmp_path)
-    assert figures["rate_err_pct"] == pytest.approx(expected, abs=0.01)
-    assert figures["err_pct"] == pytest.approx(0, abs=0.01)
+def test_rate_change_while_running_is_a_window_edge(tmp_path):
+    # the sample held through the change still reads its own error
+    system_run(tmp_path / "system.txt", change_at=1240, rate_shift=0.004,
+               ready_edges=[(450, 1), (SLEEP, 0)])
+    assert system.measure(tmp_path)["err_pct"] == pytest.approx(0, abs=0.01)
 
 
-def test_rate_change_during_reset_fails(tmp_path):
-    system_run(tmp_path / "system.txt", change_at=1800)
-    with pytest.raises(wave.MeasureError, match="no rate change while running"):
-        system.measure(tmp_path)
-
-
-def test_rate_change_before_any_step_fails(tmp_path):
-    system_run(tmp_path / "system.txt", change_at=610)
-    with pytest.raises(wave.MeasureError, match="before any large step"):
+@pytest.mark.parametrize("ready_edges, at", [
+    ([(650, 1), (SLEEP, 0)], 600),
+    ([(450, 1), (CHANGE, 0), (2000, 1), (SLEEP, 0)], 1940),
+])
+def test_sample_released_before_ready_fails(tmp_path, ready_edges, at):
+    system_run(tmp_path / "system.txt", ready_edges=ready_edges)
+    with pytest.raises(wave.MeasureError, match=f"released at {at}.* while ready is low"):
         system.measure(tmp_path)
 
 
@@ -190,6 +190,6 @@ def test_command_line(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["err_pct", "err_full_pct", "err_quarter_pct", "rate_err_pct",
+    assert list(figures) == ["err_pct", "err_full_pct", "err_quarter_pct",
                              "settle_full_ns", "settle_quarter_ns"]
     assert float(figures["err_pct"]) == pytest.approx(0.4, abs=0.005)

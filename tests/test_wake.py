@@ -8,7 +8,20 @@ import synthetic
 from meas import wake, wave
 
 ROOT = Path(__file__).resolve().parents[1]
+COUNTS = Path(__file__).resolve().parent / "cases" / "ilmota_ctrl_counts.sv"
 NS = 1e-9
+
+
+@pytest.fixture(autouse=True)
+def case_counts(monkeypatch):
+    # WAKE_FULL = 15 and WAKE_QUARTER = 19 cycles, 300 and 380 ns
+    monkeypatch.setattr(wake, "CONTROLLER", COUNTS)
+
+
+def controller(tmp_path, text):
+    path = tmp_path / "ilmota_ctrl.sv"
+    path.write_text(text)
+    return path
 
 
 @pytest.mark.parametrize("tau_p, tau_n", [(15 * NS, 25 * NS), (30 * NS, 10 * NS)])
@@ -18,6 +31,63 @@ def test_known_wake(tmp_path, tau_p, tau_n):
     assert figures["wake_ns"] == pytest.approx(expected / NS, abs=0.05)
     assert figures["ocm_err_mv"] == pytest.approx(12, abs=0.01)
     assert figures["wake_err_pct"] == pytest.approx(0.25, abs=0.01)
+    assert figures["count_margin_ns"] == pytest.approx(300 - expected / NS, abs=0.05)
+
+
+def test_counts_from_the_controller():
+    assert wake.wake_counts(COUNTS) == {"WAKE_FULL": 15, "WAKE_QUARTER": 19}
+
+
+def test_quarter_rate_takes_its_own_count(tmp_path):
+    # quarter held high through the wake, falling after the step
+    expected = synthetic.wake_run(tmp_path / "wake.txt")
+    data = wave.read(tmp_path / "wake.txt")
+    columns = {name: data[name] for name in data.names}
+    columns["quarter"] = data["vdd"] - data["quarter"]
+    wave.write(tmp_path / "wake.txt", columns)
+    figures = wake.measure(tmp_path)
+    assert figures["count_margin_ns"] == pytest.approx(380 - expected / NS, abs=0.05)
+
+
+def test_unsettled_wake_reads_a_negative_margin(tmp_path):
+    synthetic.wake_run(tmp_path / "wake.txt", tau_n=100 * NS)
+    path = controller(tmp_path, "parameter int WAKE_FULL = 12, parameter int WAKE_QUARTER = 40")
+    assert wake.measure(tmp_path, path)["count_margin_ns"] == pytest.approx(240 - 400, abs=0.01)
+
+
+def test_unsettled_wake_inside_the_count_fails(tmp_path):
+    # the window of 400 ns is not a wake time, so a count of 500 ns has no margin to read
+    synthetic.wake_run(tmp_path / "wake.txt", tau_n=100 * NS)
+    path = controller(tmp_path, "parameter int WAKE_FULL = 25, parameter int WAKE_QUARTER = 63")
+    with pytest.raises(wave.MeasureError, match="not settled within the reset window"):
+        wake.measure(tmp_path, path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("parameter int WAKE_QUARTER = 63", "0 definitions of parameter WAKE_FULL"),
+    ("parameter int WAKE_FULL = 25, parameter int WAKE_QUARTER = 2x5", "2x5 is not a count"),
+    ("parameter int WAKE_FULL = 25, parameter int WAKE_QUARTER = 0", "0 is not a count"),
+    ("parameter int WAKE_FULL = -25, parameter int WAKE_QUARTER = 63", "-25 is not a count"),
+    ("parameter int WAKE_FULL = 25; parameter int WAKE_FULL = 30; parameter int WAKE_QUARTER = 63",
+     "2 definitions of parameter WAKE_FULL"),
+    ("// parameter int WAKE_FULL = 25\nparameter int WAKE_QUARTER = 63", "0 definitions"),
+])
+def test_garbled_counts_fail(tmp_path, capsys, text, message):
+    synthetic.wake_run(tmp_path / "wake.txt")
+    path = controller(tmp_path, text)
+    with pytest.raises(wave.MeasureError, match=message):
+        wake.measure(tmp_path, path)
+    assert wake.main([str(tmp_path), str(path)]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_missing_controller_fails(tmp_path, capsys):
+    synthetic.wake_run(tmp_path / "wake.txt")
+    missing = tmp_path / "rtl" / "ilmota_ctrl.sv"
+    with pytest.raises(wave.MeasureError, match="no such file"):
+        wake.measure(tmp_path, missing)
+    assert wake.main([str(tmp_path), str(missing)]) == 1
+    assert "no such file" in capsys.readouterr().err
 
 
 def test_common_mode_before_release(tmp_path):
@@ -59,12 +129,13 @@ def test_missing_event_fails(tmp_path, capsys, drop, message):
 
 def test_command_line(tmp_path):
     expected = synthetic.wake_run(tmp_path / "wake.txt")
-    result = subprocess.run([sys.executable, "-m", "meas.wake", str(tmp_path)], cwd=ROOT,
-                            capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "meas.wake", str(tmp_path), str(COUNTS)],
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["wake_ns", "ocm_err_mv", "wake_err_pct"]
+    assert list(figures) == ["wake_ns", "ocm_err_mv", "wake_err_pct", "count_margin_ns"]
     assert float(figures["wake_ns"]) == pytest.approx(expected / NS, abs=0.05)
+    assert float(figures["count_margin_ns"]) == pytest.approx(300 - expected / NS, abs=0.05)
 
 
 def test_missing_column_fails(tmp_path, capsys):

@@ -134,7 +134,8 @@ def source(netlists):
         raise RecordError("no figures, so no netlist to name")
     drawn = drawn_cells()
     if not drawn:
-        return "the schematic (the xschem netlists with junction areas and estimated wire loads)"
+        return ("the schematic (the xschem netlists with junction areas, and estimated wire loads "
+                "on the bias lines only: the core's wiring comes from its extraction)")
     return (f"the extracted layout of {', '.join(drawn)} (Magic, capacitance only) with the rest "
             "as schematic (the bias's xschem netlist with junction areas and estimated wire loads)")
 

@@ -256,8 +256,9 @@ the common mode (0.9 V each) and at a full-scale step (0.5 and 1.3 V, vod =
 A margin below {FLAG_MV} mV is shown in bold and listed at the end. VDSAT is
 BSIM4's own figure from the device models.
 
-The figures come from the schematic (the xschem netlists with junction areas
-and estimated wire loads), simulated in ngspice 45 by ``signoff sim`` on
+The figures come from the schematic (the xschem netlists with junction areas,
+and estimated wire loads on the bias lines only, since the core's wiring comes
+from its extraction), simulated in ngspice 45 by ``signoff sim`` on
 {date}, {state}. The command was ``make saturation``, which runs::
 
     signoff {' '.join(map(str, command))}

@@ -1,0 +1,57 @@
+* ilmota supply-ramp bench: the controller's netlist drives pd, quarter and rst
+.include ../spice/ilmota.spice
+.include network.spice
+.include ../build/flow/ilmota_ctrl.spice
+.param vdd=1.8 quarter=0
+
+* A 1 us supply ramp with the controller in reset and on requested from the start.
+* The user's per-sample reset stays low, so only the controller holds rst high while
+* the OTA wakes. The clock starts with the supply up, as a system's clock source
+* would. The run ends 1.2 us (full-rate) or 1.6 us (quarter-rate) after the reset
+* release, which leaves room for the synchroniser, the rate's count and 300 ns
+* after ready.
+.param t_ramp=1u
+.param t_por={t_ramp + 100n}
+.param t_end={t_por + 1.2u + quarter*0.4u}
+
+* supply and references
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vgen vgen 0 pwl(0 0 {t_ramp} {vdd})
+vvocm vocm_src 0 pwl(0 0 {t_ramp} 0.9)
+rvocm vocm_src vocm 1k
+vvcmi vcmi 0 pwl(0 0 {t_ramp} 1.0)
+vsrcp srcp 0 pwl(0 0 {t_ramp} 1.0)
+vsrcn srcn 0 pwl(0 0 {t_ramp} 1.0)
+rsrcp srcp netp 200
+rsrcn srcn netn 200
+
+* controller inputs at the supply's level, 1 ns edges, 200 Ohm each; a 50 MHz clock
+vclk clk_unit 0 pulse(0 1 {t_ramp + 10n} 1n 1n 9n 20n)
+bclk clk_src 0 v = v(vdd) * v(clk_unit)
+rclk clk_src clk 200
+vrstn rstn_unit 0 pwl(0 0 {t_por - 0.5n} 0 {t_por + 0.5n} 1)
+brstn rstn_src 0 v = v(vdd) * v(rstn_unit)
+rrstn rstn_src rst_n 200
+ben en_src 0 v = v(vdd)
+ren en_src en 200
+brate rate_src 0 v = {quarter} * v(vdd)
+rrate rate_src rate 200
+rsample sample_rst 0 200
+
+xref vdd vgen 0 ibias pd benchref
+xctrl vdd 0 clk rst_n en rate sample_rst pd quarter rst ready ilmota_ctrl
+xnet vdd 0 netp netn inp inn outp outn vcmi rst network
+xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
+
+* The standard cells' flops miscount above a 0.3 ns time step (a 40-cycle count
+* read 48 cycles at 0.5 ns and 1 ns), so the step is held at 0.25 ns.
+.tran 0.25n {t_end} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+wrdata ramp.txt v(vdd) v(rst_n) v(pd) v(rst) v(quarter) v(ready) v(outp) v(outn) v(vocm)
+.endc
+.end

@@ -1,0 +1,97 @@
+* ilmota model fit: broken-loop DM gain, CM loop gain, gate current and open-loop slew
+* model/fit.py fills in the @...@ paths and runs this in the bench's folder
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/bench/network.spice
+
+* slew: the drive's step and its window, filled in for the rate
+.param tstep=@SLEW_START@ tw=@SLEW_WINDOW@
+
+* supplies and pins as in the loop bench (200 Ohm sources, 1 kOhm on vocm), reset open
+vdd vdd 0 {vdd}
+vgen vgen 0 {vdd}
+vpd pd 0 0
+vquarter quarter 0 {quarter*vdd}
+vrst rst 0 0
+vvocm vocm_src 0 0.9
+rvocm vocm_src vocm 1k
+vvcmi vcmi 0 1.0
+vsrcp srcp_src 0 0.9
+vsrcn srcn_src 0 0.9
+rsrcp srcp_src srcp 200
+rsrcn srcn_src srcn 200
+
+xref vdd vgen 0 ibias pd benchref
+xnet vdd 0 srcp srcn ninp ninn outp outn vcmi rst network
+
+* DC loop, open at every frequency of the sweeps and for the length of the transient:
+* DC copies of the outputs through 1 TH set the gates and the network's input nodes,
+* which holds the input common mode at vcmi and closes the DM loop with unity gain
+lqp outp oqp 1T
+lqn outn oqn 1T
+cqp oqp 0 1
+cqn oqn 0 1
+bdcp dcp 0 v = v(vcmi) + 0.5*(v(oqn) - v(oqp))
+bdcn dcn 0 v = v(vcmi) + 0.5*(v(oqp) - v(oqn))
+ldcp dcp ninp 1T
+ldcn dcn ninn 1T
+
+* DM drive in series with the gates: AC for the gain, a +-0.5 V step and back for the
+* slew. The network's input nodes keep Cs and Cf, so the outputs see the network's load.
+* A drive through 1 F caps, as in the loop bench, stalled the transient at the edge.
+vgp inp dcp dc 0 ac 0.5 pwl(0 0 {tstep} 0 {tstep+0.1n} 0.25 {tstep+tw} 0.25 {tstep+tw+0.1n} -0.25)
+vgn inn dcn dc 0 ac 0.5 180 pwl(0 0 {tstep} 0 {tstep+0.1n} -0.25 {tstep+tw} -0.25 {tstep+tw+0.1n} 0.25)
+
+* CM loop broken between sense (driving) and sensg (driven) by a series source, closed
+* at DC and in the transient
+vcm sensg sense dc 0 ac 0
+
+xbias vdd 0 ibias pd quarter vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_bias
+xcore vdd 0 inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_core
+
+.nodeset v(inp)=1.0 v(inn)=1.0 v(ninp)=1.0 v(ninn)=1.0 v(outp)=0.9 v(outn)=0.9
++ v(sense)=0.9 v(sensg)=0.9
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+* supply current of the amplifier alone (the reference mirror's 10 uA comes from vdd too)
+op
+let index = 0
+setscale index
+let idd = -i(vdd)
+let ocm = (v(outp) + v(outn))/2
+wrdata fit_op.txt idd ocm
+
+* DM: vod and vid with the loop broken at the gates, and the current into one gate
+ac dec 20 10 3g
+let re_vod = real(v(outp) - v(outn))
+let im_vod = imag(v(outp) - v(outn))
+let re_vid = real(v(inp) - v(inn))
+let im_vid = imag(v(inp) - v(inn))
+let re_ig = real(-i(vgp))
+let im_ig = imag(-i(vgp))
+let re_vg = real(v(inp))
+let im_vg = imag(v(inp))
+wrdata fit_dm.txt re_vod im_vod re_vid im_vid re_ig im_ig re_vg im_vg
+
+* CM: sense against sensg with the input common mode held by the gates' drive
+alter vgp acmag=0
+alter vgn acmag=0
+alter vcm acmag=1
+ac dec 20 10 3g
+let re_sense = real(v(sense))
+let im_sense = imag(v(sense))
+let re_sensg = real(v(sensg))
+let im_sensg = imag(v(sensg))
+wrdata fit_cm.txt re_sense im_sense re_sensg im_sensg
+
+* slew: the gates step by +-0.5 V DM and back, with the DC loop frozen
+tran @SLEW_STEP@ @SLEW_STOP@
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+wrdata fit_slew.txt vod vid
+.endc
+.end

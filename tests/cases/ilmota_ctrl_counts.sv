@@ -1,0 +1,9 @@
+// Wake counts for the wake measurement's tests, in the controller's form
+module ilmota_ctrl #(
+    // parameter int WAKE_FULL = 99
+    parameter int WAKE_FULL = 15,
+    parameter int WAKE_QUARTER = 19  /* WAKE_QUARTER = 98 */
+) (
+    input  logic clk
+);
+endmodule

@@ -6,7 +6,11 @@ signal ahead of the ADC in an optical-link receiver's monitor path, as a
 gain-of-two switched-capacitor stage, with a 60 MHz unity-gain frequency from
 1.62 V. A pin selects full-rate or quarter-rate (a quarter of the current), a
 power-down pin turns everything off with every node at a rail, and a reset pin
-equalises the OTA while the sampling network resets.
+equalises the OTA while the sampling network resets. A small controller,
+ilmota_ctrl (SystemVerilog, taken through the kit's stock OpenROAD flow on
+sky130hd), sequences those pins from a 50 MHz clock, and a Verilog-A model
+stands in for the transistors in system simulations. The datasheet
+(`doc/datasheet.rst`) describes the block to its users.
 
 The OTA is four identical slices on shared first-stage and output nodes.
 Quarter-rate keeps slice 0 and cuts the other three off with the switches that
@@ -47,6 +51,25 @@ shared devices) is drawn in Magic; the bias distribution stays a schematic.
 | pd | input | 1 = power-down |
 | quarter | input | 1 = quarter-rate |
 | rst | input | 1 = equalise o1p/o1n and outp/outn; must stay high from pd release until the OTA has settled |
+
+The controller drives pd, quarter and rst:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | 50 MHz clock |
+| rst_n | input | controller reset, active low, asynchronous: powers the OTA down and holds rst high |
+| en, rate | input | 1 = OTA on, 1 = quarter-rate requested; asynchronous, each through two flops |
+| sample_rst | input | the system's per-sample reset, passed to rst while ready |
+| pd, quarter, rst | output | to the OTA |
+| ready | output | 1 once the OTA has settled after a wake or a rate change |
+
+pd rises at once when en falls or rst_n is low and falls on a clock edge once
+en has passed its synchroniser. From its own reset, from pd's release and from
+every rate change the controller holds rst high and counts the rate's wake
+time (40 cycles full-rate, 54 quarter-rate: the slowest corner's measured wake
+plus 25 %), then raises ready. ready falls at once when the rate input differs
+from the applied rate, and a flop set by any pd assertion, however short,
+holds it low and restarts the count.
 
 ## Results
 
@@ -139,19 +162,23 @@ share. The system bench alone, the whole circuit at tt, took 4 min 21 s
 
 ## Running it
 
-On a fresh machine of this kind (ngspice 45, xschem, the sky130A kit under
-`$PDK_ROOT` and the `signoff` command are part of it), from the repository:
+On a fresh machine of this kind (ngspice 45, xschem, Magic, netgen, KLayout,
+OpenVAF, Icarus Verilog, the OpenROAD flow under `$FLOW_HOME`, the sky130A kit
+under `$PDK_ROOT` and the `signoff` command are part of it), from the
+repository:
 
     bash .ci/run
 
 installs the Python packages into `.venv`, builds everything from source (xschem
-netlists, gm/ID tables, the core's GDS from its Magic script) and runs the test
-command, `make check`: pytest, then `signoff run` whole on each configuration
-in `signoff/`: `ilmota.toml` (kind models: every row of the specification, with
-the core extracted and the bias as schematic) and `ilmota_core.toml` (kind
-analog: the drawn core's DRC, LVS, extraction and its row `ugf_core`). The main job at typical,
-the whole circuit through wake-up, steps in both ranges, a rate change and
-power-down, is
+netlists, gm/ID tables, the core's GDS from its Magic script, the model's
+compiled form, the controller through the stock flow and its routed netlist
+as standard-cell SPICE) and runs the test command, `make check`: pytest, then
+`signoff run` whole on each configuration in `signoff/`: `ilmota.toml` (kind
+models: every row of the specification, with the core extracted and the bias
+as schematic) and `ilmota_core.toml` (kind analog: the drawn core's DRC, LVS,
+extraction and its row `ugf_core`), side by side. The main job at typical,
+the whole circuit with the controller's netlist through a supply ramp,
+wake-up, steps in both ranges, a rate change and power-down, is
 
     make tt
 
@@ -164,7 +191,10 @@ crossings` (the loop and step benches at the crossings of the specification's
 ranges, record "Crossings of the corners") and `make yield` (200 mismatch
 samples per rate at 1.62 V, slow, -40 C, record "Mismatch yield"). `make
 layout` writes the GDS under `build/layout/`, and
-`$PYTHON_EXE layout/plot_layout.py` draws the picture above from it.
+`$PYTHON_EXE layout/plot_layout.py` draws the picture above from it. After a
+whole run, `python3 doc/plot_datasheet.py build/signoff/ilmota/spec "RUN"`
+draws the datasheet's curves from the run's own data, and `python3
+doc/results_table.py` (with `--rst` for the datasheet) prints its table.
 
 `signoff` is a required tool: it is the project's sign-off. Its last line is
 the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
@@ -177,12 +207,16 @@ that everything that failed stands in `signoff/pending`, which CI prints.
 | xschem/ | leaf schematics ilmota_slice and ilmota_bias (written by `make_schematics.py` from its device tables), netlist script |
 | spice/ | ilmota_core (hand-written SPICE above the slices) and the top, ilmota |
 | layout/ | Magic script that draws ilmota_core with the kit's device generators, and the picture script |
-| bench/ | ngspice decks: network, loop (and loop_core for the drawn core), step, step_mc, mc, power, ranges, noise, wake, system, pdfloat, saturation |
-| meas/ | Python: gm/ID tables and look-up, loop gain (Tian), settling, wake, mismatch, power-down and system figures |
+| rtl/ | the controller, ilmota_ctrl (SystemVerilog) |
+| flow/ | the controller's stock-flow configuration, constraints, the flow script (bench ctrl_flow) and the netlist-to-SPICE script |
+| model/ | the Verilog-A model and its command bench (fit at the corner, then compare with the transistors) |
+| bench/ | ngspice decks: network, loop (and loop_core for the drawn core), step, step_mc, mc, power, ranges, noise, wake, ramp, system, pdfloat, saturation |
+| tb/ | the controller's benches: ctrl_sim (RTL in Icarus through d_cosim around the model) and ctrl_reset |
+| meas/ | Python: gm/ID tables and look-up, loop gain (Tian), settling, wake, mismatch, power-down, supply-ramp and system figures |
 | tools/ | scripts of the records outside CI (saturation, crossings, yield) |
 | tests/ | pytest; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | configuration, the locked copy of the specification's limits, open items |
-| doc/ | design review table, notes on design failures, the records, the layout picture |
+| doc/ | datasheet and its plot and table scripts, design review table, notes on design failures, the records, the layout picture |
 
 ## Design notes
 
