@@ -24,6 +24,11 @@ def flow_environment():
         if not os.environ.get(name):
             raise FlowError(f"{name} is not set")
     environment = dict(os.environ, FLOW_ROOT=str(ROOT), TMPDIR="/tmp")
+
+    # Under a parallel make the flow would inherit the job server, and its own
+    # Makefile then loses the floorplan's SDC between steps.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+        environment.pop(name, None)
     return environment
 
 
