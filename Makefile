@@ -4,7 +4,9 @@ SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists tables layout model ctrl test signoff check tt clean
 
-all: netlists tables layout model ctrl
+# the build's independent parts side by side (the controller's flow takes a minute)
+all:
+	$(MAKE) -j4 netlists tables layout model ctrl
 
 netlists:
 	bash xschem/netlist.sh build/xschem

@@ -29,7 +29,8 @@ xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 srcp srcn inp inn outp outn vcmi rst network
 xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
 
-.tran 0.5n {t_end} {t_end - 2n} 0.5n
+* nothing here needs fine steps: the figure is the nodes' levels long after the edge
+.tran 0.5n {t_end} {t_end - 2n} 2n
 
 .control
 set filetype=ascii

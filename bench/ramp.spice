@@ -7,12 +7,12 @@
 * A 1 us supply ramp with the controller in reset and on requested from the start.
 * The user's per-sample reset stays low, so only the controller holds rst high while
 * the OTA wakes. The clock starts with the supply up, as a system's clock source
-* would. The run ends 1.2 us (full-rate) or 1.6 us (quarter-rate) after the reset
-* release, which leaves room for the synchroniser, the rate's count and 300 ns
+* would. The run ends 1.12 us (full-rate) or 1.52 us (quarter-rate) after the reset
+* release, which leaves room for the synchroniser, the rate's count and 250 ns
 * after ready.
 .param t_ramp=1u
 .param t_por={t_ramp + 100n}
-.param t_end={t_por + 1.2u + quarter*0.4u}
+.param t_end={t_por + 1.12u + quarter*0.4u}
 
 * supply and references
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})

@@ -38,8 +38,8 @@ xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 cinp cinn inp inn outp outn vcmi rst network
 xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst ilmota
 
-* the time step scales with the rate's windows: 0.2 ns full-rate, 0.8 ns quarter-rate
-.tran {0.2n*k} {tend}
+* time step 0.4 ns full-rate and 0.8 ns quarter-rate, about 1 % of the settling times
+.tran {0.4n*(1 + quarter)} {tend}
 
 .control
 set wr_singlescale

@@ -32,7 +32,8 @@ xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 cinp cinn inp inn outp outn vcmi rst network
 @DUT@
 
-.tran 0.2n {tend}
+* time step 0.2 ns full-rate and 0.8 ns quarter-rate, the same for model and transistors
+.tran {0.2n*k} {tend}
 
 .control
 @PRE@
