@@ -92,13 +92,17 @@ let vid = v(inp) - v(inn)
 let ocm = (v(outp) + v(outn))/2
 wrdata mc_op.txt vid ocm v(vocm)
 
-* vod/vid at the gates with the loop closed, for comparison with the broken loop
-ac dec $ppd 1 3g
-let re_vod = real(v(outp) - v(outn))
-let im_vod = imag(v(outp) - v(outn))
-let re_vid = real(v(inp) - v(inn))
-let im_vid = imag(v(inp) - v(inn))
-wrdata loop_closed.txt re_vod im_vod re_vid im_vid
+* vod/vid at the gates with the loop closed, for comparison with the broken loop.
+* The mismatch bench reads no closed-loop figure and skips it, since each sweep
+* costs an operating point.
+if $?skip_closed = 0
+  ac dec $ppd 1 3g
+  let re_vod = real(v(outp) - v(outn))
+  let im_vod = imag(v(outp) - v(outn))
+  let re_vid = real(v(inp) - v(inn))
+  let im_vid = imag(v(inp) - v(inn))
+  wrdata loop_closed.txt re_vod im_vod re_vid im_vid
+end
 
 * DM loop, voltage then current injection
 alter vsrcp acmag=0
@@ -108,6 +112,7 @@ alter vtn acmag=1
 alter vtn acphase=180
 ac dec $ppd 1 3g
 let vx_dm = (v(inp) - v(inn))/2
+set dm_plot = $curplot
 alter vtp acmag=0
 alter vtn acmag=0
 alter itp acmag=1
@@ -115,8 +120,8 @@ alter itn acmag=1
 alter itn acphase=180
 ac dec $ppd 1 3g
 let ip_dm = (i(vtp) - i(vtn))/2
-let re_vx = real(ac2.vx_dm)
-let im_vx = imag(ac2.vx_dm)
+let re_vx = real({$dm_plot}.vx_dm)
+let im_vx = imag({$dm_plot}.vx_dm)
 let re_ip = real(ip_dm)
 let im_ip = imag(ip_dm)
 wrdata loop_dm.txt re_vx im_vx re_ip im_ip
@@ -127,12 +132,13 @@ alter itn acmag=0
 alter vtc acmag=1
 ac dec $ppd 1 3g
 let vx_cm = v(sensg)
+set cm_plot = $curplot
 alter vtc acmag=0
 alter itc acmag=1
 ac dec $ppd 1 3g
 let ip_cm = i(vtc)
-let re_vx = real(ac4.vx_cm)
-let im_vx = imag(ac4.vx_cm)
+let re_vx = real({$cm_plot}.vx_cm)
+let im_vx = imag({$cm_plot}.vx_cm)
 let re_ip = real(ip_cm)
 let im_ip = imag(ip_cm)
 wrdata loop_cm.txt re_vx im_vx re_ip im_ip
@@ -144,12 +150,13 @@ alter itc acmag=0
 alter vtc acmag=1
 ac dec $ppd 1 3g
 let vx_cmh = v(sensg)
+set cmh_plot = $curplot
 alter vtc acmag=0
 alter itc acmag=1
 ac dec $ppd 1 3g
 let ip_cmh = i(vtc)
-let re_vx = real(ac6.vx_cmh)
-let im_vx = imag(ac6.vx_cmh)
+let re_vx = real({$cmh_plot}.vx_cmh)
+let im_vx = imag({$cmh_plot}.vx_cmh)
 let re_ip = real(ip_cmh)
 let im_ip = imag(ip_cmh)
 wrdata loop_cmh.txt re_vx im_vx re_ip im_ip
@@ -173,6 +180,7 @@ let vod_a = v(outp) - v(outn)
 let vid_a = v(inp) - v(inn)
 let ig_a = (i(vgn) - i(vgp))/2
 let vn_a = v(ninp) - v(ninn)
+set drive_plot = $curplot
 alter vgp acmag=0
 alter vgn acmag=0
 alter ixp acmag=1
@@ -181,14 +189,14 @@ alter ixn acphase=180
 ac dec $ppd 1 3g
 let vod_b = v(outp) - v(outn)
 let vn_b = v(ninp) - v(ninn)
-let re_vod = real(ac8.vod_a)
-let im_vod = imag(ac8.vod_a)
-let re_vid = real(ac8.vid_a)
-let im_vid = imag(ac8.vid_a)
-let re_ig = real(ac8.ig_a)
-let im_ig = imag(ac8.ig_a)
-let re_vn = real(ac8.vn_a)
-let im_vn = imag(ac8.vn_a)
+let re_vod = real({$drive_plot}.vod_a)
+let im_vod = imag({$drive_plot}.vod_a)
+let re_vid = real({$drive_plot}.vid_a)
+let im_vid = imag({$drive_plot}.vid_a)
+let re_ig = real({$drive_plot}.ig_a)
+let im_ig = imag({$drive_plot}.ig_a)
+let re_vn = real({$drive_plot}.vn_a)
+let im_vn = imag({$drive_plot}.vn_a)
 let re_vod_inj = real(vod_b)
 let im_vod_inj = imag(vod_b)
 let re_vn_inj = real(vn_b)

@@ -113,3 +113,9 @@ ff_hot   384.1       115.9         519.1       740.9         19.2, 15.5
 The slowest corner is ss_cold at both rates. With 25 % margin the counts
 come to 629.7 x 1.25 / 20 ns = 39.4, so 40 cycles full-rate, and
 852.2 x 1.25 / 20 ns = 53.3, so 54 cycles quarter-rate.
+
+The controller's RTL now holds these counts, and the whole run's row
+``wake_ready`` reads its least margin at ss_cold: 170 ns full-rate and
+228 ns quarter-rate. With the quarter-rate window at 1.5 us (shortened for
+CI time once the counts were known), the wake bench reads the same wake
+times at ss_cold (629.9 and 852.1 ns).

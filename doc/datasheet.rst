@@ -1,0 +1,607 @@
+ilmota datasheet
+================
+
+ilmota is a fully differential two-stage operational transconductance
+amplifier with continuous-time common-mode feedback, a hard IP block on SKY130
+(1.8 V devices). It is the sampling buffer ahead of an ADC: in a
+gain-of-two switched-capacitor stage it holds a unity-gain frequency of at
+least 60 MHz from a 1.62 V supply. A pin selects full-rate or quarter-rate,
+which runs the amplifier on a quarter of its current for a quarter of the
+bandwidth. A small controller, ilmota_ctrl, sequences power-down, wake-up,
+rate changes and the amplifier's reset from a 50 MHz clock, and tells the
+system when the amplifier is ready.
+
+The amplifier is built from four identical slices that share the
+first-stage and output nodes. Each slice is a folded cascode with an NMOS
+input pair, a common-source output stage with Miller compensation
+(cap_mim_m3_1 with a res_high_po nulling resistor), and its own CMFB error
+amplifier, which compares the outputs' midpoint, sensed through res_high_po
+resistors, with vocm. Quarter-rate keeps slice 0 and turns the other three
+off with the switches that power-down uses, so every enabled device keeps its
+operating point and every stage's transconductance scales by exactly four.
+
+Block diagram
+-------------
+
+::
+
+          vdd  ibias (10 uA)   pd   quarter  rst         clk rst_n en rate sample_rst
+           |        |           ^      ^      ^            |    |    |   |     |
+           |        |           +------+------+----+  +----v----v----v---v-----v----+
+           |        |                              +--| ilmota_ctrl (sky130hd)       |
+           |        |                                 |  synchronisers, wake count,  |
+           |        |                                 |  sticky pd flop              |--> ready
+           |        |                                 +------------------------------+
+   +-------v--------v-------------------------------+
+   | ilmota_bias: reference, slice enables en0..3,   |
+   |  four sliced branches of cascoded replicas      |
+   +----+--------------------------------------+----+
+        | vbn vbnc vbp vbpc vbpo vbt           | en, enb
+   +----v--------------------------------------v--------------+
+   | ilmota_core: 4 x ilmota_slice on shared o1p/o1n, outp/n  |
+   |   slice: NMOS pair, folded cascode, CS output stage,     |
+   |          CMFB error amplifier, pass and pull switches    |
+   |   shared: Cc + Rz per side, CM sense 2 x 60 kOhm with    |
+   |          bypass caps, reset equalisers                   |
+ inp, inn ->                vocm ->                 -> outp, outn
+   +----------------------------------------------------------+
+
+Pins
+----
+
+.. list-table:: Amplifier (ilmota)
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - Inputs. The network's reset sets their common mode to 1.0 V.
+   * - outp, outn
+     - output
+     - Common mode 0.9 V (vocm); each output swings 0.5 to 1.3 V for a
+       0.8 V differential step.
+   * - vocm
+     - input
+     - Output common-mode reference, 0.9 V. Drives gates only.
+   * - ibias
+     - input
+     - 10 uA sunk into the reference diode. The path opens in power-down.
+   * - pd
+     - input
+     - 1 = power-down, every node at a rail.
+   * - quarter
+     - input
+     - 1 = quarter-rate.
+   * - rst
+     - input
+     - 1 = equalise o1p/o1n and outp/outn. Must stay high from pd release
+       until the amplifier has settled; the controller sees to this.
+
+.. list-table:: Controller (ilmota_ctrl)
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 50 MHz clock.
+   * - rst_n
+     - input
+     - Controller reset, active low, asserted asynchronously. Powers the
+       amplifier down and holds rst high.
+   * - en
+     - input
+     - 1 = amplifier on. Asynchronous; synchronised in two flops.
+   * - rate
+     - input
+     - 1 = quarter-rate requested. Asynchronous; synchronised in two flops.
+   * - sample_rst
+     - input
+     - The system's per-sample reset (the network's reset phase), passed to
+       rst while ready is high.
+   * - pd, quarter, rst
+     - output
+     - To the amplifier's pins of the same names.
+   * - ready
+     - output
+     - 1 once the amplifier has settled after a wake or a rate change.
+
+Operation and timing
+--------------------
+
+The controller powers the amplifier down at once, without the clock, when en
+falls or rst_n is low. When en has passed its synchroniser, pd is released on
+a clock edge and the controller starts its wake count for the applied rate.
+During the count rst is held high, so the equalisers hold the outputs
+together and the network's switches hold the inputs at their reset level.
+When the count ends ready rises and rst follows sample_rst. A rate change
+works the same way: ready falls as soon as the rate input differs from the
+applied rate, before the next clock edge. The new rate is applied on the
+third clock edge, once it has passed the synchroniser, and the count for the
+new rate runs with rst high. A pd
+assertion of any length, even one that the synchroniser misses, sets a flop
+that holds ready low and restarts the count.
+
+.. list-table:: Wake counts
+   :header-rows: 1
+
+   * - Rate
+     - Count (cycles of 20 ns)
+     - Slowest measured wake (ss_cold)
+   * - Full-rate
+     - WAKE_FULL = 40 (800 ns)
+     - 629.7 ns
+   * - Quarter-rate
+     - WAKE_QUARTER = 54 (1080 ns)
+     - 852.2 ns
+
+The counts are the slowest corner's measured wake time plus 25 %, rounded up
+to whole cycles (the record "Wake-up" gives the wake bench's figures at every
+corner). The system should keep sample_rst high until ready is high; the
+first sample after a wake or a rate change starts on sample_rst's next fall.
+
+.. figure:: datasheet_timing.png
+
+   Wake from reset, a 5 ns pulse on en and a rate change, from the
+   controller's own bench (ctrl_sim: the RTL in Icarus around the
+   Verilog-A model in the test network).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - vocm
+     - 0.9 V, from a source of 1 kOhm or less
+   * - Input common mode
+     - 1.0 V, set by the network's reset
+   * - Bias current ibias
+     - 10 uA, gated off in power-down
+   * - Load
+     - The test network: 2 pF input and 1 pF feedback capacitors
+       (cap_mim_m3_1), 1 pF load per output
+   * - Controller clock
+     - 50 MHz
+
+Performance
+-----------
+
+The table holds every row of the specification and the project's own rows,
+from one whole sign-off run (the CI run on commit 8a48bc9, 2026-12-25). "At tt" gives the typical corner, both
+rates where a row has two (full-rate first); "Worst" is the worst corner or
+mismatch statistic, and "Where" names it. "Source" says what was simulated:
+the extracted core is the drawn core (Magic, capacitance only) with the bias
+distribution as schematic; "controller netlist" adds the controller's routed
+netlist as standard-cell SPICE. Stretch rows (noise, wakeup) are aims beyond
+the specification's binding rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - At tt
+     - Worst
+     - Where
+     - Source
+     - Status
+   * - gain_full: DC differential gain, full-rate
+     - at least 60 dB
+     - 83.4
+     - 80.68 dB
+     - ff_hot quarter=0
+     - extracted core
+     - met
+   * - gain_quarter: DC differential gain, quarter-rate
+     - at least 60 dB
+     - 81.2
+     - 77.3 dB
+     - ff_hot quarter=1
+     - extracted core
+     - met
+   * - ugf_full: Open-loop unity-gain frequency with the network connected, full-rate
+     - at least 60 MHz
+     - 101.4
+     - 80.11 MHz
+     - ss_hot quarter=0
+     - extracted core
+     - met
+   * - ugf_quarter: Open-loop unity-gain frequency with the network connected, quarter-rate
+     - at least 12 MHz
+     - 19.03
+     - 14.89 MHz
+     - ss_hot quarter=1
+     - extracted core
+     - met
+   * - pm_dm_full: Phase margin of the differential loop (Tian), full-rate
+     - at least 55 deg
+     - 86.56
+     - 83.77 deg
+     - ff_hot quarter=0
+     - extracted core
+     - met
+   * - pm_dm_quarter: Phase margin of the differential loop (Tian), quarter-rate
+     - at least 55 deg
+     - 77.76
+     - 77.17 deg
+     - ss_cold quarter=1
+     - extracted core
+     - met
+   * - pm_cm_full: Phase margin of the common-mode loop (Tian), full-rate
+     - at least 50 deg
+     - 64.58
+     - 60.29 deg
+     - ff_hot quarter=0
+     - extracted core
+     - met
+   * - pm_cm_quarter: Phase margin of the common-mode loop (Tian), quarter-rate
+     - at least 50 deg
+     - 74.72
+     - 73.5 deg
+     - ff_hot quarter=1
+     - extracted core
+     - met
+   * - settle_full: Settling of a 0.8 V differential output step to 0.1 %, full-rate
+     - at most 100 ns
+     - 43.17
+     - 54.53 ns
+     - ss_hot quarter=0
+     - extracted core
+     - met
+   * - settle_quarter: Settling of a 0.8 V differential output step to 0.1 %, quarter-rate
+     - at most 400 ns
+     - 125.7
+     - 158.8 ns
+     - ss_hot quarter=1
+     - extracted core
+     - met
+   * - ovs_dm_full: Differential small-step overshoot, cross-check of pm_dm, full-rate
+     - at most 13.3 %
+     - 1.124e-05
+     - 2.148e-05 %
+     - ff_cold quarter=0
+     - extracted core
+     - met
+   * - ovs_dm_quarter: Differential small-step overshoot, cross-check of pm_dm, quarter-rate
+     - at most 13.3 %
+     - 1.52e-05
+     - 3.789e-05 %
+     - ff_cold quarter=1
+     - extracted core
+     - met
+   * - ovs_cm_full: Common-mode small-step overshoot, cross-check of pm_cm, full-rate
+     - at most 18.1 %
+     - 9.038
+     - 12.29 %
+     - ff_hot quarter=0
+     - extracted core
+     - met
+   * - ovs_cm_quarter: Common-mode small-step overshoot, cross-check of pm_cm, quarter-rate
+     - at most 18.1 %
+     - 1.444
+     - 1.816 %
+     - ff_cold quarter=1
+     - extracted core
+     - met
+   * - function: Main function at every corner: settled output within 1 % of twice the input step, both rates
+     - at most 1 %
+     - 0.02929 / 0.03214
+     - 0.08095 %
+     - ss_cold quarter=0
+     - extracted core
+     - met
+   * - function_tt: Whole circuit with its controller: wake, steps at both rates, rate change, power-down; worst settled error
+     - at most 1 %
+     - 0.03214
+     - 0.03214 %
+     - tt
+     - extracted core, controller netlist
+     - met
+   * - startup: Output common mode within 30 mV of 0.9 V after supply ramp and power-down release
+     - at most 30 mV
+     - 3.513 / 2.292
+     - 21.32 mV
+     - ss_cold quarter=1
+     - extracted core
+     - met
+   * - wakeup: Wake-up from power-down to an output settled to 0.1 %, full-rate
+     - at most 200 ns
+     - 422.5
+     - 629.9 ns
+     - ss_cold quarter=0
+     - extracted core
+     - missed (stretch)
+   * - offset_sigma: Input offset sigma, untrimmed, 40 mismatch samples at 1.62 V, slow, -40 C
+     - at most 3 mV
+     - -
+     - 2.265 mV
+     - ss_cold quarter=1, sigma of 40 samples
+     - extracted core
+     - met
+   * - mc_yield: Share of 40 mismatch samples meeting gain, both phase margins and output common mode (38 of 40)
+     - at least 0.95
+     - -
+     - 0.975
+     - ss_cold quarter=1, mean of 40 samples
+     - extracted core
+     - met
+   * - power_full: Power from vdd with the 10 uA reference, full-rate
+     - at most 4 mW
+     - 2.02
+     - 2.02 mW
+     - tt quarter=0
+     - extracted core
+     - met
+   * - power_quarter: Power from vdd with the 10 uA reference, quarter-rate
+     - at most 1.1 mW
+     - 0.5184
+     - 0.5184 mW
+     - tt quarter=1
+     - extracted core
+     - met
+   * - pd_current: Current from vdd in power-down
+     - at most 2 uA
+     - 0.004762 / 0.004765
+     - 0.004765 uA
+     - tt quarter=1
+     - extracted core
+     - met
+   * - noise: Input-referred noise density at 1 MHz, full-rate, from .noise
+     - at most 15 nV/rtHz
+     - 25.76
+     - 25.76 nV/rtHz
+     - tt quarter=0
+     - extracted core
+     - missed (stretch)
+   * - model_settle: Verilog-A model's settling time against the transistors', worst direction
+     - at most 15 %
+     - 2.67 / 8.003
+     - 48.81 %
+     - ss_cold quarter=1
+     - model against extracted core
+     - missed
+   * - ctrl_bench: Failures of the self-checking controller bench around the model
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - RTL around the model
+     - met
+   * - ctrl_reset: Unknown outputs after reset in Icarus
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - RTL in Icarus
+     - met
+   * - ctrl_route: Routing and DRC violations of the controller's stock flow
+     - at most 0
+     - 0
+     - 0
+     - tt
+     - routed netlist
+     - met
+   * - ctrl_setup: Worst setup slack, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 3.477
+     - 3.477 ns
+     - tt
+     - routed netlist
+     - met
+   * - ctrl_hold: Worst hold slack, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 0.1296
+     - 0.1296 ns
+     - tt
+     - routed netlist
+     - met
+   * - ctrl_period: Clock period at which the controller is timed (50 MHz)
+     - at most 20 ns
+     - 20
+     - 20 ns
+     - tt
+     - routed netlist
+     - met
+   * - ctrl_derate: On-chip variation derate applied in the controller's timing
+     - at least 5 %
+     - 5
+     - 5 %
+     - tt
+     - routed netlist
+     - met
+   * - ramp_latch: Output common mode against 0.9 V after a 1 us supply ramp, the controller's netlist driving pd, quarter and rst
+     - at most 30 mV
+     - 0.5731
+     - 16.31 mV
+     - ff_cold quarter=0
+     - extracted core, controller netlist
+     - met
+   * - mismatch_settle: Full-rate settling of a 0.8 V step to 0.1 % on 8 mismatch samples at 1.62 V, slow, -40 C
+     - at most 100 ns
+     - -
+     - 46.44 ns
+     - ss_cold quarter=0 sample 3
+     - extracted core
+     - met
+   * - wake_ready: Controller's wake count for the rate (cycles of 20 ns) less the measured wake time from pd release
+     - at least 0 ns
+     - 377.5 / 505.5
+     - 170.1 ns
+     - ss_cold quarter=0
+     - extracted core
+     - met
+   * - quarter_current: Quarter-rate supply current against a quarter of full-rate, reference excluded (disabled slices draw nothing)
+     - at most 10 %
+     - 0.001999
+     - 0.7341 %
+     - ff_hot
+     - extracted core
+     - met
+   * - bias_lines: Largest shift of a bias line between full-rate and quarter-rate (disabled slices leave the lines alone)
+     - at most 10 mV
+     - 0.02984
+     - 4.847 mV
+     - ff_hot
+     - extracted core
+     - met
+   * - pd_float: Largest distance of any node of the core and bias from its nearer rail, 1 us after pd rises
+     - at most 50 mV
+     - 0.2203 / 0.1612
+     - 0.3503 mV
+     - ff_hot quarter=0
+     - extracted core
+     - met
+
+At tt the amplifier draws 2.02 mW full-rate and 0.52 mW quarter-rate from
+1.8 V with the 10 uA reference, and 5 nA in power-down. The controller is 68
+logic cells; with the tap cells they take 858 um2, 35 % of a 50 x 50 um core
+in a 60 x 60 um block. At 50 MHz it has 3.48 ns of setup slack and 0.13 ns
+of hold slack at the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty
+corners with a 5 % derate; the kit has no Liberty view at 1.98 V.
+
+One row is not met: the model's settling time at ss_cold, quarter-rate,
+where the transistors settle a rising step 1.38 times faster than a falling
+one and the model is 48.8 % off. Elsewhere the model is within 10.1 % of the
+transistors. A system simulation at that corner and rate should allow for
+the model settling later than the silicon would.
+
+Curves
+------
+
+Every curve below comes from the data of one whole sign-off run, the CI run on commit 8a48bc9, 2026-12-25,
+drawn by ``doc/plot_datasheet.py``; the caption under each plot names its
+bench and what it simulates.
+
+.. figure:: datasheet_open_loop.png
+
+   Open-loop gain and phase at tt, both rates, with the loop broken at the
+   gates and both ends loaded as in the test network (bench loop, extracted
+   core). The unity crossing is the row ugf's figure.
+
+.. figure:: datasheet_step.png
+
+   The 0.8 V differential output step in the gain-of-two network at tt, and
+   its error against the settled value (bench step, extracted core). The
+   dashed line is the 0.1 % band of rows settle_full and settle_quarter.
+
+.. figure:: datasheet_mismatch.png
+
+   Input offset and output common-mode error of the 40 mismatch samples per
+   rate at 1.62 V, slow, -40 C (bench mc, extracted core). The dashed lines
+   are the 30 mV window of row mc_yield.
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density, full-rate, tt, from .noise (bench noise,
+   extracted core). The row noise reads it at 1 MHz; ngspice's devices are
+   silent in a transient, so a sampled system's noise is an estimate from
+   this density.
+
+Layout
+------
+
+.. figure:: layout.png
+
+   ilmota_core as drawn by ``layout/ilmota_core.tcl``, from the built GDS.
+
+The core is 206.6 x 210.5 um. Only the core is drawn; the bias distribution
+and the controller are placed by the system (the controller's stock flow gives
+a 60 x 60 um block). Magic DRC and the kit's KLayout deck are clean and netgen
+LVS matches (``signoff run signoff/ilmota_core.toml``).
+
+Using the model in a system simulation
+--------------------------------------
+
+The behavioural model ``model/ilmota.va`` has the amplifier's pins in the
+order of the subcircuit ``ilmota``, so it replaces the transistors line for
+line. It is written for OpenVAF, which compiles it for ngspice:
+
+::
+
+    openvaf model/ilmota.va -o ilmota.osdi
+
+and a deck loads and places it as
+
+::
+
+    .control
+    pre_osdi ilmota.osdi
+    .endc
+    .model ilmota_va ilmota
+    ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota_va
+
+The model holds, for each range, a first stage whose current is limited by a
+tanh (slew), an integrating node that sets the DC gain and the first pole, a
+second pole, and a first-order CM loop that drives the output common mode to
+vocm through its own gain and pole. The input offset is the parameter
+``vos``, and each input carries its gate capacitance. While rst is high the
+differential states are shorted and the outputs equalised; in power-down the
+outputs are pulled to vss, every state is cleared and the supply draws only
+leakage. The range follows the quarter pin. The parameters, with their
+defaults (the fit of the extracted core at tt), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Full-rate
+     - Quarter-rate
+     - Meaning
+   * - gain_db_full, gain_db_quarter
+     - 83.4 dB
+     - 81.2 dB
+     - DC differential gain
+   * - p1_full, p1_quarter
+     - 6.19 kHz
+     - 1.92 kHz
+     - first pole
+   * - p2_full, p2_quarter
+     - 233 MHz
+     - 29 MHz
+     - second pole
+   * - slew_full, slew_quarter
+     - 109 V/us
+     - 24.9 V/us
+     - differential slew rate
+   * - cm_gain_db_full, cm_gain_db_quarter
+     - 73.6 dB
+     - 73.5 dB
+     - CM loop gain
+   * - cm_pole_full, cm_pole_quarter
+     - 4.06 kHz
+     - 1.05 kHz
+     - CM loop pole
+   * - cin_full, cin_quarter
+     - 0.59 pF
+     - 0.31 pF
+     - gate capacitance per input
+   * - idd_full, idd_quarter
+     - 1.12 mA
+     - 0.288 mA
+     - supply current while on
+
+The bench ``model`` fits these at each corner from short runs of the
+transistors (the broken-loop gain and its two poles, the CM loop broken at
+the sense node, the gate admittance, the slew of an open-loop step and the
+supply current), writes them into the model and runs both through the same
+0.8 V step in the test network. Row ``model_settle`` holds the model's
+settling time within 15 % of the transistors' in the worst direction. The
+model settles up to 8 % slower than the transistors in quarter-rate, where
+the input pair's current limits more sharply than a tanh. It has no noise,
+no mismatch beyond ``vos``, and no wake-up dynamics beyond the CM pole: the
+controller's counts, not the model, set how long a wake takes.

@@ -80,60 +80,68 @@ with the kit's device generators; the picture is drawn from the built GDS.
 Magic DRC and the kit's KLayout deck are clean and netgen LVS matches
 (`signoff run signoff/ilmota_core.toml`, SIGNOFF PASS).
 
-Every figure below comes from the extracted core (Magic, capacitance only)
-with the bias distribution as schematic (its xschem netlist with junction areas
-and estimated wire loads on the lines to the core), simulated in ngspice 45 by
-`signoff run signoff/ilmota.toml`, the whole run that CI makes. The sign-off's
-status says "on the schematic" for every row because the bias is not drawn;
-no row is judged on a schematic core. "At tt" is the typical corner (both rates
+Every figure below comes from one whole run, `signoff run signoff/ilmota.toml`
+in CI on a clean clone (the CI run on commit 8a48bc9, 2026-12-25), simulated in ngspice 45. The column
+"Source" says what each row simulates: "extracted core" is the drawn core
+(Magic, capacitance only) with the bias distribution as schematic (its xschem
+netlist with junction areas and estimated wire loads on the lines to the
+core); "controller netlist" adds the controller's routed netlist as the kit's
+standard-cell SPICE; the model row compares the Verilog-A model with the
+extracted core; the controller's rows come from its RTL (in Icarus, alone or
+around the model) and from its routed netlist (OpenSTA at the slow and fast
+Liberty corners with a 5 % derate). signoff marks every row "on the
+schematic" because the bias is not drawn, so the table leaves that out; no
+row is judged on a schematic core. "At tt" is the typical corner (both rates
 where a row has two, full-rate first); "Worst" is the worst corner or mismatch
 statistic of that run, and "Where" names it. The table is printed from the
 run's `spec/table.md` and `spec/values.csv` by `doc/results_table.py`.
 
-| Row | Limit | At tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| gain_full: DC differential gain, full-rate | at least 60 dB | 83.4 | 80.68 dB | ff_hot quarter=0 | met on the schematic |
-| gain_quarter: DC differential gain, quarter-rate | at least 60 dB | 81.2 | 77.3 dB | ff_hot quarter=1 | met on the schematic |
-| ugf_full: Open-loop unity-gain frequency with the network connected, full-rate | at least 60 MHz | 101.4 | 80.11 MHz | ss_hot quarter=0 | met on the schematic |
-| ugf_quarter: Open-loop unity-gain frequency with the network connected, quarter-rate | at least 12 MHz | 19.03 | 14.89 MHz | ss_hot quarter=1 | met on the schematic |
-| pm_dm_full: Phase margin of the differential loop (Tian), full-rate | at least 55 deg | 86.56 | 83.77 deg | ff_hot quarter=0 | met on the schematic |
-| pm_dm_quarter: Phase margin of the differential loop (Tian), quarter-rate | at least 55 deg | 77.76 | 77.17 deg | ss_cold quarter=1 | met on the schematic |
-| pm_cm_full: Phase margin of the common-mode loop (Tian), full-rate | at least 50 deg | 64.58 | 60.29 deg | ff_hot quarter=0 | met on the schematic |
-| pm_cm_quarter: Phase margin of the common-mode loop (Tian), quarter-rate | at least 50 deg | 74.72 | 73.5 deg | ff_hot quarter=1 | met on the schematic |
-| settle_full: Settling of a 0.8 V differential output step to 0.1 %, full-rate | at most 100 ns | 43.18 | 54.53 ns | ss_hot quarter=0 | met on the schematic |
-| settle_quarter: Settling of a 0.8 V differential output step to 0.1 %, quarter-rate | at most 400 ns | 125.7 | 158.9 ns | ss_hot quarter=1 | met on the schematic |
-| ovs_dm_full: Differential small-step overshoot, cross-check of pm_dm, full-rate | at most 13.3 % | 3.143e-06 | 1.238e-05 % | ff_cold quarter=0 | met on the schematic |
-| ovs_dm_quarter: Differential small-step overshoot, cross-check of pm_dm, quarter-rate | at most 13.3 % | 1.683e-05 | 3.834e-05 % | ff_cold quarter=1 | met on the schematic |
-| ovs_cm_full: Common-mode small-step overshoot, cross-check of pm_cm, full-rate | at most 18.1 % | 9.028 | 12.27 % | ff_hot quarter=0 | met on the schematic |
-| ovs_cm_quarter: Common-mode small-step overshoot, cross-check of pm_cm, quarter-rate | at most 18.1 % | 1.444 | 1.815 % | ff_cold quarter=1 | met on the schematic |
-| function: Main function at every corner: settled output within 1 % of twice the input step, both rates | at most 1 % | 0.03127 / 0.03337 | 0.08408 % | ss_cold quarter=0 | met on the schematic |
-| function_tt: Whole circuit with its controller: wake, steps at both rates, rate change, power-down; worst settled error | at most 1 % | 0.0346 | 0.0346 % | tt | met on the schematic |
-| startup: Output common mode within 30 mV of 0.9 V after supply ramp and power-down release | at most 30 mV | 3.479 / 2.307 | 23.09 mV | ss_cold quarter=1 | met on the schematic |
-| wakeup: Wake-up from power-down to an output settled to 0.1 %, full-rate | at most 200 ns | 400 | 400 ns | ff_hot quarter=0 | missed on the schematic (stretch) |
-| offset_sigma: Input offset sigma, untrimmed, 40 mismatch samples at 1.62 V, slow, -40 C | at most 3 mV | - | 2.265 mV | ss_cold quarter=1, sigma of 40 samples | met on the schematic |
-| mc_yield: Share of 40 mismatch samples meeting gain, both phase margins and output common mode (38 of 40) | at least 0.95 | - | 0.975 | ss_cold quarter=1, mean of 40 samples | met on the schematic |
-| power_full: Power from vdd with the 10 uA reference, full-rate | at most 4 mW | 2.02 | 2.02 mW | tt quarter=0 | met on the schematic |
-| power_quarter: Power from vdd with the 10 uA reference, quarter-rate | at most 1.1 mW | 0.5184 | 0.5184 mW | tt quarter=1 | met on the schematic |
-| pd_current: Current from vdd in power-down | at most 2 uA | 0.004762 / 0.004765 | 0.004765 uA | tt quarter=1 | met on the schematic |
-| noise: Input-referred noise density at 1 MHz, full-rate, from .noise | at most 15 nV/rtHz | 25.76 | 25.76 nV/rtHz | tt quarter=0 | missed on the schematic (stretch) |
-| model_settle: Verilog-A model's settling time against the transistors', worst direction | at most 15 % | - | - | - | not measured |
-| ctrl_bench: Failures of the self-checking controller bench around the model | at most 0 | - | - | - | not measured |
-| ctrl_reset: Unknown outputs after reset in Icarus | at most 0 | - | - | - | not measured |
-| ctrl_route: Routing and DRC violations of the controller's stock flow | at most 0 | - | - | - | not measured |
-| ctrl_setup: Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | - | - | - | not measured |
-| ctrl_hold: Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | - | - | - | not measured |
-| ctrl_period: Clock period at which the controller is timed (50 MHz) | at most 20 ns | - | - | - | not measured |
-| ctrl_derate: On-chip variation derate applied in the controller's timing | at least 5 % | - | - | - | not measured |
-| quarter_current: Quarter-rate supply current against a quarter of full-rate, reference excluded (disabled slices draw nothing) | at most 10 % | 0.001999 | 0.7341 % | ff_hot | met on the schematic |
-| bias_lines: Largest shift of a bias line between full-rate and quarter-rate (disabled slices leave the lines alone) | at most 10 mV | 0.02984 | 4.847 mV | ff_hot | met on the schematic |
-| mismatch_settle: Full-rate settling of a 0.8 V step to 0.1 % on 8 mismatch samples at 1.62 V, slow, -40 C | at most 100 ns | - | 46.44 ns | ss_cold quarter=0 sample 3 | met on the schematic |
-| pd_float: Largest distance of any node of the core and bias from its nearer rail, 1 us after pd rises | at most 50 mV | 0.05082 / 0.04897 | 0.2458 mV | ff_hot quarter=1 | met on the schematic |
+| Row | Limit | At tt | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| gain_full: DC differential gain, full-rate | at least 60 dB | 83.4 | 80.68 dB | ff_hot quarter=0 | extracted core | met |
+| gain_quarter: DC differential gain, quarter-rate | at least 60 dB | 81.2 | 77.3 dB | ff_hot quarter=1 | extracted core | met |
+| ugf_full: Open-loop unity-gain frequency with the network connected, full-rate | at least 60 MHz | 101.4 | 80.11 MHz | ss_hot quarter=0 | extracted core | met |
+| ugf_quarter: Open-loop unity-gain frequency with the network connected, quarter-rate | at least 12 MHz | 19.03 | 14.89 MHz | ss_hot quarter=1 | extracted core | met |
+| pm_dm_full: Phase margin of the differential loop (Tian), full-rate | at least 55 deg | 86.56 | 83.77 deg | ff_hot quarter=0 | extracted core | met |
+| pm_dm_quarter: Phase margin of the differential loop (Tian), quarter-rate | at least 55 deg | 77.76 | 77.17 deg | ss_cold quarter=1 | extracted core | met |
+| pm_cm_full: Phase margin of the common-mode loop (Tian), full-rate | at least 50 deg | 64.58 | 60.29 deg | ff_hot quarter=0 | extracted core | met |
+| pm_cm_quarter: Phase margin of the common-mode loop (Tian), quarter-rate | at least 50 deg | 74.72 | 73.5 deg | ff_hot quarter=1 | extracted core | met |
+| settle_full: Settling of a 0.8 V differential output step to 0.1 %, full-rate | at most 100 ns | 43.17 | 54.53 ns | ss_hot quarter=0 | extracted core | met |
+| settle_quarter: Settling of a 0.8 V differential output step to 0.1 %, quarter-rate | at most 400 ns | 125.7 | 158.8 ns | ss_hot quarter=1 | extracted core | met |
+| ovs_dm_full: Differential small-step overshoot, cross-check of pm_dm, full-rate | at most 13.3 % | 1.124e-05 | 2.148e-05 % | ff_cold quarter=0 | extracted core | met |
+| ovs_dm_quarter: Differential small-step overshoot, cross-check of pm_dm, quarter-rate | at most 13.3 % | 1.52e-05 | 3.789e-05 % | ff_cold quarter=1 | extracted core | met |
+| ovs_cm_full: Common-mode small-step overshoot, cross-check of pm_cm, full-rate | at most 18.1 % | 9.038 | 12.29 % | ff_hot quarter=0 | extracted core | met |
+| ovs_cm_quarter: Common-mode small-step overshoot, cross-check of pm_cm, quarter-rate | at most 18.1 % | 1.444 | 1.816 % | ff_cold quarter=1 | extracted core | met |
+| function: Main function at every corner: settled output within 1 % of twice the input step, both rates | at most 1 % | 0.02929 / 0.03214 | 0.08095 % | ss_cold quarter=0 | extracted core | met |
+| function_tt: Whole circuit with its controller: wake, steps at both rates, rate change, power-down; worst settled error | at most 1 % | 0.03214 | 0.03214 % | tt | extracted core, controller netlist | met |
+| startup: Output common mode within 30 mV of 0.9 V after supply ramp and power-down release | at most 30 mV | 3.513 / 2.292 | 21.32 mV | ss_cold quarter=1 | extracted core | met |
+| wakeup: Wake-up from power-down to an output settled to 0.1 %, full-rate | at most 200 ns | 422.5 | 629.9 ns | ss_cold quarter=0 | extracted core | missed (stretch) |
+| offset_sigma: Input offset sigma, untrimmed, 40 mismatch samples at 1.62 V, slow, -40 C | at most 3 mV | - | 2.265 mV | ss_cold quarter=1, sigma of 40 samples | extracted core | met |
+| mc_yield: Share of 40 mismatch samples meeting gain, both phase margins and output common mode (38 of 40) | at least 0.95 | - | 0.975 | ss_cold quarter=1, mean of 40 samples | extracted core | met |
+| power_full: Power from vdd with the 10 uA reference, full-rate | at most 4 mW | 2.02 | 2.02 mW | tt quarter=0 | extracted core | met |
+| power_quarter: Power from vdd with the 10 uA reference, quarter-rate | at most 1.1 mW | 0.5184 | 0.5184 mW | tt quarter=1 | extracted core | met |
+| pd_current: Current from vdd in power-down | at most 2 uA | 0.004762 / 0.004765 | 0.004765 uA | tt quarter=1 | extracted core | met |
+| noise: Input-referred noise density at 1 MHz, full-rate, from .noise | at most 15 nV/rtHz | 25.76 | 25.76 nV/rtHz | tt quarter=0 | extracted core | missed (stretch) |
+| model_settle: Verilog-A model's settling time against the transistors', worst direction | at most 15 % | 2.67 / 8.003 | 48.81 % | ss_cold quarter=1 | model against extracted core | missed |
+| ctrl_bench: Failures of the self-checking controller bench around the model | at most 0 | 0 | 0 | tt | RTL around the model | met |
+| ctrl_reset: Unknown outputs after reset in Icarus | at most 0 | 0 | 0 | tt | RTL in Icarus | met |
+| ctrl_route: Routing and DRC violations of the controller's stock flow | at most 0 | 0 | 0 | tt | routed netlist | met |
+| ctrl_setup: Worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 3.477 | 3.477 ns | tt | routed netlist | met |
+| ctrl_hold: Worst hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.1296 | 0.1296 ns | tt | routed netlist | met |
+| ctrl_period: Clock period at which the controller is timed (50 MHz) | at most 20 ns | 20 | 20 ns | tt | routed netlist | met |
+| ctrl_derate: On-chip variation derate applied in the controller's timing | at least 5 % | 5 | 5 % | tt | routed netlist | met |
+| ramp_latch: Output common mode against 0.9 V after a 1 us supply ramp, the controller's netlist driving pd, quarter and rst | at most 30 mV | 0.5731 | 16.31 mV | ff_cold quarter=0 | extracted core, controller netlist | met |
+| mismatch_settle: Full-rate settling of a 0.8 V step to 0.1 % on 8 mismatch samples at 1.62 V, slow, -40 C | at most 100 ns | - | 46.44 ns | ss_cold quarter=0 sample 3 | extracted core | met |
+| wake_ready: Controller's wake count for the rate (cycles of 20 ns) less the measured wake time from pd release | at least 0 ns | 377.5 / 505.5 | 170.1 ns | ss_cold quarter=0 | extracted core | met |
+| quarter_current: Quarter-rate supply current against a quarter of full-rate, reference excluded (disabled slices draw nothing) | at most 10 % | 0.001999 | 0.7341 % | ff_hot | extracted core | met |
+| bias_lines: Largest shift of a bias line between full-rate and quarter-rate (disabled slices leave the lines alone) | at most 10 mV | 0.02984 | 4.847 mV | ff_hot | extracted core | met |
+| pd_float: Largest distance of any node of the core and bias from its nearer rail, 1 us after pd rises | at most 50 mV | 0.2203 / 0.1612 | 0.3503 mV | ff_hot quarter=0 | extracted core | met |
 
 The open-loop figures (gain, UGF) are read with the loop broken at the OTA's
-gates and both ends loaded as in the network. Read with the loop closed, as
-the first circuit did, the crossing counts the signal that Cf passes from the
-gates to the outputs; the loop bench prints that figure too
-(`ugf_closed_mhz`): at tt the loop broken reads 101.4 MHz full-rate and 19.0 MHz quarter-rate, the loop closed 136.0 and 21.7 MHz (one run, extracted core).
+gates and both ends loaded as in the network. Read with the loop closed, the
+crossing also counts the signal that Cf passes from the gates to the outputs;
+the loop bench prints that figure too (`ugf_closed_mhz`): at tt the loop broken reads 101.4 MHz full-rate and
+19.0 MHz quarter-rate, the loop closed 136.0 and 21.7 MHz (same run).
 
 Mismatch at 1.62 V, slow, -40 C, from `make yield` (200 samples per rate, on
 the schematic core; record "Mismatch yield"): the input offset sigma is
@@ -145,20 +153,37 @@ every sample, so that aim is missed in quarter-rate. The note "Mismatch
 margin at 1.62 V, -40 C" records the attempts, and the row `aim:mismatch_cm`
 in `signoff/pending` keeps the miss.
 
-Rows not built yet (the model, the controller's logic), the two stretch rows
-that are missed (noise, wake-up) and the mismatch aim are listed in
-`signoff/pending`, with their figures and reasons. The sign-off's verdict on
-this run is `SIGNOFF OPEN`: everything that fails is on that list.
+One row of the specification is not met: `model_settle` at ss_cold,
+quarter-rate, where the transistors' rising step settles 1.38 times faster
+than their falling one and the model, the same both ways, is 48.8 % off
+(15 % allowed; every other corner and rate is within 10.1 %). Three attempts
+are in the note "Model settling at ss_cold, quarter-rate", and the row stands
+in `signoff/pending` with its figure. The two stretch rows are missed too:
+noise (25.8 nV/rtHz against 15) and wake-up (346 to 630 ns against 200,
+record "Wake-up"). The sign-off's verdict on this run is `SIGNOFF OPEN`:
+everything that fails is on that list. `signoff run signoff/ilmota_core.toml`
+gives `SIGNOFF PASS`.
 
-The whole CI run (`bash .ci/run` on a clean clone: packages, build, pytest and
-both sign-off runs) took 27 min 23 s (1643 s, 1630 s of it in `make check`) on this 8-core machine
-with nothing else running (36 min in an earlier run with the crossings record
-beside it on two cores). Every bench now
-simulates the extracted core, whose 893 transistors (one per finger) and
-about 1,400 capacitors make each run several times slower than on the
-schematic; the mismatch rows (80 runs of the loop bench) take the largest
-share. The system bench alone, the whole circuit at tt, took 4 min 21 s
-(`make tt`, with other runs on the machine).
+Four planted faults, each a patch that the sign-off applies to a copy, are
+caught in the same run:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `cmfb_inputs_swapped` | the CMFB error pair's inputs swapped in the slice | row `startup` (outputs latched at a rail) |
+| `cc_half_size` | each Miller capacitor drawn at half its size (W = L = 15.8 um) | row `pm_cm_full` (30.3 to 40.0 deg across the corners, 50 allowed); the model's fit moves with it: gain-bandwidth 91.5 to 176 MHz, second pole 233 to 107 MHz, slew 109 to 169 V/us at tt, full-rate |
+| `ctrl_pulse_unseen` | the controller's sticky pd flop set from the synchronised en | row `ctrl_bench` (a 5 ns pulse on en leaves ready high) |
+| `layout_mim_plates_swapped` | a MIM capacitor's plates swapped in the core's layout | LVS of `signoff/ilmota_core.toml` |
+
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME:
+packages, build, pytest and both sign-off runs) took 32 min 13 s on this
+8-core machine for commit 8a48bc9, with nothing else running; the sign-off of
+ilmota took 26.5 min of it and its planted faults 4.2 min. Every bench
+simulates the extracted core, whose 893 transistors (one per finger) and about
+1,400 capacitors make each run several times slower than on the schematic.
+The longest single runs are the system bench (17 min, the whole circuit with
+the controller's netlist at tt) and the supply-ramp bench (5 to 7 min per
+corner), both held at a 0.25 ns time step by the standard cells (see the note
+"Controller's netlist miscounting in ngspice").
 
 ## Running it
 
