@@ -126,9 +126,8 @@ When the count ends ready rises and rst follows sample_rst. A rate change
 works the same way: ready falls as soon as the rate input differs from the
 applied rate, before the next clock edge. The new rate is applied on the
 third clock edge, once it has passed the synchroniser, and the count for the
-new rate runs with rst high. A pd
-assertion of any length, even one that the synchroniser misses, sets a flop
-that holds ready low and restarts the count.
+new rate runs with rst high. A pd assertion of any length, even one that the
+synchroniser misses, sets a flop that holds ready low and restarts the count.
 
 .. list-table:: Wake counts
    :header-rows: 1
@@ -142,6 +141,11 @@ that holds ready low and restarts the count.
    * - Quarter-rate
      - WAKE_QUARTER = 54 (1080 ns)
      - 852.2 ns
+
+The network's reset switches should take the controller's rst, as the
+amplifier does, so the inputs sit at their reset level while the amplifier
+wakes: an amplifier woken with its inputs floating can latch with both
+outputs at vss (the system and supply-ramp benches are built this way).
 
 The counts are the slowest corner's measured wake time plus 25 %, rounded up
 to whole cycles (the record "Wake-up" gives the wake bench's figures at every
@@ -182,13 +186,13 @@ Performance
 -----------
 
 The table holds every row of the specification and the project's own rows,
-from one whole sign-off run (the CI run on commit 8a48bc9, 2026-12-25). "At tt" gives the typical corner, both
-rates where a row has two (full-rate first); "Worst" is the worst corner or
-mismatch statistic, and "Where" names it. "Source" says what was simulated:
-the extracted core is the drawn core (Magic, capacitance only) with the bias
-distribution as schematic; "controller netlist" adds the controller's routed
-netlist as standard-cell SPICE. Stretch rows (noise, wakeup) are aims beyond
-the specification's binding rows.
+from one whole sign-off run (the CI run on commit 333d3f2, 2026-12-25). "At
+tt" gives the typical corner, both rates where a row has two (full-rate
+first); "Worst" is the worst corner or mismatch statistic, and "Where" names
+it. "Source" says what was simulated: the extracted core is the drawn core
+(Magic, capacitance only) with the bias distribution as schematic; "controller
+netlist" adds the controller's routed netlist as standard-cell SPICE. Stretch
+rows (noise, wakeup) are aims beyond the specification's binding rows.
 
 .. list-table::
    :header-rows: 1
@@ -483,9 +487,9 @@ the model settling later than the silicon would.
 Curves
 ------
 
-Every curve below comes from the data of one whole sign-off run, the CI run on commit 8a48bc9, 2026-12-25,
-drawn by ``doc/plot_datasheet.py``; the caption under each plot names its
-bench and what it simulates.
+Every curve below comes from the data of one whole sign-off run, the CI run on
+commit 333d3f2, 2026-12-25, drawn by ``doc/plot_datasheet.py``; the caption
+under each plot names its bench and what it simulates.
 
 .. figure:: datasheet_open_loop.png
 

@@ -81,16 +81,16 @@ Magic DRC and the kit's KLayout deck are clean and netgen LVS matches
 (`signoff run signoff/ilmota_core.toml`, SIGNOFF PASS).
 
 Every figure below comes from one whole run, `signoff run signoff/ilmota.toml`
-in CI on a clean clone (the CI run on commit 8a48bc9, 2026-12-25), simulated in ngspice 45. The column
-"Source" says what each row simulates: "extracted core" is the drawn core
-(Magic, capacitance only) with the bias distribution as schematic (its xschem
-netlist with junction areas and estimated wire loads on the lines to the
-core); "controller netlist" adds the controller's routed netlist as the kit's
-standard-cell SPICE; the model row compares the Verilog-A model with the
-extracted core; the controller's rows come from its RTL (in Icarus, alone or
-around the model) and from its routed netlist (OpenSTA at the slow and fast
-Liberty corners with a 5 % derate). signoff marks every row "on the
-schematic" because the bias is not drawn, so the table leaves that out; no
+in CI on a clean clone (the CI run on commit 333d3f2, 2026-12-25), simulated
+in ngspice 45. The column "Source" says what each row simulates: "extracted
+core" is the drawn core (Magic, capacitance only) with the bias distribution
+as schematic (its xschem netlist with junction areas and estimated wire loads
+on the lines to the core); "controller netlist" adds the controller's routed
+netlist as the kit's standard-cell SPICE; the model row compares the Verilog-A
+model with the extracted core; the controller's rows come from its RTL (in
+Icarus, alone or around the model) and from its routed netlist (OpenSTA at the
+slow and fast Liberty corners with a 5 % derate). signoff marks every row "on
+the schematic" because the bias is not drawn, so the table leaves that out; no
 row is judged on a schematic core. "At tt" is the typical corner (both rates
 where a row has two, full-rate first); "Worst" is the worst corner or mismatch
 statistic of that run, and "Where" names it. The table is printed from the
@@ -175,15 +175,16 @@ caught in the same run:
 | `layout_mim_plates_swapped` | a MIM capacitor's plates swapped in the core's layout | LVS of `signoff/ilmota_core.toml` |
 
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME:
-packages, build, pytest and both sign-off runs) took 32 min 13 s on this
-8-core machine for commit 8a48bc9, with nothing else running; the sign-off of
-ilmota took 26.5 min of it and its planted faults 4.2 min. Every bench
-simulates the extracted core, whose 893 transistors (one per finger) and about
-1,400 capacitors make each run several times slower than on the schematic.
-The longest single runs are the system bench (17 min, the whole circuit with
-the controller's netlist at tt) and the supply-ramp bench (5 to 7 min per
-corner), both held at a 0.25 ns time step by the standard cells (see the note
-"Controller's netlist miscounting in ngspice").
+packages, build, pytest and both sign-off runs) took 29 min 8 s (1748 s, 1734 s
+of it in `make check`) on this 8-core machine for commit 333d3f2, with nothing
+else running; the sign-off of ilmota took 24.0 min of it and its planted
+faults 3.6 min. Every bench simulates the extracted core, whose 893
+transistors (one per finger) and about 1,400 capacitors make each run several
+times slower than on the schematic. The longest single runs are the system
+bench (17 min, the whole circuit with the controller's netlist at tt) and the
+supply-ramp bench (5 to 7 min per corner), both held at a 0.25 ns time step
+by the standard cells (see the note "Controller's netlist miscounting in
+ngspice").
 
 ## Running it
 
