@@ -14,13 +14,6 @@ SETTLED_AFTER = 200e-9
 READ_SPAN = 50e-9
 
 
-def first_edge(edges, rising, after):
-    for edge in edges:
-        if edge.rising == rising and edge.time > after:
-            return edge
-    return None
-
-
 def measure(directory):
     path = Path(directory) / "ramp.txt"
     data = wave.read(path, scale="time")
@@ -31,13 +24,13 @@ def measure(directory):
 
 def measure_wave(data):
     time = data.scale
-    release = first_edge(step.logic_edges(time, data["rst_n"]), True, time[0])
+    release = step.first_edge(step.logic_edges(time, data["rst_n"]), True, time[0])
     if release is None:
         raise MeasureError("missing event: the controller's reset is never released")
-    ready = first_edge(step.logic_edges(time, data["ready"]), True, release.time)
+    ready = step.first_edge(step.logic_edges(time, data["ready"]), True, release.time)
     if ready is None:
         raise MeasureError("missing event: ready never rises after the reset release")
-    rst_fall = first_edge(step.logic_edges(time, data["rst"]), False, release.time)
+    rst_fall = step.first_edge(step.logic_edges(time, data["rst"]), False, release.time)
     if rst_fall is None:
         raise MeasureError("missing event: rst never falls after the reset release")
 

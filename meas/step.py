@@ -70,6 +70,14 @@ def logic_edges(time, value):
     return edges
 
 
+def first_edge(edges, rising, after):
+    """The first edge in the given direction whose 50 % point comes after a time."""
+    for edge in edges:
+        if edge.rising == rising and edge.time > after:
+            return edge
+    return None
+
+
 def level_steps(time, value, tolerance=SOURCE_TOLERANCE):
     """Steps of a piecewise-constant source, each timed at its 50 % point.
 

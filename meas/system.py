@@ -12,13 +12,6 @@ from meas.wave import MeasureError
 RATES = ("full", "quarter")
 
 
-def first_edge(edges, rising, after):
-    for edge in edges:
-        if edge.rising == rising and edge.time > after:
-            return edge
-    return None
-
-
 def measure(directory):
     path = Path(directory) / "system.txt"
     data = wave.read(path, scale="time")
@@ -34,10 +27,10 @@ def measure_wave(data):
 
     # wake and the final power-down
     pd_edges = step.logic_edges(time, data["pd"])
-    wake = first_edge(pd_edges, False, time[0])
+    wake = step.first_edge(pd_edges, False, time[0])
     if wake is None:
         raise MeasureError("missing event: no pd fall")
-    sleep = first_edge(pd_edges, True, wake.time)
+    sleep = step.first_edge(pd_edges, True, wake.time)
     if sleep is None:
         raise MeasureError("missing event: no pd rise after the wake")
 

@@ -44,13 +44,6 @@ def wake_counts(path):
     return counts
 
 
-def first_fall(edges, after):
-    for edge in edges:
-        if not edge.rising and edge.time > after:
-            return edge
-    return None
-
-
 def measure(directory, controller=None):
     counts = wake_counts(CONTROLLER if controller is None else controller)
     path = Path(directory) / "wake.txt"
@@ -67,10 +60,10 @@ def measure_wave(data, counts):
     ocm = (outp + outn) / 2
 
     # power-down and reset releases
-    wake = first_fall(step.logic_edges(time, data["pd"]), time[0])
+    wake = step.first_edge(step.logic_edges(time, data["pd"]), False, time[0])
     if wake is None:
         raise MeasureError("missing event: no pd fall")
-    release = first_fall(step.logic_edges(time, data["rst"]), wake.time)
+    release = step.first_edge(step.logic_edges(time, data["rst"]), False, wake.time)
     if release is None:
         raise MeasureError("missing event: no rst fall after pd fall")
 

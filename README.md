@@ -164,6 +164,14 @@ record "Wake-up"). The sign-off's verdict on this run is `SIGNOFF OPEN`:
 everything that fails is on that list. `signoff run signoff/ilmota_core.toml`
 gives `SIGNOFF PASS`.
 
+One finding of that run is open and not traced: in the supply-ramp bench at
+ff_cold the controller's routed netlist skipped counts at its counter's
+carries and raised ready 17 cycles after pd's release instead of 40, about
+6 ns before the outputs settle at that corner (row `ramp_latch` still met,
+16.3 mV). The netlist alone counts right at that corner; the note
+"Controller's count skipping at ff_cold in the supply-ramp bench" and the
+row `ctrl:count_ff_cold` in `signoff/pending` keep it.
+
 Four planted faults, each a patch that the sign-off applies to a copy, are
 caught in the same run:
 
