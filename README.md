@@ -186,7 +186,11 @@ The whole CI run (`bash .ci/run` on a clean clone with an empty HOME:
 packages, build, pytest and both sign-off runs) took 29 min 8 s (1748 s, 1734 s
 of it in `make check`) on this 8-core machine for commit 333d3f2, with nothing
 else running; the sign-off of ilmota took 24.0 min of it and its planted
-faults 3.6 min. Every bench simulates the extracted core, whose 893
+faults 3.6 min. The same run on the next commit (08ab765, a shared
+measurement helper and notes) took 36 min 23 s (sign-off 29.1 min, faults
+5.3 min) with the same figures, and an earlier one 32 min 13 s, so the run
+time varies by a fifth between runs here and the 30-minute aim is not met
+every time. Every bench simulates the extracted core, whose 893
 transistors (one per finger) and about 1,400 capacitors make each run several
 times slower than on the schematic. The longest single runs are the system
 bench (17 min, the whole circuit with the controller's netlist at tt) and the
