@@ -10,21 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from meas.wake import wake_counts  # noqa: E402
+from meas.wave import MeasureError  # noqa: E402
 from tb.ctrl_check import WaveformError, check  # noqa: E402
 
 RTL = ROOT / "rtl" / "ilmota_ctrl.sv"
-
-
-def wake_counts(path=RTL):
-    """WAKE_FULL and WAKE_QUARTER as the RTL sets them."""
-    text = Path(path).read_text()
-    counts = {}
-    for name in ("WAKE_FULL", "WAKE_QUARTER"):
-        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
-        if not match:
-            raise ValueError(f"no {name} in {path}")
-        counts[name] = int(match.group(1))
-    return counts["WAKE_FULL"], counts["WAKE_QUARTER"]
 
 
 def run(command, work, log):
@@ -43,7 +33,8 @@ def main():
     work = Path(work)
 
     try:
-        wake_full, wake_quarter = wake_counts()
+        counts = wake_counts(RTL)
+        wake_full, wake_quarter = counts["WAKE_FULL"], counts["WAKE_QUARTER"]
         if Path(header).resolve() != (work / "header.spice").resolve():
             shutil.copy(header, work / "header.spice")
         shutil.copy(ROOT / "bench" / "network.spice", work)
@@ -62,7 +53,8 @@ def main():
         if trouble:
             raise RuntimeError(f"ngspice reported: {trouble[0].strip()}")
         failures = check(work / "ctrl_sim.txt", wake_full, wake_quarter)
-    except (OSError, ValueError, RuntimeError, subprocess.SubprocessError, WaveformError) as error:
+    except (OSError, ValueError, RuntimeError, subprocess.SubprocessError, WaveformError,
+            MeasureError) as error:
         print(f"ctrl_sim: {error}", file=sys.stderr)
         return 1
 
