@@ -39,10 +39,13 @@ proc read_netlist {path} {
         set w 0
         set l 0
         set nf 1
+        set mult 1
         regexp { W=([0-9.]+)} $rest -> w
         regexp { L=([0-9.]+)} $rest -> l
         regexp { nf=([0-9]+)} $rest -> nf
-        dict set devices $name [dict create model $model nets $nets w $w l $l nf $nf]
+        regexp { mult=([0-9]+)} $rest -> mult
+        # the schematics state one finger times the finger count
+        dict set devices $name [dict create model $model nets $nets w [expr {$w * $mult}] l $l nf [expr {$nf * $mult}]]
     }
     return [list $devices $instances]
 }
@@ -201,12 +204,12 @@ proc pair {devices a b {part 0} {parts 1}} {
     return $fingers
 }
 
-# the input pair in one row, each finger split in two (half the width each):
-# A A B B B B A A, with dummies at both ends on the shared source
+# the input pair in one row, A A B B B B A A, with dummies at both ends on the shared source
 proc centroid {devices a b} {
     set count [dict get $devices $a nf]
-    if {$count != [dict get $devices $b nf]} {error "$a and $b differ in finger count"}
-    return [list dummy {*}[lrepeat $count $a] {*}[lrepeat [expr {2 * $count}] $b] {*}[lrepeat $count $a] dummy]
+    if {$count != [dict get $devices $b nf] || $count % 2} {error "$a and $b are no even pair"}
+    set half [expr {$count / 2}]
+    return [list dummy {*}[lrepeat $half $a] {*}[lrepeat $count $b] {*}[lrepeat $half $a] dummy]
 }
 
 # nets of the strips between fingers; shared strips must agree, and a dummy shorts
@@ -249,23 +252,22 @@ proc strip_nets {devices fingers} {
 # on a capacitor's metal4 that is reached from the channel below (stub).
 
 # One array of fingers with its lower left at (x, y); each device's fingers are
-# W/nf wide, or W/nf/split. Mirrored, its gate rises on the west side and its tap on
+# W/nf wide. Mirrored, its gate rises on the west side and its tap on
 # the east. Returns {bbox terminals}.
-proc place_array {devices fingers split mirror x y} {
+proc place_array {devices fingers mirror x y} {
     set first [lsearch -not -exact $fingers dummy]
     set reference [dict get $devices [lindex $fingers $first]]
     set model [dict get $reference model]
     set length [dict get $reference l]
-    set width [expr {round(200.0 * [dict get $reference w] / [dict get $reference nf] / $split) / 200.0}]
+    set width [expr {round(200.0 * [dict get $reference w] / [dict get $reference nf]) / 200.0}]
     foreach name $fingers {
         if {$name eq "dummy"} continue
         dict incr ::finger_count $name
         set device [dict get $devices $name]
         if {[dict get $device model] ne $model || [dict get $device l] != $length
-                || abs([dict get $device w] / [dict get $device nf] / $split - $width) > 0.006} {
+                || abs([dict get $device w] / [dict get $device nf] - $width) > 0.006} {
             error "$name does not match the other fingers of its array"
         }
-        dict set ::finger_split $name $split
     }
     set count [llength $fingers]
     set cell [generate $model [dict create w $width l $length nf $count topc 1 botc 0]]
@@ -502,13 +504,13 @@ proc place_row {devices items x0 y0 well} {
     return [list [list $x0 $y0 $right $top] $terminals]
 }
 
-proc array {fingers {split 1}} {
-    return [list array $fingers $split 0]
+proc array {fingers} {
+    return [list array $fingers 0]
 }
 
 # the b side's copy of a device, mirrored
-proc mirrored {fingers {split 1}} {
-    return [list array $fingers $split 1]
+proc mirrored {fingers} {
+    return [list array $fingers 1]
 }
 
 # A row: {items well order}; order lists the nets of the channel above it from the
@@ -767,9 +769,8 @@ proc draw_block {devices rows rails trunks fixed {width 0}} {
         }
     }
     dict for {name count} $::finger_count {
-        set split [dict get $::finger_split $name]
-        if {$count != [dict get $devices $name nf] * $split} {
-            error "$name is drawn with $count fingers, not [dict get $devices $name nf] x $split"
+        if {$count != [dict get $devices $name nf]} {
+            error "$name is drawn with $count fingers, not [dict get $devices $name nf]"
         }
     }
 
@@ -917,7 +918,7 @@ set pmos_switches {}
 foreach name {sp1 sp3 sp5 sp7 sp9 sp11} {lappend nmos_switches [array [single $d $name]]}
 foreach name {sp2 sp4 sp6 sp8 sp10 sp12} {lappend pmos_switches [array [single $d $name]]}
 set slice_rows [list \
-    [row [list [array [centroid $d m1a m1b] 2]] 0 {vss inp vss inn vss}] \
+    [row [list [array [centroid $d m1a m1b]]] 0 {vss inp vss inn vss}] \
     [row [list [array [single $d m0]]] 0] \
     [row [list [array [single $d sq11]] [array [pair $d m3a m3b 0 4]]] 1] \
     [row [list [array [pair $d m3a m3b 1 4]]] 1] \

@@ -33,10 +33,10 @@ xcsb outn sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 * pairs of nodes sit, and left the outputs unequalised after a full-scale sample
 xrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xe1n o1p rst o1n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xe1p o1p rstb o1n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xe2n outp rst outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xe2p outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xe1n o1p rst o1n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.29 as=0.58 pd=2.29 ps=4.58 mult=2 m=2
+xe1p o1p rstb o1n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
+xe2n outp rst outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
+xe2p outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=0.58 as=0.87 pd=4.29 ps=6.435 mult=4 m=4
 
 * vbt decoupling: the error tails' drains follow vocm and the sensed CM and couple into
 * vbt, which moves every tail current; 2 pF cut a vocm step's CM overshoot at 1.62 V,

@@ -51,6 +51,18 @@ def kit_junctions(width, fingers):
     }
 
 
+def finger_junctions(parameters, names):
+    """A device stated as one finger times its count (nf = 1, mult = m = count) carries
+    its array's junctions shared among the fingers; one stated with nf fingers in one
+    instance carries them whole."""
+    count = float(parameters.get("mult", "1"))
+    assert float(parameters.get("m", "1")) == count and count == int(count) >= 1
+    if count > 1:
+        assert names["nf"] == 1
+    whole = kit_junctions(names["w"] * count, names["nf"] * count)
+    return {key: value / count for key, value in whole.items()}
+
+
 def evaluate(text, names):
     """Value of a plain number or of a symbol expression such as 'int((nf+1)/2) * W/nf * 0.29'."""
     try:
@@ -159,10 +171,8 @@ def test_junctions_and_multipliers(netlists, cell):
             assert device["parameters"] == {}, name
             continue
         parameters = device["parameters"]
-        for key in ("mult", "m"):
-            assert float(parameters.get(key, "1")) == 1, (name, key)
         names = {key: float(parameters[key]) for key in ("l", "w", "nf")}
-        formula = kit_junctions(names["w"], names["nf"])
+        formula = finger_junctions(parameters, names)
         for key in JUNCTIONS:
             assert key in parameters, (name, key)
             assert evaluate(parameters[key], names) == pytest.approx(formula[key], rel=1e-9), (name, key)
@@ -206,8 +216,7 @@ def test_hand_written_junctions(path):
     """Junction areas and perimeters as the kit's xschem symbols compute them."""
     for name, parameters in hand_written_mosfets(path):
         assert "nf" in parameters, (path.name, name)
-        width, fingers = float(parameters["w"]), int(parameters["nf"])
-        formula = kit_junctions(width, fingers)
+        formula = finger_junctions(parameters, {key: float(parameters[key]) for key in ("w", "nf")})
         for key in JUNCTIONS:
             assert key in parameters, (path.name, name, key)
             assert float(parameters[key]) == pytest.approx(formula[key], rel=1e-6), \

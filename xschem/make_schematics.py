@@ -8,7 +8,10 @@ ROW = 180
 BODY_WIRE = 120
 TEXT_LINE = 22
 
-# device rows: name, n or p (nl, pl: the low-threshold devices), "drain gate source body", L, W, nf, column, row
+# device rows: name, n or p (nl, pl: the low-threshold devices), "drain gate source body", L, W, fingers, column, row.
+# A device is written as its drawn finger (W / fingers wide) times the finger count, because the
+# kit scales a corner's threshold shift with the instance's own width, and the extracted core
+# has one instance per finger.
 SLICE = {
     "title": "ilmota_slice",
     "note": "One of four parallel OTA slices. Currents are per slice at full rate, "
@@ -30,8 +33,8 @@ SLICE = {
                     "m0: weak inversion (gm/ID about 18), so the tail keeps its headroom\n"
                     "at 1.62 V and -40 C. L = 2 um in 7 um fingers, as the vbt replica.",
             "devices": [
-                ("m1a", "n", "fa inp tail vss", 2.5, 8.9, 2, 0, 0),
-                ("m1b", "n", "fb inn tail vss", 2.5, 8.9, 2, 1, 0),
+                ("m1a", "n", "fa inp tail vss", 2.5, 8.92, 4, 0, 0),
+                ("m1b", "n", "fb inn tail vss", 2.5, 8.92, 4, 1, 0),
                 ("m0", "n", "tail vbt_l vss vss", 2, 98, 14, 0, 1),
             ],
         },
@@ -395,6 +398,26 @@ BLOCK_PINS = [
 ]
 
 
+def finger_width(name, width, fingers):
+    """Width of one drawn finger, on the 5 nm grid that the layout draws."""
+    finger = round(width / fingers, 3)
+    if abs(finger * 200 - round(finger * 200)) > 1e-6:
+        raise ValueError(f"{name}: fingers of {width} / {fingers} um are off the 5 nm grid")
+    return finger
+
+
+def finger_junctions(finger, fingers):
+    """One finger's share of the junctions of its array, whose strips the fingers share."""
+    drains = (fingers + 1) // 2
+    sources = (fingers + 2) // 2
+    return {
+        "ad": drains * finger * 0.29 / fingers,
+        "as": sources * finger * 0.29 / fingers,
+        "pd": 2 * drains * (finger + 0.29) / fingers,
+        "ps": 2 * sources * (finger + 0.29) / fingers,
+    }
+
+
 class Sheet:
     def __init__(self, cell):
         self.lines = [
@@ -435,8 +458,10 @@ class Sheet:
     def mosfet(self, name, kind, nets, length, width, fingers, x, y):
         model = {"n": "nfet_01v8", "p": "pfet_01v8", "nl": "nfet_01v8_lvt", "pl": "pfet_01v8_lvt"}[kind]
         drain, gate, source, body = nets
+        finger = finger_width(name, width, fingers)
+        junctions = " ".join(f"{key}={value:.10g}" for key, value in finger_junctions(finger, fingers).items())
         self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 "
-                          f"{{name={name} L={length:g} W={width:g} nf={fingers} mult=1 model={model}}}")
+                          f"{{name={name} L={length:g} W={finger:g} nf=1 mult={fingers} {junctions} model={model}}}")
 
         # the nfet has its drain on top, the pfet its source
         top, bottom = (drain, source) if kind[0] == "n" else (source, drain)
