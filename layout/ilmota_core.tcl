@@ -924,7 +924,8 @@ set slice_rows [list \
     [row [list [array [pair $d m3a m3b 1 4]]] 1] \
     [row [list [array [pair $d m3a m3b 2 4]]] 1] \
     [row [list [array [pair $d m3a m3b 3 4]]] 1] \
-    [row [list [array [single $d m9a]] [mirrored [single $d m9b]]] 1] \
+    [row [list [array [share $d m9a 0 2]] [mirrored [share $d m9b 0 2]]] 1] \
+    [row [list [array [share $d m9a 1 2]] [mirrored [share $d m9b 1 2]]] 1] \
     [row [list [array [single $d m4a]] [array [single $d sq13]] [array [single $d sp18]] \
         [array [pair $d me3 me4]] [mirrored [single $d me5]] [array [group $d sq15 sq16]] \
         [mirrored [single $d sp20]] [mirrored [single $d sq14]] [mirrored [single $d m4b]]] 1] \

@@ -71,13 +71,16 @@ SLICE = {
         {
             "title": "Output stage",
             "at": (3000, 0),
-            "text": "m8a/b: 55 uA at gm/ID about 13.\n"
-                    "m9a/b: PMOS loads, 55 uA at gm/ID about 10. 1.27 um fingers as the vbpo replica.",
+            "text": "m8a/b: 110 uA at gm/ID about 13.\n"
+                    "m9a/b: PMOS loads, 110 uA at gm/ID about 10. 1.27 um fingers as the vbpo replica.\n"
+                    "At 55 uA a full-scale step cut the rising side's m8 nearly off, and the convex\n"
+                    "sum of the two m8 currents pulled the output common mode down 30 mV in\n"
+                    "quarter-rate at 1.62 V, -40 C; at 110 uA it moves 5 mV.",
             "devices": [
-                ("m8a", "n", "outp o1p_l vss vss", 0.15, 4.8, 2, 0, 1),
-                ("m8b", "n", "outn o1n_l vss vss", 0.15, 4.8, 2, 1, 1),
-                ("m9a", "p", "outp vbpo_l vdd vdd", 0.5, 27.94, 22, 0, 0),
-                ("m9b", "p", "outn vbpo_l vdd vdd", 0.5, 27.94, 22, 1, 0),
+                ("m8a", "n", "outp o1p_l vss vss", 0.15, 9.6, 4, 0, 1),
+                ("m8b", "n", "outn o1n_l vss vss", 0.15, 9.6, 4, 1, 1),
+                ("m9a", "p", "outp vbpo_l vdd vdd", 0.5, 55.88, 44, 0, 0),
+                ("m9b", "p", "outn vbpo_l vdd vdd", 0.5, 55.88, 44, 1, 0),
             ],
         },
         {
