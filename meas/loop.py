@@ -175,6 +175,15 @@ def measure_probe(directory, loop):
         return phase_margin(*probe_loop_gain(path))
 
 
+def operating_point(directory):
+    """Input offset, output common mode and vocm (V) at the operating point."""
+    data = wave.read(Path(directory) / "mc_op.txt", scale="index", min_rows=1)
+    data.require("vid", "ocm", "vocm")
+    if len(data) != 1:
+        raise wave.FormatError(f"{data.path}: {len(data)} data rows, one expected")
+    return float(data["vid"][0]), float(data["ocm"][0]), float(data["vocm"][0])
+
+
 def measure(directory):
     directory = Path(directory)
     path = directory / "loop_ol.txt"
@@ -194,6 +203,8 @@ def measure(directory):
     held_path = directory / "loop_cmh.txt"
     same_sweep(held_path, read_frequency(held_path).scale, path, frequency)
     figures |= common_mode(directory)
+    _, ocm, vocm = operating_point(directory)
+    figures["ocm_err_mv"] = abs(ocm - vocm) * 1e3
     return figures
 
 

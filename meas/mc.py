@@ -18,16 +18,11 @@ def passes(figures):
 
 def measure(directory):
     directory = Path(directory)
-    operating_point = wave.read(directory / "mc_op.txt", scale="index", min_rows=1)
-    operating_point.require("vid", "ocm", "vocm")
-    if len(operating_point) != 1:
-        raise wave.FormatError(
-            f"{operating_point.path}: {len(operating_point)} data rows, one expected")
-
+    vid, ocm, vocm = loop.operating_point(directory)
     _, gain = loop.open_loop(directory)
     figures = {
-        "vos_mv": operating_point["vid"][0] * 1e3,
-        "ocm_err_mv": abs(operating_point["ocm"][0] - operating_point["vocm"][0]) * 1e3,
+        "vos_mv": vid * 1e3,
+        "ocm_err_mv": abs(ocm - vocm) * 1e3,
         "gain_db": loop.dc_gain_db(gain),
         "pm_dm_deg": loop.measure_probe(directory, "dm")[0],
         "pm_cm_deg": loop.common_mode(directory)["pm_cm_deg"],

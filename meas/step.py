@@ -195,6 +195,14 @@ def overshoot(time, value, edge, end):
     return max(0.0, (peak - final) / span) * 100
 
 
+def common_mode_excursion(time, ocm, edge, end):
+    """Largest move (V) of the output common mode from its level before a
+    large step, within the step's window."""
+    before = float(np.interp(edge.start, time, ocm))
+    inside = (time >= edge.start) & (time <= end)
+    return float(np.abs(ocm[inside] - before).max())
+
+
 def differential(data):
     return data["outp"] - data["outn"], data["srcp"] - data["srcn"]
 
@@ -224,7 +232,7 @@ def measure_wave(data):
     reset_level = (rst.min() + rst.max()) / 2
 
     # windows
-    rise, fall, errors, small, common = [], [], [], [], []
+    rise, fall, errors, small, common, excursions = [], [], [], [], [], []
     reference = None
     for kind, edge, end in windows(events, time[-1]):
         if kind == "rst":
@@ -242,6 +250,7 @@ def measure_wave(data):
             settle, error = large_step(time, vod, edge, end, reference)
             (rise if edge.rising else fall).append(settle)
             errors.append(error)
+            excursions.append(common_mode_excursion(time, ocm, edge, end))
         else:
             small.append(overshoot(time, vod, edge, end))
 
@@ -258,6 +267,7 @@ def measure_wave(data):
         "err_pct": max(errors),
         "ovs_dm_pct": max(small),
         "ovs_cm_pct": max(common),
+        "cm_step_mv": max(excursions) * 1e3,
     }
 
 

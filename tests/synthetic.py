@@ -146,7 +146,7 @@ def amplifier_gain(frequency, values=AMPLIFIER):
     return 2 * amplifier_nodes(frequency, 0.5, 0, 1, values)[1]
 
 
-def write_loop_files(directory, margin_dm=60.0, margin_cm=60.0, gain=None):
+def write_loop_files(directory, margin_dm=60.0, margin_cm=60.0, gain=None, ocm=0.9063):
     t0, p2 = two_pole_for_margin(margin_dm)
     write_probe(directory / "loop_dm.txt", two_pole(t0, 10e3, p2))
     t0, p2 = two_pole_for_margin(margin_cm, crossing=20e6)
@@ -156,6 +156,7 @@ def write_loop_files(directory, margin_dm=60.0, margin_cm=60.0, gain=None):
         gain = two_pole(3000, 30e3, 300e6)
     write_open_loop(directory / "loop_ol.txt", gain)
     write_closed_loop(directory / "loop_closed.txt", 1.3 * gain)
+    wave.write(directory / "mc_op.txt", {"index": [0.0], "vid": [1.5e-3], "ocm": [ocm], "vocm": [0.9]})
 
 
 # ---- transient benches -------------------------------------------------------
@@ -196,9 +197,16 @@ def respond(time, initial, moves):
     return output
 
 
+def bump(elapsed, tau=10 * NS):
+    """A unit pulse that peaks at elapsed = tau and dies away."""
+    return elapsed / tau * np.exp(1 - elapsed / tau)
+
+
 def step_run(path, tau_rise=10 * NS, tau_fall=10 * NS, residue=0.0, zeta_dm=0.5,
-             zeta_cm=0.6, small_sign=1, vocm_sign=1, drop=()):
-    """Step bench run with a known answer; drop names events to leave out."""
+             zeta_cm=0.6, small_sign=1, vocm_sign=1, cm_rise=0.0, cm_fall=0.0, drop=()):
+    """Step bench run with a known answer; drop names events to leave out.
+    cm_rise and cm_fall are the peak moves (V) of the output common mode after
+    each large rising and falling step."""
     time = np.arange(0, 2200 * NS, 0.2 * NS)
     small = 0.01 * small_sign
 
@@ -238,6 +246,12 @@ def step_run(path, tau_rise=10 * NS, tau_fall=10 * NS, residue=0.0, zeta_dm=0.5,
     vod = respond(time, 0.0, moves)
     ocm = respond(time, 0.9, [(at * NS, value, lambda elapsed: second_order(elapsed, zeta_cm))
                               for at, value in vocm_edges])
+    level = 0.0
+    for at, value in vsd_edges:
+        if abs(value - level) >= 0.1:
+            after = time >= at * NS
+            ocm[after] += (cm_rise if value > level else cm_fall) * bump(time[after] - at * NS)
+        level = value
 
     wave.write(path, {
         "time": time,

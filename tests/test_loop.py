@@ -252,7 +252,8 @@ def test_command_line(tmp_path):
     figures = parse(run.stdout)
     assert list(figures) == ["gain_db", "ugf_mhz", "ugf_closed_mhz", "pm_dm_deg", "fc_dm_mhz",
                              "t0_dm_db", "pm_cm_deg", "fc_cm_mhz", "t0_cm_db", "pm_cmfb_deg",
-                             "fc_cmfb_mhz", "t0_cmfb_db", "cm_input_loop"]
+                             "fc_cmfb_mhz", "t0_cmfb_db", "cm_input_loop", "ocm_err_mv"]
+    assert figures["ocm_err_mv"] == pytest.approx(6.3, abs=1e-6)
     assert figures["pm_dm_deg"] == pytest.approx(65, abs=0.5)
     assert figures["pm_cm_deg"] == pytest.approx(55, abs=0.5)
     assert figures["fc_dm_mhz"] == pytest.approx(50, rel=0.01)
@@ -274,6 +275,19 @@ def test_command_line_missing_file(tmp_path):
     assert run.returncode != 0
     assert "loop_cm.txt: no such file" in run.stderr
     assert run.stdout == ""
+
+
+@pytest.mark.parametrize("ocm", [0.8937, 0.9063])
+def test_output_common_mode_error_either_side(tmp_path, ocm):
+    synthetic.write_loop_files(tmp_path, ocm=ocm)
+    assert loop.measure(tmp_path)["ocm_err_mv"] == pytest.approx(6.3, abs=1e-6)
+
+
+def test_operating_point_missing_fails(tmp_path):
+    synthetic.write_loop_files(tmp_path)
+    (tmp_path / "mc_op.txt").unlink()
+    with pytest.raises(wave.FormatError, match="mc_op.txt"):
+        loop.measure(tmp_path)
 
 
 @pytest.mark.parametrize("kind", ["cut line", "text", "missing column", "nan", "no crossing"])

@@ -48,6 +48,18 @@ def test_short_window_reads_as_window(tmp_path):
     assert figures["err_pct"] > 1
 
 
+def test_no_common_mode_move(tmp_path):
+    assert run(tmp_path)["cm_step_mv"] == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("cm_rise, cm_fall", [(-6e-3, 3e-3), (2e-3, -9e-3), (4e-3, 4e-3)])
+def test_common_mode_excursion(tmp_path, cm_rise, cm_fall):
+    # the worst of the large steps, either sign, and not the vocm step's 20 mV
+    figures = run(tmp_path, cm_rise=cm_rise, cm_fall=cm_fall)
+    assert figures["cm_step_mv"] == pytest.approx(max(abs(cm_rise), abs(cm_fall)) * 1e3, rel=1e-3)
+    assert figures["ovs_cm_pct"] == pytest.approx(synthetic.second_order_overshoot(0.6), abs=0.05)
+
+
 @pytest.mark.parametrize("drop, message", [
     ("large_fall", "no large falling step"),
     ("small", "no small differential step"),
@@ -95,7 +107,7 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(figures) == ["settle_ns", "settle_rise_ns", "settle_fall_ns", "err_pct",
-                             "ovs_dm_pct", "ovs_cm_pct"]
+                             "ovs_dm_pct", "ovs_cm_pct", "cm_step_mv"]
     assert float(figures["settle_ns"]) == pytest.approx(12 * np.log(1000), abs=0.05)
     assert float(figures["settle_fall_ns"]) == pytest.approx(8 * np.log(1000), abs=0.05)
 
