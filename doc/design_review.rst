@@ -247,3 +247,116 @@ with one more that the drawn core showed.
        ff_hot and its small-step overshoot from 22 to 12 %. See the note on
        the CM loop on the extracted core.
      - Rows ``pm_cm_full`` and ``pm_cm_quarter`` on the extracted core.
+
+Review of the switched-capacitor CMFB plan
+------------------------------------------
+
+The plan of the switched-capacitor CMFB mode (the specification's later work)
+was reviewed by hand against the specification, the architecture and the
+kit's models, with the project's gm/ID tables at tt, ss -40 C, sf and fs
+-40 C and ff 85 C, before any of it was designed. The plan had the SC
+network's control node drive a PMOS (me5s) into the CMFB diode, because a
+control node that follows the output common mode and drives the first stage
+directly closes a positive loop around the inverting second stage. The
+reviewers confirmed that sign and found the faults below; the plan was fixed
+before the design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1. me5s and its vbe replica (3.5/2 um at 5 uA) need 1.39 to 1.42 V
+       at ss and sf, -40 C, so vbe sits 0.11 V above vss at 1.5 V and the
+       replica's NMOS sink leaves saturation: the output CM moves -19 to
+       -22 mV at 1.5 V and -8 to -10 mV at 1.62 V, before fold imbalance
+       and mismatch.
+     - Serious
+     - me5s and the replica in weak inversion, W/L = 16/1 (vbe at least
+       0.29 V at 1.5 V, gm 65 to 89 uS).
+     - Project rows on the SC output common mode at every corner and at
+       1.5 V, ss, -40 C; ``make saturation`` with vbe's sink.
+   * - 2. A quarter-to-full rate change in SC mode enables slices 1 to 3
+       with their control nodes at vdd and no preset; slice 0 alone must
+       carry 20 uA on cmc and the output CM falls about 0.45 V.
+     - Serious
+     - The preset runs on every rate change in SC mode as on a wake or a
+       mode change, and the controller runs refresh cycles during the
+       count.
+     - The wake bench's rate change in SC mode; ``ctrl_sim``.
+   * - 3. A switch in series with the sense capacitors sits at 0.9 V, where
+       at 1.5 V, ss, -40 C the low-threshold NMOS is below threshold and
+       the PMOS off (about 1 MOhm for 2 um): the sense pole falls to about
+       8 MHz. The CT sense network's cut switches at the outputs would need
+       hundreds of um for 100 to 200 Ohm.
+     - Serious
+     - Cs is wired to the outputs; preset and refresh go through Cr alone,
+       whose switches act during reset and may be slow. The CT sense
+       network is cut at its sense-node end, 5 kOhm or less for the two
+       sides together at 1.62 V, ss, -40 C; the junctions of every switch
+       count in the 0.3 pF output-load budget.
+     - Rows ``pm_cm_*`` in both modes; the SC mode's rows at 1.5 V.
+   * - 4. In SC mode vocm reaches only Cr, off the loop during the amplify
+       phase, so the step bench's vocm step moves nothing and the CM
+       overshoot cannot be read.
+     - Serious
+     - The step bench kicks both outputs through two equal capacitors from
+       a pulse source for the CM overshoot in SC mode; a vocm step is
+       followed over several refreshes.
+     - SC-mode project rows on the CM overshoot and on vocm tracking.
+   * - 5. A behavioural source closing each slice's control node at DC in
+       the AC benches is an ideal amplifier inside the IP, and sets the SC
+       mode's output CM by construction.
+     - Serious
+     - The SC mode's output CM (corner and mismatch rows) comes from
+       transients with the real phases. The DC closure stays only for the
+       small-signal rows (gain, UGF, margins) and is documented as the
+       bench's, like the loop bench's DC paths.
+     - SC-mode rows on the output CM from the step and mismatch benches.
+   * - 6. The loop-gain figures mixed two control-node capacitances: with
+       me5s 3.5/2 the SC loop's mid-band gain was half the CT loop's, and
+       the quarter-rate CM excursion would grow toward 15 mV.
+     - Minor
+     - Fixed with 1 (k gm 30 to 41 uS against 36 to 45 uS in CT mode); the
+       AC benches hold Cr in its amplify-phase state.
+     - SC-mode rows ``cm_step`` and ``pm_cm_*``.
+   * - 7. Charge injected onto the control node at p2's fall shifts the
+       output CM about 5 mV for the whole amplify phase.
+     - Minor
+     - Half-size dummy switches on the control node's side.
+     - SC-mode refresh-disturbance rows.
+   * - 8. Leakage onto the control node through a short pull-up at ff,
+       85 C moves the output CM about 35 mV/us between refreshes.
+     - Minor
+     - Every device with a large VDS on the control node at L = 0.5 um or
+       more.
+     - SC-mode rows at ff_hot; the refresh-disturbance rows.
+   * - 9. One preset edge releases the control node, swaps the capacitors'
+       plates and starts p2 with no gap; an asynchronous rst through one
+       flop leaves 0 to 20 ns between the phases.
+     - Minor
+     - The preset only holds the control node at vbe and Cr on the
+       references; the phases come from rst through two flops, p2 while
+       both are high and p1 while both are low, and rst must stay high for
+       at least three cycles.
+     - ``ctrl_sim`` cases on the phases' order and gaps.
+   * - 10. Capacitor plates float in power-down and in disabled slices.
+     - Minor
+     - Pulls on Cr's plates; Cs sits between an output and the control
+       node, both pulled.
+     - Row ``pd_float`` in SC mode.
+   * - 11. If me5s drained on the other side of the CT loop's break, the
+       Tian probe would miss the SC loop.
+     - Minor
+     - The SC loop has its own break: the SC network reaches the outputs
+       through two core pins, joined to the outputs above the core, where
+       the loop bench breaks it in SC mode.
+     - SC-mode rows ``pm_cm_*``.
+   * - 12. The plan gave no CPU figure for about 110 more runs against the
+       30-minute CI aim.
+     - Minor
+     - Measured on the whole run once built; see the README's CI time.
+     - ``.ci/run``.

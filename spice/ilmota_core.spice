@@ -14,10 +14,12 @@ xs3 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en3 
 
 * Miller compensation, Cc 1.0 pF per side (gm1/Cc about 110 MHz at tt). 0.8 pF left the
 * extracted CM loop 52 deg at ff and its small-step overshoot at 22 %
-* Rz near 1/gm2 plus a zero on the output pole; fixed, sized for full-rate
-xrza o1p cza vss sky130_fd_pr__res_high_po W=0.69 L=2.5 mult=1 m=1
+* Rz near 1/gm2 plus a zero on the output pole; fixed, sized for full-rate. With the output
+* stage at 110 uA, 1.2 kOhm (L = 2.5) gave 93 deg of DM margin and a slow, overdamped
+* settle (61.6 ns at ss_hot); 0.75 kOhm gives 90 deg and 57 ns with the UGF still 86 MHz
+xrza o1p cza vss sky130_fd_pr__res_high_po W=0.69 L=1.5 mult=1 m=1
 xcca cza outp sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
-xrzb o1n czb vss sky130_fd_pr__res_high_po W=0.69 L=2.5 mult=1 m=1
+xrzb o1n czb vss sky130_fd_pr__res_high_po W=0.69 L=1.5 mult=1 m=1
 xccb czb outn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 
 * CM sense, 2 x 60 kOhm at tt, each bypassed by about 1 pF, several times the error pairs' gate
@@ -30,13 +32,15 @@ xcsb outn sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
 * reset equalisers across o1p-o1n and outp-outn, closed while rst is high. Low-threshold
 * devices: at 1.62 V and -40 C a standard gate is nearly off at 0.8 to 1.0 V, where both
-* pairs of nodes sit, and left the outputs unequalised after a full-scale sample
+* pairs of nodes sit, and left the outputs unequalised after a full-scale sample. Twice the
+* first width since the output stage doubled: half as wide, they left 2.7 mV of a full-scale
+* sample after a 100 ns reset at ss_cold
 xrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xe1n o1p rst o1n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.29 as=0.58 pd=2.29 ps=4.58 mult=2 m=2
-xe1p o1p rstb o1n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
-xe2n outp rst outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
-xe2p outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=0.58 as=0.87 pd=4.29 ps=6.435 mult=4 m=4
+xe1n o1p rst o1n vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.29 as=0.435 pd=2.29 ps=3.435 mult=4 m=4
+xe1p o1p rstb o1n vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=0.58 as=0.87 pd=4.29 ps=6.435 mult=4 m=4
+xe2n outp rst outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=0.87 pd=4.29 ps=6.435 mult=4 m=4
+xe2p outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 mult=8 m=8
 
 * vbt decoupling: the error tails' drains follow vocm and the sensed CM and couple into
 * vbt, which moves every tail current; 2 pF cut a vocm step's CM overshoot at 1.62 V,
