@@ -1,6 +1,7 @@
 * ilmota loop bench: open-loop gain broken at the gates, Tian loop gain of the DM and CM loops
 .include network.spice
-.param vdd=1.8 quarter=0
+.param vdd=1.8 quarter=0 sc=0
+.csparam sc_mode={sc}
 
 * supplies, pins and sources (200 Ohm source impedance, 1 kOhm on vocm)
 vdd vdd 0 {vdd}
@@ -8,6 +9,16 @@ vgen vgen 0 {vdd}
 vpd pd 0 0
 vquarter quarter 0 {quarter*vdd}
 vrst rst 0 0
+
+* CMFB mode. At DC and in the sweeps the refresh stands in its amplify-phase state (Cr
+* on the references, p1 high), and in SC mode a transient runs the refresh as the
+* controller does, p1 high for the first 20 ns of every 80 and p2 for 40 to 60 ns.
+vsc sc 0 {sc*vdd}
+vp1 p1_src 0 pulse({sc*vdd} 0 20n 1n 1n 59n 80n)
+rp1 p1_src p1 200
+vp2 p2_src 0 pulse(0 {sc*vdd} 40n 1n 1n 19n 80n)
+rp2 p2_src p2 200
+vpre pre 0 0
 vvocm vocm_src 0 0.9
 rvocm vocm_src vocm 1k
 vvcmi vcmi 0 1.0
@@ -40,13 +51,31 @@ lgn dcn inn 1T
 rhp ninp vcmi 1e15
 rhn ninn vcmi 1e15
 
-* Tian probes: DM at both gates, CM between sense (driving) and sensg (loaded)
+* Tian probes: DM at both gates; CM between sense (driving) and sensg (loaded) in CT mode,
+* and in SC mode between the outputs (driving) and the SC network's pins scp/scn, where
+* both sides are driven alike
 vtp inp tpp 0 ac 0
 vtn inn tpn 0 ac 0
 itp 0 inp 0 ac 0
 itn 0 inn 0 ac 0
 vtc sensg sense 0 ac 0
 itc 0 sensg 0 ac 0
+vtsp scp outp 0 ac 0
+vtsn scn outn 0 ac 0
+itsp 0 scp 0 ac 0
+itsn 0 scn 0 ac 0
+
+* SC mode's DC closure of each slice's control node, as in closure.spice, for this
+* deck's own instance names (xcore, and the DC copies of the outputs oqp and oqn)
+bcms cmsdc 0 v = v(vbe) + 0.5*(v(oqp) + v(oqn)) - v(vocm)
+lcms0 cmsdc cmsl0 1T
+lcms1 cmsdc cmsl1 1T
+lcms2 cmsdc cmsl2 1T
+lcms3 cmsdc cmsl3 1T
+rcms0 cmsl0 xcore.cms0 {1 + (1 - sc)*1e15}
+rcms1 cmsl1 xcore.cms1 {1 + (1 - sc)*1e15}
+rcms2 cmsl2 xcore.cms2 {1 + (1 - sc)*1e15}
+rcms3 cmsl3 xcore.cms3 {1 + (1 - sc)*1e15}
 
 * loop break between the probes and the network's input nodes, closed (1 mOhm)
 * except in the broken-loop runs
@@ -64,8 +93,9 @@ rgn gcn inn 1e15
 ixp 0 ninp 0 ac 0
 ixn 0 ninn 0 ac 0
 
-xbias vdd 0 ibias pd quarter vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_bias
-xcore vdd 0 inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_core
+xbias vdd 0 ibias pd quarter vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_bias
+xcore vdd 0 inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0 enb1 enb2 enb3
++ scp scn sc p1 p2 pre ilmota_core
 
 * start the operating point near the working state
 .nodeset v(inp)=1.0 v(inn)=1.0 v(ninp)=1.0 v(ninn)=1.0 v(outp)=0.9 v(outn)=0.9
@@ -81,15 +111,26 @@ set wr_vecnames
 set numdgt=12
 op
 print v(outp) v(outn) v(inp) v(inn) v(sense) v(vbn) v(vbnc) v(vbp) v(vbpc) v(vbpo) v(vbt)
-let ocm_v = (v(outp) + v(outn))/2
-print ocm_v
 
 * offset and output common mode, which the mismatch bench reads. An op plot
-* has no scale, so it gets one.
+* has no scale, so it gets one. In SC mode the output common mode comes from ten
+* refresh periods of a transient that starts from the operating point (the last period
+* averaged), since the operating point only holds what the DC closure puts there.
+set op_plot = $curplot
+let ocm = (v(outp) + v(outn))/2
+if sc_mode > 0.5
+  tran 0.5n 800n
+  let ocm_tran = (v(outp) + v(outn))/2
+  meas tran ocm_refreshed avg ocm_tran from=720n to=800n
+  set tran_plot = $curplot
+  setplot $op_plot
+  let ocm = {$tran_plot}.ocm_refreshed
+end
+let ocm_v = ocm
+print ocm_v
 let index = 0
 setscale index
 let vid = v(inp) - v(inn)
-let ocm = (v(outp) + v(outn))/2
 wrdata mc_op.txt vid ocm v(vocm)
 
 * vod/vid at the gates with the loop closed, for comparison with the broken loop.
@@ -126,40 +167,50 @@ let re_ip = real(ip_dm)
 let im_ip = imag(ip_dm)
 wrdata loop_dm.txt re_vx im_vx re_ip im_ip
 
-* CM loop
+* CM loop, with the network and then with the input common mode held at vcmi (the
+* CMFB loop alone)
 alter itp acmag=0
 alter itn acmag=0
-alter vtc acmag=1
-ac dec $ppd 1 3g
-let vx_cm = v(sensg)
-set cm_plot = $curplot
-alter vtc acmag=0
-alter itc acmag=1
-ac dec $ppd 1 3g
-let ip_cm = i(vtc)
-let re_vx = real({$cm_plot}.vx_cm)
-let im_vx = imag({$cm_plot}.vx_cm)
-let re_ip = real(ip_cm)
-let im_ip = imag(ip_cm)
-wrdata loop_cm.txt re_vx im_vx re_ip im_ip
-
-* CM loop again with the input common mode held at vcmi (the CMFB loop alone)
-alter rhp 1
-alter rhn 1
-alter itc acmag=0
-alter vtc acmag=1
-ac dec $ppd 1 3g
-let vx_cmh = v(sensg)
-set cmh_plot = $curplot
-alter vtc acmag=0
-alter itc acmag=1
-ac dec $ppd 1 3g
-let ip_cmh = i(vtc)
-let re_vx = real({$cmh_plot}.vx_cmh)
-let im_vx = imag({$cmh_plot}.vx_cmh)
-let re_ip = real(ip_cmh)
-let im_ip = imag(ip_cmh)
-wrdata loop_cmh.txt re_vx im_vx re_ip im_ip
+foreach held 0 1
+  if $held = 1
+    alter rhp 1
+    alter rhn 1
+  end
+  if sc_mode > 0.5
+    alter vtsp acmag=1
+    alter vtsn acmag=1
+    ac dec $ppd 1 3g
+    let vx_cm = (v(scp) + v(scn))/2
+    set cm_plot = $curplot
+    alter vtsp acmag=0
+    alter vtsn acmag=0
+    alter itsp acmag=1
+    alter itsn acmag=1
+    ac dec $ppd 1 3g
+    let ip_cm = (i(vtsp) + i(vtsn))/2
+    alter itsp acmag=0
+    alter itsn acmag=0
+  else
+    alter vtc acmag=1
+    ac dec $ppd 1 3g
+    let vx_cm = v(sensg)
+    set cm_plot = $curplot
+    alter vtc acmag=0
+    alter itc acmag=1
+    ac dec $ppd 1 3g
+    let ip_cm = i(vtc)
+    alter itc acmag=0
+  end
+  let re_vx = real({$cm_plot}.vx_cm)
+  let im_vx = imag({$cm_plot}.vx_cm)
+  let re_ip = real(ip_cm)
+  let im_ip = imag(ip_cm)
+  if $held = 1
+    wrdata loop_cmh.txt re_vx im_vx re_ip im_ip
+  else
+    wrdata loop_cm.txt re_vx im_vx re_ip im_ip
+  end
+end
 
 * Loop broken at the gates. The gates are driven, and the network's input nodes
 * keep Cs, Cf and the switches but lose the gates. meas.loop adds the gates'
@@ -167,7 +218,6 @@ wrdata loop_cmh.txt re_vx im_vx re_ip im_ip
 * injected into the network's input nodes with the gates held).
 alter rhp 1e15
 alter rhn 1e15
-alter itc acmag=0
 alter rbp 1e15
 alter rbn 1e15
 alter rgp 1m

@@ -1,7 +1,8 @@
 * ilmota noise bench: input-referred noise density at 1 MHz, network connected
 .include ../spice/ilmota.spice
 .include network.spice
-.param vdd=1.8 quarter=0
+.include phases.spice
+.param vdd=1.8 quarter=0 sc=0 t_phases=0 t_pre=160n
 
 * supplies, pins and sources (200 Ohm source impedance, 1 kOhm on vocm)
 vdd vdd 0 {vdd}
@@ -29,7 +30,7 @@ rin ninn vcmi 10G
 * The noise is referred to a test source in series with the inp gate, where the
 * amplifier's own input noise sits, so the network's noise gain does not count.
 vtest inp ninp 0 ac 1
-xdut vdd 0 inp ninn outp outn vocm ibias pd quarter rst ilmota
+xdut vdd 0 inp ninn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * start the operating point near the working state
 .nodeset v(inp)=1.0 v(ninp)=1.0 v(ninn)=1.0 v(outp)=0.9 v(outn)=0.9

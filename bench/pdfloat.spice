@@ -1,7 +1,8 @@
 * ilmota power-down bench: every node of the core and bias 1 us after pd rises
 .include ../spice/ilmota.spice
 .include network.spice
-.param vdd=1.8 quarter=0
+.include phases.spice
+.param vdd=1.8 quarter=0 sc=0 t_phases=0 t_pre=160n
 
 * Running with a 0.4 V differential output when pd rises, so the nodes start from
 * a working state, not from the reset levels. The run is stored only near its end.
@@ -27,7 +28,7 @@ rsrcn srcn_src srcn 200
 
 xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 srcp srcn inp inn outp outn vcmi rst network
-xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
+xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * nothing here needs fine steps: the figure is the nodes' levels long after the edge
 .tran 0.5n {t_end} {t_end - 2n} 2n

@@ -1,7 +1,8 @@
 * ilmota power bench: idle supply current running and in power-down
 .include ../spice/ilmota.spice
 .include network.spice
-.param vdd=1.8 quarter=0
+.include phases.spice
+.param vdd=1.8 quarter=0 sc=0 t_phases=0 t_pre=160n
 
 * supplies, pins and sources (200 Ohm source impedance, 1 kOhm on vocm)
 * rst stays high for the whole run, so the inputs sit at the reset level and the
@@ -24,7 +25,7 @@ rsrcn srcn_src srcn 200
 
 xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 srcp srcn inp inn outp outn vcmi rst network
-xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
+xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * running, then power-down after its own settling
 * Gear integration is used because the trapezoidal rule leaves the supply current

@@ -1,8 +1,9 @@
 * ilmota supply-ramp bench: the controller's netlist drives pd, quarter and rst
 .include ../spice/ilmota.spice
 .include network.spice
+.include phases.spice
 .include ../build/flow/ilmota_ctrl.spice
-.param vdd=1.8 quarter=0
+.param vdd=1.8 quarter=0 sc=0 t_phases=0 t_pre=160n
 
 * A 1 us supply ramp with the controller in reset and on requested from the start.
 * The user's per-sample reset stays low, so only the controller holds rst high while
@@ -41,7 +42,7 @@ rsample sample_rst 0 200
 xref vdd vgen 0 ibias pd benchref
 xctrl vdd 0 clk rst_n en rate sample_rst pd quarter rst ready ilmota_ctrl
 xnet vdd 0 netp netn inp inn outp outn vcmi rst network
-xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
+xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * The standard cells' flops miscount above a 0.3 ns time step (a 40-cycle count
 * read 48 cycles at 0.5 ns and 1 ns), so the step is held at 0.25 ns.

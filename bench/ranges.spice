@@ -1,7 +1,8 @@
 * ilmota ranges bench: supply current and bias lines at full-rate and quarter-rate
 .include ../spice/ilmota.spice
 .include network.spice
-.param vdd=1.8
+.include phases.spice
+.param vdd=1.8 sc=0 t_phases=0 t_pre=160n
 
 * supplies, pins and sources (200 Ohm source impedance, 1 kOhm on vocm)
 * rst stays high for the whole run, so the inputs sit at the reset level and the
@@ -26,7 +27,7 @@ rsrcn srcn_src srcn 200
 xref vdd vgen 0 ibias_ref pd benchref
 vibias ibias_ref ibias 0
 xnet vdd 0 srcp srcn inp inn outp outn vcmi rst network
-xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
+xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * full-rate, then quarter-rate after the rate change has settled
 * Gear integration keeps the supply current free of trapezoidal ringing after the edge.

@@ -1,7 +1,8 @@
 * ilmota saturation bench: the outputs held at a set differential level by a DC servo
 .include ../spice/ilmota.spice
 .include network.spice
-.param vdd=1.8 quarter=0 vod=0
+.include phases.spice
+.param vdd=1.8 quarter=0 sc=0 t_phases=0 t_pre=160n vod=0
 
 * supplies, pins and sources (200 Ohm source impedance, 1 kOhm on vocm)
 vdd vdd 0 {vdd}
@@ -19,7 +20,7 @@ rsrcn srcn_src srcn 200
 
 xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 srcp srcn inp inn outp outn vcmi rst network
-xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
+xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * DC servo. An ideal source drives the input difference with the error between vod and
 * outp - outn, so the OTA's own gain holds the outputs within vod/A of the target, with the

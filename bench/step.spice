@@ -1,7 +1,8 @@
 * ilmota step bench: settling, settled error and overshoot in the gain-of-two network
 .include ../spice/ilmota.spice
 .include network.spice
-.param vdd=1.8 quarter=0
+.include phases.spice
+.param vdd=1.8 quarter=0 sc=0 t_phases=0 t_pre=160n
 
 * quarter-rate windows are four times longer; a reset lasts as long as the rate's
 * settling limit (100 ns full-rate, 400 ns quarter-rate), as in a two-phase sampler
@@ -36,7 +37,7 @@ rvocm vocm vocm_pin 1k
 
 xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 cinp cinn inp inn outp outn vcmi rst network
-xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst ilmota
+xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst sc p1 p2 pre ilmota
 
 * time step 0.4 ns full-rate and 0.8 ns quarter-rate, about 1 % of the settling times
 .tran {0.4n*(1 + quarter)} {tend}

@@ -2,8 +2,9 @@
 * through a wake, samples at both rates, a rate change and power-down
 .include ../spice/ilmota.spice
 .include network.spice
+.include phases.spice
 .include ../build/flow/ilmota_ctrl.spice
-.param vdd=1.8
+.param vdd=1.8 sc=0 t_phases=0 t_pre=160n
 
 * event times. The controller is held in reset through a 200 ns supply ramp (bench
 * ramp runs the 1 us ramp at every corner) and en is high from the start. The user's per-sample reset (sample_rst) stays high
@@ -76,7 +77,7 @@ rsrcn srcn netn 200
 xref vdd vgen 0 ibias pd benchref
 xctrl vdd 0 clk rst_n en rate sample_rst pd quarter rst ready ilmota_ctrl
 xnet vdd 0 netp netn inp inn outp outn vcmi rst network
-xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
+xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * The standard cells' flops miscount above a 0.3 ns time step (a 40-cycle count
 * read 48 cycles at 0.5 ns and 1 ns), so the step is held at 0.25 ns.

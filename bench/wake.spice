@@ -1,7 +1,8 @@
 * ilmota wake bench: supply ramp, power-down release, reset release, large step, rate change
 .include ../spice/ilmota.spice
 .include network.spice
-.param vdd=1.8 quarter=0
+.include phases.spice
+.param vdd=1.8 quarter=0 sc=0 t_phases=0 t_pre=160n
 
 * event times. Reset is held 1 us after pd falls at full-rate and 1.5 us at quarter-rate,
 * well past the controller's wake counts, so the wake time is measured at every corner
@@ -37,7 +38,7 @@ rsrcn srcn netn 200
 
 xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 netp netn inp inn outp outn vcmi rst network
-xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
+xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * 1 ns steps resolve the 0.8 mV wake band and the step's settled value
 .tran 1n {t_end} uic

@@ -927,7 +927,7 @@ set slice_rows [list \
     [row [list [array [share $d m9a 0 2]] [mirrored [share $d m9b 0 2]]] 1] \
     [row [list [array [share $d m9a 1 2]] [mirrored [share $d m9b 1 2]]] 1] \
     [row [list [array [single $d m4a]] [array [single $d sq13]] [array [single $d sp18]] \
-        [array [pair $d me3 me4]] [mirrored [single $d me5]] [array [group $d sq15 sq16]] \
+        [array [pair $d me3 me4]] [mirrored [single $d me5]] [mirrored [single $d me5s]] [array [group $d sq15 sq16]] \
         [mirrored [single $d sp20]] [mirrored [single $d sq14]] [mirrored [single $d m4b]]] 1] \
     [row [list [array [single $d m8a]] [array [single $d sq6]] [array [single $d sp17]] [array [pair $d me1 me2]] \
         [array [pair $d m7a m7b]] [array [single $d me6]] [array [single $d me6c]] [array [single $d sq5]] \
@@ -936,14 +936,24 @@ set slice_rows [list \
     [row [list [array [share $d m5a 1 2]] [array [pair $d m6a m6b 1 2]] [mirrored [share $d m5b 1 2]]] 0] \
     [row [list [array [single $d me0]] [array [group $d sq17 sq18]] [array [group $d sq1 sq2]] [array [single $d sq3]] \
         {*}$nmos_switches] 0] \
-    [row [list {*}$pmos_switches [array [group $d sq8 sq9]] [array [single $d sq10]] [array [single $d sq12]]] 1]]
+    [row [list {*}$pmos_switches [array [group $d sq8 sq9]] [array [single $d sq10]] [array [single $d sq12]]] 1] \
+    [row [list {*}[lmap name {g1n g2n g4 g3n g5n g6n g7n h1n h2n h4 h3n} {array [single $d $name]}]] 0] \
+    [row [list {*}[lmap name {h5n h6n h8 h7n h9n h10n h12 h11n g8 sp21 sq25} {array [single $d $name]}]] 0] \
+    [row [list {*}[lmap name {g1p g2p g3p g6p g5p g7p h1p h2p h3p} {array [single $d $name]}]] 1] \
+    [row [list {*}[lmap name {h5p h6p h7p h9p h10p h11p sp22} {array [single $d $name]}]] 1] \
+    [row [list [array [group $d sq21 sq22]] [array [single $d sw4]] [array [single $d sw6]] [array [single $d sw3]] [array [single $d sw2]] \
+        [array [single $d sw1]] [array [single $d sd1]] [array [single $d sw8]] [array [single $d sw9]] \
+        [array [single $d sw10]] [array [single $d sw12]] [array [group $d sq23 sq24]]] 0] \
+    [row [list [array [single $d sw5]] [array [single $d sw7]] [array [single $d sq20]] \
+        [mirrored [single $d sw13]] [mirrored [single $d sw11]]] 1] \
+    [row [list [list capacitor crp 0] [list capacitor csp 0] [list capacitor csn 1] [list capacitor crn 1]] 0]]
 
 # The nets the slices share run as trunks, each in the channel where it has the most
 # terminals. The core's strap for the enable of slice 0 uses a slot in the middle of
 # the slice; vdd and vss have straps at both edges.
 set trunk_nets {}
 foreach port $slice_ports {
-    if {$port ni {vdd vss en enb}} {lappend trunk_nets $port}
+    if {$port ni {vdd vss en enb cms}} {lappend trunk_nets $port}
 }
 
 cellname create ilmota_slice
@@ -989,7 +999,7 @@ set edit_cell ilmota_core
 load ilmota_core
 units microns
 set slice_gap 1.0
-set corridor_nets {vbt vdd o1p outp outn o1n vss}
+set corridor_nets {vbt sc vdd o1p outp outn o1n vss}
 set corridor [expr {([llength $corridor_nets] + 1) * $strap_pitch + 1.0}]
 set end_room 2.0
 set slice_pitch [expr {$slice_width + $slice_gap}]
@@ -1032,10 +1042,11 @@ foreach tracks $channels index [lsearch -all [lrepeat [llength $channels] x] x] 
 set c $core_devices
 set decap_box [cell_box [generate cap_mim_m3_1 [dict create w [dict get $c cdt w] l [dict get $c cdt l]]]]
 set shared_rows [list \
-    [row [list [list resistor rza 0] [list resistor rsa 0] [array [single $c d3]] [array [single $c d1]] \
-        [array [single $c e1n]] [array [single $c e2n]] [array [single $c rstn]] [array [single $c rstp]] \
+    [row [list [list resistor rza 0] [list resistor rsa 0] [array [single $c csw1]] [array [single $c d3]] \
+        [array [single $c d1]] [array [single $c e1n]] [array [single $c e2n]] [array [single $c csq]] \
+        [array [single $c ctn]] [array [single $c rstn]] [array [single $c ctp]] [array [single $c rstp]] \
         [mirrored [single $c e2p]] [mirrored [single $c e1p]] [mirrored [single $c d2]] [mirrored [single $c d4]] \
-        [list resistor rsb 1] [list resistor rzb 1]] mixed] \
+        [mirrored [single $c csw2]] [list resistor rsb 1] [list resistor rzb 1]] mixed] \
     [row [list [list space [expr {[lindex $decap_box 2] - [lindex $decap_box 0]}]] [list capacitor cca 0] \
         [list capacitor csa 0] [list space $corridor] [list capacitor csb 1] [list capacitor ccb 1] [list capacitor cdt 0]] 0]]
 set shared_y [grid [expr {$slice_top + 1.0}]]

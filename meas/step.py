@@ -215,12 +215,14 @@ def measure(directory):
         return measure_wave(data)
 
 
-def measure_wave(data):
+def measure_wave(data, reference="vocm"):
+    """Figures of a step run; reference names the column that the outputs' common
+    mode follows (vocm, or in SC mode a reference that also holds a charge step)."""
     time = data.scale
     vod, vsd = differential(data)
     ocm = (data["outp"] + data["outn"]) / 2
     rst = data["rst"]
-    vocm = data["vocm"]
+    vocm = data[reference]
 
     # events
     reset_edges = logic_edges(time, rst)

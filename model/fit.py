@@ -285,7 +285,7 @@ def instance_parameters(fit, quarter):
 def compare_steps(directory, values, fit, quarter):
     transistor = dict(values, OUTPUT="step_transistor.txt", PRE="",
                       CELLS=f".include {values['NETLIST']}\n.include {ROOT}/spice/ilmota.spice",
-                      DUT="xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst ilmota")
+                      DUT="xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst 0 0 0 0 ilmota")
     run_ngspice(directory, "step_transistor", fill("step.spice", transistor))
 
     osdi = directory / "ilmota.osdi"

@@ -46,8 +46,9 @@ vgn inn dcn dc 0 ac 0.5 180 pwl(0 0 {tstep} 0 {tstep+0.1n} -0.25 {tstep+tw} -0.2
 * at DC and in the transient
 vcm sensg sense dc 0 ac 0
 
-xbias vdd 0 ibias pd quarter vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_bias
-xcore vdd 0 inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_core
+xbias vdd 0 ibias pd quarter vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_bias
+xcore vdd 0 inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0 enb1 enb2 enb3
++ outp outn 0 0 0 0 ilmota_core
 
 .nodeset v(inp)=1.0 v(inn)=1.0 v(ninp)=1.0 v(ninn)=1.0 v(outp)=0.9 v(outn)=0.9
 + v(sense)=0.9 v(sensg)=0.9

@@ -1,16 +1,18 @@
 * ilmota_core: four slices on shared o1p/o1n, compensation, CM sense, reset equalisers
 
-.subckt ilmota_core vdd vss inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt
-+ en0 en1 en2 en3 enb0 enb1 enb2 enb3
+.subckt ilmota_core vdd vss inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt vbe
++ en0 en1 en2 en3 enb0 enb1 enb2 enb3 scp scn sc p1 p2 pre
 
 * sense (the resistors' midpoint) and sensg (the error pairs' gates) are one net, joined
-* at the level above, so the loop bench can break the CM loop between them
+* at the level above, so the loop bench can break the CM loop between them. So are scp/scn
+* and outp/outn, where the SC network reaches the outputs. cms0 to cms3 are the slices'
+* SC control nodes, named here so that a bench can reach them
 
 * slices, repeated rather than multiplied so each keeps its own mismatch draw
-xs0 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en0 enb0 ilmota_slice
-xs1 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en1 enb1 ilmota_slice
-xs2 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en2 enb2 ilmota_slice
-xs3 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt en3 enb3 ilmota_slice
+xs0 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt vbe en0 enb0 scp scn cms0 sc p1 p2 pre ilmota_slice
+xs1 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt vbe en1 enb1 scp scn cms1 sc p1 p2 pre ilmota_slice
+xs2 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt vbe en2 enb2 scp scn cms2 sc p1 p2 pre ilmota_slice
+xs3 vdd vss inp inn o1p o1n outp outn sensg vocm vbn vbnc vbp vbpc vbpo vbt vbe en3 enb3 scp scn cms3 sc p1 p2 pre ilmota_slice
 
 * Miller compensation, Cc 1.0 pF per side (gm1/Cc about 110 MHz at tt). 0.8 pF left the
 * extracted CM loop 52 deg at ff and its small-step overshoot at 22 %
@@ -25,10 +27,21 @@ xccb czb outn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 * CM sense, 2 x 60 kOhm at tt, each bypassed by about 1 pF, several times the error pairs' gate
 * load, so the sense node has no pole near the CM crossover; 60 rather than 120 kOhm halves
 * the slow tail that the bypass leaves after a large CM excursion (wake-up)
-xrsa outp sense vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
-xrsb outn sense vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
-xcsa outp sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xcsb outn sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xrsa outp senp vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
+xrsb outn senn vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
+xcsa outp senp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xcsb outn senn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+
+* In SC mode the CT sense network is cut at its sense-node end, so each side is a stub
+* on its own output that carries no current and loads nothing, and sense is pulled to
+* vss. The cut sits where the sense node's own load is small: 32 um of low-threshold
+* NMOS, about 5 kOhm for both sides at 1.62 V, ss, -40 C, puts its pole near 200 MHz
+* against a CM crossover of 15 to 27 MHz. A PMOS half would be off at 0.9 V there.
+xctp ctc sc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctn ctc sc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcsw1 senp ctc sense vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 mult=8 m=8
+xcsw2 senn ctc sense vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 mult=8 m=8
+xcsq sense sc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset equalisers across o1p-o1n and outp-outn, closed while rst is high. Low-threshold
 * devices: at 1.62 V and -40 C a standard gate is nearly off at 0.8 to 1.0 V, where both

@@ -207,7 +207,41 @@ def step_run(path, tau_rise=10 * NS, tau_fall=10 * NS, residue=0.0, zeta_dm=0.5,
     """Step bench run with a known answer; drop names events to leave out.
     cm_rise and cm_fall are the peak moves (V) of the output common mode after
     each large rising and falling step."""
-    time = np.arange(0, 2200 * NS, 0.2 * NS)
+    wave.write(path, step_columns(tau_rise, tau_fall, residue, zeta_dm, zeta_cm, small_sign,
+                                  vocm_sign, cm_rise, cm_fall, drop))
+
+
+def step_sc_run(path, offset=0.004, ripple=0.002, track=0.001, zeta_cm=0.6, drop=()):
+    """SC-mode step run: the CT run's waveforms to 2200 ns with its CM step on the
+    reference column cmref (a charge step, vocm flat), the output CM offset from vocm
+    by offset, a square ripple of ripple peak to peak (80 ns period) while each large
+    step is held, then a 20 mV vocm step at 2300 ns that the CM follows to within track."""
+    columns = step_columns(zeta_cm=zeta_cm, vocm_sign=-1, end=2900 * NS)
+    time = columns["time"]
+    ocm = (columns["outp"] + columns["outn"]) / 2 + offset
+    vod = columns["outp"] - columns["outn"]
+    columns["cmref"] = columns.pop("vocm")
+    vocm = np.full(time.shape, 0.9)
+    if "vocm" not in drop:
+        vocm = ramp(time, [(2300 * NS, 0.92)], 0.9)
+        columns["cmref"] = columns["cmref"] + vocm - 0.9
+        after = time >= 2300 * NS
+        start = float(ocm[after][0])
+        ocm[after] = start + (0.92 + track - start) * first_order(time[after] - 2300 * NS, 40 * NS)
+
+    square = ripple / 2 * np.sign(np.sin(2 * np.pi * (time + 10 * NS) / (80 * NS)))
+    held = np.zeros(time.shape, dtype=bool)
+    for begin, end in [(200, 500), (500, 800), (800, 1100), (1300, 1600)]:
+        held |= (time >= begin * NS) & (time < end * NS)
+    ocm = np.where(held, ocm + square, ocm)
+    columns["outp"], columns["outn"] = ocm + vod / 2, ocm - vod / 2
+    columns["vocm"] = vocm
+    wave.write(path, columns)
+
+
+def step_columns(tau_rise=10 * NS, tau_fall=10 * NS, residue=0.0, zeta_dm=0.5, zeta_cm=0.6,
+                 small_sign=1, vocm_sign=1, cm_rise=0.0, cm_fall=0.0, drop=(), end=2200 * NS):
+    time = np.arange(0, end, 0.2 * NS)
     small = 0.01 * small_sign
 
     # sources: (50 % time in ns, value after the edge)
@@ -253,12 +287,12 @@ def step_run(path, tau_rise=10 * NS, tau_fall=10 * NS, residue=0.0, zeta_dm=0.5,
             ocm[after] += (cm_rise if value > level else cm_fall) * bump(time[after] - at * NS)
         level = value
 
-    wave.write(path, {
+    return {
         "time": time,
         "outp": ocm + vod / 2, "outn": ocm - vod / 2,
         "srcp": 1.0 + vsd / 2, "srcn": 1.0 - vsd / 2,
         "vocm": vocm, "rst": rst,
-    })
+    }
 
 
 def wake_run(path, tau_p=15 * NS, tau_n=25 * NS, ocm_held=0.005, ocm_end=-0.012,

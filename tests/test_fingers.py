@@ -63,23 +63,25 @@ def schematic_fingers(slice_text, core_text):
         if model == "ilmota_slice":
             ports = dict(zip(slice_ports, nodes))
             for device, inner, device_model, device_parameters in slice_devices:
-                add(f"{instance}.{device}", inner, device_model, device_parameters,
-                    lambda node, ports=ports, instance=instance: ports.get(node, f"{instance}_{node}"))
+                if is_mosfet(device_model):
+                    add(f"{instance}.{device}", inner, device_model, device_parameters,
+                        lambda node, ports=ports, instance=instance: ports.get(node, f"{instance}_{node}"))
         elif is_mosfet(model):
             add(instance, nodes, model, parameters, lambda node: node)
     return expected
 
 
 def extracted_fingers(text):
-    """Extracted MOSFETs grouped as parallel fingers, shorted dummies apart:
-    ({(model, gate, {drain, source}, body): [(width, length)]}, dummies)."""
+    """Extracted MOSFETs grouped as parallel fingers, the layout's dummies (gate, drain
+    and source on one net) apart: ({(model, gate, {drain, source}, body): [(width,
+    length)]}, dummies)."""
     (_, devices), = subcircuits(text).values()
     groups, dummies = defaultdict(list), 0
     for _, nodes, model, parameters in devices:
         if not is_mosfet(model):
             continue
         drain, gate, source, body = nodes
-        if drain == source:
+        if drain == source == gate:
             dummies += 1
             continue
         groups[(model, gate, frozenset((drain, source)), body)].append(
@@ -148,6 +150,8 @@ def test_drawn_fingers_match_the_schematics(extracted):
 
 CASE_SLICE = """.subckt ilmota_slice vdd vss a b
 xm1 a b vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=2 m=2
+xd1 b a b vss sky130_fd_pr__nfet_01v8 L=1 W=0.5 nf=1 mult=1 m=1
+xc1 a b sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 .ends
 """
 CASE_CORE = """.subckt ilmota_core vdd vss a b
@@ -161,6 +165,7 @@ X1 vss b a vss sky130_fd_pr__nfet_01v8 w=2 l=1
 X2 a b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
 X3 vdd b a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5
 X4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+X5 b a b vss sky130_fd_pr__nfet_01v8 w=0.5 l=1
 .ends
 """
 

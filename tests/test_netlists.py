@@ -1,6 +1,7 @@
 """ilmota netlists, xschem and hand-written: ports, junction areas and the slicing rules."""
 
 import ast
+import importlib.util
 import operator
 import os
 import shlex
@@ -17,10 +18,11 @@ SCRIPT = ROOT / "xschem" / "netlist.sh"
 # netlist file and port order of every subcircuit, as the SPICE above them uses them
 CELLS = {
     "ilmota_slice": ("ilmota_slice.spice",
-                     "vdd vss inp inn o1p o1n outp outn sense vocm vbn vbnc vbp vbpc vbpo vbt en enb"),
+                     "vdd vss inp inn o1p o1n outp outn sense vocm vbn vbnc vbp vbpc vbpo vbt vbe en enb "
+                     "scp scn cms sc p1 p2 pre"),
     "ilmota_bias": ("ilmota_bias.spice",
-                    "vdd vss ibias pd quarter vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3"),
-    "ilmota_bias_slice": ("ilmota_bias.spice", "vdd vss vr vbn vbnc vbp vbpc vbpo vbt en enb"),
+                    "vdd vss ibias pd quarter vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0 enb1 enb2 enb3"),
+    "ilmota_bias_slice": ("ilmota_bias.spice", "vdd vss vr vbn vbnc vbp vbpc vbpo vbt vbe en enb"),
 }
 
 # shared lines whose gates a slice may reach only through a pass switch
@@ -166,6 +168,11 @@ def test_junctions_and_multipliers(netlists, cell):
             # the bias's estimated wire loads, single capacitors
             assert device["parameters"] in ({}, {"m": "1"}), name
             continue
+        if device["model"] == "sky130_fd_pr__cap_mim_m3_1":
+            # one capacitor each, no multiplier
+            assert set(device["parameters"]) == {"w", "l", "mf", "m"}, name
+            assert float(device["parameters"]["mf"]) == float(device["parameters"]["m"]) == 1, name
+            continue
         if device["model"] not in MOSFETS:
             # subcircuit instances carry no parameters, m= in particular
             assert device["parameters"] == {}, name
@@ -227,8 +234,10 @@ def transmission_gates(devices, line):
     """Local nodes that reach line through an NMOS and a PMOS in parallel."""
     sides = {}
     for device in devices.values():
+        if device["model"] not in MOSFETS:
+            continue
         drain, _, source, _ = device["nodes"]
-        if line in (drain, source) and device["model"] in MOSFETS:
+        if line in (drain, source):
             other = source if drain == line else drain
             sides.setdefault(other, set()).add(device["model"].split("__")[1][0])
     return {node for node, kinds in sides.items() if kinds == {"n", "p"}}
@@ -245,17 +254,25 @@ def test_shared_lines_pass_switches(netlists, cell):
         assert transmission_gates(devices, line), f"{cell}: {line} has no pass switch"
 
 
+def low_when_disabled(devices):
+    """en, and every node that an NMOS on enb pulls to vss: each is low in a disabled slice."""
+    return {"en"} | {device["nodes"][0] for device in devices.values() if device["model"] in MOSFETS
+                     and device["model"].startswith("sky130_fd_pr__nfet")
+                     and device["nodes"][1:3] == ["enb", "vss"]}
+
+
 @pytest.mark.parametrize("cell", TAIL_GATED)
 def test_tail_gated_inputs(netlists, cell):
     """The pairs on unswitched nodes have their tails pulled to vdd when disabled."""
     devices = load(netlists, cell)["devices"]
+    low = low_when_disabled(devices)
     for node in TAIL_GATED[cell]:
         sources = {device["nodes"][2] for device in devices.values()
                    if device["model"] in MOSFETS and device["nodes"][1] == node}
         assert sources, node
         for tail in sources:
             pulls = [device for device in devices.values() if device["model"].startswith("sky130_fd_pr__pfet")
-                     and device["nodes"][0] == tail and device["nodes"][1] == "en" and device["nodes"][2] == "vdd"]
+                     and device["nodes"][0] == tail and device["nodes"][1] in low and device["nodes"][2] == "vdd"]
             assert pulls, f"{node}: tail {tail} has no pull-up to vdd"
 
 
@@ -288,3 +305,36 @@ def test_netlist_script_rejects_missing_kit(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert not (tmp_path / "out" / "ilmota_slice.spice").exists()
+
+
+def device_tables():
+    """The generator's device tables, by cell: {name: (nets, L, W, fingers)}."""
+    spec = importlib.util.spec_from_file_location("make_schematics", SCRIPT.parent / "make_schematics.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    tables = {}
+    for cell in (module.SLICE, module.BIAS_SLICE, module.BIAS):
+        tables[cell["title"]] = {row[0]: (row[2].split(), row[3], row[4], row[5])
+                                 for group in cell["groups"] for row in group["devices"]}
+    return tables
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_devices_as_tabled(netlists, cell):
+    """Every device of a generated schematic reaches the nets, length, finger width and
+    finger count of its table row, so no two labels landed on one point."""
+    devices = load(netlists, cell)["devices"]
+    table = device_tables()[cell]
+    drawn = {name[1:]: device for name, device in devices.items() if not name.startswith("xb")
+             and not name.startswith("cw")}
+    assert set(drawn) == set(table)
+    for name, (nets, length, width, fingers) in table.items():
+        device = drawn[name]
+        assert device["nodes"] == nets, name
+        parameters = device["parameters"]
+        assert float(parameters["l"]) == pytest.approx(length), name
+        if device["model"] == "sky130_fd_pr__cap_mim_m3_1":
+            assert float(parameters["w"]) == pytest.approx(width), name
+        else:
+            assert float(parameters["w"]) * float(parameters["mult"]) == pytest.approx(width, abs=0.003), name
+            assert float(parameters["mult"]) == fingers, name

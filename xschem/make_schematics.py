@@ -8,7 +8,8 @@ ROW = 180
 BODY_WIRE = 120
 TEXT_LINE = 22
 
-# device rows: name, n or p (nl, pl: the low-threshold devices), "drain gate source body", L, W, fingers, column, row.
+# device rows: name, n or p (nl, pl: the low-threshold devices), "drain gate source body", L, W, fingers, column, row;
+# c for a cap_mim_m3_1 with "top bottom" (its top plate first) and fingers 1.
 # A device is written as its drawn finger (W / fingers wide) times the finger count, because the
 # kit scales a corner's threshold shift with the instance's own width, and the extracted core
 # has one instance per finger.
@@ -22,7 +23,9 @@ SLICE = {
         ("o1p", "iopin"), ("o1n", "iopin"), ("outp", "opin"), ("outn", "opin"),
         ("sense", "ipin"), ("vocm", "ipin"),
         ("vbn", "ipin"), ("vbnc", "ipin"), ("vbp", "ipin"), ("vbpc", "ipin"),
-        ("vbpo", "ipin"), ("vbt", "ipin"), ("en", "ipin"), ("enb", "ipin"),
+        ("vbpo", "ipin"), ("vbt", "ipin"), ("vbe", "ipin"), ("en", "ipin"), ("enb", "ipin"),
+        ("scp", "iopin"), ("scn", "iopin"), ("cms", "iopin"), ("sc", "ipin"),
+        ("p1", "ipin"), ("p2", "ipin"), ("pre", "ipin"),
     ],
     "groups": [
         {
@@ -93,11 +96,13 @@ SLICE = {
                     "so m7a/b copy it exactly instead of 4 % short at 1.62 V, -40 C.\n"
                     "Each slice closes its own CMFB through cmc, with no switch or shared line in the\n"
                     "loop. Shared through pass gates, the line's 0.65 pF of drawn wiring and the gates'\n"
-                    "resistance cost the extracted CM loop over 30 deg of phase margin.",
+                    "resistance cost the extracted CM loop over 30 deg of phase margin.\n"
+                    "me0 takes vbt through a pass gate of its own (sp21/sp22), open in SC mode, so the\n"
+                    "amplifier draws nothing there while the main tail m0 runs on.",
             "devices": [
                 ("me1", "n", "ea sense etail vss", 1, 4, 1, 0, 1),
                 ("me2", "n", "eb vocm etail vss", 1, 4, 1, 1, 1),
-                ("me0", "n", "etail vbt_l vss vss", 2, 28, 4, 0, 2),
+                ("me0", "n", "etail vbte_l vss vss", 2, 28, 4, 0, 2),
                 ("me3", "p", "ea ea vdd vdd", 0.8, 3.5, 1, 0, 0),
                 ("me4", "p", "eb eb vdd vdd", 0.8, 3.5, 1, 1, 0),
                 ("me5", "p", "cmc eb vdd vdd", 0.8, 3.5, 1, 2, 0),
@@ -133,6 +138,8 @@ SLICE = {
                 ("sp18", "p", "o1p enb o1p_l vdd", 0.15, 2, 1, 1, 4),
                 ("sp19", "nl", "o1n en o1n_l vss", 0.15, 2, 1, 2, 4),
                 ("sp20", "p", "o1n enb o1n_l vdd", 0.15, 2, 1, 3, 4),
+                ("sp21", "nl", "vbt ct vbte_l vss", 0.15, 2, 1, 0, 5),
+                ("sp22", "p", "vbt ctb vbte_l vdd", 0.15, 2, 1, 1, 5),
             ],
         },
         {
@@ -144,7 +151,11 @@ SLICE = {
                     "two off devices (sa, sb, xe6) go to vss, or they float and drift for microseconds.\n"
                     "With fa at vdd, m4a/b (L = 0.18, VGS = 0) leak about 12 nA each into o1 at ff, 85 C.\n"
                     "That is common to both sides and small against the 5 uA per side the CMFB controls,\n"
-                    "and pulling fa low instead would open a path from the tail pull-up through the pair.",
+                    "and pulling fa low instead would open a path from the tail pull-up through the pair.\n"
+                    "The CT error amplifier's nodes follow ct, so it is off in SC mode too. In the SC\n"
+                    "loop cms goes to vdd and Cr's plates to vss whenever the slice's SC loop is off.\n"
+                    "sq20 sits on cms with about 1.2 V across it, so it is long: at L = 0.15 it would\n"
+                    "leak a few nA at ff, 85 C and move the output CM by tens of mV per us.",
             "devices": [
                 ("sq1", "n", "vbn_l enb vss vss", 0.15, 0.42, 1, 0, 0),
                 ("sq2", "n", "vbnc_l enb vss vss", 0.15, 0.42, 1, 1, 0),
@@ -156,14 +167,103 @@ SLICE = {
                 ("sq9", "p", "vbpc_l en vdd vdd", 0.15, 0.42, 1, 1, 2),
                 ("sq10", "p", "vbpo_l en vdd vdd", 0.15, 0.42, 1, 2, 2),
                 ("sq11", "p", "tail en vdd vdd", 0.15, 0.42, 1, 3, 2),
-                ("sq12", "p", "etail en vdd vdd", 0.15, 0.42, 1, 0, 3),
+                ("sq12", "p", "etail ct vdd vdd", 0.15, 0.42, 1, 0, 3),
                 ("sq13", "p", "fa en vdd vdd", 0.15, 0.42, 1, 1, 3),
                 ("sq14", "p", "fb en vdd vdd", 0.15, 0.42, 1, 2, 3),
-                ("sq15", "p", "ea en vdd vdd", 0.15, 0.42, 1, 3, 3),
-                ("sq16", "p", "eb en vdd vdd", 0.15, 0.42, 1, 0, 4),
+                ("sq15", "p", "ea ct vdd vdd", 0.15, 0.42, 1, 3, 3),
+                ("sq16", "p", "eb ct vdd vdd", 0.15, 0.42, 1, 0, 4),
                 ("sq17", "n", "sa enb vss vss", 0.15, 0.42, 1, 1, 4),
                 ("sq18", "n", "sb enb vss vss", 0.15, 0.42, 1, 2, 4),
                 ("sq19", "n", "xe6 enb vss vss", 0.15, 0.42, 1, 3, 4),
+                ("sq20", "p", "cms sck vdd vdd", 0.5, 0.42, 1, 0, 5),
+                ("sq21", "n", "rpt sckb vss vss", 0.15, 0.42, 1, 1, 5),
+                ("sq22", "n", "rpb sckb vss vss", 0.15, 0.42, 1, 2, 5),
+                ("sq23", "n", "rnt sckb vss vss", 0.15, 0.42, 1, 3, 5),
+                ("sq24", "n", "rnb sckb vss vss", 0.15, 0.42, 1, 0, 6),
+                ("sq25", "n", "vbte_l ctb vss vss", 0.15, 0.42, 1, 1, 6),
+            ],
+        },
+        {
+            "title": "Switched-capacitor CMFB",
+            "at": (0, 3000),
+            "text": "In SC mode cms follows the output common mode through Cs (csp, csn):\n"
+                    "cms = vbe + (ocm - vocm) once the refresh has settled. me5s (W/L 16/1, weak\n"
+                    "inversion, 5 uA and about 70 uS) then feeds the CMFB diode me6 in place of me5.\n"
+                    "It is PMOS because the second stage inverts: a rising common mode must raise o1,\n"
+                    "so the sinks must carry less, and a node that follows the outputs can only do that\n"
+                    "through a PMOS into the NMOS diode. vbe is me5s's replica at 5 uA in the bias.\n"
+                    "Cr (crp, crn) sits on vocm and vbe in p1 (amplify) and beside Cs in p2 (reset).\n"
+                    "pre holds cms at vbe while the bias comes up. The switches on cms are long, and\n"
+                    "sd1 takes back the charge that sw2 and sw8 leave on cms when p2 falls.\n"
+                    "Cs 40 fF and Cr 35 fF per side: 0.3 pF per output over the four slices.",
+            "devices": [
+                ("me5s", "p", "cmc cms vdd vdd", 1, 16, 4, 0, 0),
+                ("sw1", "n", "cms prek vbe vss", 0.5, 0.42, 1, 1, 0),
+                ("sw2", "n", "rpt p2k cms vss", 0.5, 0.42, 1, 0, 1),
+                ("sw3", "n", "rpt p1k vbe vss", 0.15, 0.42, 1, 1, 1),
+                ("sw4", "nl", "rpb p2k scp vss", 0.15, 1, 1, 2, 1),
+                ("sw5", "p", "rpb p2kb scp vdd", 0.15, 1, 1, 3, 1),
+                ("sw6", "nl", "rpb p1k vocm vss", 0.15, 1, 1, 4, 1),
+                ("sw7", "p", "rpb p1kb vocm vdd", 0.15, 1, 1, 5, 1),
+                ("sw8", "n", "rnt p2k cms vss", 0.5, 0.42, 1, 0, 2),
+                ("sw9", "n", "rnt p1k vbe vss", 0.15, 0.42, 1, 1, 2),
+                ("sw10", "nl", "rnb p2k scn vss", 0.15, 1, 1, 2, 2),
+                ("sw11", "p", "rnb p2kb scn vdd", 0.15, 1, 1, 3, 2),
+                ("sw12", "nl", "rnb p1k vocm vss", 0.15, 1, 1, 4, 2),
+                ("sw13", "p", "rnb p1kb vocm vdd", 0.15, 1, 1, 5, 2),
+                ("sd1", "n", "cms p2kb cms vss", 0.5, 0.42, 1, 2, 0),
+                ("csp", "c", "cms scp", 4.47, 4.47, 1, 0, 3),
+                ("csn", "c", "cms scn", 4.47, 4.47, 1, 1, 3),
+                ("crp", "c", "rpt rpb", 4.18, 4.18, 1, 2, 3),
+                ("crn", "c", "rnt rnb", 4.18, 4.18, 1, 3, 3),
+            ],
+        },
+        {
+            "title": "Mode and phase gating",
+            "at": (2600, 3000),
+            "text": "sck = en and sc runs this slice's SC loop, ct = en and not sc its CT error\n"
+                    "amplifier. Each phase reaches the switches only while sck is high, so a disabled\n"
+                    "slice leaves its capacitors on their pulls and never kicks vbe or vocm.\n"
+                    "The inner nodes of the NAND and NOR stacks are pulled to vss while the slice is\n"
+                    "off. Each stack takes the enable at its rail-side end, so the pull never meets a\n"
+                    "conducting path to the other rail (g8 on the NOR's PMOS stack pulls down too, since\n"
+                    "with sc low that node joins ct, which is low).",
+            "devices": [
+                ("g1p", "p", "sckb en vdd vdd", 0.15, 0.42, 1, 0, 0),
+                ("g2p", "p", "sckb sc vdd vdd", 0.15, 0.42, 1, 1, 0),
+                ("g1n", "n", "sckb en xg1 vss", 0.15, 0.42, 1, 0, 1),
+                ("g2n", "n", "xg1 sc vss vss", 0.15, 0.42, 1, 1, 1),
+                ("g3p", "p", "sck sckb vdd vdd", 0.15, 0.42, 1, 2, 0),
+                ("g3n", "n", "sck sckb vss vss", 0.15, 0.42, 1, 2, 1),
+                ("g4", "n", "xg1 enb vss vss", 0.15, 0.42, 1, 3, 1),
+                ("g5p", "p", "xg2 enb vdd vdd", 0.15, 0.42, 1, 0, 2),
+                ("g6p", "p", "ct sc xg2 vdd", 0.15, 0.42, 1, 1, 2),
+                ("g5n", "n", "ct enb vss vss", 0.15, 0.42, 1, 0, 3),
+                ("g6n", "n", "ct sc vss vss", 0.15, 0.42, 1, 1, 3),
+                ("g7p", "p", "ctb ct vdd vdd", 0.15, 0.42, 1, 2, 2),
+                ("g7n", "n", "ctb ct vss vss", 0.15, 0.42, 1, 2, 3),
+                ("g8", "n", "xg2 enb vss vss", 0.15, 0.42, 1, 3, 3),
+                ("h1p", "p", "p1kb p1 vdd vdd", 0.15, 0.42, 1, 0, 4),
+                ("h2p", "p", "p1kb sck vdd vdd", 0.15, 0.42, 1, 1, 4),
+                ("h1n", "n", "p1kb sck xh1 vss", 0.15, 0.42, 1, 0, 5),
+                ("h2n", "n", "xh1 p1 vss vss", 0.15, 0.42, 1, 1, 5),
+                ("h3p", "p", "p1k p1kb vdd vdd", 0.15, 0.42, 1, 2, 4),
+                ("h3n", "n", "p1k p1kb vss vss", 0.15, 0.42, 1, 2, 5),
+                ("h4", "n", "xh1 sckb vss vss", 0.15, 0.42, 1, 3, 5),
+                ("h5p", "p", "p2kb p2 vdd vdd", 0.15, 0.42, 1, 0, 6),
+                ("h6p", "p", "p2kb sck vdd vdd", 0.15, 0.42, 1, 1, 6),
+                ("h5n", "n", "p2kb sck xh2 vss", 0.15, 0.42, 1, 0, 7),
+                ("h6n", "n", "xh2 p2 vss vss", 0.15, 0.42, 1, 1, 7),
+                ("h7p", "p", "p2k p2kb vdd vdd", 0.15, 0.42, 1, 2, 6),
+                ("h7n", "n", "p2k p2kb vss vss", 0.15, 0.42, 1, 2, 7),
+                ("h8", "n", "xh2 sckb vss vss", 0.15, 0.42, 1, 3, 7),
+                ("h9p", "p", "prekb pre vdd vdd", 0.15, 0.42, 1, 0, 8),
+                ("h10p", "p", "prekb sck vdd vdd", 0.15, 0.42, 1, 1, 8),
+                ("h9n", "n", "prekb sck xh3 vss", 0.15, 0.42, 1, 0, 9),
+                ("h10n", "n", "xh3 pre vss vss", 0.15, 0.42, 1, 1, 9),
+                ("h11p", "p", "prek prekb vdd vdd", 0.15, 0.42, 1, 2, 8),
+                ("h11n", "n", "prek prekb vss vss", 0.15, 0.42, 1, 2, 9),
+                ("h12", "n", "xh3 sckb vss vss", 0.15, 0.42, 1, 3, 9),
             ],
         },
     ],
@@ -176,7 +276,7 @@ BIAS_SLICE = {
     "ports": [
         ("vdd", "iopin"), ("vss", "iopin"), ("vr", "ipin"), ("vbn", "opin"),
         ("vbnc", "opin"), ("vbp", "opin"), ("vbpc", "opin"), ("vbpo", "opin"),
-        ("vbt", "opin"), ("en", "ipin"), ("enb", "ipin"),
+        ("vbt", "opin"), ("vbe", "opin"), ("en", "ipin"), ("enb", "ipin"),
     ],
     "groups": [
         {
@@ -222,12 +322,15 @@ BIAS_SLICE = {
                 ("q16", "p", "xp6 en vdd vdd", 0.15, 0.42, 1, 3, 2),
                 ("q17", "n", "xn4 enb vss vss", 0.15, 0.42, 1, 3, 3),
                 ("q18", "n", "xn6 enb vss vss", 0.15, 0.42, 1, 3, 4),
+                ("s15", "nl", "vbe en vbe_l vss", 0.15, 2, 1, 0, 6),
+                ("s16", "p", "vbe enb vbe_l vdd", 0.15, 2, 1, 1, 6),
+                ("q19", "p", "vbe_l en vdd vdd", 0.15, 0.42, 1, 2, 6),
             ],
         },
         {
             "title": "Sinks from the reference",
             "at": (1800, 0),
-            "text": "n1-n3 each equal the reference diode r0 (four 2 um fingers),\n"
+            "text": "n1-n3 each equal the reference diode r0 (four 1 um fingers),\n"
                     "so each pulls 10 uA out of a PMOS line. Four fingers per replica\n"
                     "halve the replicas' mismatch, which reaches the output common mode\n"
                     "in quarter-rate, and slew the lines' gate load at wake-up.",
@@ -235,6 +338,7 @@ BIAS_SLICE = {
                 ("n1", "n", "vbp_l vr_l vss vss", 1, 4, 4, 0, 0),
                 ("n2", "n", "vbpc_l vr_l vss vss", 1, 4, 4, 1, 0),
                 ("n3", "n", "vbpo_l vr_l vss vss", 1, 4, 4, 2, 0),
+                ("n7", "n", "vbe_l vr_l vss vss", 1, 2, 2, 3, 0),
             ],
         },
         {
@@ -243,12 +347,14 @@ BIAS_SLICE = {
             "text": "vbp: p1 is four 3 um fold-source fingers (m3) under its cascode p1c,\n"
                     "four 1.33 um fingers of m4. vbpc: low-density diode p2, long enough that\n"
                     "the fold sources keep 90 mV over VDSAT at 1.62 V, -40 C.\n"
-                    "vbpo: p3 is four 1.27 um fingers of the output load m9.",
+                    "vbpo: p3 is four 1.27 um fingers of the output load m9.\n"
+                    "vbe: p7 is the SC loop's me5s (16/1 in four fingers) at its 5 uA, from n7, half of r0.",
             "devices": [
                 ("p1", "p", "xp1 vbp_l vdd vdd", 4, 12, 4, 0, 0),
                 ("p1c", "p", "vbp_l vbpc_l xp1 vdd", 0.18, 5.32, 4, 0, 1),
                 ("p2", "p", "vbpc_l vbpc_l vdd vdd", 1.3, 1.68, 4, 1, 0),
                 ("p3", "p", "vbpo_l vbpo_l vdd vdd", 0.5, 5.08, 4, 2, 0),
+                ("p7", "p", "vbe_l vbe_l vdd vdd", 1, 16, 4, 3, 0),
             ],
         },
         {
@@ -294,7 +400,7 @@ BIAS = {
     "ports": [
         ("vdd", "iopin"), ("vss", "iopin"), ("ibias", "ipin"), ("pd", "ipin"),
         ("quarter", "ipin"), ("vbn", "opin"), ("vbnc", "opin"), ("vbp", "opin"),
-        ("vbpc", "opin"), ("vbpo", "opin"), ("vbt", "opin"), ("en0", "opin"),
+        ("vbpc", "opin"), ("vbpo", "opin"), ("vbt", "opin"), ("vbe", "opin"), ("en0", "opin"),
         ("en1", "opin"), ("en2", "opin"), ("en3", "opin"), ("enb0", "opin"),
         ("enb1", "opin"), ("enb2", "opin"), ("enb3", "opin"),
     ],
@@ -302,7 +408,7 @@ BIAS = {
         {
             "title": "Reference diode and ibias switch",
             "at": (0, 0),
-            "text": "r0 is four 2 um fingers, and each branch sink is a copy of it.\n"
+            "text": "r0 is four 1 um fingers, and each branch sink is a copy of it.\n"
                     "In power-down r0s opens ibias from the diode and r0q pulls vr to vss.",
             "devices": [
                 ("r0s", "n", "ibias en0 vr vss", 0.15, 10, 2, 0, 0),
@@ -354,6 +460,7 @@ BIAS = {
                 ("l4", "p", "vbp en0 vdd vdd", 0.15, 0.42, 1, 0, 1),
                 ("l5", "p", "vbpc en0 vdd vdd", 0.15, 0.42, 1, 1, 1),
                 ("l6", "p", "vbpo en0 vdd vdd", 0.15, 0.42, 1, 2, 1),
+                ("l7", "p", "vbe en0 vdd vdd", 0.15, 0.42, 1, 3, 1),
             ],
         },
         {
@@ -378,7 +485,7 @@ BIAS = {
                 "own wiring comes from its extraction.",
         "loads": [
             ("cw1", "vbn", "20f"), ("cw2", "vbnc", "20f"), ("cw3", "vbp", "20f"),
-            ("cw4", "vbpc", "20f"), ("cw5", "vbpo", "20f"), ("cw6", "vbt", "20f"),
+            ("cw4", "vbpc", "20f"), ("cw5", "vbpo", "20f"), ("cw6", "vbt", "20f"), ("cw15", "vbe", "20f"),
             ("cw7", "en0", "10f"), ("cw8", "en1", "10f"), ("cw9", "en2", "10f"),
             ("cw10", "en3", "10f"), ("cw11", "enb0", "10f"), ("cw12", "enb1", "10f"),
             ("cw13", "enb2", "10f"), ("cw14", "enb3", "10f"),
@@ -397,7 +504,7 @@ BLOCK_PINS = [
     ("vdd", "inout", -110, -60), ("vss", "inout", -110, -40), ("vr", "in", -110, -10),
     ("vbn", "out", 110, -50), ("vbnc", "out", 110, -30), ("vbp", "out", 110, -10),
     ("vbpc", "out", 110, 10), ("vbpo", "out", 110, 30), ("vbt", "out", 110, 50),
-    ("en", "in", -110, 40), ("enb", "in", -110, 60),
+    ("vbe", "out", 110, 70), ("en", "in", -110, 40), ("enb", "in", -110, 60),
 ]
 
 
@@ -456,7 +563,11 @@ class Sheet:
     def group(self, group):
         x0, y0 = self.heading(group)
         for name, kind, nets, length, width, fingers, column, row in group["devices"]:
-            self.mosfet(name, kind, nets.split(), length, width, fingers, x0 + column * COLUMN, y0 + row * ROW)
+            x, y = x0 + column * COLUMN, y0 + row * ROW
+            if kind == "c":
+                self.mim(name, nets.split(), length, width, x, y)
+            else:
+                self.mosfet(name, kind, nets.split(), length, width, fingers, x, y)
 
     def mosfet(self, name, kind, nets, length, width, fingers, x, y):
         model = {"n": "nfet_01v8", "p": "pfet_01v8", "nl": "nfet_01v8_lvt", "pl": "pfet_01v8_lvt"}[kind]
@@ -476,6 +587,15 @@ class Sheet:
         self.label(x - 40, y, gate, 0)
         self.wire(x + 20, y, x + 20 + BODY_WIRE, y, body)
         self.label(x + 20 + BODY_WIRE, y, body, 1)
+
+    def mim(self, name, nets, length, width, x, y):
+        top, bottom = nets
+        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 "
+                          f"{{name={name} model=cap_mim_m3_1 W={width:g} L={length:g} MF=1 spiceprefix=X}}")
+        self.wire(x, y - 30, x, y - 50, top)
+        self.label(x, y - 50, top, 1)
+        self.wire(x, y + 30, x, y + 50, bottom)
+        self.label(x, y + 50, bottom, 1)
 
     def capacitor(self, name, net, value, x, y):
         self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
@@ -532,7 +652,7 @@ def main():
     blocks = BIAS["blocks"]
     x, y = bias.heading(blocks)
     for index in range(4):
-        nets = ["vdd", "vss", "vr", "vbn", "vbnc", "vbp", "vbpc", "vbpo", "vbt", f"en{index}", f"enb{index}"]
+        nets = ["vdd", "vss", "vr", "vbn", "vbnc", "vbp", "vbpc", "vbpo", "vbt", "vbe", f"en{index}", f"enb{index}"]
         bias.block(f"xb{index}", nets, x + (index % 2) * 600, y + 100 + (index // 2) * 300)
     bias.write(HERE / "ilmota_bias.sch")
 

@@ -31,9 +31,9 @@ mkdir -p "$home/.xschem"
 
 # subcircuit name and ports as the instantiating SPICE expects them
 declare -A ports=(
-    [ilmota_slice]="vdd vss inp inn o1p o1n outp outn sense vocm vbn vbnc vbp vbpc vbpo vbt en enb"
-    [ilmota_bias]="vdd vss ibias pd quarter vbn vbnc vbp vbpc vbpo vbt en0 en1 en2 en3 enb0 enb1 enb2 enb3"
-    [ilmota_bias_slice]="vdd vss vr vbn vbnc vbp vbpc vbpo vbt en enb"
+    [ilmota_slice]="vdd vss inp inn o1p o1n outp outn sense vocm vbn vbnc vbp vbpc vbpo vbt vbe en enb scp scn cms sc p1 p2 pre"
+    [ilmota_bias]="vdd vss ibias pd quarter vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0 enb1 enb2 enb3"
+    [ilmota_bias_slice]="vdd vss vr vbn vbnc vbp vbpc vbpo vbt vbe en enb"
 )
 
 # one .subckt line per cell, continuation lines joined
