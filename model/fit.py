@@ -293,7 +293,7 @@ def compare_steps(directory, values, fit, quarter):
                    stdout=subprocess.DEVNULL)
     model = dict(values, OUTPUT="step_model.txt", PRE=f"pre_osdi {osdi}",
                  CELLS=".model ilmota_va ilmota",
-                 DUT="ndut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst ilmota_va "
+                 DUT="ndut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst 0 0 0 0 ilmota_va "
                      + instance_parameters(fit, quarter))
     run_ngspice(directory, "step_model", fill("step.spice", model))
 

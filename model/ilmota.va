@@ -6,9 +6,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst);
-    inout vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst;
-    electrical vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst;
+module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc, phase1, phase2, preset);
+    inout vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc, phase1, phase2, preset;
+    electrical vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc, phase1, phase2, preset;
 
     // differential state after the first stage, after the second pole, and CM state
     electrical n1, n2, ncm;

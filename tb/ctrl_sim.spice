@@ -72,7 +72,7 @@ cready ready 0 20f
 * OTA model in the network
 xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 netp netn inp inn outp outn vcmi rst network
-nota vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota_model
+nota vdd 0 inp inn outp outn vocm ibias pd quarter rst 0 0 0 0 ilmota_model
 .model ilmota_model ilmota
 
 .tran 0.1n {t_end} 0 0.5n uic

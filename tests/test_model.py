@@ -214,7 +214,7 @@ cln outn 0 1p
 srp inp vcmi rst 0 switch
 srn inn vcmi rst 0 switch
 .model switch sw vt=0.9 ron=100 roff=1e15
-ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota_va
+ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst 0 0 0 0 ilmota_va
 .model ilmota_va ilmota
 .tran 0.1n 1u
 .control
