@@ -29,18 +29,20 @@ xccb czb outn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 * the slow tail that the bypass leaves after a large CM excursion (wake-up)
 xrsa outp senp vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
 xrsb outn senn vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
-xcsa outp senp sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
-xcsb outn senn sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xcsa outp sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
+xcsb outn sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
-* In SC mode the CT sense network is cut at its sense-node end, so each side is a stub
-* on its own output that carries no current and loads nothing, and sense is pulled to
-* vss. The cut sits where the sense node's own load is small: 32 um of low-threshold
-* NMOS, about 5 kOhm for both sides at 1.62 V, ss, -40 C, puts its pole near 200 MHz
-* against a CM crossover of 15 to 27 MHz. A PMOS half would be off at 0.9 V there.
+* In SC mode the sense resistors are cut at the sense node and sense is pulled to vss, so
+* the CT sense draws no current. Only the resistors pass through the cut: with the bypass
+* caps behind the switches as well, the switches' own capacitance sat on sense and
+* senp/senn, and a vocm step's CM overshoot at ff, -40 C rose from 11 to 19 % on the
+* extracted core. 8 um of low-threshold NMOS in series with 60 kOhm: a square-law estimate
+* puts its on-resistance near 0.3 kOhm at 1.62 V, ss, -40 C. In SC mode the bypass caps
+* load each output with 1 pF to vss, the differential load they present in CT mode anyway.
 xctp ctc sc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xctn ctc sc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcsw1 senp ctc sense vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 mult=8 m=8
-xcsw2 senn ctc sense vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 mult=8 m=8
+xcsw1 senp ctc sense vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
+xcsw2 senn ctc sense vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
 xcsq sense sc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset equalisers across o1p-o1n and outp-outn, closed while rst is high. Low-threshold
