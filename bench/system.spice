@@ -37,7 +37,8 @@ rvocm vocm_src vocm 1k
 vvcmi vcmi 0 pwl(0 0 {t_ramp} 1.0)
 
 * controller inputs at the supply's level, 1 ns edges, 200 Ohm each; a 50 MHz clock
-vclk clk_unit 0 pulse(0 1 10n 1n 1n 9n 20n)
+.param t_clk=10n
+.include clock.spice
 bclk clk_src 0 v = v(vdd) * v(clk_unit)
 rclk clk_src clk 200
 vrstn rstn_unit 0 pwl(0 0 {t_por - 0.5n} 0 {t_por + 0.5n} 1)
@@ -78,15 +79,15 @@ xctrl vdd 0 clk rst_n en rate sample_rst pd quarter rst ready ilmota_ctrl
 xnet vdd 0 netp netn inp inn outp outn vcmi rst network
 xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
 
-* The standard cells' flops miscount above a 0.3 ns time step (a 40-cycle count
-* read 48 cycles at 0.5 ns and 1 ns), so the step is held at 0.25 ns.
-.tran 0.25n {t_end} uic
+* The clock's edges hold the steps short where the flops switch (see clock.spice),
+* so the rest of the run takes up to 1 ns, as the wake bench does.
+.tran 1n {t_end} uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata system.txt v(vdd) v(pd) v(rst) v(quarter) v(ready) v(outp) v(outn) v(vocm) v(srcp) v(srcn)
+wrdata system.txt v(vdd) v(clk) v(pd) v(rst) v(quarter) v(ready) v(outp) v(outn) v(vocm) v(srcp) v(srcn)
 .endc
 .end
