@@ -35,13 +35,19 @@ def wake_counts(path):
 
     counts = {}
     for name in ("WAKE_FULL", "WAKE_QUARTER"):
-        found = re.findall(rf"\bparameter\b[^;,()]*?\b{name}\s*=\s*([^,;)\s]+)", text)
+        found = re.findall(rf"\bparameter\b[^;,()]*?\b{name}\s*=\s*([^,;)]*?)\s*(?:[,;)]|$)", text)
         if len(found) != 1:
             raise MeasureError(f"{path}: {len(found)} definitions of parameter {name}, not one")
         if not re.fullmatch(r"[0-9]+", found[0]) or int(found[0]) < 1:
             raise MeasureError(f"{path}: {name} = {found[0]} is not a count of cycles")
         counts[name] = int(found[0])
     return counts
+
+
+def clock_cycles(time, clock, start, end):
+    """Rising clock edges after start and up to end."""
+    return sum(1 for edge in step.logic_edges(time, clock)
+               if edge.rising and start < edge.time <= end)
 
 
 def measure(directory, controller=None):
