@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import step, wave
+from meas import step, wake, wave
 from meas.wave import MeasureError
 
 # The common mode is read over the last 50 ns, which must begin at least
@@ -14,25 +14,39 @@ SETTLED_AFTER = 200e-9
 READ_SPAN = 50e-9
 
 
-def measure(directory):
+def measure(directory, controller=None):
+    counts = wake.wake_counts(wake.CONTROLLER if controller is None else controller)
     path = Path(directory) / "ramp.txt"
     data = wave.read(path, scale="time")
-    data.require("vdd", "rst_n", "rst", "ready", "outp", "outn", "vocm")
+    data.require("vdd", "clk", "rst_n", "pd", "rst", "quarter", "ready", "outp", "outn", "vocm")
     with wave.about(path):
-        return measure_wave(data)
+        return measure_wave(data, counts)
 
 
-def measure_wave(data):
+def measure_wave(data, counts):
     time = data.scale
     release = step.first_edge(step.logic_edges(time, data["rst_n"]), True, time[0])
     if release is None:
         raise MeasureError("missing event: the controller's reset is never released")
+    wake_edge = step.first_edge(step.logic_edges(time, data["pd"]), False, release.time)
+    if wake_edge is None:
+        raise MeasureError("missing event: pd never falls after the reset release")
     ready = step.first_edge(step.logic_edges(time, data["ready"]), True, release.time)
     if ready is None:
         raise MeasureError("missing event: ready never rises after the reset release")
+    if ready.time < wake_edge.time:
+        raise MeasureError(f"ready rises {(wake_edge.time - ready.time) * 1e9:.1f} ns before pd falls")
     rst_fall = step.first_edge(step.logic_edges(time, data["rst"]), False, release.time)
     if rst_fall is None:
         raise MeasureError("missing event: rst never falls after the reset release")
+
+    # the controller's count for the rate it applies
+    cycles = wake.clock_cycles(time, data["clk"], wake_edge.time, ready.time)
+    supply = np.interp(ready.time, time, data["vdd"])
+    name = "WAKE_QUARTER" if np.interp(ready.time, time, data["quarter"]) > supply / 2 else "WAKE_FULL"
+    if cycles != counts[name]:
+        raise MeasureError(
+            f"ready rose {cycles} clock cycles after pd fell, where {name} is {counts[name]}")
 
     start = time[-1] - READ_SPAN
     if start < ready.time + SETTLED_AFTER:
@@ -47,11 +61,17 @@ def measure_wave(data):
         "ocm_err_mv": abs(error) * 1e3,
         "ready_ns": (ready.time - release.time) * 1e9,
         "rst_fall_ns": (rst_fall.time - release.time) * 1e9,
+        "ready_cycles": cycles,
     }
 
 
 def main(argv=None):
-    return wave.main("meas.ramp", measure, argv)
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m meas.ramp DIR [CONTROLLER.sv]", file=sys.stderr)
+        return 2
+    controller = argv[1] if len(argv) == 2 else None
+    return wave.main("meas.ramp", lambda directory: measure(directory, controller), argv[:1])
 
 
 if __name__ == "__main__":
