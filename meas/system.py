@@ -6,37 +6,67 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import step, wave
+from meas import step, wake, wave
 from meas.wave import MeasureError
 
 RATES = ("full", "quarter")
 
 
-def measure(directory):
+def measure(directory, controller=None):
+    counts = wake.wake_counts(wake.CONTROLLER if controller is None else controller)
     path = Path(directory) / "system.txt"
     data = wave.read(path, scale="time")
-    data.require("pd", "rst", "quarter", "ready", "outp", "outn", "srcp", "srcn")
+    data.require("vdd", "clk", "pd", "rst", "quarter", "ready", "outp", "outn", "srcp", "srcn")
     with wave.about(path):
-        return measure_wave(data)
+        return measure_wave(data, counts)
 
 
-def measure_wave(data):
+def ready_counts(data, counts, wake_edge, sleep):
+    """Clock cycles from the wake and from each rate change to ready, checked
+    against the controller's count for the rate that follows."""
+    time = data.scale
+    quarter = data["quarter"]
+    readies = [edge for edge in step.logic_edges(time, data["ready"]) if edge.rising]
+    changes = [edge for edge in step.logic_edges(time, quarter)
+               if wake_edge.time < edge.time < sleep.time]
+    events = [("wake", "wake", wake_edge)]
+    events += [(f"change{index}" if len(changes) > 1 else "change", "rate change", edge)
+               for index, edge in enumerate(changes, 1)]
+
+    figures = {}
+    for label, kind, edge in events:
+        ready = next((ready for ready in readies if ready.time > edge.time), None)
+        if ready is None or ready.time > sleep.time:
+            raise MeasureError(
+                f"missing event: ready never rises after the {kind} at {edge.time * 1e9:.3f} ns")
+        supply = np.interp(ready.time, time, data["vdd"])
+        name = "WAKE_QUARTER" if np.interp(ready.time, time, quarter) > supply / 2 else "WAKE_FULL"
+        cycles = wake.clock_cycles(time, data["clk"], edge.time, ready.time)
+        if cycles != counts[name]:
+            raise MeasureError(
+                f"ready rose {cycles} clock cycles after the {kind} at {edge.time * 1e9:.3f} ns, "
+                f"where {name} is {counts[name]}")
+        figures[f"{label}_cycles"] = cycles
+    return figures
+
+
+def measure_wave(data, counts):
     time = data.scale
     vod, vsd = step.differential(data)
     rst, quarter = data["rst"], data["quarter"]
 
     # wake and the final power-down
     pd_edges = step.logic_edges(time, data["pd"])
-    wake = step.first_edge(pd_edges, False, time[0])
-    if wake is None:
+    wake_edge = step.first_edge(pd_edges, False, time[0])
+    if wake_edge is None:
         raise MeasureError("missing event: no pd fall")
-    sleep = step.first_edge(pd_edges, True, wake.time)
+    sleep = step.first_edge(pd_edges, True, wake_edge.time)
     if sleep is None:
         raise MeasureError("missing event: no pd rise after the wake")
 
     # events while the amplifier is on
     def running(edges, kind):
-        return [(kind, edge) for edge in edges if wake.time < edge.time < sleep.time]
+        return [(kind, edge) for edge in edges if wake_edge.time < edge.time < sleep.time]
 
     events = running(step.logic_edges(time, rst), "rst")
     events += running(step.logic_edges(time, quarter), "quarter")
@@ -76,6 +106,8 @@ def measure_wave(data):
     if missing:
         raise MeasureError(f"missing event: no {', no '.join(missing)}")
 
+    cycles = ready_counts(data, counts, wake_edge, sleep)
+
     full = errors["full", True] + errors["full", False]
     quarter_rate = errors["quarter", True] + errors["quarter", False]
     return {
@@ -84,11 +116,17 @@ def measure_wave(data):
         "err_quarter_pct": max(quarter_rate),
         "settle_full_ns": max(settles["full"]) * 1e9,
         "settle_quarter_ns": max(settles["quarter"]) * 1e9,
+        **cycles,
     }
 
 
 def main(argv=None):
-    return wave.main("meas.system", measure, argv)
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m meas.system DIR [CONTROLLER.sv]", file=sys.stderr)
+        return 2
+    controller = argv[1] if len(argv) == 2 else None
+    return wave.main("meas.system", lambda directory: measure(directory, controller), argv[:1])
 
 
 if __name__ == "__main__":
