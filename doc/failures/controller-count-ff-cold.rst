@@ -4,25 +4,47 @@ Controller's count skipping at ff_cold in the supply-ramp bench
 In the whole run on commit 333d3f2 the supply-ramp bench read ready 391 ns
 after the reset release at ff_cold (1.98 V, -40 C), against 851 ns at every
 other corner: 17 cycles after pd's release instead of the 40 of WAKE_FULL.
-The counter's bits, saved in a rerun of that corner's deck, went 3, 7, 8, 9,
-11, 15, 31, 33 and on to 39: at a carry the low bits, which should have
-fallen, stayed high while the next bit rose. Each such bit's flop caught its
-own new value through its toggle path at the same clock edge, which is a
-hold race.
+The counter's bits went 3, 7, 8, 9, 11, 15, 31, 33 and on to 39, so at some
+edges a bit that should have toggled kept its value. On commit 5bde92d the
+same bench at the same corner never raised ready at all within the 1.07 us
+that the run leaves after pd's release, and row ramp_latch failed there.
 
-The routed netlist alone, under the same sources and the same 0.25 ns time
-step at ff_cold, counted exactly 40 cycles, and the flow's timing gives
-0.13 ns of hold slack at its fast Liberty corner (1.95 V, -40 C) with the
-5 % derate. The run that skipped differs only in carrying the extracted OTA
-in the same matrix. Whether the race is the simulator's (a 0.25 ns step
-across a flop's internal transitions, with the large matrix setting the
-steps) or the netlist's at 1.98 V with the bench's 1 ns clock edge is not
-traced yet.
+The skips are the simulator's, not a hold race in the netlist. These runs
+show it, each the routed netlist alone under the ramp bench's controller
+sources at ff_cold, with the supply ramp shortened to 100 ns:
 
-The consequence in that run: ready rose 340 ns after pd's release, where the
-wake bench measures 346 ns for the outputs to settle at ff_cold, so the
-amplifier was released about 6 ns early. The output common mode still ended
-16.3 mV from 0.9 V (row ramp_latch met). The case stands open in
-``signoff/pending`` (key ``ctrl:count_ff_cold``). Next steps: rerun the
-corner at 0.1 ns and with trtol=1; time the netlist's hold paths with the
-bench's clock edge (set_input_transition) and with the extracted wiring.
+- At a uniform 0.25 ns step the counter went 1, 3, 7, 15, 16 and raised
+  ready after 28 cycles. At 0.1 ns, and with the 1 us ramp, it counted
+  exactly 40.
+- At 0.05 ns the leaf clock crosses half the supply 177 ps after the clock
+  pin does, each counter flop's internal clocks (a_27_47# and a_193_47#)
+  switch 202 to 241 ps after it, and the earliest D input moves 517 ps after
+  it. So the master latch closes about 280 ps before its input changes.
+- In the 0.25 ns run, at the edge that should take the count from 1 to 2,
+  one step of 134 ps carried count[0]'s internal clocks through their
+  switching, and in that step its master node (a_543_47#) fell from 1.98 V
+  to 0.49 V while D stayed at 0 V. Solved over one step that spans the
+  switching, the master and slave latches form one bistable circuit, and
+  Newton's iteration can settle it in the wrong state. The bit kept its 1.
+
+Static timing agrees. At the fast Liberty corner (1.95 V, -40 C) with the
+5 % derate and a 1 ns transition on clk, the counter flops keep 0.16 to
+0.22 ns of hold slack after the 0.2 ns clock uncertainty, and the design's
+worst is 0.13 ns (stale). The figure is the same for clock edges from 0.2 to
+2 ns, because the clock tree's root buffer reshapes the edge.
+
+Fix: the benches that carry the netlist (ramp and system) take their clock
+from ``bench/clock.spice``. Its edges keep the 1 ns ramp but carry a
+corner every 0.1 ns from 0.4 ns in. ngspice takes every corner as a
+breakpoint and starts again with a short step, so the steps are 50 ps or
+less where the flops switch, and the rest of the run may take 1 ns, as the
+wake bench does. Two settings did not count and were not kept: a tolerance
+of trtol=1 with a 1 ns step (ready never rose), and the 0.25 ns step itself.
+Corners every 0.2 ns still counted exactly 40 alone at ff_cold, so the
+chosen spacing has a factor of two in hand.
+
+Both measurements now read the count and fail a run whose count differs
+from the controller's WAKE_FULL or WAKE_QUARTER, read from its RTL: the
+ramp bench from pd's fall to ready (``ready_cycles``), the system bench
+from the wake and from each rate change (``wake_cycles``,
+``change_cycles``).

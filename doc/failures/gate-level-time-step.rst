@@ -14,8 +14,14 @@ transitions at a clock edge with its default truncation tolerance, and some
 edges do not advance the count. The tolerance at 1 (trtol) counted right as
 well, at the same cost as the short step; Gear integration counted 52.
 
-Fix: the benches that carry the standard cells (system and ramp) hold the
-time step at 0.25 ns, and the ramp bench starts the clock when the supply is
-up, as a system's clock source would, so the ramp itself stays cheap. Both
-benches then read ready exactly 40 cycles after pd's release at tt
-(``ready_ns`` 851 ns from the reset release in the ramp bench).
+First fix: the benches that carry the standard cells (system and ramp)
+held the time step at 0.25 ns, and the ramp bench starts the clock when the
+supply is up, as a system's clock source would. Both benches then read
+ready exactly 40 cycles after pd's release at tt (``ready_ns`` 851 ns from
+the reset release in the ramp bench).
+
+The 0.25 ns step was still too long at ff_cold, where the flops switch
+fastest (note "Controller's count skipping at ff_cold in the supply-ramp
+bench"). The benches now keep short steps only at the clock's edges, through
+corners on the edges themselves, and run at up to 1 ns elsewhere, which also
+makes them cheaper than at a uniform 0.25 ns.
