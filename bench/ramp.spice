@@ -1,8 +1,9 @@
 * ilmota supply-ramp bench: the controller's netlist drives pd, quarter and rst
 .include ../spice/ilmota.spice
 .include network.spice
+.include phases.spice
 .include ../build/flow/ilmota_ctrl.spice
-.param vdd=1.8 quarter=0
+.param vdd=1.8 quarter=0 sc=0 t_phases=0 t_pre=160n
 
 * A 1 us supply ramp with the controller in reset and on requested from the start.
 * The user's per-sample reset stays low, so only the controller holds rst high while
@@ -42,7 +43,7 @@ rsample sample_rst 0 200
 xref vdd vgen 0 ibias pd benchref
 xctrl vdd 0 clk rst_n en rate sample_rst pd quarter rst ready ilmota_ctrl
 xnet vdd 0 netp netn inp inn outp outn vcmi rst network
-xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
+xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * The clock's edges hold the steps short where the flops switch (see clock.spice),
 * so the rest of the run takes up to 1 ns, as the wake bench does.

@@ -2,8 +2,9 @@
 * through a wake, samples at both rates, a rate change and power-down
 .include ../spice/ilmota.spice
 .include network.spice
+.include phases.spice
 .include ../build/flow/ilmota_ctrl.spice
-.param vdd=1.8
+.param vdd=1.8 sc=0 t_phases=0 t_pre=160n
 
 * event times. The controller is held in reset through a 200 ns supply ramp (bench
 * ramp runs the 1 us ramp at every corner) and en is high from the start. The user's per-sample reset (sample_rst) stays high
@@ -77,7 +78,7 @@ rsrcn srcn netn 200
 xref vdd vgen 0 ibias pd benchref
 xctrl vdd 0 clk rst_n en rate sample_rst pd quarter rst ready ilmota_ctrl
 xnet vdd 0 netp netn inp inn outp outn vcmi rst network
-xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota
+xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * The clock's edges hold the steps short where the flops switch (see clock.spice),
 * so the rest of the run takes up to 1 ns, as the wake bench does.

@@ -285,7 +285,7 @@ def instance_parameters(fit, quarter):
 def compare_steps(directory, values, fit, quarter):
     transistor = dict(values, OUTPUT="step_transistor.txt", PRE="",
                       CELLS=f".include {values['NETLIST']}\n.include {ROOT}/spice/ilmota.spice",
-                      DUT="xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst ilmota")
+                      DUT="xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst 0 0 0 0 ilmota")
     run_ngspice(directory, "step_transistor", fill("step.spice", transistor))
 
     osdi = directory / "ilmota.osdi"
@@ -293,7 +293,7 @@ def compare_steps(directory, values, fit, quarter):
                    stdout=subprocess.DEVNULL)
     model = dict(values, OUTPUT="step_model.txt", PRE=f"pre_osdi {osdi}",
                  CELLS=".model ilmota_va ilmota",
-                 DUT="ndut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst ilmota_va "
+                 DUT="ndut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst 0 0 0 0 ilmota_va "
                      + instance_parameters(fit, quarter))
     run_ngspice(directory, "step_model", fill("step.spice", model))
 
