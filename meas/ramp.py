@@ -40,13 +40,12 @@ def measure_wave(data, counts):
     if rst_fall is None:
         raise MeasureError("missing event: rst never falls after the reset release")
 
-    # the controller's count for the rate it applies
+    # the controller's count for the rate it applies, judged by row ramp_count
     cycles = wake.clock_cycles(time, data["clk"], wake_edge.time, ready.time)
+    if cycles == 0:
+        raise MeasureError("ready rose 0 clock cycles after pd fell: no clock in the run")
     supply = np.interp(ready.time, time, data["vdd"])
     name = "WAKE_QUARTER" if np.interp(ready.time, time, data["quarter"]) > supply / 2 else "WAKE_FULL"
-    if cycles != counts[name]:
-        raise MeasureError(
-            f"ready rose {cycles} clock cycles after pd fell, where {name} is {counts[name]}")
 
     start = time[-1] - READ_SPAN
     if start < ready.time + SETTLED_AFTER:
@@ -62,6 +61,7 @@ def measure_wave(data, counts):
         "ready_ns": (ready.time - release.time) * 1e9,
         "rst_fall_ns": (rst_fall.time - release.time) * 1e9,
         "ready_cycles": cycles,
+        "count_err_cycles": abs(cycles - counts[name]),
     }
 
 

@@ -62,6 +62,7 @@ def test_known_common_mode(tmp_path, ocm_end, expected):
     assert figures["ready_ns"] == pytest.approx(360, abs=0.5)
     assert figures["rst_fall_ns"] == pytest.approx(362, abs=0.5)
     assert figures["ready_cycles"] == 15
+    assert figures["count_err_cycles"] == 0
 
 
 def test_quarter_rate_takes_its_own_count(tmp_path):
@@ -69,16 +70,12 @@ def test_quarter_rate_takes_its_own_count(tmp_path):
     assert ramp.measure(tmp_path)["ready_cycles"] == 19
 
 
-@pytest.mark.parametrize("cycles, quarter, message", [
-    (14, False, "ready rose 14 clock cycles after pd fell, where WAKE_FULL is 15"),
-    (16, False, "ready rose 16 clock cycles after pd fell, where WAKE_FULL is 15"),
-    (15, True, "ready rose 15 clock cycles after pd fell, where WAKE_QUARTER is 19"),
-    (19, False, "ready rose 19 clock cycles after pd fell, where WAKE_FULL is 15"),
-])
-def test_miscount_fails(tmp_path, cycles, quarter, message):
+@pytest.mark.parametrize("cycles, quarter, error", [(14, False, 1), (16, False, 1), (15, True, 4), (19, False, 4)])
+def test_miscount_reads_its_error(tmp_path, cycles, quarter, error):
     ramp_run(tmp_path / "ramp.txt", cycles=cycles, quarter=quarter)
-    with pytest.raises(wave.MeasureError, match=message):
-        ramp.measure(tmp_path)
+    figures = ramp.measure(tmp_path)
+    assert figures["ready_cycles"] == cycles
+    assert figures["count_err_cycles"] == error
 
 
 def test_stopped_clock_fails(tmp_path):
@@ -143,8 +140,9 @@ def test_command_line(tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["ocm_err_mv", "ready_ns", "rst_fall_ns", "ready_cycles"]
+    assert list(figures) == ["ocm_err_mv", "ready_ns", "rst_fall_ns", "ready_cycles", "count_err_cycles"]
     assert figures["ready_cycles"] == "15"
+    assert figures["count_err_cycles"] == "0"
 
 
 def test_missing_or_garbled_file_fails(tmp_path):
