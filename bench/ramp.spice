@@ -1,19 +1,18 @@
-* ilmota supply-ramp bench: the controller's netlist drives pd, quarter and rst
+* ilmota supply-ramp bench: the controller's netlist drives pd, quarter, rst and the SC-mode pins
 .include ../spice/ilmota.spice
 .include network.spice
-.include phases.spice
 .include ../build/flow/ilmota_ctrl.spice
-.param vdd=1.8 quarter=0 sc=0 t_phases=0 t_pre=160n
+.param vdd=1.8 quarter=0 sc=0
 
 * A 1 us supply ramp with the controller in reset and on requested from the start.
 * The user's per-sample reset stays low, so only the controller holds rst high while
 * the OTA wakes. The clock starts with the supply up, as a system's clock source
-* would. The run ends 1.12 us (full-rate) or 1.52 us (quarter-rate) after the reset
-* release, which leaves room for the synchroniser, the rate's count and 250 ns
-* after ready.
+* would. The mode request sc_req is the parameter sc. The run ends 1.12 us
+* (full-rate) or 1.52 us (quarter-rate) after the reset release, 0.16 us later in
+* SC mode, which leaves room for the synchroniser, the count and 250 ns after ready.
 .param t_ramp=1u
 .param t_por={t_ramp + 100n}
-.param t_end={t_por + 1.12u + quarter*0.4u}
+.param t_end={t_por + 1.12u + quarter*0.4u + sc*0.16u}
 
 * supply and references
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -38,10 +37,12 @@ ben en_src 0 v = v(vdd)
 ren en_src en 200
 brate rate_src 0 v = {quarter} * v(vdd)
 rrate rate_src rate 200
+bsc_req sc_req_src 0 v = {sc} * v(vdd)
+rsc_req sc_req_src sc_req 200
 rsample sample_rst 0 200
 
 xref vdd vgen 0 ibias pd benchref
-xctrl vdd 0 clk rst_n en rate sample_rst pd quarter rst ready ilmota_ctrl
+xctrl vdd 0 clk rst_n en rate sample_rst sc_req pd quarter rst ready sc p1 p2 pre ilmota_ctrl
 xnet vdd 0 netp netn inp inn outp outn vcmi rst network
 xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
@@ -54,6 +55,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata ramp.txt v(vdd) v(clk) v(rst_n) v(pd) v(rst) v(quarter) v(ready) v(outp) v(outn) v(vocm)
+wrdata ramp.txt v(vdd) v(clk) v(rst_n) v(pd) v(rst) v(quarter) v(ready) v(sc) v(outp) v(outn) v(vocm)
 .endc
 .end

@@ -2,9 +2,8 @@
 * through a wake, samples at both rates, a rate change and power-down
 .include ../spice/ilmota.spice
 .include network.spice
-.include phases.spice
 .include ../build/flow/ilmota_ctrl.spice
-.param vdd=1.8 sc=0 t_phases=0 t_pre=160n
+.param vdd=1.8
 
 * event times. The controller is held in reset through a 200 ns supply ramp (bench
 * ramp runs the 1 us ramp at every corner) and en is high from the start. The user's per-sample reset (sample_rst) stays high
@@ -51,6 +50,7 @@ ren en_src en 200
 vrate rate_unit 0 pwl(0 0 {t_change - 0.5n} 0 {t_change + 0.5n} 1)
 brate rate_src 0 v = v(vdd) * v(rate_unit)
 rrate rate_src rate 200
+rsc_req sc_req 0 200
 vsample sample_unit 0 pwl(0 1
 + {t_release1 - 0.5n} 1 {t_release1 + 0.5n} 0 {t_reset2 - 0.5n} 0 {t_reset2 + 0.5n} 1
 + {t_release2 - 0.5n} 1 {t_release2 + 0.5n} 0 {t_reset3 - 0.5n} 0 {t_reset3 + 0.5n} 1
@@ -76,7 +76,7 @@ rsrcn srcn netn 200
 * The controller's rst closes the network's reset switches as well as the OTA's
 * equalisers, so the inputs sit at vcmi while the OTA wakes.
 xref vdd vgen 0 ibias pd benchref
-xctrl vdd 0 clk rst_n en rate sample_rst pd quarter rst ready ilmota_ctrl
+xctrl vdd 0 clk rst_n en rate sample_rst sc_req pd quarter rst ready sc p1 p2 pre ilmota_ctrl
 xnet vdd 0 netp netn inp inn outp outn vcmi rst network
 xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 

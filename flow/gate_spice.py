@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 TOP = "ilmota_ctrl"
-PORTS = ["vdd", "vss", "clk", "rst_n", "en", "rate", "sample_rst", "pd", "quarter", "rst", "ready"]
+PORTS = ["vdd", "vss", "clk", "rst_n", "en", "rate", "sample_rst", "sc_req", "pd", "quarter", "rst", "ready",
+         "sc", "p1", "p2", "pre"]
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 PHYSICAL_ONLY = re.compile(r"__(fill|tap|decap)")
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -23,9 +23,17 @@ HOLD_LEAD = 2e-9
 # common mode must be within the specification's start-up limit of vocm.
 WOKEN_CM = 30e-3
 
+WAKE_NAMES = ("WAKE_FULL", "WAKE_QUARTER")
+SC_WAKE_NAMES = ("WAKE_FULL_SC", "WAKE_QUARTER_SC")
 
-def wake_counts(path):
-    """WAKE_FULL and WAKE_QUARTER of the controller, in clock cycles."""
+
+def count_name(quarter, sc=False):
+    """Name of the controller's wake count for a rate and a mode."""
+    return ("WAKE_QUARTER" if quarter else "WAKE_FULL") + ("_SC" if sc else "")
+
+
+def wake_counts(path, names=WAKE_NAMES):
+    """Wake counts of the controller (WAKE_FULL and WAKE_QUARTER unless named), in clock cycles."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -34,7 +42,7 @@ def wake_counts(path):
     text = re.sub(r"//[^\n]*", " ", text)
 
     counts = {}
-    for name in ("WAKE_FULL", "WAKE_QUARTER"):
+    for name in names:
         found = re.findall(rf"\bparameter\b[^;,()]*?\b{name}\s*=\s*([^,;)]*?)\s*(?:[,;)]|$)", text)
         if len(found) != 1:
             raise MeasureError(f"{path}: {len(found)} definitions of parameter {name}, not one")

@@ -1,15 +1,21 @@
 """Rule checks on the ctrl_sim waveforms: the controller's sequences and the OTA's outputs at ready."""
 import numpy as np
 
-COLUMNS = ["time", "v(vdd)", "v(clk)", "v(rst_n)", "v(en)", "v(rate)", "v(sample_rst)",
-           "v(pd)", "v(quarter)", "v(rst)", "v(ready)", "v(outp)", "v(outn)", "v(vocm)"]
-LOGIC = ["clk", "rst_n", "en", "rate", "sample_rst", "pd", "quarter", "rst", "ready"]
+COLUMNS = ["time", "v(vdd)", "v(clk)", "v(rst_n)", "v(en)", "v(rate)", "v(sample_rst)", "v(sc_req)",
+           "v(pd)", "v(quarter)", "v(rst)", "v(ready)", "v(sc)", "v(p1)", "v(p2)", "v(pre)",
+           "v(outp)", "v(outn)", "v(vocm)"]
+LOGIC = ["clk", "rst_n", "en", "rate", "sample_rst", "sc_req", "pd", "quarter", "rst", "ready",
+         "sc", "p1", "p2", "pre"]
+PHASES = ["p1", "p2", "pre"]
 
 PERIOD = 20e-9
 # bridge, driver and pin delays between a cause and its effect
 DELAY = 3e-9
-# an en low pulse shorter than this is the short-pulse case
+# an en or sc_req pulse shorter than this is the short-pulse case
 SHORT_PULSE = 10e-9
+# refresh pattern in clock cycles
+PRESET_CYCLES = 8
+REFRESH_CYCLES = 4
 # the specification's output common-mode window, and a matching differential bound at ready
 CM_WINDOW = 0.03
 VOD_LIMIT = 0.03
@@ -92,11 +98,36 @@ class Waves:
 
 
 class Checker:
-    def __init__(self, waves, wake_full, wake_quarter):
+    def __init__(self, waves, wake_full, wake_quarter, wake_full_sc, wake_quarter_sc):
         self.waves = waves
-        self.wake = {False: wake_full, True: wake_quarter}
+        self.wake = {(False, False): wake_full, (True, False): wake_quarter,
+                     (False, True): wake_full_sc, (True, True): wake_quarter_sc}
         self.failures = []
         self.covered = set()
+
+    def wanted_count(self, time):
+        """Wake count for the rate and mode applied at a time."""
+        return self.wake[(bool(self.waves.at("quarter", time)), bool(self.waves.at("sc", time)))]
+
+    def restart(self, ready):
+        """Latest event before ready that starts a count: a pd release, a rate or a mode change."""
+        waves = self.waves
+        edges = [waves.last_edge("pd", False, ready)]
+        for name in ("quarter", "sc"):
+            edges += [waves.last_edge(name, True, ready), waves.last_edge(name, False, ready)]
+        edges = [edge for edge in edges if edge is not None]
+        return max(edges) if edges else None
+
+    def count_from_restart(self, case, ready, start):
+        """The count from start, or from a later restart, to ready must be the applied count."""
+        restart = self.restart(ready)
+        if restart is not None and restart > start:
+            start = restart
+        count = self.waves.cycles(start, ready)
+        wanted = self.wanted_count(ready)
+        if abs(count - wanted) > 1:
+            self.fail(f"{case}_count", f"ready {count} cycles after the count started at "
+                      f"{start * 1e9:.1f} ns, expected {wanted}")
 
     def fail(self, name, detail):
         self.failures.append((name, detail))
@@ -143,20 +174,19 @@ class Checker:
             case, cause = self.wake_case(release)
             if not waves.on_clock(release):
                 self.fail("pd_release_on_clock", f"pd fell at {release * 1e9:.1f} ns, off the clock edge")
+            # ready may rise with pd's fall itself, which is the short-pulse fault
             limit = waves.next_edge("pd", True, release)
-            ready = waves.next_edge("ready", True, release, limit if limit is not None else np.inf)
+            ready = waves.next_edge("ready", True, release - DELAY, limit if limit is not None else np.inf)
             if ready is None:
                 self.fail(f"{case}_no_ready", f"no ready after the pd release at {release * 1e9:.1f} ns")
                 continue
             quarter = bool(waves.at("quarter", ready))
             if case == "sleep":
                 case = "wake_quarter" if quarter else "wake_full"
+                if waves.at("sc", ready):
+                    case += "_sc"
             self.covered.add(case)
-            count = waves.cycles(release, ready)
-            wanted = self.wake[quarter]
-            if abs(count - wanted) > 1:
-                self.fail(f"{case}_count", f"ready {count} cycles after the pd release at "
-                          f"{release * 1e9:.1f} ns, expected {wanted}")
+            self.count_from_restart(case, ready, release)
             start = release if cause is None else cause + DELAY
             if not waves.held("rst", True, start, ready - DELAY):
                 self.fail(f"{case}_rst_held", f"rst fell between {start * 1e9:.1f} and {ready * 1e9:.1f} ns")
@@ -199,12 +229,147 @@ class Checker:
                 if ready is None:
                     self.fail(f"{case}_no_ready", f"no ready after the rate change at {change * 1e9:.1f} ns")
                     continue
-                count = waves.cycles(applied, ready)
-                if abs(count - self.wake[rising]) > 1:
-                    self.fail(f"{case}_count", f"ready {count} cycles after the new rate, expected {self.wake[rising]}")
+                self.count_from_restart(case, ready, applied)
                 if not waves.held("rst", True, change + DELAY, ready - DELAY):
                     self.fail(f"{case}_rst_held", f"rst fell during the count after {change * 1e9:.1f} ns")
                 self.outputs_at_cm(case, ready)
+
+    def mode_changes(self):
+        waves = self.waves
+        for rising in (True, False):
+            for change in (waves.rises if rising else waves.falls)["sc_req"]:
+                back = waves.next_edge("sc_req", not rising, change)
+                if back is not None and back - change < SHORT_PULSE:
+                    self.mode_pulse(change, back, rising)
+                    continue
+                before = waves.last_edge("sc_req", not rising, change)
+                if before is not None and change - before < SHORT_PULSE:
+                    continue
+                case = "mode_up" if rising else "mode_down"
+                self.covered.add(case)
+                if not waves.at("ready", change - DELAY) and not waves.at("pd", change):
+                    self.covered.add("mode_in_wake")
+                edge = waves.next_edge("clk", True, change)
+                if edge is None or waves.at("ready", min(change + DELAY, edge)):
+                    self.fail(f"{case}_ready", f"ready high after the mode change at {change * 1e9:.1f} ns")
+                applied = waves.next_edge("sc", rising, change, change + 4 * PERIOD + DELAY)
+                if applied is None or not waves.on_clock(applied):
+                    self.fail(f"{case}_applied", f"sc did not follow the mode change at {change * 1e9:.1f} ns "
+                              "on a clock edge within four cycles")
+                    continue
+                ready = waves.next_edge("ready", True, applied)
+                if ready is None:
+                    self.fail(f"{case}_no_ready", f"no ready after the mode change at {change * 1e9:.1f} ns")
+                    continue
+                self.count_from_restart(case, ready, applied)
+                if not waves.held("rst", True, change + DELAY, ready - DELAY):
+                    self.fail(f"{case}_rst_held", f"rst fell during the count after {change * 1e9:.1f} ns")
+                self.outputs_at_cm(case, ready)
+
+    def mode_pulse(self, start, end, rising):
+        waves = self.waves
+        self.covered.add("mode_pulse")
+        if waves.cycles(start - DELAY, end + DELAY):
+            self.fail("mode_pulse_between_edges", f"the sc_req pulse at {start * 1e9:.1f} ns spans a clock edge")
+        if waves.at("ready", (start + end) / 2 + DELAY / 2):
+            self.fail("mode_pulse_ready", f"ready high during the sc_req pulse at {start * 1e9:.1f} ns")
+        if waves.next_edge("sc", rising, start, end + 4 * PERIOD + DELAY) is not None:
+            self.fail("mode_pulse_applied", f"sc followed the unseen sc_req pulse at {start * 1e9:.1f} ns")
+
+    def refresh_starts(self):
+        """Times at which the refresh must start: pd releases in SC mode and changes into SC mode."""
+        waves = self.waves
+        starts = [release for release in waves.falls["pd"] if waves.at("sc", release + DELAY)]
+        starts += [change for change in waves.rises["sc"] if not waves.at("pd", change + DELAY)]
+        return sorted(starts)
+
+    def refresh_end(self, start):
+        """End of the refresh run that begins at start: the next pd rise or sc fall."""
+        waves = self.waves
+        ends = [waves.next_edge("pd", True, start), waves.next_edge("sc", False, start)]
+        ends = [end for end in ends if end is not None]
+        return min(ends) if ends else waves.time[-1]
+
+    def phases(self):
+        waves = self.waves
+        level = waves.level
+
+        # never together, in any sample
+        both = waves.valid & level["p1"] & level["p2"]
+        if np.any(both):
+            self.fail("phase_overlap", f"p1 and p2 both high at {waves.time[both][0] * 1e9:.1f} ns")
+
+        # preset and pattern of every refresh run
+        for start in self.refresh_starts():
+            end = self.refresh_end(start)
+            self.covered.add("refresh_after_wake" if waves.at("sc", start - DELAY) else "refresh_after_change")
+            pre_rise = waves.next_edge("pre", True, start - DELAY, start + DELAY)
+            p1_rise = waves.next_edge("p1", True, start - DELAY, start + DELAY)
+            if pre_rise is None or p1_rise is None:
+                self.fail("refresh_start", f"pre and p1 did not rise with the refresh start at {start * 1e9:.1f} ns")
+                continue
+            pre_fall = waves.next_edge("pre", False, pre_rise)
+            if pre_fall is None or pre_fall > end + DELAY:
+                if end - start > (PRESET_CYCLES + 1) * PERIOD:
+                    self.fail("pre_length", f"pre did not fall within the refresh run from {start * 1e9:.1f} ns")
+                continue
+            preset = waves.cycles(pre_rise, pre_fall)
+            if preset != PRESET_CYCLES:
+                self.fail("pre_length", f"pre high for {preset} cycles from {pre_rise * 1e9:.1f} ns, "
+                          f"expected {PRESET_CYCLES}")
+            if waves.next_edge("p2", True, start - DELAY, pre_fall) is not None:
+                self.fail("p2_in_preset", f"p2 rose during the preset from {pre_rise * 1e9:.1f} ns")
+            self.pattern(start, end)
+
+        # parked in power-down and in CT mode, away from the edges that park them
+        quiet = waves.valid.copy()
+        for name in ("pd", "sc"):
+            for edge in np.concatenate([waves.rises[name], waves.falls[name]]):
+                quiet &= ~((waves.time >= edge - 0.5e-9) & (waves.time <= edge + DELAY))
+        active = np.zeros_like(quiet)
+        for name in PHASES:
+            active |= level[name]
+        for case, where in (("phases_parked_pd", quiet & level["pd"]), ("phases_parked_ct", quiet & ~level["sc"])):
+            wrong = where & active
+            if np.any(wrong):
+                self.fail(case, f"a phase or pre high at {waves.time[wrong][0] * 1e9:.1f} ns")
+        if np.any(quiet & level["pd"] & level["sc"]):
+            self.covered.add("parked_pd_sc")
+        if np.any(quiet & ~level["pd"] & ~level["sc"]):
+            self.covered.add("parked_ct")
+
+    def pattern(self, start, end):
+        """p1 and p2 each high one cycle, one cycle apart, every four cycles, within one refresh run."""
+        waves = self.waves
+        inside = {}
+        for name in ("p1", "p2"):
+            rises = waves.rises[name][(waves.rises[name] > start - DELAY) & (waves.rises[name] < end)]
+            falls = waves.falls[name][(waves.falls[name] > start) & (waves.falls[name] <= end + DELAY)]
+            inside[name] = (rises, falls)
+            for rise in rises:
+                fall = waves.next_edge(name, False, rise)
+                if fall is not None and fall < end - DELAY and waves.cycles(rise, fall) != 1:
+                    self.fail("phase_width", f"{name} high for {waves.cycles(rise, fall)} cycles "
+                              f"from {rise * 1e9:.1f} ns")
+            gaps = [waves.cycles(first, second) for first, second in zip(rises, rises[1:])]
+            if any(gap != REFRESH_CYCLES for gap in gaps):
+                self.fail("phase_period", f"{name} rises {sorted(set(gaps))} cycles apart in the refresh "
+                          f"run from {start * 1e9:.1f} ns, expected {REFRESH_CYCLES}")
+        for first, second in (("p1", "p2"), ("p2", "p1")):
+            for fall in inside[first][1]:
+                rise = waves.next_edge(second, True, fall - DELAY, end)
+                again = waves.next_edge(first, True, fall, end)
+                if rise is None or (again is not None and again < rise):
+                    continue
+                gap = waves.cycles(fall, rise)
+                if gap < 1:
+                    self.fail("phase_gap", f"{second} rose {(rise - fall) * 1e9:.1f} ns after {first} fell "
+                              f"at {fall * 1e9:.1f} ns, within the same clock cycle")
+                elif gap != 1:
+                    self.fail("phase_spacing", f"{second} rose {gap} cycles after {first} fell at "
+                              f"{fall * 1e9:.1f} ns, expected 1")
+        if len(inside["p2"][0]) >= 2:
+            self.covered.add("refresh")
 
     def while_ready(self):
         """Rules that hold at every sample away from an edge."""
@@ -218,6 +383,7 @@ class Checker:
         rules = {
             "ready_with_pd": ready & level["pd"],
             "ready_rate_mismatch": ready & (level["rate"] != level["quarter"]),
+            "ready_mode_mismatch": ready & (level["sc_req"] != level["sc"]),
             "pass_through": ready & (level["rst"] != level["sample_rst"]),
             "rst_low_not_ready": quiet & ~waves.level["ready"] & ~level["rst"],
         }
@@ -234,15 +400,19 @@ class Checker:
         self.wakes()
         self.power_down()
         self.rate_changes()
+        self.mode_changes()
+        self.phases()
         self.while_ready()
         wanted = ["ramp", "wake_reset", "pass_through", "wake_sample_rst_low", "short_pulse", "pulse",
-                  "wake_full", "wake_quarter", "rate_up", "rate_down", "reset_pulse"]
+                  "wake_full", "wake_quarter", "rate_up", "rate_down", "reset_pulse",
+                  "mode_up", "mode_down", "mode_in_wake", "mode_pulse", "wake_full_sc",
+                  "refresh", "refresh_after_wake", "refresh_after_change", "parked_pd_sc", "parked_ct"]
         for case in wanted:
             if case not in self.covered:
                 self.fail(f"missing_{case}", "the run never reached this case")
         return self.failures
 
 
-def check(path, wake_full, wake_quarter):
+def check(path, wake_full, wake_quarter, wake_full_sc, wake_quarter_sc):
     """Failures of a ctrl_sim run as (name, detail); raises WaveformError on unusable data."""
-    return Checker(Waves(read_waveforms(path)), wake_full, wake_quarter).run()
+    return Checker(Waves(read_waveforms(path)), wake_full, wake_quarter, wake_full_sc, wake_quarter_sc).run()

@@ -33,7 +33,7 @@ def run(work):
     print(result.stdout, end="")
 
     unknowns = re.search(r"^unknowns = (\d+)$", result.stdout, re.M)
-    summary = re.search(r"^(\d+) samples of four outputs, ready (rose|never rose)$", result.stdout, re.M)
+    summary = re.search(r"^(\d+) samples of eight outputs, ready (rose|never rose)$", result.stdout, re.M)
     if result.returncode or "$finish called" not in result.stdout + result.stderr:
         print(f"ctrl_reset: vvp did not finish (exit {result.returncode})", file=sys.stderr)
         return 1

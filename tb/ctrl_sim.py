@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas.wake import wake_counts  # noqa: E402
+from meas.wake import SC_WAKE_NAMES, WAKE_NAMES, wake_counts  # noqa: E402
 from meas.wave import MeasureError  # noqa: E402
 from tb.ctrl_check import WaveformError, check  # noqa: E402
 
@@ -33,13 +33,16 @@ def main():
     work = Path(work)
 
     try:
-        counts = wake_counts(RTL)
+        counts = wake_counts(RTL, WAKE_NAMES + SC_WAKE_NAMES)
         wake_full, wake_quarter = counts["WAKE_FULL"], counts["WAKE_QUARTER"]
+        wake_full_sc, wake_quarter_sc = counts["WAKE_FULL_SC"], counts["WAKE_QUARTER_SC"]
         if Path(header).resolve() != (work / "header.spice").resolve():
             shutil.copy(header, work / "header.spice")
         shutil.copy(ROOT / "bench" / "network.spice", work)
         shutil.copy(ROOT / "tb" / "ctrl_sim.spice", work)
-        (work / "ctrl_wake.spice").write_text(f".param wake_full={wake_full} wake_quarter={wake_quarter}\n")
+        (work / "ctrl_wake.spice").write_text(f".param wake_full={wake_full} wake_quarter={wake_quarter}\n"
+                                              f".param wake_full_sc={wake_full_sc} "
+                                              f"wake_quarter_sc={wake_quarter_sc}\n")
         (work / "ctrl_sim.txt").unlink(missing_ok=True)
 
         run(["iverilog", "-g2012", "-o", "ctrl.vvp", str(RTL)], work, "iverilog.log")
@@ -52,13 +55,14 @@ def main():
                              line, re.I)]
         if trouble:
             raise RuntimeError(f"ngspice reported: {trouble[0].strip()}")
-        failures = check(work / "ctrl_sim.txt", wake_full, wake_quarter)
+        failures = check(work / "ctrl_sim.txt", wake_full, wake_quarter, wake_full_sc, wake_quarter_sc)
     except (OSError, ValueError, RuntimeError, subprocess.SubprocessError, WaveformError,
             MeasureError) as error:
         print(f"ctrl_sim: {error}", file=sys.stderr)
         return 1
 
-    print(f"wake counts: {wake_full} cycles full-rate, {wake_quarter} quarter-rate")
+    print(f"wake counts: {wake_full} cycles full-rate, {wake_quarter} quarter-rate in CT mode, "
+          f"{wake_full_sc} and {wake_quarter_sc} in SC mode")
     for name, detail in failures:
         print(f"FAIL {name}: {detail}")
     print(f"failures = {len(failures)}")

@@ -18,16 +18,21 @@ X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
 """
 
-NETLIST = """module ilmota_ctrl (clk, en, pd, quarter, rate, ready, rst, rst_n, sample_rst);
+NETLIST = """module ilmota_ctrl (clk, en, p1, p2, pd, pre, quarter, rate, ready, rst, rst_n, sample_rst, sc, sc_req);
  input clk;
  input en;
+ output p1;
+ output p2;
  output pd;
+ output pre;
  output quarter;
  input rate;
  output ready;
  output rst;
  input rst_n;
  input sample_rst;
+ output sc;
+ input sc_req;
  wire \\state[0] ;
  sky130_fd_sc_hd__dfrtp_1 \\state[0]$_DFF_PN0_  (.D(en),
     .Q(\\state[0] ),
@@ -39,6 +44,10 @@ NETLIST = """module ilmota_ctrl (clk, en, pd, quarter, rate, ready, rst, rst_n, 
  sky130_fd_sc_hd__inv_1 _2_ (.A(rate), .Y(quarter));
  sky130_fd_sc_hd__inv_1 _3_ (.A(sample_rst), .Y(rst));
  sky130_fd_sc_hd__inv_1 _4_ (.A(rst), .Y(ready));
+ sky130_fd_sc_hd__inv_1 _5_ (.A(sc_req), .Y(sc));
+ sky130_fd_sc_hd__inv_1 _6_ (.A(sc), .Y(p1));
+ sky130_fd_sc_hd__inv_1 _7_ (.A(p1), .Y(p2));
+ sky130_fd_sc_hd__inv_1 _8_ (.A(p2), .Y(pre));
 endmodule
 """
 
@@ -53,7 +62,7 @@ def write(tmp_path, netlist=NETLIST):
 
 def test_subckt_ports_and_pins(tmp_path):
     text = write(tmp_path)
-    assert ".subckt ilmota_ctrl vdd vss clk rst_n en rate sample_rst pd quarter rst ready" in text
+    assert ".subckt ilmota_ctrl vdd vss clk rst_n en rate sample_rst sc_req pd quarter rst ready sc p1 p2 pre" in text
     assert "xstate_0___DFF_PN0_ clk en rst_n vss vss vdd vdd state_0_ sky130_fd_sc_hd__dfrtp_1" in text
     assert "x_1_ state_0_ vss vss vdd vdd pd sky130_fd_sc_hd__inv_1" in text
 
@@ -77,7 +86,7 @@ def test_assign_fails(tmp_path):
 
 def test_missing_port_fails(tmp_path):
     with pytest.raises(gate_spice.NetlistError):
-        write(tmp_path, NETLIST.replace("sample_rst);", "sample);"))
+        write(tmp_path, NETLIST.replace(", sc_req);", ");"))
 
 
 def route_log(tmp_path, text):
