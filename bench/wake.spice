@@ -49,6 +49,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata wake.txt v(vdd) v(pd) v(rst) v(quarter) v(outp) v(outn) v(vocm) v(srcp) v(srcn)
+wrdata wake.txt v(vdd) v(pd) v(rst) v(quarter) v(sc) v(outp) v(outn) v(vocm) v(srcp) v(srcn)
 .endc
 .end

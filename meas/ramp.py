@@ -15,10 +15,10 @@ READ_SPAN = 50e-9
 
 
 def measure(directory, controller=None):
-    counts = wake.wake_counts(wake.CONTROLLER if controller is None else controller)
     path = Path(directory) / "ramp.txt"
     data = wave.read(path, scale="time")
-    data.require("vdd", "clk", "rst_n", "pd", "rst", "quarter", "ready", "outp", "outn", "vocm")
+    data.require("vdd", "clk", "rst_n", "pd", "rst", "quarter", "ready", "sc", "outp", "outn", "vocm")
+    counts = wake.mode_counts(controller, data)
     with wave.about(path):
         return measure_wave(data, counts)
 
@@ -44,8 +44,7 @@ def measure_wave(data, counts):
     cycles = wake.clock_cycles(time, data["clk"], wake_edge.time, ready.time)
     if cycles == 0:
         raise MeasureError("ready rose 0 clock cycles after pd fell: no clock in the run")
-    supply = np.interp(ready.time, time, data["vdd"])
-    name = "WAKE_QUARTER" if np.interp(ready.time, time, data["quarter"]) > supply / 2 else "WAKE_FULL"
+    name = wake.count_name(wake.high(data, "quarter", ready.time), wake.high(data, "sc", ready.time))
 
     start = time[-1] - READ_SPAN
     if start < ready.time + SETTLED_AFTER:

@@ -1,5 +1,5 @@
 """Settled error of every large step in the whole-circuit run, in both ranges, with the
-controller driving pd, quarter and rst."""
+controller driving pd, quarter, rst and the SC-mode pins."""
 
 import sys
 from pathlib import Path
@@ -13,25 +13,31 @@ RATES = ("full", "quarter")
 
 
 def measure(directory, controller=None):
-    counts = wake.wake_counts(wake.CONTROLLER if controller is None else controller)
     path = Path(directory) / "system.txt"
     data = wave.read(path, scale="time")
-    data.require("vdd", "clk", "pd", "rst", "quarter", "ready", "outp", "outn", "srcp", "srcn")
+    data.require("vdd", "clk", "pd", "rst", "quarter", "ready", "sc", "outp", "outn", "srcp", "srcn")
+    counts = wake.mode_counts(controller, data)
     with wave.about(path):
         return measure_wave(data, counts)
 
 
+def running_edges(data, name, wake_edge, sleep):
+    """Edges of a logic column while the amplifier is on. An edge within half a clock
+    cycle of the wake is the wake's own, such as sc applied with pd's fall."""
+    return [edge for edge in step.logic_edges(data.scale, data[name])
+            if wake_edge.time + wake.CLOCK / 2 < edge.time < sleep.time]
+
+
 def ready_counts(data, counts, wake_edge, sleep):
-    """Clock cycles from the wake and from each rate change to ready, checked
-    against the controller's count for the rate that follows."""
+    """Clock cycles from the wake and from each rate or mode change to ready, checked
+    against the controller's count for the rate and mode that follow."""
     time = data.scale
-    quarter = data["quarter"]
     readies = [edge for edge in step.logic_edges(time, data["ready"]) if edge.rising]
-    changes = [edge for edge in step.logic_edges(time, quarter)
-               if wake_edge.time < edge.time < sleep.time]
     events = [("wake", "wake", wake_edge)]
-    events += [(f"change{index}" if len(changes) > 1 else "change", "rate change", edge)
-               for index, edge in enumerate(changes, 1)]
+    for name, label, kind in (("quarter", "change", "rate change"), ("sc", "mode_change", "mode change")):
+        changes = running_edges(data, name, wake_edge, sleep)
+        events += [(f"{label}{index}" if len(changes) > 1 else label, kind, edge)
+                   for index, edge in enumerate(changes, 1)]
 
     figures = {}
     for label, kind, edge in events:
@@ -39,8 +45,7 @@ def ready_counts(data, counts, wake_edge, sleep):
         if ready is None or ready.time > sleep.time:
             raise MeasureError(
                 f"missing event: ready never rises after the {kind} at {edge.time * 1e9:.3f} ns")
-        supply = np.interp(ready.time, time, data["vdd"])
-        name = "WAKE_QUARTER" if np.interp(ready.time, time, quarter) > supply / 2 else "WAKE_FULL"
+        name = wake.count_name(wake.high(data, "quarter", ready.time), wake.high(data, "sc", ready.time))
         cycles = wake.clock_cycles(time, data["clk"], edge.time, ready.time)
         if cycles != counts[name]:
             raise MeasureError(
@@ -70,6 +75,7 @@ def measure_wave(data, counts):
 
     events = running(step.logic_edges(time, rst), "rst")
     events += running(step.logic_edges(time, quarter), "quarter")
+    events += [("sc", edge) for edge in running_edges(data, "sc", wake_edge, sleep)]
     events += running(step.level_steps(time, vsd), "vsd")
     events.append(("pd", sleep))
     reset_level = (rst.min() + rst.max()) / 2
@@ -80,7 +86,7 @@ def measure_wave(data, counts):
     # windows
     errors = {(rate, rising): [] for rate in RATES for rising in (True, False)}
     settles = {rate: [] for rate in RATES}
-    changes, reference = 0, None
+    changes, modes, reference = 0, set(), None
     for kind, edge, end in step.windows(events, time[-1]):
         if kind == "rst":
             reference = None if edge.rising else float(np.interp(edge.time, time, vsd))
@@ -90,6 +96,9 @@ def measure_wave(data, counts):
             continue
         if kind == "quarter":
             changes += 1
+            continue
+        if kind == "sc":
+            modes.add(edge.rising)
             continue
         if reference is None or np.interp(edge.time, time, rst) > reset_level:
             continue
@@ -103,6 +112,9 @@ def measure_wave(data, counts):
                for (rate, rising), found in errors.items() if not found]
     if not changes:
         missing.append("rate change while running")
+    if np.any(data["sc"] > data["vdd"] / 2):
+        missing += [f"mode change {way} while running"
+                    for rising, way in ((True, "to SC"), (False, "to CT")) if rising not in modes]
     if missing:
         raise MeasureError(f"missing event: no {', no '.join(missing)}")
 

@@ -58,11 +58,24 @@ def clock_cycles(time, clock, start, end):
                if edge.rising and start < edge.time <= end)
 
 
+def high(data, name, at):
+    """A logic column's level at a time, against half the supply."""
+    time = data.scale
+    return bool(np.interp(at, time, data[name]) > np.interp(at, time, data["vdd"]) / 2)
+
+
+def mode_counts(controller, data):
+    """The controller's wake counts for the modes that a run visits (SC mode where sc rises)."""
+    sc = bool(np.any(data["sc"] > data["vdd"] / 2))
+    return wake_counts(CONTROLLER if controller is None else controller,
+                       WAKE_NAMES + SC_WAKE_NAMES if sc else WAKE_NAMES)
+
+
 def measure(directory, controller=None):
-    counts = wake_counts(CONTROLLER if controller is None else controller)
     path = Path(directory) / "wake.txt"
     data = wave.read(path, scale="time")
-    data.require("vdd", "pd", "rst", "quarter", "outp", "outn", "vocm", "srcp", "srcn")
+    data.require("vdd", "pd", "rst", "quarter", "sc", "outp", "outn", "vocm", "srcp", "srcn")
+    counts = mode_counts(controller, data)
     with wave.about(path):
         return measure_wave(data, counts)
 
@@ -96,10 +109,8 @@ def measure_wave(data, counts):
     if not settled:
         settle = release.time - wake.time
 
-    # the controller's count for the rate held through the wake
-    supply = np.interp(release.time, time, data["vdd"])
-    quarter = np.interp(release.time, time, data["quarter"]) > supply / 2
-    count = counts["WAKE_QUARTER" if quarter else "WAKE_FULL"]
+    # the controller's count for the rate and mode held through the wake
+    count = counts[count_name(high(data, "quarter", release.time), high(data, "sc", release.time))]
     margin = count * CLOCK - settle
     if not settled and margin >= 0:
         raise MeasureError(

@@ -296,7 +296,7 @@ def step_columns(tau_rise=10 * NS, tau_fall=10 * NS, residue=0.0, zeta_dm=0.5, z
 
 
 def wake_run(path, tau_p=15 * NS, tau_n=25 * NS, ocm_held=0.005, ocm_end=-0.012,
-             residue=0.002, drop=()):
+             residue=0.002, drop=(), sc=False):
     """Wake bench run; returns the expected wake time in seconds."""
     time = np.arange(0, 1600 * NS, 0.2 * NS)
     vdd = np.interp(time, [0, 100 * NS], [0, VDD])
@@ -326,7 +326,7 @@ def wake_run(path, tau_p=15 * NS, tau_n=25 * NS, ocm_held=0.005, ocm_end=-0.012,
     outp, outn = outp + shift, outn + shift
 
     wave.write(path, {
-        "time": time, "vdd": vdd, "pd": pd, "rst": rst, "quarter": quarter,
+        "time": time, "vdd": vdd, "pd": pd, "rst": rst, "quarter": quarter, "sc": vdd * sc,
         "outp": outp, "outn": outn, "vocm": vocm,
         "srcp": bias * (1.0 + vsd / 2), "srcn": bias * (1.0 - vsd / 2),
     })

@@ -21,11 +21,11 @@ WAKE = 1160
 
 @pytest.fixture(autouse=True)
 def case_counts(monkeypatch):
-    # WAKE_FULL = 15 and WAKE_QUARTER = 19 cycles
+    # WAKE_FULL = 15 and WAKE_QUARTER = 19 cycles, 23 and 27 in SC mode
     monkeypatch.setattr(wake, "CONTROLLER", COUNTS)
 
 
-def ramp_run(path, ocm_end=0.9, cycles=15, quarter=False, end=2500, latch_at=None, drop=()):
+def ramp_run(path, ocm_end=0.9, cycles=15, quarter=False, end=2500, latch_at=None, drop=(), sc=False):
     """Supply ramp over the first microsecond, then the controller's wake.
 
     ready rises 2 ns after the clock edge that ends the given number of
@@ -50,7 +50,7 @@ def ramp_run(path, ocm_end=0.9, cycles=15, quarter=False, end=2500, latch_at=Non
         ocm = np.where(time > latch_at * NS, 0.011, ocm)
     offset = 0.01 * np.sin(time / (50 * NS))
     wave.write(path, {"time": time, "vdd": vdd, "clk": clk, "rst_n": rst_n, "pd": pd, "rst": rst,
-                      "quarter": vdd if quarter else 0 * time, "ready": ready_wave,
+                      "quarter": vdd if quarter else 0 * time, "ready": ready_wave, "sc": vdd * sc,
                       "outp": ocm + offset, "outn": ocm - offset, "vocm": vocm})
 
 
@@ -76,6 +76,22 @@ def test_miscount_reads_its_error(tmp_path, cycles, quarter, error):
     figures = ramp.measure(tmp_path)
     assert figures["ready_cycles"] == cycles
     assert figures["count_err_cycles"] == error
+
+
+@pytest.mark.parametrize("cycles, quarter, error", [(23, False, 0), (27, True, 0), (15, False, 8)])
+def test_sc_mode_takes_its_own_count(tmp_path, cycles, quarter, error):
+    ramp_run(tmp_path / "ramp.txt", cycles=cycles, quarter=quarter, sc=True)
+    figures = ramp.measure(tmp_path)
+    assert figures["ready_cycles"] == cycles
+    assert figures["count_err_cycles"] == error
+
+
+def test_sc_mode_needs_its_counts(tmp_path):
+    ramp_run(tmp_path / "ramp.txt", sc=True)
+    controller = tmp_path / "ilmota_ctrl.sv"
+    controller.write_text("parameter int WAKE_FULL = 15, parameter int WAKE_QUARTER = 19")
+    with pytest.raises(wave.MeasureError, match="0 definitions of parameter WAKE_FULL_SC"):
+        ramp.measure(tmp_path, controller)
 
 
 def test_stopped_clock_fails(tmp_path):
@@ -125,7 +141,7 @@ def test_missing_controller_fails(tmp_path):
         ramp.measure(tmp_path, tmp_path / "rtl" / "ilmota_ctrl.sv")
 
 
-@pytest.mark.parametrize("column", ["clk", "pd", "quarter"])
+@pytest.mark.parametrize("column", ["clk", "pd", "quarter", "sc"])
 def test_missing_column_fails(tmp_path, column):
     ramp_run(tmp_path / "ramp.txt")
     data = wave.read(tmp_path / "ramp.txt")

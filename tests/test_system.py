@@ -29,7 +29,8 @@ READY = [(440, 1), (CHANGE, 0), (1920, 1), (SLEEP, 0)]
 @pytest.fixture
 def controller(tmp_path):
     path = tmp_path / "ilmota_ctrl.sv"
-    path.write_text("parameter int WAKE_FULL = 12, parameter int WAKE_QUARTER = 7\n")
+    path.write_text("parameter int WAKE_FULL = 12, parameter int WAKE_QUARTER = 7,\n"
+                    "parameter int WAKE_FULL_SC = 14, parameter int WAKE_QUARTER_SC = 6\n")
     return path
 
 
@@ -39,13 +40,13 @@ def case_counts(monkeypatch, controller):
 
 
 def system_run(path, residues=None, tau=10 * NS, gain=2.0, rate_shift=0.0, drop=(),
-               reset_steps=False, change_at=CHANGE, ready_edges=READY, extra_changes=()):
+               reset_steps=False, change_at=CHANGE, ready_edges=READY, extra_changes=(), sc_edges=()):
     """Whole-circuit run with known settled errors.
 
     residues maps (rate, rising) to the error of that step as a share of its
     0.8 V swing; drop names events to leave out; extra_changes are further
     (time in ns, level) edges of quarter after change_at, which leave the
-    outputs alone.
+    outputs alone, and sc_edges those of sc.
     """
     residues = residues or {}
     time = np.arange(0, 4380 * NS, 0.5 * NS)
@@ -72,6 +73,7 @@ def system_run(path, residues=None, tau=10 * NS, gain=2.0, rate_shift=0.0, drop=
     rst = np.minimum(vdd, synthetic.ramp(time, rst_edges, VDD))
     quarter = synthetic.ramp(time, change + [(at * NS, level) for at, level in extra_changes], 0.0)
     ready = synthetic.ramp(time, [(at * NS, level * VDD) for at, level in ready_edges], 0.0)
+    sc = synthetic.ramp(time, [(at * NS, level * VDD) for at, level in sc_edges], 0.0)
     vsd = synthetic.ramp(time, [(at * NS, value) for at, value in steps], 0.0)
 
     # differential output: gain times the source change since the last release
@@ -105,7 +107,7 @@ def system_run(path, residues=None, tau=10 * NS, gain=2.0, rate_shift=0.0, drop=
 
     ocm = 0.9 * vdd / VDD
     wave.write(path, {
-        "time": time, "vdd": vdd, "clk": clk, "pd": pd, "rst": rst, "quarter": quarter, "ready": ready,
+        "time": time, "vdd": vdd, "clk": clk, "pd": pd, "rst": rst, "quarter": quarter, "ready": ready, "sc": sc,
         "outp": ocm + vod / 2, "outn": ocm - vod / 2, "vocm": ocm,
         "srcp": (1.0 + vsd / 2) * vdd / VDD, "srcn": (1.0 - vsd / 2) * vdd / VDD,
     })
@@ -207,6 +209,36 @@ def test_every_rate_change_is_counted(tmp_path):
                             (1920, 1), (SLEEP, 0)], extra_changes=[(1400, 0.0), (1780, VDD)])
     figures = system.measure(tmp_path)
     assert [figures[f"change{index}_cycles"] for index in (1, 2, 3)] == [7, 12, 7]
+
+
+# SC mode from the wake, a change to CT mode and back while a full-rate sample is held,
+# then the rate change: 14 cycles (WAKE_FULL_SC), 12 (WAKE_FULL), 14, and 6 (WAKE_QUARTER_SC)
+SC_EDGES = [(WAKE, 1), (1220, 0), (1480, 1)]
+SC_READY = [(480, 1), (1220, 0), (1460, 1), (1480, 0), (1760, 1), (CHANGE, 0), (1900, 1), (SLEEP, 0)]
+
+
+def test_mode_changes_are_counted(tmp_path):
+    system_run(tmp_path / "system.txt", sc_edges=SC_EDGES, ready_edges=SC_READY)
+    figures = system.measure(tmp_path)
+    assert figures["wake_cycles"] == 14
+    assert [figures["mode_change1_cycles"], figures["mode_change2_cycles"]] == [12, 14]
+    assert figures["change_cycles"] == 6
+    assert figures["err_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_mode_change_with_the_ct_count_fails(tmp_path):
+    ready = [(480, 1), (1220, 0), (1460, 1), (1480, 0), (1720, 1), (CHANGE, 0), (1900, 1), (SLEEP, 0)]
+    system_run(tmp_path / "system.txt", sc_edges=SC_EDGES, ready_edges=ready)
+    with pytest.raises(wave.MeasureError, match="12 clock cycles after the mode change at 1480.000 ns, "
+                                                "where WAKE_FULL_SC is 14"):
+        system.measure(tmp_path)
+
+
+def test_sc_run_without_a_mode_change_fails(tmp_path):
+    ready = [(480, 1), (CHANGE, 0), (1900, 1), (SLEEP, 0)]
+    system_run(tmp_path / "system.txt", sc_edges=[(WAKE, 1)], ready_edges=ready)
+    with pytest.raises(wave.MeasureError, match="no mode change to SC while running, no mode change to CT"):
+        system.measure(tmp_path)
 
 
 def test_garbled_controller_fails(tmp_path, capsys):

@@ -14,7 +14,7 @@ NS = 1e-9
 
 @pytest.fixture(autouse=True)
 def case_counts(monkeypatch):
-    # WAKE_FULL = 15 and WAKE_QUARTER = 19 cycles, 300 and 380 ns
+    # WAKE_FULL = 15 and WAKE_QUARTER = 19 cycles, 300 and 380 ns; 23 and 27 in SC mode
     monkeypatch.setattr(wake, "CONTROLLER", COUNTS)
 
 
@@ -47,6 +47,24 @@ def test_quarter_rate_takes_its_own_count(tmp_path):
     wave.write(tmp_path / "wake.txt", columns)
     figures = wake.measure(tmp_path)
     assert figures["count_margin_ns"] == pytest.approx(380 - expected / NS, abs=0.05)
+
+
+def test_sc_mode_takes_its_own_count(tmp_path):
+    expected = synthetic.wake_run(tmp_path / "wake.txt", sc=True)
+    assert wake.measure(tmp_path)["count_margin_ns"] == pytest.approx(460 - expected / NS, abs=0.05)
+
+    data = wave.read(tmp_path / "wake.txt")
+    columns = {name: data[name] for name in data.names}
+    columns["quarter"] = data["vdd"] - data["quarter"]
+    wave.write(tmp_path / "wake.txt", columns)
+    assert wake.measure(tmp_path)["count_margin_ns"] == pytest.approx(540 - expected / NS, abs=0.05)
+
+
+def test_sc_mode_needs_its_counts(tmp_path):
+    synthetic.wake_run(tmp_path / "wake.txt", sc=True)
+    path = controller(tmp_path, "parameter int WAKE_FULL = 15, parameter int WAKE_QUARTER = 19")
+    with pytest.raises(wave.MeasureError, match="0 definitions of parameter WAKE_FULL_SC"):
+        wake.measure(tmp_path, path)
 
 
 def test_unsettled_wake_reads_a_negative_margin(tmp_path):
