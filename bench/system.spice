@@ -89,6 +89,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 run
-wrdata system.txt v(vdd) v(clk) v(pd) v(rst) v(quarter) v(ready) v(outp) v(outn) v(vocm) v(srcp) v(srcn)
+wrdata system.txt v(vdd) v(clk) v(pd) v(rst) v(quarter) v(ready) v(sc) v(outp) v(outn) v(vocm) v(srcp) v(srcn)
 .endc
 .end
