@@ -5,36 +5,34 @@
 .param vdd=1.8
 
 * The mode request is high from the start, so the controller wakes the OTA in SC mode
-* with its preset. Full-rate samples up and down, a rate change, quarter-rate samples up
-* and down, then a change to CT mode and back, each with a quarter-rate sample, and
-* power-down. Each wait covers the synchroniser and the count of the rate and mode that
-* follow (WAKE_FULL_SC, WAKE_QUARTER, WAKE_QUARTER_SC), and meas.system fails a sample
-* released before ready. Each step is held 200 ns at full-rate and 400 ns at quarter-rate.
+* with its preset. A full-rate sample up, a change to CT mode and a sample down, a
+* change back to SC mode and a sample down, then a rate change and quarter-rate samples
+* up and down, and power-down. Each wait covers the synchroniser and the count of the
+* rate and mode that follow (WAKE_FULL_SC, WAKE_FULL, WAKE_QUARTER_SC) with a cycle to
+* spare, and meas.system fails a sample released before ready. Each step is held
+* 200 ns at full-rate and 400 ns at quarter-rate.
 .param t_ramp=200n
 .param t_por={t_ramp + 100n}
-.param wait_full_sc=1.15u wait_quarter=1.25u wait_quarter_sc=1.45u
+.param wait_full=0.9u wait_full_sc=1.04u wait_quarter_sc=1.32u
 .param t_release1={t_por + wait_full_sc}
 .param t_step1={t_release1 + 20n}
 .param t_reset2={t_step1 + 200n}
-.param t_release2={t_reset2 + 100n}
+.param t_mode_down={t_reset2 + 10n}
+.param t_release2={t_mode_down + wait_full}
 .param t_step2={t_release2 + 20n}
 .param t_reset3={t_step2 + 200n}
-.param t_change={t_reset3 + 10n}
-.param t_release3={t_change + wait_quarter_sc}
+.param t_mode_up={t_reset3 + 10n}
+.param t_release3={t_mode_up + wait_full_sc}
 .param t_step3={t_release3 + 20n}
-.param t_reset4={t_step3 + 400n}
-.param t_release4={t_reset4 + 100n}
+.param t_reset4={t_step3 + 200n}
+.param t_change={t_reset4 + 10n}
+.param t_release4={t_change + wait_quarter_sc}
 .param t_step4={t_release4 + 20n}
 .param t_reset5={t_step4 + 400n}
-.param t_mode_down={t_reset5 + 10n}
-.param t_release5={t_mode_down + wait_quarter}
+.param t_release5={t_reset5 + 100n}
 .param t_step5={t_release5 + 20n}
-.param t_reset6={t_step5 + 400n}
-.param t_mode_up={t_reset6 + 10n}
-.param t_release6={t_mode_up + wait_quarter_sc}
-.param t_step6={t_release6 + 20n}
-.param t_sleep={t_step6 + 400n}
-.param t_end={t_sleep + 200n}
+.param t_sleep={t_step5 + 400n}
+.param t_end={t_sleep + 50n}
 
 * supply and references
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
@@ -66,8 +64,7 @@ vsample sample_unit 0 pwl(0 1
 + {t_release2 - 0.5n} 1 {t_release2 + 0.5n} 0 {t_reset3 - 0.5n} 0 {t_reset3 + 0.5n} 1
 + {t_release3 - 0.5n} 1 {t_release3 + 0.5n} 0 {t_reset4 - 0.5n} 0 {t_reset4 + 0.5n} 1
 + {t_release4 - 0.5n} 1 {t_release4 + 0.5n} 0 {t_reset5 - 0.5n} 0 {t_reset5 + 0.5n} 1
-+ {t_release5 - 0.5n} 1 {t_release5 + 0.5n} 0 {t_reset6 - 0.5n} 0 {t_reset6 + 0.5n} 1
-+ {t_release6 - 0.5n} 1 {t_release6 + 0.5n} 0)
++ {t_release5 - 0.5n} 1 {t_release5 + 0.5n} 0)
 bsample sample_src 0 v = v(vdd) * v(sample_unit)
 rsample sample_src sample_rst 200
 
@@ -75,17 +72,15 @@ rsample sample_src sample_rst 200
 vsrcp srcp 0 pwl(0 0 {t_ramp} 1.0
 + {t_step1 - 0.5n} 1.0 {t_step1 + 0.5n} 1.2 {t_reset2 + 19.5n} 1.2 {t_reset2 + 20.5n} 1.0
 + {t_step2 - 0.5n} 1.0 {t_step2 + 0.5n} 0.8 {t_reset3 + 19.5n} 0.8 {t_reset3 + 20.5n} 1.0
-+ {t_step3 - 0.5n} 1.0 {t_step3 + 0.5n} 1.2 {t_reset4 + 19.5n} 1.2 {t_reset4 + 20.5n} 1.0
-+ {t_step4 - 0.5n} 1.0 {t_step4 + 0.5n} 0.8 {t_reset5 + 19.5n} 0.8 {t_reset5 + 20.5n} 1.0
-+ {t_step5 - 0.5n} 1.0 {t_step5 + 0.5n} 1.2 {t_reset6 + 19.5n} 1.2 {t_reset6 + 20.5n} 1.0
-+ {t_step6 - 0.5n} 1.0 {t_step6 + 0.5n} 0.8)
++ {t_step3 - 0.5n} 1.0 {t_step3 + 0.5n} 0.8 {t_reset4 + 19.5n} 0.8 {t_reset4 + 20.5n} 1.0
++ {t_step4 - 0.5n} 1.0 {t_step4 + 0.5n} 1.2 {t_reset5 + 19.5n} 1.2 {t_reset5 + 20.5n} 1.0
++ {t_step5 - 0.5n} 1.0 {t_step5 + 0.5n} 0.8)
 vsrcn srcn 0 pwl(0 0 {t_ramp} 1.0
 + {t_step1 - 0.5n} 1.0 {t_step1 + 0.5n} 0.8 {t_reset2 + 19.5n} 0.8 {t_reset2 + 20.5n} 1.0
 + {t_step2 - 0.5n} 1.0 {t_step2 + 0.5n} 1.2 {t_reset3 + 19.5n} 1.2 {t_reset3 + 20.5n} 1.0
-+ {t_step3 - 0.5n} 1.0 {t_step3 + 0.5n} 0.8 {t_reset4 + 19.5n} 0.8 {t_reset4 + 20.5n} 1.0
-+ {t_step4 - 0.5n} 1.0 {t_step4 + 0.5n} 1.2 {t_reset5 + 19.5n} 1.2 {t_reset5 + 20.5n} 1.0
-+ {t_step5 - 0.5n} 1.0 {t_step5 + 0.5n} 0.8 {t_reset6 + 19.5n} 0.8 {t_reset6 + 20.5n} 1.0
-+ {t_step6 - 0.5n} 1.0 {t_step6 + 0.5n} 1.2)
++ {t_step3 - 0.5n} 1.0 {t_step3 + 0.5n} 1.2 {t_reset4 + 19.5n} 1.2 {t_reset4 + 20.5n} 1.0
++ {t_step4 - 0.5n} 1.0 {t_step4 + 0.5n} 0.8 {t_reset5 + 19.5n} 0.8 {t_reset5 + 20.5n} 1.0
++ {t_step5 - 0.5n} 1.0 {t_step5 + 0.5n} 1.2)
 rsrcp srcp netp 200
 rsrcn srcn netn 200
 
