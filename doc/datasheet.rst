@@ -107,12 +107,20 @@ Pins
      - input
      - The system's per-sample reset (the network's reset phase), passed to
        rst while ready is high.
+   * - sc_req
+     - input
+     - 1 = SC CMFB mode requested. Asynchronous; synchronised in two flops.
    * - pd, quarter, rst
      - output
      - To the amplifier's pins of the same names.
+   * - sc, p1, p2, pre
+     - output
+     - To the amplifier's sc, phase1, phase2 and preset pins. All low in CT
+       mode and in power-down.
    * - ready
      - output
-     - 1 once the amplifier has settled after a wake or a rate change.
+     - 1 once the amplifier has settled after a wake, a rate change or a
+       mode change.
 
 Operation and timing
 --------------------
@@ -129,6 +137,14 @@ third clock edge, once it has passed the synchroniser, and the count for the
 new rate runs with rst high. A pd assertion of any length, even one that the
 synchroniser misses, sets a flop that holds ready low and restarts the count.
 
+A mode change on sc_req is handled like a rate change, with the mode's own
+counts. In SC mode the controller makes the refresh phases from clk. Each
+phase is high for one cycle of four, with a cycle between p1 and p2 (an 80 ns
+refresh period at 50 MHz). Each power-up in SC mode and each change into it
+starts with pre high for 8 cycles (160 ns), during which p1 runs and p2 stays
+low. The phases start on the clock edge that releases pd and are parked low at
+once when pd rises or the mode returns to CT.
+
 .. list-table:: Wake counts
    :header-rows: 1
 
@@ -141,6 +157,12 @@ synchroniser misses, sets a flop that holds ready low and restarts the count.
    * - Quarter-rate
      - WAKE_QUARTER = 54 (1080 ns)
      - 852.2 ns
+   * - Full-rate, SC mode
+     - WAKE_FULL_SC = 48 (960 ns)
+     - not settled
+   * - Quarter-rate, SC mode
+     - WAKE_QUARTER_SC = 62 (1240 ns)
+     - not settled
 
 The network's reset switches should take the controller's rst, as the
 amplifier does, so the inputs sit at their reset level while the amplifier

@@ -30,8 +30,9 @@ sources at ff_cold, with the supply ramp shortened to 100 ns:
 Static timing agrees. At the fast Liberty corner (1.95 V, -40 C) with the
 5 % derate and a 1 ns transition on clk, the counter flops keep 0.16 to
 0.22 ns of hold slack after the 0.2 ns clock uncertainty, and the design's
-worst is 0.13 ns (stale). The figure is the same for clock edges from 0.2 to
-2 ns, because the clock tree's root buffer reshapes the edge.
+worst, 0.13 ns, is the stale flop's own feedback path. The figure is the same
+for clock edges from 0.2 to 2 ns, because the clock tree's root buffer
+reshapes the edge.
 
 Fix: the benches that carry the netlist (ramp and system) take their clock
 from ``bench/clock.spice``. Its edges keep the 1 ns ramp but carry a

@@ -52,7 +52,7 @@ shared devices) is drawn in Magic; the bias distribution stays a schematic.
 | quarter | input | 1 = quarter-rate |
 | rst | input | 1 = equalise o1p/o1n and outp/outn; must stay high from pd release until the OTA has settled |
 
-The controller drives pd, quarter and rst:
+The controller drives pd, quarter, rst and the SC-mode pins:
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -60,8 +60,10 @@ The controller drives pd, quarter and rst:
 | rst_n | input | controller reset, active low, asynchronous: powers the OTA down and holds rst high |
 | en, rate | input | 1 = OTA on, 1 = quarter-rate requested; asynchronous, each through two flops |
 | sample_rst | input | the system's per-sample reset, passed to rst while ready |
+| sc_req | input | 1 = SC CMFB mode requested; asynchronous, through two flops |
 | pd, quarter, rst | output | to the OTA |
-| ready | output | 1 once the OTA has settled after a wake or a rate change |
+| sc, p1, p2, pre | output | the OTA's mode, refresh phases and preset; low in CT mode and in power-down |
+| ready | output | 1 once the OTA has settled after a wake, a rate change or a mode change |
 
 pd rises at once when en falls or rst_n is low and falls on a clock edge once
 en has passed its synchroniser. From its own reset, from pd's release and from
@@ -69,7 +71,11 @@ every rate change the controller holds rst high and counts the rate's wake
 time (40 cycles full-rate, 54 quarter-rate: the slowest corner's measured wake
 plus 25 %), then raises ready. ready falls at once when the rate input differs
 from the applied rate, and a flop set by any pd assertion, however short,
-holds it low and restarts the count.
+holds it low and restarts the count. A mode change on sc_req works like a rate
+change, with counts 8 cycles longer (48 and 62). In SC mode p1 and p2 are each
+high one clock cycle of four with a cycle between them, and pre is high for
+the first 8 cycles after pd's release or a change into SC mode, with p2 held
+low.
 
 ## Results
 
