@@ -23,9 +23,17 @@ HOLD_LEAD = 2e-9
 # common mode must be within the specification's start-up limit of vocm.
 WOKEN_CM = 30e-3
 
+WAKE_NAMES = ("WAKE_FULL", "WAKE_QUARTER")
+SC_WAKE_NAMES = ("WAKE_FULL_SC", "WAKE_QUARTER_SC")
 
-def wake_counts(path):
-    """WAKE_FULL and WAKE_QUARTER of the controller, in clock cycles."""
+
+def count_name(quarter, sc=False):
+    """Name of the controller's wake count for a rate and a mode."""
+    return ("WAKE_QUARTER" if quarter else "WAKE_FULL") + ("_SC" if sc else "")
+
+
+def wake_counts(path, names=WAKE_NAMES):
+    """Wake counts of the controller (WAKE_FULL and WAKE_QUARTER unless named), in clock cycles."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -34,8 +42,8 @@ def wake_counts(path):
     text = re.sub(r"//[^\n]*", " ", text)
 
     counts = {}
-    for name in ("WAKE_FULL", "WAKE_QUARTER"):
-        found = re.findall(rf"\bparameter\b[^;,()]*?\b{name}\s*=\s*([^,;)\s]+)", text)
+    for name in names:
+        found = re.findall(rf"\bparameter\b[^;,()]*?\b{name}\s*=\s*([^,;)]*?)\s*(?:[,;)]|$)", text)
         if len(found) != 1:
             raise MeasureError(f"{path}: {len(found)} definitions of parameter {name}, not one")
         if not re.fullmatch(r"[0-9]+", found[0]) or int(found[0]) < 1:
@@ -44,11 +52,30 @@ def wake_counts(path):
     return counts
 
 
+def clock_cycles(time, clock, start, end):
+    """Rising clock edges after start and up to end."""
+    return sum(1 for edge in step.logic_edges(time, clock)
+               if edge.rising and start < edge.time <= end)
+
+
+def high(data, name, at):
+    """A logic column's level at a time, against half the supply."""
+    time = data.scale
+    return bool(np.interp(at, time, data[name]) > np.interp(at, time, data["vdd"]) / 2)
+
+
+def mode_counts(controller, data):
+    """The controller's wake counts for the modes that a run visits (SC mode where sc rises)."""
+    sc = bool(np.any(data["sc"] > data["vdd"] / 2))
+    return wake_counts(CONTROLLER if controller is None else controller,
+                       WAKE_NAMES + SC_WAKE_NAMES if sc else WAKE_NAMES)
+
+
 def measure(directory, controller=None):
-    counts = wake_counts(CONTROLLER if controller is None else controller)
     path = Path(directory) / "wake.txt"
     data = wave.read(path, scale="time")
-    data.require("vdd", "pd", "rst", "quarter", "outp", "outn", "vocm", "srcp", "srcn")
+    data.require("vdd", "pd", "rst", "quarter", "sc", "outp", "outn", "vocm", "srcp", "srcn")
+    counts = mode_counts(controller, data)
     with wave.about(path):
         return measure_wave(data, counts)
 
@@ -82,10 +109,8 @@ def measure_wave(data, counts):
     if not settled:
         settle = release.time - wake.time
 
-    # the controller's count for the rate held through the wake
-    supply = np.interp(release.time, time, data["vdd"])
-    quarter = np.interp(release.time, time, data["quarter"]) > supply / 2
-    count = counts["WAKE_QUARTER" if quarter else "WAKE_FULL"]
+    # the controller's count for the rate and mode held through the wake
+    count = counts[count_name(high(data, "quarter", release.time), high(data, "sc", release.time))]
     margin = count * CLOCK - settle
     if not settled and margin >= 0:
         raise MeasureError(
