@@ -1,4 +1,4 @@
-* ilmota model fit: broken-loop DM gain, CM loop gain, gate current and open-loop slew
+* ilmota model fit: broken-loop DM gain at two loads, CM loop gain, input CM response, gate current and open-loop slew
 * model/fit.py fills in the @...@ paths and runs this in the bench's folder
 .include @HEADER@
 .include @NETLIST@
@@ -22,7 +22,17 @@ rsrcp srcp_src srcp 200
 rsrcn srcn_src srcn 200
 
 xref vdd vgen 0 ibias pd benchref
-xnet vdd 0 srcp srcn ninp ninn outp outn vcmi rst network
+
+* The outputs reach the network through ammeters, so the network's own load is read
+* apart from the core's. The second DM sweep adds an ideal @EXTRA_LOAD@ per output,
+* whose known value sets the scale of the output stage's fit.
+vmp outp netp 0
+vmn outn netn 0
+rxp outp xp 1e12
+rxn outn xn 1e12
+cxp xp 0 @EXTRA_LOAD@
+cxn xn 0 @EXTRA_LOAD@
+xnet vdd 0 srcp srcn ninp ninn netp netn vcmi rst network
 
 * DC loop, open at every frequency of the sweeps and for the length of the transient:
 * DC copies of the outputs through 1 TH set the gates and the network's input nodes,
@@ -36,9 +46,9 @@ bdcn dcn 0 v = v(vcmi) + 0.5*(v(oqp) - v(oqn))
 ldcp dcp ninp 1T
 ldcn dcn ninn 1T
 
-* DM drive in series with the gates: AC for the gain, a +-0.5 V step and back for the
-* slew. The network's input nodes keep Cs and Cf, so the outputs see the network's load.
-* A drive through 1 F caps, as in the loop bench, stalled the transient at the edge.
+* gate drive in series with the DC loop: AC for the DM and input CM sweeps, a +-0.5 V
+* step and back for the slew. A drive through 1 F caps, as in the loop bench, stalled
+* the transient at the edge.
 vgp inp dcp dc 0 ac 0.5 pwl(0 0 {tstep} 0 {tstep+0.1n} 0.25 {tstep+tw} 0.25 {tstep+tw+0.1n} -0.25)
 vgn inn dcn dc 0 ac 0.5 180 pwl(0 0 {tstep} 0 {tstep+0.1n} -0.25 {tstep+tw} -0.25 {tstep+tw+0.1n} 0.25)
 
@@ -57,27 +67,51 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* supply current of the amplifier alone (the reference mirror's 10 uA comes from vdd too)
+* supply current of the amplifier alone (the reference mirror's 10 uA comes from vdd
+* too), output CM and the first stage's balanced output level
 op
 let index = 0
 setscale index
 let idd = -i(vdd)
 let ocm = (v(outp) + v(outn))/2
-wrdata fit_op.txt idd ocm
+let o1 = (v(xcore.o1p) + v(xcore.o1n))/2
+wrdata fit_op.txt idd ocm o1
 
-* DM: vod and vid with the loop broken at the gates, and the current into one gate
+* DM with the loop broken at the gates: vod, vid, the first stage's output, the
+* network's current and voltage at outp, and the current into one gate
 ac dec 20 10 3g
 let re_vod = real(v(outp) - v(outn))
 let im_vod = imag(v(outp) - v(outn))
 let re_vid = real(v(inp) - v(inn))
 let im_vid = imag(v(inp) - v(inn))
+let re_vo1 = real(v(xcore.o1p) - v(xcore.o1n))
+let im_vo1 = imag(v(xcore.o1p) - v(xcore.o1n))
+let re_inet = real(i(vmp))
+let im_inet = imag(i(vmp))
+let re_vnet = real(v(outp))
+let im_vnet = imag(v(outp))
 let re_ig = real(-i(vgp))
 let im_ig = imag(-i(vgp))
 let re_vg = real(v(inp))
 let im_vg = imag(v(inp))
-wrdata fit_dm.txt re_vod im_vod re_vid im_vid re_ig im_ig re_vg im_vg
+wrdata fit_dm.txt re_vod im_vod re_vid im_vid re_vo1 im_vo1 re_inet im_inet re_vnet im_vnet re_ig im_ig re_vg im_vg
 
-* CM: sense against sensg with the input common mode held by the gates' drive
+* DM again with the extra load on both outputs
+alter rxp = 1m
+alter rxn = 1m
+ac dec 20 10 3g
+let re_vod = real(v(outp) - v(outn))
+let im_vod = imag(v(outp) - v(outn))
+let re_vid = real(v(inp) - v(inn))
+let im_vid = imag(v(inp) - v(inn))
+let re_vo1 = real(v(xcore.o1p) - v(xcore.o1n))
+let im_vo1 = imag(v(xcore.o1p) - v(xcore.o1n))
+wrdata fit_dm_load.txt re_vod im_vod re_vid im_vid re_vo1 im_vo1
+alter rxp = 1e12
+alter rxn = 1e12
+
+* CM: sense against sensg with the input common mode held by the gates' drive, and
+* the current into the error amplifiers' gates
 alter vgp acmag=0
 alter vgn acmag=0
 alter vcm acmag=1
@@ -86,7 +120,21 @@ let re_sense = real(v(sense))
 let im_sense = imag(v(sense))
 let re_sensg = real(v(sensg))
 let im_sensg = imag(v(sensg))
-wrdata fit_cm.txt re_sense im_sense re_sensg im_sensg
+let re_icm = real(i(vcm))
+let im_icm = imag(i(vcm))
+wrdata fit_cm.txt re_sense im_sense re_sensg im_sensg re_icm im_icm
+
+* input CM: both gates driven in phase, CM loop closed
+alter vcm acmag=0
+alter vgp acmag=1
+alter vgn acmag=1
+alter vgn acphase=0
+ac dec 20 10 3g
+let re_ocm = real(v(outp) + v(outn))/2
+let im_ocm = imag(v(outp) + v(outn))/2
+let re_vic = real(v(inp) + v(inn))/2
+let im_vic = imag(v(inp) + v(inn))/2
+wrdata fit_icm.txt re_ocm im_ocm re_vic im_vic
 
 * slew: the gates step by +-0.5 V DM and back, with the DC loop frozen
 tran @SLEW_STEP@ @SLEW_STOP@

@@ -1,7 +1,7 @@
-// ilmota behavioural model: two-pole differential path with a tanh-limited
-// first stage, a first-order CM loop, reset equalisers and power-down.
-// Defaults are the fit of the extracted core at tt (1.8 V, 27 C) by the model
-// bench, model/fit.py, in both ranges.
+// ilmota behavioural model: folded-cascode first stage, class-A second stage per
+// side with Miller compensation, CM sense resistors and a CM loop on the first
+// stage's output. Defaults are the fit of the extracted core at tt (1.8 V, 27 C)
+// by the model bench, model/fit.py, in both ranges.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -10,56 +10,122 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst);
     inout vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst;
     electrical vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst;
 
-    // differential state after the first stage, after the second pole, and CM state
-    electrical n1, n2, ncm;
+    // first-stage current (fold pole), the pair's tail, first-stage outputs,
+    // Miller midpoints, output-stage gates, CM sense and the CM loop's state
+    electrical fold, tail_node, o1p, o1n, czp, czn, gatep, gaten, sense, cmc;
 
-    // differential path, per range
-    (* type="instance" *) parameter real gain_db_full = 83.4 from (0:200);
-    (* type="instance" *) parameter real gain_db_quarter = 81.2 from (0:200);
-    (* type="instance" *) parameter real p1_full = 6.19e3 from (0:inf);
-    (* type="instance" *) parameter real p1_quarter = 1.92e3 from (0:inf);
-    (* type="instance" *) parameter real p2_full = 233e6 from (0:inf);
-    (* type="instance" *) parameter real p2_quarter = 29e6 from (0:inf);
-    (* type="instance" *) parameter real slew_full = 109e6 from (0:inf);
-    (* type="instance" *) parameter real slew_quarter = 24.9e6 from (0:inf);
+    // first stage, per range
+    (* type="instance" *) parameter real gm1_full = 648.4e-6 from (0:inf);
+    (* type="instance" *) parameter real gm1_quarter = 164.9e-6 from (0:inf);
+    (* type="instance" *) parameter real tail_full = 147.8e-6 from (0:inf);
+    (* type="instance" *) parameter real tail_quarter = 31.76e-6 from (0:inf);
+    (* type="instance" *) parameter real fold_pole_full = 371e6 from (0:inf);
+    (* type="instance" *) parameter real fold_pole_quarter = 264.1e6 from (0:inf);
+    (* type="instance" *) parameter real g1_full = 723.4e-9 from (0:inf);
+    (* type="instance" *) parameter real g1_quarter = 184.1e-9 from (0:inf);
+    (* type="instance" *) parameter real c1_full = 493e-15 from (0:inf);
+    (* type="instance" *) parameter real c1_quarter = 280.6e-15 from (0:inf);
+    (* type="instance" *) parameter real o1_low_full = -0.7461;
+    (* type="instance" *) parameter real o1_low_quarter = -0.7461;
+    (* type="instance" *) parameter real o1_high_full = 0.9157;
+    (* type="instance" *) parameter real o1_high_quarter = 0.9157;
 
-    // CM loop, per range
-    (* type="instance" *) parameter real cm_gain_db_full = 73.6 from (0:200);
-    (* type="instance" *) parameter real cm_gain_db_quarter = 73.5 from (0:200);
-    (* type="instance" *) parameter real cm_pole_full = 4.06e3 from (0:inf);
-    (* type="instance" *) parameter real cm_pole_quarter = 1.05e3 from (0:inf);
+    // the pair's tail node, per range: it follows the input CM through
+    // tail_follow and draws tail_g and tail_c's current from the fold
+    (* type="instance" *) parameter real tail_g_full = 29.33e-6 from [0:inf);
+    (* type="instance" *) parameter real tail_g_quarter = 7.762e-6 from [0:inf);
+    (* type="instance" *) parameter real tail_c_full = 1.57e-12 from [0:inf);
+    (* type="instance" *) parameter real tail_c_quarter = 439.6e-15 from [0:inf);
+    (* type="instance" *) parameter real tail_follow_full = 267.7e-6 from (0:inf);
+    (* type="instance" *) parameter real tail_follow_quarter = 46.24e-6 from (0:inf);
+    (* type="instance" *) parameter real tail_swing_full = 437.7e-3 from [0:inf);
+    (* type="instance" *) parameter real tail_swing_quarter = 18.45e-3 from [0:inf);
+
+    // Miller compensation, per range
+    (* type="instance" *) parameter real cc_full = 1.055e-12 from (0:inf);
+    (* type="instance" *) parameter real cc_quarter = 1.068e-12 from (0:inf);
+    (* type="instance" *) parameter real rz_full = 1.724e3 from (0:inf);
+    (* type="instance" *) parameter real rz_quarter = 1.711e3 from (0:inf);
+
+    // second stage, per side and range
+    (* type="instance" *) parameter real gm2_full = 5.751e-3 from (0:inf);
+    (* type="instance" *) parameter real gm2_quarter = 1.439e-3 from (0:inf);
+    (* type="instance" *) parameter real gate_pole_full = 5.505e9 from (0:inf);
+    (* type="instance" *) parameter real gate_pole_quarter = 4.55e9 from (0:inf);
+    (* type="instance" *) parameter real i2_full = 434.6e-6 from (0:inf);
+    (* type="instance" *) parameter real i2_quarter = 108.7e-6 from (0:inf);
+    (* type="instance" *) parameter real sink_exponent_full = 1.68 from (0:inf);
+    (* type="instance" *) parameter real sink_exponent_quarter = 1.679 from (0:inf);
+    (* type="instance" *) parameter real g2_full = 315.3e-6 from (0:inf);
+    (* type="instance" *) parameter real g2_quarter = 78.93e-6 from (0:inf);
+    (* type="instance" *) parameter real c2_full = 418.9e-15 from (0:inf);
+    (* type="instance" *) parameter real c2_quarter = 396.9e-15 from (0:inf);
+
+    // CM loop of the continuous-time CMFB: sense resistor and bypass per side,
+    // and per range the error amplifiers' gate load, the correction's
+    // transconductance per side into o1, its pole and the first stage's CM
+    // output conductance
+    (* type="instance" *) parameter real rsense = 60.03e3 from (0:inf);
+    (* type="instance" *) parameter real csense = 1.042e-12 from [0:inf);
+    (* type="instance" *) parameter real cgate_full = 110.8e-15 from (0:inf);
+    (* type="instance" *) parameter real cgate_quarter = 88.73e-15 from (0:inf);
+    (* type="instance" *) parameter real cm_gm_full = 148.5e-6 from (0:inf);
+    (* type="instance" *) parameter real cm_gm_quarter = 37.38e-6 from (0:inf);
+    (* type="instance" *) parameter real cm_pole_full = 53.76e6 from (0:inf);
+    (* type="instance" *) parameter real cm_pole_quarter = 50.68e6 from (0:inf);
+    (* type="instance" *) parameter real cm_g1_full = 568.9e-9 from (0:inf);
+    (* type="instance" *) parameter real cm_g1_quarter = 143.3e-9 from (0:inf);
 
     // gate capacitance per input, per range (disabled slices load the inputs less)
-    (* type="instance" *) parameter real cin_full = 0.59e-12 from [0:inf);
-    (* type="instance" *) parameter real cin_quarter = 0.31e-12 from [0:inf);
+    (* type="instance" *) parameter real cin_full = 589.8e-15 from [0:inf);
+    (* type="instance" *) parameter real cin_quarter = 309.6e-15 from [0:inf);
 
     // supply current while on, and leakage
-    (* type="instance" *) parameter real idd_full = 1.12e-3 from [0:inf);
-    (* type="instance" *) parameter real idd_quarter = 0.288e-3 from [0:inf);
+    (* type="instance" *) parameter real idd_full = 1.557e-3 from [0:inf);
+    (* type="instance" *) parameter real idd_quarter = 396.6e-6 from [0:inf);
     (* type="instance" *) parameter real rleak = 180e6 from (0:inf);
 
-    // input, output and pins
+    // pins and fixed limits
     (* type="instance" *) parameter real vos = 0;
-    (* type="instance" *) parameter real rout = 10 from (0:inf);
-    (* type="instance" *) parameter real vswing = 0.75 from (0:inf);
+    (* type="instance" *) parameter real vicm = 1.0;
+    (* type="instance" *) parameter real vsat = 0.1 from (0:inf);
     (* type="instance" *) parameter real req = 300 from (0:inf);
+    (* type="instance" *) parameter real req1 = 1e3 from (0:inf);
     (* type="instance" *) parameter real rpd = 3e3 from (0:inf);
     (* type="instance" *) parameter real tclear = 1e-9 from (0:inf);
     (* type="instance" *) parameter real vibias = 0.45;
     (* type="instance" *) parameter real ribias = 20e3 from (0:inf);
     (* type="instance" *) parameter real vsharp = 0.02 from (0:inf);
 
-    // Internal nodes run at about 1 MOhm so their currents look physical. Their
-    // capacitances are fixed at the full-rate values and the range moves the
-    // resistances, because a capacitance that changed with the rate pin would move
-    // the stored charge's voltage at a rate change.
+    // The fold, gate and CM-loop states run at about 1 MOhm with capacitances
+    // fixed at their full-rate values, and the range moves the resistances: a
+    // capacitance that changed with the rate pin would move the stored charge's
+    // voltage at a rate change. The fitted node capacitances do change with the
+    // range, so each charge is written on the node's distance from its balanced
+    // level, and a rate change at balance moves nothing. A capacitance times
+    // ddt(V) instead makes OpenVAF add implicit equations, on which ngspice's
+    // transient stalls.
     localparam real rnode = 1e6;
-    localparam real ismooth = 1e-9;
+    localparam real class_a_sharpness = 10;
+    localparam real clamp_width = 0.02;
+    localparam real clamp_g = 1e-3;
 
-    real half, quarter_on, reset_on, enable;
-    real gain, p1, p2, slew_rate, cm_gain, cm_pole, idd, cin;
-    real r1, r2, rcm, gm, c1, c2, ccm, imax, i1, vid;
-    real ocm, vod, vodmax, vtargetp, vtargetn, ioutp, ioutn, vbias;
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+        end
+    endfunction
+
+    real half, quarter_on, reset_on, enable, off;
+    real gm1, tail, fold_pole, g1, c1, o1_low, o1_high, cc, rz;
+    real gm2, gate_pole, i2, sink_exponent, g2, c2;
+    real cm_gm, cm_pole, cm_g1, cgate, tail_g, tail_c, tail_follow, tail_swing, cin, idd;
+    real cfold, rfold, cgate_node, rgate_node, ccm, rcm;
+    real vid, x1, idm, shift, itail_cm, icm, o1cm;
+    real xp, xn, isinkp, isinkn;
+    real clamp_p, clamp_n, vbias;
 
     analog begin
         // pin levels against half the supply
@@ -67,74 +133,127 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst);
         quarter_on = 0.5 * (1 + tanh((V(quarter, vss) - half) / vsharp));
         reset_on = 0.5 * (1 + tanh((V(rst, vss) - half) / vsharp));
         enable = 0.5 * (1 - tanh((V(pd, vss) - half) / vsharp));
+        off = 1 - enable;
 
         // range
-        gain = pow(10, ((1 - quarter_on) * gain_db_full + quarter_on * gain_db_quarter) / 20);
-        p1 = (1 - quarter_on) * p1_full + quarter_on * p1_quarter;
-        p2 = (1 - quarter_on) * p2_full + quarter_on * p2_quarter;
-        slew_rate = (1 - quarter_on) * slew_full + quarter_on * slew_quarter;
-        cm_gain = pow(10, ((1 - quarter_on) * cm_gain_db_full + quarter_on * cm_gain_db_quarter) / 20);
+        gm1 = (1 - quarter_on) * gm1_full + quarter_on * gm1_quarter;
+        tail = (1 - quarter_on) * tail_full + quarter_on * tail_quarter;
+        fold_pole = (1 - quarter_on) * fold_pole_full + quarter_on * fold_pole_quarter;
+        g1 = (1 - quarter_on) * g1_full + quarter_on * g1_quarter;
+        c1 = (1 - quarter_on) * c1_full + quarter_on * c1_quarter;
+        o1_low = (1 - quarter_on) * o1_low_full + quarter_on * o1_low_quarter;
+        o1_high = (1 - quarter_on) * o1_high_full + quarter_on * o1_high_quarter;
+        cc = (1 - quarter_on) * cc_full + quarter_on * cc_quarter;
+        rz = (1 - quarter_on) * rz_full + quarter_on * rz_quarter;
+        gm2 = (1 - quarter_on) * gm2_full + quarter_on * gm2_quarter;
+        gate_pole = (1 - quarter_on) * gate_pole_full + quarter_on * gate_pole_quarter;
+        i2 = (1 - quarter_on) * i2_full + quarter_on * i2_quarter;
+        sink_exponent = (1 - quarter_on) * sink_exponent_full + quarter_on * sink_exponent_quarter;
+        g2 = (1 - quarter_on) * g2_full + quarter_on * g2_quarter;
+        c2 = (1 - quarter_on) * c2_full + quarter_on * c2_quarter;
+        cm_gm = (1 - quarter_on) * cm_gm_full + quarter_on * cm_gm_quarter;
         cm_pole = (1 - quarter_on) * cm_pole_full + quarter_on * cm_pole_quarter;
-        idd = (1 - quarter_on) * idd_full + quarter_on * idd_quarter;
+        cm_g1 = (1 - quarter_on) * cm_g1_full + quarter_on * cm_g1_quarter;
+        cgate = (1 - quarter_on) * cgate_full + quarter_on * cgate_quarter;
+        tail_g = (1 - quarter_on) * tail_g_full + quarter_on * tail_g_quarter;
+        tail_c = (1 - quarter_on) * tail_c_full + quarter_on * tail_c_quarter;
+        tail_follow = (1 - quarter_on) * tail_follow_full + quarter_on * tail_follow_quarter;
+        tail_swing = (1 - quarter_on) * tail_swing_full + quarter_on * tail_swing_quarter;
         cin = (1 - quarter_on) * cin_full + quarter_on * cin_quarter;
+        idd = (1 - quarter_on) * idd_full + quarter_on * idd_quarter;
 
-        // first stage: gm into r1 || c1, its current limited to slew_rate * c1
-        c1 = 1 / (`M_TWO_PI * p1_full * rnode);
-        r1 = 1 / (`M_TWO_PI * p1 * c1);
-        gm = gain / r1;
-        imax = slew_rate * c1;
+        // first stage: tanh-limited pair current through the fold's pole
         vid = V(inp, inn) + vos;
-        i1 = imax * tanh(gm * vid / imax);
-        I(n1) <+ ddt(c1 * V(n1)) + V(n1) / r1 - enable * i1;
+        x1 = gm1 * vid / tail;
+        idm = tail * tanh(x1);
+        cfold = 1 / (`M_TWO_PI * fold_pole_full * rnode);
+        rfold = 1 / (`M_TWO_PI * fold_pole * cfold);
+        I(fold) <+ ddt(cfold * V(fold)) + (V(fold) - enable * rnode * idm) / rfold;
+        I(fold) <+ off * cfold / tclear * V(fold);
 
-        // second pole, unity gain
-        c2 = 1 / (`M_TWO_PI * p2_full * rnode);
-        r2 = 1 / (`M_TWO_PI * p2 * c2);
-        I(n2) <+ ddt(c2 * V(n2)) + enable * (V(n2) - V(n1)) / r2;
+        // The pair's tail node, from its level at an input CM of vicm, follows the
+        // input CM and, as the pair switches, rises by (tail / 2 gm1) ln cosh(x1).
+        // What the tail node draws comes from the fold, both sides alike.
+        shift = V(inp, vss) / 2 + V(inn, vss) / 2 - vicm
+            + tail_swing * tail / (2 * gm1) * (abs(x1) + ln(1 + exp(-2 * abs(x1))) - ln(2));
+        I(tail_node) <+ ddt(tail_c * V(tail_node)) + tail_g * V(tail_node)
+            + tail_follow * (V(tail_node) - shift);
+        itail_cm = enable * tail_follow * (shift - V(tail_node));
 
-        // CM loop: gain cm_gain around the sensed output CM, pole cm_pole
+        // CM loop: the sense resistors' midpoint against vocm, one pole, and a
+        // correction into both o1 nodes
+        I(outp, sense) <+ V(outp, sense) / rsense + ddt(csense * V(outp, sense));
+        I(outn, sense) <+ V(outn, sense) / rsense + ddt(csense * V(outn, sense));
+        I(sense, vss) <+ ddt(cgate * V(sense, vss));
         ccm = 1 / (`M_TWO_PI * cm_pole_full * rnode);
         rcm = 1 / (`M_TWO_PI * cm_pole * ccm);
-        ocm = (V(outp, vss) + V(outn, vss)) / 2;
-        I(ncm) <+ ddt(ccm * V(ncm))
-            + enable * (V(ncm) - half - cm_gain * (V(vocm, vss) - ocm)) / rcm;
+        I(cmc) <+ ddt(ccm * V(cmc)) + (V(cmc) - enable * V(sense, vocm)) / rcm;
+        I(cmc) <+ off * ccm / tclear * V(cmc);
+        icm = enable * cm_gm * V(cmc);
 
-        // Reset shorts the differential states and power-down clears every state,
-        // each within about tclear.
-        I(n1) <+ (enable * reset_on + 1 - enable) * c1 / tclear * V(n1);
-        I(n2) <+ (enable * reset_on + 1 - enable) * c2 / tclear * V(n2);
-        I(ncm) <+ (1 - enable) * ccm / tclear * V(ncm);
+        // first-stage outputs, in volts from the balanced level; the CM part of
+        // the node conductance is cm_g1 and the DM part g1
+        o1cm = (V(o1p) + V(o1n)) / 2;
+        I(o1p) <+ ddt(c1 * V(o1p)) + g1 * V(o1p) + (cm_g1 - g1) * o1cm;
+        I(o1n) <+ ddt(c1 * V(o1n)) + g1 * V(o1n) + (cm_g1 - g1) * o1cm;
+        I(o1p) <+ V(fold) / (2 * rnode) + itail_cm / 2 - icm;
+        I(o1n) <+ -V(fold) / (2 * rnode) + itail_cm / 2 - icm;
 
-        // outputs through rout, swing limited smoothly at +-vswing per side
-        vodmax = 2 * vswing;
-        vod = V(n2) / pow(1 + pow(V(n2) / vodmax, 8), 0.125);
-        vtargetp = V(ncm) + vod / 2;
-        vtargetn = V(ncm) - vod / 2;
-        ioutp = enable * (vtargetp - V(outp, vss)) / rout;
-        ioutn = enable * (vtargetn - V(outn, vss)) / rout;
+        // o1 stays within the levels where the fold's devices leave saturation
+        clamp_p = clamp_width * (softplus((V(o1p) - o1_high) / clamp_width)
+            - softplus((o1_low - V(o1p)) / clamp_width));
+        clamp_n = clamp_width * (softplus((V(o1n) - o1_high) / clamp_width)
+            - softplus((o1_low - V(o1n)) / clamp_width));
+        I(o1p) <+ clamp_g * clamp_p;
+        I(o1n) <+ clamp_g * clamp_n;
 
-        // Output current is sourced from vdd and sunk to vss. The two halves
-        // differ by exactly iout and share only the small ismooth term.
-        I(vdd, outp) <+ 0.5 * (ioutp + sqrt(ioutp * ioutp + ismooth * ismooth));
-        I(outp, vss) <+ 0.5 * (-ioutp + sqrt(ioutp * ioutp + ismooth * ismooth));
-        I(vdd, outn) <+ 0.5 * (ioutn + sqrt(ioutn * ioutn + ismooth * ismooth));
-        I(outn, vss) <+ 0.5 * (-ioutn + sqrt(ioutn * ioutn + ismooth * ismooth));
+        // Miller capacitance with its nulling resistor
+        I(o1p, czp) <+ V(o1p, czp) / rz;
+        I(o1n, czn) <+ V(o1n, czn) / rz;
+        I(czp, outp) <+ ddt(cc * (V(czp, outp) + V(vocm, vss)));
+        I(czn, outn) <+ ddt(cc * (V(czn, outn) + V(vocm, vss)));
 
-        // reset equaliser across the outputs, power-down pulls to vss
+        // output-stage gates behind their pass switches
+        cgate_node = 1 / (`M_TWO_PI * gate_pole_full * rnode);
+        rgate_node = 1 / (`M_TWO_PI * gate_pole * cgate_node);
+        I(gatep) <+ ddt(cgate_node * V(gatep)) + (V(gatep) - V(o1p)) / rgate_node;
+        I(gaten) <+ ddt(cgate_node * V(gaten)) + (V(gaten) - V(o1n)) / rgate_node;
+
+        // Second stage, class A: the PMOS load sources i2, the NMOS sinks i2 at
+        // balance with slope gm2, never below zero, along a power law whose
+        // exponent puts its largest current at o1_high. Both fade within about
+        // vsat of their rail.
+        xp = 1 + gm2 * V(gatep) / (sink_exponent * i2);
+        xn = 1 + gm2 * V(gaten) / (sink_exponent * i2);
+        isinkp = i2 * pow(softplus(class_a_sharpness * xp) / class_a_sharpness, sink_exponent);
+        isinkn = i2 * pow(softplus(class_a_sharpness * xn) / class_a_sharpness, sink_exponent);
+        I(vdd, outp) <+ enable * i2 * tanh(V(vdd, outp) / vsat);
+        I(vdd, outn) <+ enable * i2 * tanh(V(vdd, outn) / vsat);
+        I(outp, vss) <+ enable * (isinkp * tanh(V(outp, vss) / vsat) + g2 * V(outp, vocm));
+        I(outn, vss) <+ enable * (isinkn * tanh(V(outn, vss) / vsat) + g2 * V(outn, vocm));
+        I(outp, vss) <+ ddt(c2 * V(outp, vocm));
+        I(outn, vss) <+ ddt(c2 * V(outn, vocm));
+
+        // Reset equalises o1p-o1n and outp-outn. Power-down clears o1 to its
+        // balanced level within about tclear and pulls the outputs to vss.
+        I(o1p, o1n) <+ reset_on * V(o1p, o1n) / req1;
         I(outp, outn) <+ reset_on * V(outp, outn) / req;
-        I(outp, vss) <+ (1 - enable) * V(outp, vss) / rpd;
-        I(outn, vss) <+ (1 - enable) * V(outn, vss) / rpd;
+        I(o1p) <+ off * c1 / tclear * V(o1p);
+        I(o1n) <+ off * c1 / tclear * V(o1n);
+        I(outp, vss) <+ off * V(outp, vss) / rpd;
+        I(outn, vss) <+ off * V(outn, vss) / rpd;
 
         // inputs
-        I(inp, vss) <+ ddt(cin * V(inp, vss));
-        I(inn, vss) <+ ddt(cin * V(inn, vss));
+        I(inp, vss) <+ ddt(cin * (V(inp, vss) - vicm));
+        I(inn, vss) <+ ddt(cin * (V(inn, vss) - vicm));
 
         // bias input: a diode-like sink while on, junction leakage only in power-down
         vbias = V(ibias, vss) - vibias;
         I(ibias, vss) <+ enable * 0.5 * (vbias + sqrt(vbias * vbias + 1e-4)) / ribias
             + V(ibias, vss) / rleak;
 
-        // supply
-        I(vdd, vss) <+ enable * idd * tanh(V(vdd, vss) / 0.1) + V(vdd, vss) / rleak;
+        // supply: the output stages' i2 come from vdd above, the rest here
+        I(vdd, vss) <+ enable * max(idd - 2 * i2, 0) * tanh(V(vdd, vss) / 0.1)
+            + V(vdd, vss) / rleak;
     end
 endmodule

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -10,88 +11,239 @@ import pytest
 import synthetic
 from meas import wave
 from meas.wave import MeasureError
-from model import fit
+from model import fit, small_signal
 from model.fit import FitError
 
 ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9
 FREQUENCY = np.logspace(1, 9.5, 171)
+S = 2j * np.pi * FREQUENCY
+
+# a quarter-rate stage near the tt fit, and the network's load of about 1.9 pF per output
+STAGE = {"gm1": 165e-6, "fold_pole": 260e6, "g1": 0.18e-6, "c1": 0.28e-12,
+         "cc": 1.07e-12, "rz": 1.7e3, "gm2": 1.44e-3, "gate_pole": 2e9,
+         "g2": 79e-6, "c2": 0.4e-12, "rsense": 60e3, "csense": 1.04e-12, "cgate": 89e-15,
+         "cm_gm": 37e-6, "cm_pole": 50e6, "cm_g1": 0.14e-6,
+         "tail_g": 7.8e-6, "tail_c": 0.44e-12, "tail_follow": 46e-6}
+LOAD = 1e-6 + S * 1.87e-12
+SENSE = {name: STAGE[name] for name in ("rsense", "csense")}
 
 
-# ---- two-pole fit ----------------------------------------------------------
-
-@pytest.mark.parametrize("a0, p1, p2", [(14800, 6.2e3, 230e6), (11500, 1.7e3, 30e6)])
-def test_two_pole_comes_back(a0, p1, p2):
-    gain = fit.two_pole(FREQUENCY, a0, p1, p2)
-    assert fit.fit_two_pole(FREQUENCY, gain) == pytest.approx((a0, p1, p2), rel=0.01)
+def second_stage_sweeps(stage=STAGE, extra=fit.EXTRA_LOAD):
+    return (small_signal.second_stage(S, stage, LOAD),
+            small_signal.second_stage(S, stage, LOAD + S * extra))
 
 
-def test_two_pole_with_a_far_third_pole():
-    # well above the crossing, the phase of p2 and p3 adds up as one pole at 1/(1/p2 + 1/p3)
-    a0, p1, p2, p3 = 14800, 6.2e3, 230e6, 2e9
-    gain = fit.two_pole(FREQUENCY, a0, p1, p2) / (1 + 1j * FREQUENCY / p3)
-    fitted = fit.fit_two_pole(FREQUENCY, gain)
-    assert fitted[:2] == pytest.approx((a0, p1), rel=0.01)
-    assert fitted[2] == pytest.approx(1 / (1 / p2 + 1 / p3), rel=0.02)
+def picked(values, names):
+    return {name: values[name] for name in names}
 
 
-def test_two_pole_inverted_gain_fails():
-    gain = -fit.two_pole(FREQUENCY, 14800, 6.2e3, 230e6)
-    with pytest.raises(FitError, match="non-inverting"):
-        fit.fit_two_pole(FREQUENCY, gain)
+# ---- small-signal equations -----------------------------------------------
+
+def test_second_stage_limits():
+    # DC: -gm2 over the output's conductance, the sense resistor included
+    dc = small_signal.second_stage(S[:1], STAGE, LOAD[:1])[0]
+    assert dc.real == pytest.approx(-STAGE["gm2"] / (STAGE["g2"] + 1 / STAGE["rsense"] + 1e-6),
+                                    rel=1e-3)
 
 
-def test_two_pole_without_crossing_fails():
-    gain = fit.two_pole(FREQUENCY, 14800, 6.2e3, 230e6) * 1e-5
-    with pytest.raises(FitError, match="no unity crossing"):
-        fit.fit_two_pole(FREQUENCY, gain)
+def test_open_loop_below_the_output_pole_is_miller():
+    # at 100 kHz: gm1 A2 / (g1 + s (c1 + cc (1 + A2))), A2 the second stage's DC gain
+    at = np.argmin(np.abs(FREQUENCY - 1e5))
+    s = S[at]
+    gain = small_signal.open_loop(s, STAGE, LOAD[at])
+    a2 = STAGE["gm2"] / (STAGE["g2"] + 1 / STAGE["rsense"] + 1e-6)
+    miller = STAGE["gm1"] * a2 / (STAGE["g1"] + s * (STAGE["c1"] + STAGE["cc"] * (1 + a2)))
+    assert abs(gain) == pytest.approx(abs(miller), rel=0.02)
+    assert np.degrees(np.angle(gain)) == pytest.approx(np.degrees(np.angle(miller)), abs=1)
 
 
-def test_two_pole_garbled_fails():
-    gain = fit.two_pole(FREQUENCY, 14800, 6.2e3, 230e6)
-    gain[40] = np.nan
+def test_cm_loop_gain_at_dc():
+    # the correction into o1, through the o1 CM conductance and the output stage's gain
+    dc = small_signal.cm_loop_gain(S[:1], STAGE, LOAD[:1])[0]
+    stage_gain = STAGE["gm2"] / (STAGE["g2"] + 1e-6)
+    assert dc.real == pytest.approx(STAGE["cm_gm"] / STAGE["cm_g1"] * stage_gain, rel=0.01)
+
+
+def test_input_cm_at_dc_is_tail_current_over_correction():
+    # The loop holds the output CM, so the tail's current is met by the correction alone.
+    dc = small_signal.input_cm(S[:1], STAGE, LOAD[:1])[0]
+    tail = STAGE["tail_g"] * STAGE["tail_follow"] / (STAGE["tail_g"] + STAGE["tail_follow"])
+    assert dc.real == pytest.approx(tail / 2 / STAGE["cm_gm"], rel=0.02)
+
+
+# ---- output stage -----------------------------------------------------------
+
+@pytest.mark.parametrize("scale", [1.0, 4.0])
+def test_output_stage_comes_back(scale):
+    stage = dict(STAGE, gm2=STAGE["gm2"] * scale, g2=STAGE["g2"] * scale, c2=STAGE["c2"] * 1.5,
+                 gate_pole=350e6)
+    plain, loaded = second_stage_sweeps(stage)
+    values, misfit = fit.fit_output_stage(FREQUENCY, plain, LOAD, loaded, fit.EXTRA_LOAD, SENSE)
+    names = ("gm2", "gate_pole", "g2", "c2", "cc", "rz")
+    assert values == pytest.approx(picked(stage, names), rel=0.01)
+    assert misfit < 1e-3
+
+
+def test_output_stage_needs_the_extra_load():
+    # one load leaves the scale free: the same sweep twice cannot fit a known added load
+    plain, _ = second_stage_sweeps()
+    with pytest.raises(FitError, match="too little to set the stage's scale"):
+        fit.fit_output_stage(FREQUENCY, plain, LOAD, plain, fit.EXTRA_LOAD, SENSE)
+
+
+def test_output_stage_non_inverting_fails():
+    plain, loaded = second_stage_sweeps()
+    with pytest.raises(FitError, match="not an inverting gain"):
+        fit.fit_output_stage(FREQUENCY, -plain, LOAD, -loaded, fit.EXTRA_LOAD, SENSE)
+
+
+def test_output_stage_below_sense_share_fails():
+    # a sense resistor of a tenth of the real one would leave g2 negative
+    plain, loaded = second_stage_sweeps()
+    sense = dict(SENSE, rsense=STAGE["rsense"] / 10)
+    with pytest.raises(FitError, match="below the sense network's share"):
+        fit.fit_output_stage(FREQUENCY, plain, LOAD, loaded, fit.EXTRA_LOAD, sense)
+
+
+def test_output_stage_garbled_fails():
+    plain, loaded = second_stage_sweeps()
+    broken = plain.copy()
+    broken[40] = np.nan
     with pytest.raises(FitError, match="not finite"):
-        fit.fit_two_pole(FREQUENCY, gain)
+        fit.fit_output_stage(FREQUENCY, broken, LOAD, loaded, fit.EXTRA_LOAD, SENSE)
     with pytest.raises(FitError, match="mismatched"):
-        fit.fit_two_pole(FREQUENCY[:-1], gain[1:10])
+        fit.fit_output_stage(FREQUENCY, plain[1:], LOAD, loaded, fit.EXTRA_LOAD, SENSE)
 
 
-def test_two_pole_misfit_fails():
-    # a resonance that no two-pole response follows
-    s = 1j * FREQUENCY
-    gain = fit.two_pole(FREQUENCY, 14800, 6.2e3, 230e6) / (1 + s / 20e6 / 20 + (s / 20e6) ** 2)
-    with pytest.raises(FitError):
-        fit.fit_two_pole(FREQUENCY, gain)
+# ---- first stage --------------------------------------------------------------
+
+@pytest.mark.parametrize("gm1, fold_pole", [(165e-6, 260e6), (650e-6, 370e6)])
+def test_first_stage_comes_back(gm1, fold_pole):
+    stage = dict(STAGE, gm1=gm1, fold_pole=fold_pole)
+    gain = small_signal.first_stage(S, stage, LOAD)
+    values, misfit = fit.fit_first_stage(FREQUENCY, gain, LOAD, STAGE)
+    assert values == pytest.approx(picked(stage, ("gm1", "fold_pole", "g1", "c1")), rel=0.01)
+    assert misfit < 1e-3
 
 
-# ---- CM loop and gate -------------------------------------------------------
+def test_first_stage_wrong_sign_fails():
+    gain = small_signal.first_stage(S, STAGE, LOAD)
+    with pytest.raises(FitError, match="not that of an inverting stage"):
+        fit.fit_first_stage(FREQUENCY, -gain, LOAD, STAGE)
 
-def test_one_pole_comes_back():
-    loop_gain = 4760 / (1 + 1j * FREQUENCY / 4.16e3)
-    assert fit.fit_one_pole(FREQUENCY, loop_gain) == pytest.approx((4760, 4.16e3), rel=0.005)
+
+def test_first_stage_misfit_fails():
+    # a resonance at 30 MHz that no stage of the model has
+    gain = small_signal.first_stage(S, STAGE, LOAD) / (1 + S / 30e6 / 20 / (2 * np.pi)
+                                                       + (S / (2 * np.pi * 30e6)) ** 2)
+    with pytest.raises(FitError, match="misfit"):
+        fit.fit_first_stage(FREQUENCY, gain, LOAD, STAGE)
 
 
-def test_one_pole_positive_feedback_fails():
-    loop_gain = -4760 / (1 + 1j * FREQUENCY / 4.16e3)
+# ---- CM loop and the pair's tail ----------------------------------------------
+
+@pytest.mark.parametrize("cm_gm, cm_pole", [(37e-6, 50e6), (150e-6, 120e6)])
+def test_cm_loop_comes_back(cm_gm, cm_pole):
+    stage = dict(STAGE, cm_gm=cm_gm, cm_pole=cm_pole)
+    loop_gain = small_signal.cm_loop_gain(S, stage, LOAD)
+    values, misfit = fit.fit_cm_loop(FREQUENCY, loop_gain, LOAD, STAGE)
+    assert values == pytest.approx(picked(stage, ("cm_gm", "cm_pole", "cm_g1")), rel=0.01)
+    assert misfit < 1e-3
+
+
+def test_cm_loop_positive_feedback_fails():
+    loop_gain = small_signal.cm_loop_gain(S, STAGE, LOAD)
     with pytest.raises(FitError, match="positive feedback"):
-        fit.fit_one_pole(FREQUENCY, loop_gain)
+        fit.fit_cm_loop(FREQUENCY, -loop_gain, LOAD, STAGE)
 
 
-def test_one_pole_below_one_fails():
-    loop_gain = 0.5 / (1 + 1j * FREQUENCY / 4.16e3)
+def test_cm_loop_below_one_fails():
+    loop_gain = small_signal.cm_loop_gain(S, STAGE, LOAD) * 1e-6
     with pytest.raises(FitError, match="below one"):
-        fit.fit_one_pole(FREQUENCY, loop_gain)
+        fit.fit_cm_loop(FREQUENCY, loop_gain, LOAD, STAGE)
 
 
-def test_input_capacitance():
+@pytest.mark.parametrize("tail_g, tail_c", [(7.8e-6, 0.44e-12), (29e-6, 1.6e-12)])
+def test_tail_comes_back(tail_g, tail_c):
+    stage = dict(STAGE, tail_g=tail_g, tail_c=tail_c)
+    response = small_signal.input_cm(S, stage, LOAD)
+    top = fit.CM_FIT_TOP * fit.unity_crossing(FREQUENCY, small_signal.cm_loop_gain(S, STAGE, LOAD))
+    values, misfit = fit.fit_tail(FREQUENCY, response, LOAD, STAGE, top)
+    assert values == pytest.approx(picked(stage, ("tail_g", "tail_c", "tail_follow")), rel=0.01)
+    assert misfit < 1e-3
+
+
+def test_tail_against_input_cm_fails():
+    response = small_signal.input_cm(S, STAGE, LOAD)
+    with pytest.raises(FitError, match="moves against the input CM"):
+        fit.fit_tail(FREQUENCY, -response, LOAD, STAGE, 15e6)
+
+
+def excursion_line(tail_swing):
+    # a model whose CM dip shrinks and peak grows with tail_swing, as the bench's does
+    return -7.3e-3 + 4.5e-3 * tail_swing, 1.7e-3 + 7.3e-3 * tail_swing
+
+
+@pytest.mark.parametrize("tail_swing", [0.07, 0.35, 1.6])
+def test_tail_swing_comes_back(tail_swing):
+    target = excursion_line(tail_swing)
+    assert fit.fit_tail_swing(excursion_line, target) == pytest.approx(tail_swing, abs=0.02)
+
+
+def test_tail_swing_at_zero():
+    # a dip deeper than the model's without any tail rise: no DM tail rise at all
+    assert fit.fit_tail_swing(excursion_line, (-9e-3, 0.5e-3)) < 0.03
+
+
+def test_tail_swing_out_of_range_fails():
+    with pytest.raises(FitError, match="runs to its bound"):
+        fit.fit_tail_swing(excursion_line, excursion_line(5.0))
+
+
+# ---- output-stage limits, sense network, gates ----------------------------
+
+@pytest.mark.parametrize("exponent", [1.3, 2.0, 3.0])
+def test_sink_exponent(exponent):
+    i2, gm2, o1_high = 110e-6, 1.44e-3, 0.9
+    i2_sink = i2 * (1 + gm2 * o1_high / (exponent * i2)) ** exponent
+    assert fit.sink_exponent(i2, i2_sink, gm2, o1_high) == pytest.approx(exponent, rel=1e-6)
+
+
+def test_sink_exponent_beyond_exponential_fails():
+    i2, gm2, o1_high = 110e-6, 1.44e-3, 0.9
+    with pytest.raises(FitError, match="no power law"):
+        fit.sink_exponent(i2, i2 * np.exp(gm2 * o1_high / i2) * 2, gm2, o1_high)
+
+
+def test_output_limits():
+    limits = fit.output_limits(110e-6, 3.7e-3, 0.02, 1.7, 0.78)
+    assert limits == pytest.approx({"i2": 110e-6, "i2_sink": 3.7e-3,
+                                    "o1_low": -0.76, "o1_high": 0.92})
+    with pytest.raises(FitError, match="class-A"):
+        fit.output_limits(3.7e-3, 110e-6, 0.02, 1.7, 0.78)
+    with pytest.raises(FitError, match="class-A"):
+        fit.output_limits(-110e-6, 3.7e-3, 0.02, 1.7, 0.78)
+    with pytest.raises(FitError, match="do not enclose"):
+        fit.output_limits(110e-6, 3.7e-3, 0.02, 0.7, 0.78)
+
+
+def test_sense_resistance():
+    # 0.1 V across each of two 60 kOhm resistors
+    assert fit.sense_resistance(2 * 0.1 / 60e3) == pytest.approx(60e3)
+    with pytest.raises(FitError, match="takes"):
+        fit.sense_resistance(-3e-6)
+
+
+def test_capacitance():
     # 0.6 pF behind 1 kOhm: the series resistor barely shows at 1 MHz
     voltage = np.full(FREQUENCY.shape, 0.5, dtype=complex)
     current = voltage / (1e3 + 1 / (2j * np.pi * FREQUENCY * 0.6e-12))
-    assert fit.input_capacitance(FREQUENCY, current, voltage) == pytest.approx(0.6e-12, rel=1e-3)
+    assert fit.capacitance(FREQUENCY, current, voltage) == pytest.approx(0.6e-12, rel=1e-3)
     with pytest.raises(FitError, match="not capacitive"):
-        fit.input_capacitance(FREQUENCY, -current, voltage)
+        fit.capacitance(FREQUENCY, -current, voltage)
     with pytest.raises(FitError, match="outside the sweep"):
-        fit.input_capacitance(FREQUENCY[:50], current[:50], voltage[:50])
+        fit.capacitance(FREQUENCY[:50], current[:50], voltage[:50])
 
 
 # ---- slew ------------------------------------------------------------------
@@ -120,7 +272,8 @@ def test_slew_without_fall_fails():
 
 # ---- step comparison ------------------------------------------------------
 
-def step_file(path, tau_rise, tau_fall, falling=True):
+def step_file(path, tau_rise, tau_fall, falling=True, bumps=((0.0, 0.0), (0.0, 0.0))):
+    """Steps at 40 and 220 ns; bumps give the output CM's (dip, peak) after each step."""
     time = np.arange(0, 400 * NS, 0.1 * NS)
     edges = [(40, 0.4)] + ([(220, 0.0)] if falling else [])
     vsd = synthetic.ramp(time, [(at * NS, value) for at, value in edges], 0.0)
@@ -129,7 +282,11 @@ def step_file(path, tau_rise, tau_fall, falling=True):
     if falling:
         moves.append((220 * NS, 0.0, lambda elapsed: synthetic.first_order(elapsed, tau_fall)))
     vod = synthetic.respond(time, 0.0, moves)
-    wave.write(path, {"time": time, "outp": 0.9 + vod / 2, "outn": 0.9 - vod / 2,
+    ocm = np.full(time.shape, 0.9)
+    for (at, _), (dip, peak) in zip(edges, bumps):
+        ocm += dip * np.exp(-((time - (at + 5) * NS) / (2 * NS)) ** 2)
+        ocm += peak * np.exp(-((time - (at + 15) * NS) / (2 * NS)) ** 2)
+    wave.write(path, {"time": time, "outp": ocm + vod / 2, "outn": ocm - vod / 2,
                       "srcp": 0.9 + vsd / 2, "srcn": 0.9 - vsd / 2, "rst": rst})
 
 
@@ -157,6 +314,23 @@ def test_settle_garbled_fails(tmp_path):
         fit.settle_times(tmp_path / "missing.txt")
 
 
+@pytest.mark.parametrize("bumps", [
+    ((-0.006, 0.002), (-0.003, 0.007)),
+    ((-0.003, 0.007), (-0.006, 0.002)),
+])
+def test_cm_excursion_takes_lowest_and_highest(tmp_path, bumps):
+    step_file(tmp_path / "step.txt", 6 * NS, 9 * NS, bumps=bumps)
+    low, high = fit.cm_excursion(tmp_path / "step.txt")
+    assert low == pytest.approx(-0.006, abs=2e-4)
+    assert high == pytest.approx(0.007, abs=2e-4)
+
+
+def test_cm_excursion_without_fall_fails(tmp_path):
+    step_file(tmp_path / "step.txt", 6 * NS, 9 * NS, falling=False)
+    with pytest.raises(MeasureError, match="one large step each way"):
+        fit.cm_excursion(tmp_path / "step.txt")
+
+
 @pytest.mark.parametrize("model, transistor", [
     ((40e-9, 50e-9), (44e-9, 45e-9)),
     ((50e-9, 40e-9), (45e-9, 44e-9)),
@@ -176,6 +350,9 @@ def test_settle_error_zero_reference_fails():
 def test_unfilled_template_fails():
     with pytest.raises(RuntimeError, match="is not filled in"):
         fit.fill("step.spice", {"HEADER": "header.spice"})
+    with pytest.raises(RuntimeError, match="@EXTRA_LOAD@ is not filled in"):
+        fit.fill("fit.spice", {"HEADER": "h", "NETLIST": "n", "ROOT": "r", "SLEW_START": "1",
+                               "SLEW_WINDOW": "1", "SLEW_STOP": "1", "SLEW_STEP": "1"})
 
 
 def test_missing_environment_fails():
@@ -193,7 +370,44 @@ def test_failed_simulation_fails(tmp_path):
         fit.run_ngspice(tmp_path, "broken", deck)
 
 
+def test_missing_fit_output_fails(tmp_path, monkeypatch):
+    # ngspice "ran" but wrote nothing
+    monkeypatch.setattr(fit, "run_ngspice", lambda *args: None)
+    with pytest.raises(wave.FormatError, match="no such file"):
+        fit.fit_transistors(tmp_path, {"HEADER": "h", "NETLIST": "n", "ROOT": "r"}, False)
+
+
 # ---- the Verilog-A model itself ----------------------------------------------
+
+def compile_model(directory):
+    osdi = directory / "ilmota.osdi"
+    subprocess.run([shutil.which("openvaf") or "openvaf", str(ROOT / "model" / "ilmota.va"),
+                    "-o", str(osdi)], check=True, capture_output=True)
+    return osdi
+
+
+def run_deck(directory, text):
+    (directory / "deck.spice").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=directory,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "abort" not in result.stdout + result.stderr
+    return result.stdout
+
+
+def model_defaults(rate):
+    """The model's default parameters for one range, without the range suffix."""
+    text = (ROOT / "model" / "ilmota.va").read_text()
+    values = {}
+    for name, value in re.findall(r"parameter real (\w+) = ([-+0-9.e]+)", text):
+        if name.endswith(("_full", "_quarter")):
+            base, _, suffix = name.rpartition("_")
+            if suffix == rate:
+                values[base] = float(value)
+        else:
+            values[name] = float(value)
+    return values
+
 
 MODEL_DECK = """* ilmota model in an ideal gain-of-two network
 vdd vdd 0 1.8
@@ -233,17 +447,12 @@ meas tran ibias_off find v(ibias) at=990n
 """
 
 
-@pytest.mark.parametrize("quarter, idd", [(0, 1.12e-3), (1.8, 0.288e-3)])
-def test_model_defaults(tmp_path, quarter, idd):
-    osdi = tmp_path / "ilmota.osdi"
-    subprocess.run([shutil.which("openvaf") or "openvaf", str(ROOT / "model" / "ilmota.va"),
-                    "-o", str(osdi)], check=True, capture_output=True)
-    (tmp_path / "deck.spice").write_text(MODEL_DECK.format(quarter=quarter, osdi=osdi))
-    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
+@pytest.mark.parametrize("quarter, rate", [(0, "full"), (1.8, "quarter")])
+def test_model_defaults(tmp_path, quarter, rate):
+    osdi = compile_model(tmp_path)
+    output = run_deck(tmp_path, MODEL_DECK.format(quarter=quarter, osdi=osdi))
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         name, _, value = line.partition("=")
         if name.strip() in ("vod_on", "ocm_on", "idd_on", "outp_off", "idd_off", "ibias_off"):
             figures[name.strip()] = float(value.split()[0])
@@ -251,9 +460,69 @@ def test_model_defaults(tmp_path, quarter, idd):
     # gain of two less the loss of finite gain and the input capacitance
     assert figures["vod_on"] == pytest.approx(0.8, abs=1e-3)
     assert figures["ocm_on"] == pytest.approx(0.9, abs=1e-3)
-    assert -figures["idd_on"] == pytest.approx(idd, rel=0.05)
+
+    # the amplifier's own current plus the 11.5 uA that rref feeds into ibias
+    assert -figures["idd_on"] == pytest.approx(model_defaults(rate)["idd"] + 11.5e-6, rel=0.02)
 
     # power-down: outputs at vss, leakage only, ibias path open
     assert abs(figures["outp_off"]) < 0.01
     assert abs(figures["idd_off"]) < 50e-9
     assert figures["ibias_off"] > 1.7
+
+
+AC_DECK = """* ilmota model with its DM loop closed at DC only, 1.8 pF on each output
+vdd vdd 0 1.8
+vpd pd 0 0
+vquarter quarter 0 {quarter}
+vrst rst 0 0
+vocm vocm 0 0.9
+rref vdd ibias 100k
+lqp outp oqp 1T
+lqn outn oqn 1T
+cqp oqp 0 1
+cqn oqn 0 1
+bdcp dcp 0 v = 1.0 + 0.5*(v(oqn) - v(oqp))
+bdcn dcn 0 v = 1.0 + 0.5*(v(oqp) - v(oqn))
+vgp inp dcp dc 0 ac 0.5
+vgn inn dcn dc 0 ac 0.5 180
+clp outp 0 1.8p
+cln outn 0 1.8p
+ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota_va
+.model ilmota_va ilmota
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+ac dec 10 10 1g
+let re_vod = real(v(outp) - v(outn))
+let im_vod = imag(v(outp) - v(outn))
+wrdata dm.txt re_vod im_vod
+alter vgn acphase=0
+alter vgp acmag=1
+alter vgn acmag=1
+ac dec 10 10 1g
+let re_ocm = real(v(outp) + v(outn))/2
+let im_ocm = imag(v(outp) + v(outn))/2
+wrdata cm.txt re_ocm im_ocm
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("quarter, rate", [(0, "full"), (1.8, "quarter")])
+def test_model_follows_its_equations(tmp_path, quarter, rate):
+    # The Verilog-A model's AC response at its defaults against the equations
+    # that the fit inverts: open-loop DM gain, and output CM per volt of input CM.
+    osdi = compile_model(tmp_path)
+    run_deck(tmp_path, AC_DECK.format(quarter=quarter, osdi=osdi))
+    parameters = model_defaults(rate)
+    dm = wave.read(tmp_path / "dm.txt", scale="frequency")
+    cm = wave.read(tmp_path / "cm.txt", scale="frequency")
+    s = 2j * np.pi * dm.scale
+    load = s * 1.8e-12
+    for measured, expected in ((fit.complex_pair(dm, "vod"), small_signal.open_loop(s, parameters, load)),
+                               (fit.complex_pair(cm, "ocm"), small_signal.input_cm(s, parameters, load))):
+        ratio = np.log(measured / expected)
+        assert np.max(np.abs(ratio.real)) < 0.01
+        assert np.max(np.abs(ratio.imag)) < np.radians(0.5)

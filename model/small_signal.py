@@ -1,0 +1,98 @@
+"""Small-signal equations of the Verilog-A model, in the fit bench's configurations.
+
+Each function takes s = j 2 pi f, a dict of the model's parameters (names as in
+ilmota.va without the range suffix) and the admittance that the network puts on
+each output. They follow the model's node equations term by term.
+"""
+
+import numpy as np
+
+TWO_PI = 2 * np.pi
+
+
+def miller(s, p):
+    """Admittance of Cc in series with Rz."""
+    return s * p["cc"] / (1 + s * p["rz"] * p["cc"])
+
+
+def sense_branch(s, p):
+    """Admittance of one sense resistor with its bypass capacitor."""
+    return 1 / p["rsense"] + s * p["csense"]
+
+
+def output_gm(s, p):
+    return p["gm2"] / (1 + s / (TWO_PI * p["gate_pole"]))
+
+
+def second_stage(s, p, load):
+    """vod / vo1 with the loop broken at the gates (the sense node is a DM ground)."""
+    ycc = miller(s, p)
+    return (ycc - output_gm(s, p)) / (p["g2"] + s * p["c2"] + sense_branch(s, p) + load + ycc)
+
+
+def first_stage(s, p, load):
+    """vo1 / vid with the loop broken at the gates."""
+    ycc = miller(s, p)
+    pair = p["gm1"] / (1 + s / (TWO_PI * p["fold_pole"]))
+    return -pair / (p["g1"] + s * p["c1"] + ycc * (1 - second_stage(s, p, load)))
+
+
+def open_loop(s, p, load):
+    """vod / vid with the loop broken at the gates."""
+    return first_stage(s, p, load) * second_stage(s, p, load)
+
+
+def _cm_nodes(s, p, load, injected, tail_drive, broken):
+    """Solve o1 CM, output CM and sense node voltages.
+
+    The CM loop is broken between the sense node and the error amplifiers'
+    gates by a source of `injected` volts (gates = sense + injected), or closed
+    when broken is False. tail_drive is the pair tail's CM current per side.
+    """
+    s = np.asarray(s, dtype=complex)
+    ycc = miller(s, p)
+    ysense = sense_branch(s, p)
+    correction = p["cm_gm"] / (1 + s / (TWO_PI * p["cm_pole"]))
+    gm = output_gm(s, p)
+    gate_load = s * p["cgate"]
+    zero = np.zeros_like(s)
+
+    # unknowns: o1 CM, output CM, sense node
+    matrix = np.empty(s.shape + (3, 3), dtype=complex)
+    rhs = np.empty(s.shape + (3,), dtype=complex)
+
+    # o1 CM node: the correction flows in, driven by the gates
+    matrix[..., 0, 0] = p["cm_g1"] + s * p["c1"] + ycc
+    matrix[..., 0, 1] = -ycc
+    matrix[..., 0, 2] = -correction
+    rhs[..., 0] = correction * injected - tail_drive
+
+    # output CM node
+    matrix[..., 1, 0] = gm - ycc
+    matrix[..., 1, 1] = p["g2"] + s * p["c2"] + load + ysense + ycc
+    matrix[..., 1, 2] = -ysense
+    rhs[..., 1] = zero
+
+    # sense node: both resistors in, the gates' load out through the break
+    matrix[..., 2, 0] = zero
+    matrix[..., 2, 1] = 2 * ysense
+    matrix[..., 2, 2] = -2 * ysense - gate_load
+    rhs[..., 2] = gate_load * injected if broken else zero
+
+    solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]
+    return solution[..., 0], solution[..., 1], solution[..., 2]
+
+
+def cm_loop_gain(s, p, load):
+    """-v(sense) / v(gates) with the CM loop broken by a unit source, as in the fit bench."""
+    _, _, sense = _cm_nodes(s, p, load, 1.0, 0.0, broken=True)
+    return -sense / (sense + 1)
+
+
+def input_cm(s, p, load):
+    """Output CM per volt of input CM, CM loop closed."""
+    s = np.asarray(s, dtype=complex)
+    tail = p["tail_g"] + s * p["tail_c"]
+    tail_drive = tail * p["tail_follow"] / (p["tail_follow"] + tail) / 2
+    _, output, _ = _cm_nodes(s, p, load, 0.0, tail_drive, broken=False)
+    return output
