@@ -27,8 +27,11 @@ set ngbehavior=hsa
 """
 
 # The small-signal fits run up to FIT_TOP: above both loops' crossings, and below
-# where the extracted parasitics add poles that no lumped stage follows.
+# where the extracted parasitics add poles that no lumped stage follows. The first
+# stage's fit stops at FIRST_STAGE_TOP: above it one fold pole no longer follows
+# the phase of vo1/vid, and the misfit there would pull the mid-band gm1.
 FIT_TOP = 300e6
+FIRST_STAGE_TOP = 200e6
 # The CM fits run up to CM_FIT_TOP times the CM loop's crossing. Above it the
 # broken loop's injection source and the sense node's parasitics shape the response.
 CM_FIT_TOP = 3
@@ -164,7 +167,7 @@ def fit_output_stage(frequency, stage_gain, load, loaded_gain, extra_load, sense
 
 def fit_first_stage(frequency, gain, load, stage):
     """First stage (gm1 behind the fold's pole, g1, c1) from vo1/vid, the second stage known."""
-    frequency, band = check_response(frequency, gain, load)
+    frequency, band = check_response(frequency, gain, load, top=FIRST_STAGE_TOP)
     if gain[0].real >= 0 or abs(np.angle(-gain[0])) > np.radians(20):
         raise FitError(
             f"the first stage's gain at {frequency[0]:.4g} Hz has phase "
