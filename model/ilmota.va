@@ -15,16 +15,16 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst);
     electrical fold, tail_node, o1p, o1n, czp, czn, gatep, gaten, sense, cmc;
 
     // first stage, per range
-    (* type="instance" *) parameter real gm1_full = 648.4e-6 from (0:inf);
-    (* type="instance" *) parameter real gm1_quarter = 164.9e-6 from (0:inf);
+    (* type="instance" *) parameter real gm1_full = 644.7e-6 from (0:inf);
+    (* type="instance" *) parameter real gm1_quarter = 163.3e-6 from (0:inf);
     (* type="instance" *) parameter real tail_full = 147.8e-6 from (0:inf);
     (* type="instance" *) parameter real tail_quarter = 31.76e-6 from (0:inf);
-    (* type="instance" *) parameter real fold_pole_full = 371e6 from (0:inf);
-    (* type="instance" *) parameter real fold_pole_quarter = 264.1e6 from (0:inf);
-    (* type="instance" *) parameter real g1_full = 723.4e-9 from (0:inf);
-    (* type="instance" *) parameter real g1_quarter = 184.1e-9 from (0:inf);
-    (* type="instance" *) parameter real c1_full = 493e-15 from (0:inf);
-    (* type="instance" *) parameter real c1_quarter = 280.6e-15 from (0:inf);
+    (* type="instance" *) parameter real fold_pole_full = 388.4e6 from (0:inf);
+    (* type="instance" *) parameter real fold_pole_quarter = 238.7e6 from (0:inf);
+    (* type="instance" *) parameter real g1_full = 719.2e-9 from (0:inf);
+    (* type="instance" *) parameter real g1_quarter = 182.3e-9 from (0:inf);
+    (* type="instance" *) parameter real c1_full = 566.4e-15 from (0:inf);
+    (* type="instance" *) parameter real c1_quarter = 260.4e-15 from (0:inf);
     (* type="instance" *) parameter real o1_low_full = -0.7461;
     (* type="instance" *) parameter real o1_low_quarter = -0.7461;
     (* type="instance" *) parameter real o1_high_full = 0.9157;
@@ -32,14 +32,14 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst);
 
     // the pair's tail node, per range: it follows the input CM through
     // tail_follow and draws tail_g and tail_c's current from the fold
-    (* type="instance" *) parameter real tail_g_full = 29.33e-6 from [0:inf);
+    (* type="instance" *) parameter real tail_g_full = 29.4e-6 from [0:inf);
     (* type="instance" *) parameter real tail_g_quarter = 7.762e-6 from [0:inf);
     (* type="instance" *) parameter real tail_c_full = 1.57e-12 from [0:inf);
-    (* type="instance" *) parameter real tail_c_quarter = 439.6e-15 from [0:inf);
-    (* type="instance" *) parameter real tail_follow_full = 267.7e-6 from (0:inf);
-    (* type="instance" *) parameter real tail_follow_quarter = 46.24e-6 from (0:inf);
-    (* type="instance" *) parameter real tail_swing_full = 437.7e-3 from [0:inf);
-    (* type="instance" *) parameter real tail_swing_quarter = 18.45e-3 from [0:inf);
+    (* type="instance" *) parameter real tail_c_quarter = 439.9e-15 from [0:inf);
+    (* type="instance" *) parameter real tail_follow_full = 270.1e-6 from (0:inf);
+    (* type="instance" *) parameter real tail_follow_quarter = 45.95e-6 from (0:inf);
+    (* type="instance" *) parameter real tail_swing_full = 0.4471 from [0:inf);
+    (* type="instance" *) parameter real tail_swing_quarter = 0.009927 from [0:inf);
 
     // Miller compensation, per range
     (* type="instance" *) parameter real cc_full = 1.055e-12 from (0:inf);
@@ -69,12 +69,12 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst);
     (* type="instance" *) parameter real csense = 1.042e-12 from [0:inf);
     (* type="instance" *) parameter real cgate_full = 110.8e-15 from (0:inf);
     (* type="instance" *) parameter real cgate_quarter = 88.73e-15 from (0:inf);
-    (* type="instance" *) parameter real cm_gm_full = 148.5e-6 from (0:inf);
-    (* type="instance" *) parameter real cm_gm_quarter = 37.38e-6 from (0:inf);
-    (* type="instance" *) parameter real cm_pole_full = 53.76e6 from (0:inf);
-    (* type="instance" *) parameter real cm_pole_quarter = 50.68e6 from (0:inf);
-    (* type="instance" *) parameter real cm_g1_full = 568.9e-9 from (0:inf);
-    (* type="instance" *) parameter real cm_g1_quarter = 143.3e-9 from (0:inf);
+    (* type="instance" *) parameter real cm_gm_full = 148.9e-6 from (0:inf);
+    (* type="instance" *) parameter real cm_gm_quarter = 37.34e-6 from (0:inf);
+    (* type="instance" *) parameter real cm_pole_full = 54.48e6 from (0:inf);
+    (* type="instance" *) parameter real cm_pole_quarter = 50.04e6 from (0:inf);
+    (* type="instance" *) parameter real cm_g1_full = 570.5e-9 from (0:inf);
+    (* type="instance" *) parameter real cm_g1_quarter = 143.1e-9 from (0:inf);
 
     // gate capacitance per input, per range (disabled slices load the inputs less)
     (* type="instance" *) parameter real cin_full = 589.8e-15 from [0:inf);
