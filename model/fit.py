@@ -558,7 +558,7 @@ def fit_tail_swing(excursion_at, target, top=TAIL_SWING_TOP):
 def step_transistors(directory, values):
     transistor = dict(values, OUTPUT="step_transistor.txt", PRE="",
                       CELLS=f".include {values['NETLIST']}\n.include {ROOT}/spice/ilmota.spice",
-                      DUT="xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst ilmota")
+                      DUT="xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst 0 0 0 0 ilmota")
     run_ngspice(directory, "step_transistor", fill("step.spice", transistor))
     return directory / "step_transistor.txt"
 
@@ -570,7 +570,7 @@ def step_model(directory, values, fit, quarter):
                        capture_output=True)
     model = dict(values, OUTPUT="step_model.txt", PRE=f"pre_osdi {osdi}",
                  CELLS=".model ilmota_va ilmota",
-                 DUT="ndut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst ilmota_va "
+                 DUT="ndut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst 0 0 0 0 ilmota_va "
                      + instance_parameters(fit, quarter))
     run_ngspice(directory, "step_model", fill("step.spice", model))
     return directory / "step_model.txt"

@@ -6,9 +6,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst);
-    inout vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst;
-    electrical vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst;
+module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc, phase1, phase2, preset);
+    inout vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc, phase1, phase2, preset;
+    electrical vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc, phase1, phase2, preset;
 
     // first-stage current (fold pole), the pair's tail, first-stage outputs,
     // Miller midpoints, output-stage gates, CM sense and the CM loop's state
