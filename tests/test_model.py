@@ -487,7 +487,7 @@ vgp inp dcp dc 0 ac 0.5
 vgn inn dcn dc 0 ac 0.5 180
 clp outp 0 1.8p
 cln outn 0 1.8p
-ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota_va
+ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst 0 0 0 0 ilmota_va
 .model ilmota_va ilmota
 .control
 pre_osdi {osdi}
