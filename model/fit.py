@@ -648,6 +648,8 @@ def main():
         "cm_high_mv": excursion[1] * 1e3,
         "model_cm_low_mv": model_excursion[0] * 1e3,
         "model_cm_high_mv": model_excursion[1] * 1e3,
+        "cm_peak_mv": max(-excursion[0], excursion[1]) * 1e3,
+        "model_cm_peak_mv": max(-model_excursion[0], model_excursion[1]) * 1e3,
         "settle_rise_ns": transistor[0] * 1e9,
         "settle_fall_ns": transistor[1] * 1e9,
         "model_settle_rise_ns": model[0] * 1e9,
