@@ -48,8 +48,6 @@ SLEW_BAND = (0.1, 0.5)
 # the slew drive steps at SLEW_START, back after a window and holds for two (four times longer at quarter-rate)
 SLEW_START = 2e-9
 SLEW_WINDOW = 12e-9
-# held levels of the output-stage bench: outputs at 0.9 V, the sense node 0.1 V below
-SENSE_DROP = 0.1
 # tail_swing is looked for from 0 to TAIL_SWING_TOP, to within TAIL_SWING_TOLERANCE
 TAIL_SWING_TOP = 3.0
 TAIL_SWING_TOLERANCE = 0.01
@@ -57,7 +55,7 @@ TAIL_SWING_TOLERANCE = 0.01
 STAGE = ("gm1", "fold_pole", "g1", "c1", "cc", "rz", "gm2", "gate_pole", "g2", "c2")
 TAIL = ("tail_g", "tail_c", "tail_follow", "tail_swing")
 CM = ("cm_gm", "cm_pole", "cm_g1", "cgate")
-SENSE = ("rsense", "csense")
+SENSE = ("rsense", "csense", "rswitch", "csense_node")
 LIMITS = ("tail", "i2", "sink_exponent", "o1_low", "o1_high")
 PER_RANGE = STAGE + TAIL + CM + LIMITS + ("cin", "idd")
 
@@ -124,8 +122,9 @@ def fit_output_stage(frequency, stage_gain, load, loaded_gain, extra_load, sense
 
     stage_gain is vod/vo1 with the network's admittance `load` on each output,
     loaded_gain the same with extra_load (F) added. The known added load sets
-    the scale, which one load alone leaves free. sense holds rsense and
-    csense, whose DM load is taken out of g2 and c2.
+    the scale, which one load alone leaves free. sense holds the sense
+    network's parameters, whose DC conductance and bypass capacitance are taken
+    out of g2 and c2.
     """
     frequency, band = check_response(frequency, stage_gain, load, loaded_gain)
     if abs(stage_gain[0]) <= 1 or abs(np.angle(-stage_gain[0])) > np.radians(20):
@@ -141,7 +140,7 @@ def fit_output_stage(frequency, stage_gain, load, loaded_gain, extra_load, sense
         raise FitError(
             f"the added load changes the second stage's gain by at most {change:.3g} "
             "(log units), too little to set the stage's scale")
-    gs = 1 / sense["rsense"]
+    gs = 1 / (sense["rsense"] + sense["rswitch"])
 
     def parameters(x):
         gm2, gate_pole, go, co, cc, rz = x
@@ -339,11 +338,39 @@ def sink_exponent(i2, i2_sink, gm2, o1_high):
     return float(brentq(excess, low, high))
 
 
-def sense_resistance(current):
-    """One sense resistor (Ohm) from the current that the held sense node takes."""
-    if not current > 0:
-        raise FitError(f"the sense node takes {current:.4g} A with the outputs above it")
-    return 2 * SENSE_DROP / current
+def sense_resistance(admittance):
+    """One sense branch's resistance (Ohm) from the sense node's admittance at the lowest frequency."""
+    if not admittance.real > 0:
+        raise FitError(f"the sense node's conductance is {admittance.real:.4g} S")
+    return 2 / admittance.real
+
+
+def fit_sense_network(frequency, admittance, resistance, top=FIT_TOP):
+    """Bypass capacitance, mode switch and node capacitance of the sense network.
+
+    admittance is what the sense node takes with both outputs held, resistance
+    one branch's DC resistance (sense resistor and switch in series).
+    """
+    frequency, band = check_response(frequency, admittance, top=top)
+    s = 2j * np.pi * frequency[band]
+    measured = admittance[band]
+
+    def parameters(x):
+        rswitch, csense, csense_node = x
+        return {"rsense": resistance - rswitch, "csense": csense,
+                "rswitch": rswitch, "csense_node": csense_node}
+
+    def residual(x):
+        p = parameters(np.exp(x))
+        if p["rsense"] <= 0:
+            return np.full(2 * s.size, 1e3)
+        return log_misfit(small_signal.sense_node(s, p, small_signal.sense_branch(s, p)), measured)
+
+    starts = [(rswitch, csense, 20e-15)
+              for rswitch in (300.0, 3e3, 30e3) if rswitch < resistance
+              for csense in (0.3e-12, 1e-12, 3e-12)]
+    x, misfit = best_fit(residual, starts, "sense network")
+    return parameters(x), misfit
 
 
 # ---- step comparison -------------------------------------------------------------
@@ -460,7 +487,7 @@ def fit_transistors(directory, values, quarter):
     run_ngspice(directory, "fit", fill("fit.spice", filled))
 
     held = read_columns(directory / "hold_op.txt", "index",
-                        "isource", "isink", "o1low", "o1high", "isense")
+                        "isource", "isink", "o1low", "o1high")
     sense_sweep = read_columns(directory / "hold_sense.txt", "frequency", *complex_columns("ysense"))
     operating = read_columns(directory / "fit_op.txt", "index", "idd", "ocm", "o1")
     dm = read_columns(directory / "fit_dm.txt", "frequency",
@@ -478,10 +505,11 @@ def fit_transistors(directory, values, quarter):
         fit.update(output_limits(float(held["isource"][0]), float(held["isink"][0]),
                                  float(held["o1low"][0]), float(held["o1high"][0]),
                                  float(operating["o1"][0])))
-        fit["rsense"] = sense_resistance(float(held["isense"][0]))
     with wave.about(directory / "hold_sense.txt"):
         admittance = complex_pair(sense_sweep, "ysense")
-        fit["csense"] = capacitance(sense_sweep.scale, admittance, np.ones_like(admittance)) / 2
+        sense, misfits["sense"] = fit_sense_network(
+            sense_sweep.scale, admittance, sense_resistance(admittance[0]))
+        fit.update(sense)
     with wave.about(directory / "fit_cm.txt"):
         fit["cgate"] = capacitance(cm.scale, -complex_pair(cm, "icm"), complex_pair(cm, "sensg"))
 
@@ -497,7 +525,7 @@ def fit_transistors(directory, values, quarter):
         second_loaded = complex_pair(loaded, "vod") / complex_pair(loaded, "vo1")
         stage, misfits["output"] = fit_output_stage(
             frequency, second, load, second_loaded, EXTRA_LOAD,
-            {"rsense": fit["rsense"], "csense": fit["csense"]})
+            {name: fit[name] for name in SENSE})
         fit.update(stage)
         stage, misfits["first"] = fit_first_stage(frequency, first, load, fit)
         fit.update(stage)
@@ -630,6 +658,8 @@ def main():
         "o1_high_v": fit["o1_high"],
         "rsense_kohm": fit["rsense"] / 1e3,
         "csense_ff": fit["csense"] * 1e15,
+        "rswitch_kohm": fit["rswitch"] / 1e3,
+        "csense_node_ff": fit["csense_node"] * 1e15,
         "cgate_ff": fit["cgate"] * 1e15,
         "cm_gm_us": fit["cm_gm"] * 1e6,
         "cm_pole_mhz": fit["cm_pole"] / 1e6,
@@ -639,6 +669,7 @@ def main():
         "tail_follow_us": fit["tail_follow"] * 1e6,
         "cin_ff": fit["cin"] * 1e15,
         "idd_ma": fit["idd"] * 1e3,
+        "misfit_sense": misfits["sense"],
         "misfit_output": misfits["output"],
         "misfit_first": misfits["first"],
         "misfit_cm": misfits["cm"],

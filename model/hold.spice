@@ -12,13 +12,13 @@ vrst rst 0 0
 vvocm vocm 0 0.9
 xref vdd vgen 0 ibias pd benchref
 
-* Outputs and error amplifiers' gates held at 0.9 V, the sense node 0.1 V lower. The
-* gates are driven 0.6 V apart, so o1p falls to its low limit (its NMOS off, the PMOS
-* load alone sourcing into outp) and o1n rises to its high limit (the NMOS sinking its
-* most). Each output also feeds its sense resistor, half of what vsense takes.
+* Outputs, sense node and error amplifiers' gates held at 0.9 V. The gates are driven
+* 0.6 V apart, so o1p falls to its low limit (its NMOS off, the PMOS load alone sourcing
+* into outp) and o1n rises to its high limit (the NMOS sinking its most). Each output
+* also feeds its sense resistor, half of what vsense takes.
 vhp outp 0 0.9
 vhn outn 0 0.9
-vsense sense 0 dc 0.8 ac 0
+vsense sense 0 dc 0.9 ac 0
 vsensg sensg 0 0.9
 vinp inp 0 1.3
 vinn inn 0 0.7
@@ -43,9 +43,12 @@ let o1low = v(xcore.o1p)
 let o1high = v(xcore.o1n)
 wrdata hold_op.txt isource isink o1low o1high isense
 
-* sense network admittance with the outputs held
+* Sense network admittance with the outputs held, up to 1 GHz, so the mode switches'
+* resistance in series with the bypass capacitors shows. The switches' resistance
+* depends on their source level, so the sense node sits at the outputs' level as in
+* operation, and no DC current measures the resistors.
 alter vsense acmag=1
-ac dec 10 100k 10meg
+ac dec 10 100k 1g
 let re_ysense = real(-i(vsense))
 let im_ysense = imag(-i(vsense))
 wrdata hold_sense.txt re_ysense im_ysense

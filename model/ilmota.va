@@ -12,7 +12,7 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
 
     // first-stage current (fold pole), the pair's tail, first-stage outputs,
     // Miller midpoints, output-stage gates, CM sense and the CM loop's state
-    electrical fold, tail_node, o1p, o1n, czp, czn, gatep, gaten, sense, cmc;
+    electrical fold, tail_node, o1p, o1n, czp, czn, gatep, gaten, senp, senn, sense, cmc;
 
     // first stage, per range
     (* type="instance" *) parameter real gm1_full = 644.7e-6 from (0:inf);
@@ -61,12 +61,14 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     (* type="instance" *) parameter real c2_full = 418.9e-15 from (0:inf);
     (* type="instance" *) parameter real c2_quarter = 396.9e-15 from (0:inf);
 
-    // CM loop of the continuous-time CMFB: sense resistor and bypass per side,
-    // and per range the error amplifiers' gate load, the correction's
-    // transconductance per side into o1, its pole and the first stage's CM
-    // output conductance
+    // CM loop of the continuous-time CMFB: sense resistor and bypass per side
+    // behind the mode switch, the sense node's own capacitance, and per range
+    // the error amplifiers' gate load, the correction's transconductance per
+    // side into o1, its pole and the first stage's CM output conductance
     (* type="instance" *) parameter real rsense = 60.03e3 from (0:inf);
     (* type="instance" *) parameter real csense = 1.042e-12 from [0:inf);
+    (* type="instance" *) parameter real rswitch = 2e3 from (0:inf);
+    (* type="instance" *) parameter real csense_node = 20e-15 from [0:inf);
     (* type="instance" *) parameter real cgate_full = 110.8e-15 from (0:inf);
     (* type="instance" *) parameter real cgate_quarter = 88.73e-15 from (0:inf);
     (* type="instance" *) parameter real cm_gm_full = 148.9e-6 from (0:inf);
@@ -92,6 +94,7 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     (* type="instance" *) parameter real req = 300 from (0:inf);
     (* type="instance" *) parameter real req1 = 1e3 from (0:inf);
     (* type="instance" *) parameter real rpd = 3e3 from (0:inf);
+    (* type="instance" *) parameter real rpull = 10e3 from (0:inf);
     (* type="instance" *) parameter real tclear = 1e-9 from (0:inf);
     (* type="instance" *) parameter real vibias = 0.45;
     (* type="instance" *) parameter real ribias = 20e3 from (0:inf);
@@ -118,7 +121,7 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
         end
     endfunction
 
-    real half, quarter_on, reset_on, enable, off;
+    real half, quarter_on, reset_on, enable, off, sc_on, ct_on;
     real gm1, tail, fold_pole, g1, c1, o1_low, o1_high, cc, rz;
     real gm2, gate_pole, i2, sink_exponent, g2, c2;
     real cm_gm, cm_pole, cm_g1, cgate, tail_g, tail_c, tail_follow, tail_swing, cin, idd;
@@ -134,6 +137,8 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
         reset_on = 0.5 * (1 + tanh((V(rst, vss) - half) / vsharp));
         enable = 0.5 * (1 - tanh((V(pd, vss) - half) / vsharp));
         off = 1 - enable;
+        sc_on = 0.5 * (1 + tanh((V(sc, vss) - half) / vsharp));
+        ct_on = 1 - sc_on;
 
         // range
         gm1 = (1 - quarter_on) * gm1_full + quarter_on * gm1_quarter;
@@ -181,10 +186,13 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
         itail_cm = enable * tail_follow * (shift - V(tail_node));
 
         // CM loop: the sense resistors' midpoint against vocm, one pole, and a
-        // correction into both o1 nodes
-        I(outp, sense) <+ V(outp, sense) / rsense + ddt(csense * V(outp, sense));
-        I(outn, sense) <+ V(outn, sense) / rsense + ddt(csense * V(outn, sense));
-        I(sense, vss) <+ ddt(cgate * V(sense, vss));
+        // correction into both o1 nodes. In SC mode the switches cut each
+        // branch from the sense node, which is pulled to vss.
+        I(outp, senp) <+ V(outp, senp) / rsense + ddt(csense * V(outp, senp));
+        I(outn, senn) <+ V(outn, senn) / rsense + ddt(csense * V(outn, senn));
+        I(senp, sense) <+ ct_on * V(senp, sense) / rswitch;
+        I(senn, sense) <+ ct_on * V(senn, sense) / rswitch;
+        I(sense, vss) <+ ddt((cgate + csense_node) * V(sense, vss)) + sc_on * V(sense, vss) / rpull;
         ccm = 1 / (`M_TWO_PI * cm_pole_full * rnode);
         rcm = 1 / (`M_TWO_PI * cm_pole * ccm);
         I(cmc) <+ ddt(ccm * V(cmc)) + (V(cmc) - enable * V(sense, vocm)) / rcm;

@@ -16,8 +16,13 @@ def miller(s, p):
 
 
 def sense_branch(s, p):
-    """Admittance of one sense resistor with its bypass capacitor."""
-    return 1 / p["rsense"] + s * p["csense"]
+    """Admittance of one sense resistor with its bypass capacitor, behind the mode switch."""
+    return 1 / (p["rswitch"] + 1 / (1 / p["rsense"] + s * p["csense"]))
+
+
+def sense_node(s, p, branch):
+    """Admittance at the held sense node: both branches and the node's own capacitance."""
+    return 2 * branch + s * p["csense_node"]
 
 
 def output_gm(s, p):
@@ -55,6 +60,7 @@ def _cm_nodes(s, p, load, injected, tail_drive, broken):
     correction = p["cm_gm"] / (1 + s / (TWO_PI * p["cm_pole"]))
     gm = output_gm(s, p)
     gate_load = s * p["cgate"]
+    node_load = s * p["csense_node"]
     zero = np.zeros_like(s)
 
     # unknowns: o1 CM, output CM, sense node
@@ -73,10 +79,10 @@ def _cm_nodes(s, p, load, injected, tail_drive, broken):
     matrix[..., 1, 2] = -ysense
     rhs[..., 1] = zero
 
-    # sense node: both resistors in, the gates' load out through the break
+    # sense node: both resistors in, its own load, and the gates' load out through the break
     matrix[..., 2, 0] = zero
     matrix[..., 2, 1] = 2 * ysense
-    matrix[..., 2, 2] = -2 * ysense - gate_load
+    matrix[..., 2, 2] = -2 * ysense - node_load - gate_load
     rhs[..., 2] = gate_load * injected if broken else zero
 
     solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]

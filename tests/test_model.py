@@ -22,11 +22,12 @@ S = 2j * np.pi * FREQUENCY
 # a quarter-rate stage near the tt fit, and the network's load of about 1.9 pF per output
 STAGE = {"gm1": 165e-6, "fold_pole": 260e6, "g1": 0.18e-6, "c1": 0.28e-12,
          "cc": 1.07e-12, "rz": 1.7e3, "gm2": 1.44e-3, "gate_pole": 2e9,
-         "g2": 79e-6, "c2": 0.4e-12, "rsense": 60e3, "csense": 1.04e-12, "cgate": 89e-15,
+         "g2": 79e-6, "c2": 0.4e-12, "rsense": 60e3, "csense": 1.04e-12, "rswitch": 3e3,
+         "csense_node": 30e-15, "cgate": 89e-15,
          "cm_gm": 37e-6, "cm_pole": 50e6, "cm_g1": 0.14e-6,
          "tail_g": 7.8e-6, "tail_c": 0.44e-12, "tail_follow": 46e-6}
 LOAD = 1e-6 + S * 1.87e-12
-SENSE = {name: STAGE[name] for name in ("rsense", "csense")}
+SENSE = {name: STAGE[name] for name in fit.SENSE}
 
 
 def second_stage_sweeps(stage=STAGE, extra=fit.EXTRA_LOAD):
@@ -43,8 +44,8 @@ def picked(values, names):
 def test_second_stage_limits():
     # DC: -gm2 over the output's conductance, the sense resistor included
     dc = small_signal.second_stage(S[:1], STAGE, LOAD[:1])[0]
-    assert dc.real == pytest.approx(-STAGE["gm2"] / (STAGE["g2"] + 1 / STAGE["rsense"] + 1e-6),
-                                    rel=1e-3)
+    sense = 1 / (STAGE["rsense"] + STAGE["rswitch"])
+    assert dc.real == pytest.approx(-STAGE["gm2"] / (STAGE["g2"] + sense + 1e-6), rel=1e-3)
 
 
 def test_open_loop_below_the_output_pole_is_miller():
@@ -52,7 +53,7 @@ def test_open_loop_below_the_output_pole_is_miller():
     at = np.argmin(np.abs(FREQUENCY - 1e5))
     s = S[at]
     gain = small_signal.open_loop(s, STAGE, LOAD[at])
-    a2 = STAGE["gm2"] / (STAGE["g2"] + 1 / STAGE["rsense"] + 1e-6)
+    a2 = STAGE["gm2"] / (STAGE["g2"] + 1 / (STAGE["rsense"] + STAGE["rswitch"]) + 1e-6)
     miller = STAGE["gm1"] * a2 / (STAGE["g1"] + s * (STAGE["c1"] + STAGE["cc"] * (1 + a2)))
     assert abs(gain) == pytest.approx(abs(miller), rel=0.02)
     assert np.degrees(np.angle(gain)) == pytest.approx(np.degrees(np.angle(miller)), abs=1)
@@ -229,10 +230,27 @@ def test_output_limits():
 
 
 def test_sense_resistance():
-    # 0.1 V across each of two 60 kOhm resistors
-    assert fit.sense_resistance(2 * 0.1 / 60e3) == pytest.approx(60e3)
-    with pytest.raises(FitError, match="takes"):
-        fit.sense_resistance(-3e-6)
+    # two 60 kOhm branches, and a susceptance that does not count
+    assert fit.sense_resistance(2 / 60e3 + 1e-6j) == pytest.approx(60e3)
+    with pytest.raises(FitError, match="conductance"):
+        fit.sense_resistance(-3e-6 + 0j)
+
+
+def sense_admittance(sense=SENSE):
+    return small_signal.sense_node(S, sense, small_signal.sense_branch(S, sense))
+
+
+def test_sense_network_comes_back():
+    resistance = SENSE["rsense"] + SENSE["rswitch"]
+    values, misfit = fit.fit_sense_network(FREQUENCY, sense_admittance(), resistance)
+    assert values == pytest.approx(SENSE, rel=1e-3)
+    assert misfit < 1e-3
+
+
+def test_sense_network_switch_above_the_resistance_fails():
+    # a DC resistance below the switch's own leaves no sense resistor to fit
+    with pytest.raises(FitError, match="sense network"):
+        fit.fit_sense_network(FREQUENCY, sense_admittance(), SENSE["rswitch"] / 2)
 
 
 def test_capacitance():
