@@ -35,6 +35,10 @@ FIRST_STAGE_TOP = 200e6
 # The CM fits run up to CM_FIT_TOP times the CM loop's crossing. Above it the
 # broken loop's injection source and the sense node's parasitics shape the response.
 CM_FIT_TOP = 3
+# In SC mode the CM fits start at SC_FIT_BOTTOM. Below a few Hz the control nodes'
+# leakage (the off switches) takes the divider's ground; in operation the refresh's
+# average conductance, several thousand times larger, stands over it.
+SC_FIT_BOTTOM = 1e3
 # largest rms misfit of a fit, in natural-log units of the complex ratio
 MISFIT = 0.05
 # ideal capacitance added to each output in the second DM sweep, and the least change
@@ -43,11 +47,35 @@ EXTRA_LOAD = 1e-12
 LOAD_CHANGE = 0.02
 # gate, sense and error-amplifier capacitances are read at this frequency
 CAPACITANCE_FREQUENCY = 1e6
+# The sense node's own capacitance is read higher, where its susceptance stands
+# well above the difference of the node's and the branches' conductances.
+SENSE_NODE_FREQUENCY = 30e6
 # slew is read while vod crosses this band, inside the 0.8 V of the step
 SLEW_BAND = (0.1, 0.5)
 # the slew drive steps at SLEW_START, back after a window and holds for two (four times longer at quarter-rate)
 SLEW_START = 2e-9
 SLEW_WINDOW = 12e-9
+# the held-output bench holds the outputs at HELD_LEVEL, then each of HELD_SWINGS above
+# and below; the switch law must pass the currents there to within SWITCH_TOLERANCE
+HELD_LEVEL = 0.9
+HELD_SWINGS = (0.2, 0.4)
+SWITCH_TOLERANCE = 0.01
+# Where the sense node's current with the outputs apart stays below SWITCH_RESOLUTION of
+# one branch's current, the switches are taken as linear: an overdrive of LINEAR_OVERDRIVE
+# moves their resistance by about 2 % over the largest swing.
+SWITCH_RESOLUTION = 1e-3
+LINEAR_OVERDRIVE = 10.0
+LINEAR_WIDTH = 0.05
+# SC mode's refresh: the controller's period, and the transistors' vocm step at
+# REFRESH_STEP (10 ns before a refresh, 670 ns after the preset, where the output CM
+# has come to rest) of REFRESH_SIZE, followed for REFRESH_PERIODS periods. The output CM
+# is averaged over each period, and an exponential must follow the averages to within
+# REFRESH_FLOOR of the step.
+REFRESH_PERIOD = 80e-9
+REFRESH_STEP = 830e-9
+REFRESH_SIZE = 0.02
+REFRESH_PERIODS = 16
+REFRESH_FLOOR = 0.05
 # tail_swing is looked for from 0 to TAIL_SWING_TOP, to within TAIL_SWING_TOLERANCE
 TAIL_SWING_TOP = 3.0
 TAIL_SWING_TOLERANCE = 0.01
@@ -56,8 +84,12 @@ STAGE = ("gm1", "fold_pole", "g1", "c1", "cc", "rz", "gm2", "gate_pole", "g2", "
 TAIL = ("tail_g", "tail_c", "tail_follow", "tail_swing")
 CM = ("cm_gm", "cm_pole", "cm_g1", "cgate")
 SENSE = ("rsense", "csense", "rswitch", "csense_node")
+SWITCH = ("switch_vov", "switch_width")
+CONTROL = ("csc", "ccontrol", "gref")
 LIMITS = ("tail", "i2", "sink_exponent", "o1_low", "o1_high")
 PER_RANGE = STAGE + TAIL + CM + LIMITS + ("cin", "idd")
+# SC mode has its own CM loop; the error amplifiers' gate load belongs to CT mode alone
+SC_CM = ("cm_gm", "cm_pole", "cm_g1")
 
 
 class FitError(MeasureError):
@@ -123,8 +155,9 @@ def fit_output_stage(frequency, stage_gain, load, loaded_gain, extra_load, sense
     stage_gain is vod/vo1 with the network's admittance `load` on each output,
     loaded_gain the same with extra_load (F) added. The known added load sets
     the scale, which one load alone leaves free. sense holds the sense
-    network's parameters, whose DC conductance and bypass capacitance are taken
-    out of g2 and c2.
+    networks' parameters: the SC sense capacitance csc, taken out of c2, and in
+    CT mode the CT network's, whose DC conductance and bypass capacitance are
+    taken out of g2 and c2. In SC mode (sense["sc"] true) the CT network is cut.
     """
     frequency, band = check_response(frequency, stage_gain, load, loaded_gain)
     if abs(stage_gain[0]) <= 1 or abs(np.angle(-stage_gain[0])) > np.radians(20):
@@ -140,12 +173,15 @@ def fit_output_stage(frequency, stage_gain, load, loaded_gain, extra_load, sense
         raise FitError(
             f"the added load changes the second stage's gain by at most {change:.3g} "
             "(log units), too little to set the stage's scale")
-    gs = 1 / (sense["rsense"] + sense["rswitch"])
+    if sense.get("sc"):
+        gs, cs = 0.0, sense["csc"]
+    else:
+        gs = 1 / (sense["rsense"] + sense["rswitch"])
+        cs = sense["csense"] + sense["csc"]
 
     def parameters(x):
         gm2, gate_pole, go, co, cc, rz = x
-        return dict(sense, gm2=gm2, gate_pole=gate_pole, g2=go - gs, c2=co - sense["csense"],
-                    cc=cc, rz=rz)
+        return dict(sense, gm2=gm2, gate_pole=gate_pole, g2=go - gs, c2=co - cs, cc=cc, rz=rz)
 
     def residual(x):
         p = parameters(np.exp(x))
@@ -193,17 +229,20 @@ def fit_first_stage(frequency, gain, load, stage):
     return {name: float(p[name]) for name in ("gm1", "fold_pole", "g1", "c1")}, misfit
 
 
-def fit_cm_loop(frequency, loop_gain, load, stage):
-    """CM correction (transconductance, pole) and the o1 CM conductance from the CM loop gain."""
+def fit_cm_loop(frequency, loop_gain, load, stage, bottom=0.0):
+    """CM correction (transconductance, pole) and the o1 CM conductance from the CM loop gain,
+    fitted from bottom (Hz) up."""
     frequency, band = check_response(frequency, loop_gain, load)
-    if loop_gain[0].real <= 0 or abs(np.angle(loop_gain[0])) > np.radians(20):
+    # the SC loop's leakage high-pass turns the lowest point's phase by about 20 deg
+    if loop_gain[0].real <= 0 or abs(np.angle(loop_gain[0])) > np.radians(45):
         raise FitError(
             f"the CM loop gain at {frequency[0]:.4g} Hz has phase "
             f"{np.degrees(np.angle(loop_gain[0])):.0f} deg: positive feedback")
     if abs(loop_gain[0]) <= 1:
         raise FitError(f"the CM loop gain {abs(loop_gain[0]):.3g} at {frequency[0]:.4g} Hz is below one")
+    first = np.flatnonzero(frequency >= bottom)[0]
     crossing = unity_crossing(frequency, loop_gain)
-    band = frequency <= CM_FIT_TOP * crossing
+    band = (frequency >= bottom) & (frequency <= CM_FIT_TOP * crossing)
     s = 2j * np.pi * frequency[band]
     measured = loop_gain[band]
     y = load[band]
@@ -215,23 +254,29 @@ def fit_cm_loop(frequency, loop_gain, load, stage):
     def residual(x):
         return log_misfit(small_signal.cm_loop_gain(s, parameters(np.exp(x)), y), measured)
 
-    cm_gm = 2 * np.pi * crossing * stage["cc"]
-    starts = [(cm_gm, cm_pole, cm_gm / abs(loop_gain[0]) * abs(stage["gm2"] / stage["g2"]))
-              for cm_pole in (3e7, 1e8, 3e8, 1e9)]
+    # in SC mode the sense capacitors and the control node's own load divide the output CM
+    divider = 1.0
+    if stage.get("sc"):
+        divider = 2 * stage["csc"] / (2 * stage["csc"] + stage["ccontrol"])
+    cm_gm = 2 * np.pi * crossing * stage["cc"] / divider
+    starts = [(cm_gm * scale, cm_pole,
+               cm_gm * scale * divider / abs(loop_gain[first]) * abs(stage["gm2"] / stage["g2"]))
+              for scale in (1.0, 3.0) for cm_pole in (3e7, 1e8, 3e8, 1e9)]
     x, misfit = best_fit(residual, starts, "CM loop")
     p = parameters(x)
     return {name: float(p[name]) for name in ("cm_gm", "cm_pole", "cm_g1")}, misfit
 
 
-def fit_tail(frequency, response, load, stage, top):
+def fit_tail(frequency, response, load, stage, top, bottom=0.0):
     """The pair tail's node from the output CM per volt of input CM.
 
     The pair follows the input CM into the tail node with the conductance
     tail_follow, and the node draws tail_g and tail_c's charging current from
-    the fold. The fit runs up to top (Hz), where the CM loop still holds the
-    output CM.
+    the fold. The fit runs from bottom up to top (Hz), where the CM loop still
+    holds the output CM.
     """
     frequency, band = check_response(frequency, response, load, top=top)
+    band &= frequency >= bottom
     s = 2j * np.pi * frequency[band]
     measured = response[band]
     y = load[band]
@@ -244,10 +289,10 @@ def fit_tail(frequency, response, load, stage, top):
         return log_misfit(small_signal.input_cm(s, parameters(np.exp(x)), y), measured)
 
     # A rising input CM takes current from o1 and raises the output CM.
-    if response[0].real <= 0:
+    if measured[0].real <= 0:
         raise FitError(
-            f"the output CM moves against the input CM at {frequency[0]:.4g} Hz "
-            f"(phase {np.degrees(np.angle(response[0])):.0f} deg)")
+            f"the output CM moves against the input CM at {frequency[band][0]:.4g} Hz "
+            f"(phase {np.degrees(np.angle(measured[0])):.0f} deg)")
     unit = small_signal.input_cm(s[:1], dict(stage, tail_g=1.0, tail_c=0.0, tail_follow=1e9), y[:1])
     tail_g = abs(measured[0] / unit[0])
     starts = [(tail_g, tail_c, tail_follow)
@@ -345,32 +390,105 @@ def sense_resistance(admittance):
     return 2 / admittance.real
 
 
-def fit_sense_network(frequency, admittance, resistance, top=FIT_TOP):
+def fit_sense_network(frequency, branch, admittance, resistance, top=FIT_TOP):
     """Bypass capacitance, mode switch and node capacitance of the sense network.
 
-    admittance is what the sense node takes with both outputs held, resistance
-    one branch's DC resistance (sense resistor and switch in series).
+    branch is what one held output gives the sense node when the node is
+    driven, admittance what the node takes from both outputs held, and
+    resistance one branch's DC resistance (sense resistor and switch in
+    series). The branch alone sets the bypass and the switch; fitted to the
+    node's admittance, they traded against the node's own capacitance where
+    the switch is small.
     """
-    frequency, band = check_response(frequency, admittance, top=top)
+    frequency, band = check_response(frequency, branch, admittance, top=top)
     s = 2j * np.pi * frequency[band]
-    measured = admittance[band]
+    measured = branch[band]
 
     def parameters(x):
-        rswitch, csense, csense_node = x
-        return {"rsense": resistance - rswitch, "csense": csense,
-                "rswitch": rswitch, "csense_node": csense_node}
+        rswitch, csense = x
+        return {"rsense": resistance - rswitch, "csense": csense, "rswitch": rswitch}
 
     def residual(x):
         p = parameters(np.exp(x))
         if p["rsense"] <= 0:
             return np.full(2 * s.size, 1e3)
-        return log_misfit(small_signal.sense_node(s, p, small_signal.sense_branch(s, p)), measured)
+        return log_misfit(small_signal.sense_branch(s, p), measured)
 
-    starts = [(rswitch, csense, 20e-15)
+    starts = [(rswitch, csense)
               for rswitch in (300.0, 3e3, 30e3) if rswitch < resistance
               for csense in (0.3e-12, 1e-12, 3e-12)]
     x, misfit = best_fit(residual, starts, "sense network")
-    return parameters(x), misfit
+    sense = parameters(x)
+    own = admittance - 2 * branch
+    sense["csense_node"] = capacitance(frequency, own, np.ones_like(own), at=SENSE_NODE_FREQUENCY)
+    return sense, misfit
+
+
+def switch_drive(voltage, level, overdrive, width):
+    """EKV drive of a switch end: width ln(1 + exp((overdrive + level - voltage) / width))."""
+    return width * np.logaddexp(0.0, (overdrive + level - voltage) / width)
+
+
+def branch_current(output, sense, level, rsense, rswitch, overdrive, width):
+    """Current (A) from an output through its sense resistor and switch into the sense node.
+
+    The switch follows an EKV law, the difference of its two ends' squared
+    drives, scaled so that its resistance with both ends at level is rswitch.
+    """
+    scale = 2 * rswitch * switch_drive(level, level, overdrive, width) / (
+        1 + np.exp(-overdrive / width))
+
+    def balance(middle):
+        passed = (switch_drive(sense, level, overdrive, width) ** 2
+                  - switch_drive(middle, level, overdrive, width) ** 2) / scale
+        return (output - middle) / rsense - passed
+
+    if output == sense:
+        return 0.0
+    middle = brentq(balance, min(output, sense), max(output, sense))
+    return (output - middle) / rsense
+
+
+def switch_law(currents, sense, swings=HELD_SWINGS, level=HELD_LEVEL):
+    """Overdrive and width (V) of the mode switches' EKV law.
+
+    currents are what the sense node at level takes from both branches with
+    the outputs held at level +- each of swings, less what it takes with the
+    outputs together (leakage). The branch of the higher output passes less,
+    so each current is below zero. Below the resolution the switches are linear.
+    """
+    currents = np.asarray(currents, dtype=float)
+    branch = max(swings) / (sense["rsense"] + sense["rswitch"])
+    if np.max(np.abs(currents)) < SWITCH_RESOLUTION * branch:
+        return LINEAR_OVERDRIVE, LINEAR_WIDTH
+    if not np.all(currents < 0):
+        raise FitError(
+            f"the sense node gives {', '.join(f'{c:.4g}' for c in currents)} A with the outputs "
+            "apart, where a switch whose resistance rises with its level gives less than zero")
+
+    def total(overdrive, width, swing):
+        return sum(branch_current(level + side * swing, level, level, sense["rsense"],
+                                  sense["rswitch"], overdrive, width) for side in (1, -1))
+
+    # the overdrive may fall below zero, where the switch runs in weak inversion
+    def residual(x):
+        overdrive, width = x[0], np.exp(x[1])
+        return [total(overdrive, width, swing) / current - 1
+                for swing, current in zip(swings, currents)]
+
+    best = None
+    for overdrive in (-0.05, 0.05, 0.2, 0.5):
+        for width in (0.02, 0.05):
+            try:
+                result = least_squares(residual, [overdrive, np.log(width)],
+                                       bounds=([-0.5, np.log(5e-3)], [5.0, np.log(0.3)]))
+            except (ValueError, RuntimeError):
+                continue
+            if best is None or result.cost < best.cost:
+                best = result
+    if best is None or np.max(np.abs(best.fun)) > SWITCH_TOLERANCE:
+        raise FitError("no EKV switch law passes the sense node's currents with the outputs apart")
+    return float(best.x[0]), float(np.exp(best.x[1]))
 
 
 # ---- step comparison -------------------------------------------------------------
@@ -478,17 +596,88 @@ def complex_columns(*names):
     return [f"{part}_{name}" for name in names for part in ("re", "im")]
 
 
-def fit_transistors(directory, values, quarter):
+def sc_capacitances(frequency, held, drive):
+    """Sense capacitance per side and the control nodes' own capacitance (F).
+
+    held is what one held output takes, drive what the drive gives, per volt
+    on the control nodes in the amplify phase.
+    """
+    unit = np.ones_like(held)
+    csc = capacitance(frequency, held, unit)
+    ccontrol = capacitance(frequency, drive, unit) - 2 * csc
+    if ccontrol < 0:
+        raise FitError(f"the control nodes take less than their sense capacitors ({ccontrol:.4g} F)")
+    return csc, ccontrol
+
+
+def refresh_time(time, ocm, start=REFRESH_STEP, size=REFRESH_SIZE, period=REFRESH_PERIOD,
+                 floor=REFRESH_FLOOR):
+    """Time constant (s) with which the output CM follows a vocm step of size at start.
+
+    The output CM is averaged over each refresh period from 10 ns after the
+    step, which takes out the refresh's ripple, and an exponential with its
+    own end level is fitted to the averages, to within floor of the step.
+    """
+    def mean(begin, finish):
+        inside = (time >= begin) & (time < finish)
+        if inside.sum() < 5:
+            raise FitError(f"too few samples between {begin * 1e9:.0f} and {finish * 1e9:.0f} ns")
+        t, v = time[inside], ocm[inside]
+        return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+    first = start + 10e-9
+    count = int((time[-1] - first) // period + 1e-6)
+    if count < 6:
+        raise FitError(f"the run holds {count} refresh periods after the vocm step, fewer than 6")
+    levels = np.array([mean(first + n * period, first + (n + 1) * period)
+                       for n in range(count)]) / size
+    centres = period * (np.arange(count) + 0.5)
+
+    def residual(x):
+        level, amplitude, rate = x
+        return level - amplitude * np.exp(-rate * centres / period) - levels
+
+    result = least_squares(residual, [levels[-1], levels[-1] - levels[0], 1.0],
+                           bounds=([-np.inf, 0, 1e-3], [np.inf, np.inf, 20]))
+    level, amplitude, rate = result.x
+    if not 0.5 < amplitude < 2 or np.max(np.abs(result.fun)) > floor:
+        raise FitError(f"the output CM after a vocm step ({', '.join(f'{v:.3f}' for v in levels[:4])}"
+                       f", ... of the step) follows no exponential of about the step's size")
+    return float(period / rate)
+
+
+def closure(level, sc):
+    """DC closure of the slices' control nodes in SC mode, each through 1 TH from level.
+
+    In CT mode the core holds them, and left in, the closure's floating nodes stalled
+    the transient.
+    """
+    if not sc:
+        return "* no closure in CT mode"
+    lines = [f"bcms cmsdc 0 v = {level}"]
+    for index in range(4):
+        lines += [f"lcms{index} cmsdc cmsl{index} 1T", f"rcms{index} cmsl{index} xcore.cms{index} 1"]
+    return "\n".join(lines)
+
+
+def fit_transistors(directory, values, quarter, sc=False):
     window = SLEW_WINDOW * (4 if quarter else 1)
+    values = values | {"SC": "1" if sc else "0"}
     filled = values | {"SLEW_START": f"{SLEW_START:.4g}", "SLEW_WINDOW": f"{window:.4g}",
                        "SLEW_STOP": f"{SLEW_START + 3 * window:.4g}",
                        "SLEW_STEP": f"{window / 200:.4g}", "EXTRA_LOAD": f"{EXTRA_LOAD:.4g}"}
-    run_ngspice(directory, "hold", fill("hold.spice", values))
-    run_ngspice(directory, "fit", fill("fit.spice", filled))
+    held_levels = {f"HELD_{edge}{index}": f"{HELD_LEVEL + side * swing:.4g}"
+                   for index, swing in enumerate(HELD_SWINGS, 1)
+                   for edge, side in (("HIGH", 1), ("LOW", -1))}
+    run_ngspice(directory, "hold", fill("hold.spice", values | held_levels
+                                        | {"CLOSURE": closure("v(vbe)", sc)}))
+    run_ngspice(directory, "fit", fill("fit.spice", filled | {
+        "CLOSURE": closure("v(vbe) + 0.5*(v(oqp) + v(oqn)) - v(vocm)", sc)}))
 
     held = read_columns(directory / "hold_op.txt", "index",
-                        "isource", "isink", "o1low", "o1high")
-    sense_sweep = read_columns(directory / "hold_sense.txt", "frequency", *complex_columns("ysense"))
+                        "isource", "isink", "o1low", "o1high", "isense")
+    sc_sweep = read_columns(directory / "hold_sc.txt", "frequency",
+                            *complex_columns("ysc", "ycontrol"))
     operating = read_columns(directory / "fit_op.txt", "index", "idd", "ocm", "o1")
     dm = read_columns(directory / "fit_dm.txt", "frequency",
                       *complex_columns("vod", "vid", "vo1", "inet", "vnet", "ig", "vg"))
@@ -499,19 +688,32 @@ def fit_transistors(directory, values, quarter):
     icm = read_columns(directory / "fit_icm.txt", "frequency", *complex_columns("ocm", "vic"))
     slew = read_columns(directory / "fit_slew.txt", "time", "vod", "vid")
 
-    fit = {}
+    fit = {"sc": sc}
     misfits = {}
     with wave.about(directory / "hold_op.txt"):
         fit.update(output_limits(float(held["isource"][0]), float(held["isink"][0]),
                                  float(held["o1low"][0]), float(held["o1high"][0]),
                                  float(operating["o1"][0])))
-    with wave.about(directory / "hold_sense.txt"):
-        admittance = complex_pair(sense_sweep, "ysense")
-        sense, misfits["sense"] = fit_sense_network(
-            sense_sweep.scale, admittance, sense_resistance(admittance[0]))
-        fit.update(sense)
-    with wave.about(directory / "fit_cm.txt"):
-        fit["cgate"] = capacitance(cm.scale, -complex_pair(cm, "icm"), complex_pair(cm, "sensg"))
+    with wave.about(directory / "hold_sc.txt"):
+        fit["csc"], fit["ccontrol"] = sc_capacitances(
+            sc_sweep.scale, complex_pair(sc_sweep, "ysc"), complex_pair(sc_sweep, "ycontrol"))
+    if not sc:
+        sense_sweep = read_columns(directory / "hold_sense.txt", "frequency",
+                                   *complex_columns("ysense", "ybranch"))
+        held_apart = [read_columns(directory / f"hold_dm{index}.txt", "index", "isense_dm")
+                      for index in range(1, len(HELD_SWINGS) + 1)]
+        with wave.about(directory / "hold_sense.txt"):
+            admittance = complex_pair(sense_sweep, "ysense")
+            sense, misfits["sense"] = fit_sense_network(
+                sense_sweep.scale, complex_pair(sense_sweep, "ybranch"), admittance,
+                sense_resistance(admittance[0]))
+            fit.update(sense)
+        with wave.about(directory / "hold_dm1.txt"):
+            leakage = float(held["isense"][0])
+            fit["switch_vov"], fit["switch_width"] = switch_law(
+                [float(apart["isense_dm"][0]) - leakage for apart in held_apart], sense)
+        with wave.about(directory / "fit_cm.txt"):
+            fit["cgate"] = capacitance(cm.scale, -complex_pair(cm, "icm"), complex_pair(cm, "sensg"))
 
     frequency = dm.scale
     with wave.about(directory / "fit_dm_load.txt"):
@@ -523,9 +725,9 @@ def fit_transistors(directory, values, quarter):
         load = complex_pair(dm, "inet") / complex_pair(dm, "vnet")
         second = complex_pair(dm, "vod") / complex_pair(dm, "vo1")
         second_loaded = complex_pair(loaded, "vod") / complex_pair(loaded, "vo1")
+        network = {name: fit[name] for name in ("sc", "csc") + (() if sc else SENSE)}
         stage, misfits["output"] = fit_output_stage(
-            frequency, second, load, second_loaded, EXTRA_LOAD,
-            {name: fit[name] for name in SENSE})
+            frequency, second, load, second_loaded, EXTRA_LOAD, network)
         fit.update(stage)
         stage, misfits["first"] = fit_first_stage(frequency, first, load, fit)
         fit.update(stage)
@@ -534,14 +736,15 @@ def fit_transistors(directory, values, quarter):
         if cm.scale.shape != frequency.shape or not np.allclose(cm.scale, frequency):
             raise FitError("the CM and DM sweeps have different frequencies")
         loop_gain = -complex_pair(cm, "sense") / complex_pair(cm, "sensg")
-        stage, misfits["cm"] = fit_cm_loop(frequency, loop_gain, load, fit)
+        bottom = SC_FIT_BOTTOM if sc else 0.0
+        stage, misfits["cm"] = fit_cm_loop(frequency, loop_gain, load, fit, bottom)
         fit.update(stage)
     with wave.about(directory / "fit_icm.txt"):
         if icm.scale.shape != frequency.shape or not np.allclose(icm.scale, frequency):
             raise FitError("the input CM and DM sweeps have different frequencies")
         response = complex_pair(icm, "ocm") / complex_pair(icm, "vic")
         top = CM_FIT_TOP * unity_crossing(frequency, loop_gain)
-        stage, misfits["tail"] = fit_tail(frequency, response, load, fit, top)
+        stage, misfits["tail"] = fit_tail(frequency, response, load, fit, top, bottom)
         fit.update(stage)
     with wave.about(directory / "fit_slew.txt"):
         fit["slew"] = slew_rate(slew.scale, slew["vod"])
@@ -552,13 +755,32 @@ def fit_transistors(directory, values, quarter):
         raise FitError(f"supply current {idd:.4g} A is out of range")
     fit["idd"] = idd
     fit["gbw"] = fit["gm1"] / (2 * np.pi * fit["cc"])
+
+    # The sweeps stand in the amplify phase, where the refresh draws nothing, so its
+    # average joins the fit only after them. With the loop holding the control node,
+    # a conductance gref beside csc gives the output CM the time constant csc / gref.
+    if sc:
+        run_ngspice(directory, "refresh", fill("refresh.spice", values | {
+            "REFRESH_STEP": f"{REFRESH_STEP:.4g}",
+            "REFRESH_STOP": f"{REFRESH_STEP + REFRESH_PERIODS * REFRESH_PERIOD:.4g}"}))
+        refresh = read_columns(directory / "refresh.txt", "time", "outp", "outn")
+        with wave.about(directory / "refresh.txt"):
+            fit["refresh_time"] = refresh_time(refresh.scale, (refresh["outp"] + refresh["outn"]) / 2)
+        fit["gref"] = fit["csc"] / fit["refresh_time"]
     return fit, misfits
 
 
 def instance_parameters(fit, quarter):
+    """The model's instance parameters for the fit's mode and range."""
     rate = "quarter" if quarter else "full"
-    values = {f"{name}_{rate}": fit[name] for name in PER_RANGE}
-    values.update({name: fit[name] for name in SENSE})
+    if fit["sc"]:
+        names = [name for name in PER_RANGE if name != "cgate"]
+        values = {(f"{name}_sc_{rate}" if name in SC_CM else f"{name}_{rate}"): fit[name]
+                  for name in names}
+        values.update({name: fit[name] for name in CONTROL})
+    else:
+        values = {f"{name}_{rate}": fit[name] for name in PER_RANGE}
+        values.update({name: fit[name] for name in SENSE + SWITCH + ("csc",)})
     return " ".join(f"{name}={value:.6g}" for name, value in values.items())
 
 
@@ -583,22 +805,32 @@ def fit_tail_swing(excursion_at, target, top=TAIL_SWING_TOP):
     return float(result.x)
 
 
-def step_transistors(directory, values):
-    transistor = dict(values, OUTPUT="step_transistor.txt", PRE="",
-                      CELLS=f".include {values['NETLIST']}\n.include {ROOT}/spice/ilmota.spice",
-                      DUT="xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst 0 0 0 0 ilmota")
+def mode_line(sc):
+    """The step deck's mode: the header sets sc when the run is at an sc parameter."""
+    return "" if "SIGNOFF_SC" in os.environ else f".param sc={1 if sc else 0}"
+
+
+def step_transistors(directory, values, sc=False):
+    # In SC mode the slices' control nodes need the DC closure for the operating point.
+    cells = [f".include {values['NETLIST']}", f".include {ROOT}/spice/ilmota.spice"]
+    if sc:
+        cells.append(f".include {ROOT}/bench/closure.spice")
+    transistor = dict(values, OUTPUT="step_transistor.txt", PRE="", MODE=mode_line(sc),
+                      CELLS="\n".join(cells),
+                      DUT="xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst sc p1 p2 pre ilmota")
     run_ngspice(directory, "step_transistor", fill("step.spice", transistor))
     return directory / "step_transistor.txt"
 
 
 def step_model(directory, values, fit, quarter):
+    sc = fit["sc"]
     osdi = directory / "ilmota.osdi"
     if not osdi.exists():
         subprocess.run(["openvaf", str(MODEL / "ilmota.va"), "-o", str(osdi)], check=True,
                        capture_output=True)
-    model = dict(values, OUTPUT="step_model.txt", PRE=f"pre_osdi {osdi}",
+    model = dict(values, OUTPUT="step_model.txt", PRE=f"pre_osdi {osdi}", MODE=mode_line(sc),
                  CELLS=".model ilmota_va ilmota",
-                 DUT="ndut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst 0 0 0 0 ilmota_va "
+                 DUT="ndut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst sc p1 p2 pre ilmota_va "
                      + instance_parameters(fit, quarter))
     run_ngspice(directory, "step_model", fill("step.spice", model))
     return directory / "step_model.txt"
@@ -610,14 +842,15 @@ def main():
         values = {"HEADER": os.environ["SIGNOFF_HEADER"],
                   "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": str(ROOT)}
         quarter = float(os.environ["SIGNOFF_QUARTER"]) > 0.5
+        sc = float(os.environ.get("SIGNOFF_SC", "0")) > 0.5
     except (KeyError, ValueError) as error:
         print(f"model.fit: environment: {error}", file=sys.stderr)
         return 2
     (directory / ".spiceinit").write_text(SPICEINIT)
 
     try:
-        fit, misfits = fit_transistors(directory, values, quarter)
-        transistor_steps = step_transistors(directory, values)
+        fit, misfits = fit_transistors(directory, values, quarter, sc)
+        transistor_steps = step_transistors(directory, values, sc)
         excursion = cm_excursion(transistor_steps)
 
         # The model's DM tail rise is matched to the transistors' CM excursion,
@@ -637,7 +870,18 @@ def main():
         print(f"model.fit: {failure}", file=sys.stderr)
         return 1
 
-    wave.print_figures({
+    # the sense network's figures of the run's mode
+    if sc:
+        network = {"ccontrol_ff": fit["ccontrol"] * 1e15,
+                   "refresh_time_ns": fit["refresh_time"] * 1e9, "gref_us": fit["gref"] * 1e6}
+    else:
+        network = {"rsense_kohm": fit["rsense"] / 1e3, "csense_ff": fit["csense"] * 1e15,
+                   "rswitch_kohm": fit["rswitch"] / 1e3,
+                   "csense_node_ff": fit["csense_node"] * 1e15,
+                   "switch_vov_v": fit["switch_vov"], "switch_width_v": fit["switch_width"],
+                   "cgate_ff": fit["cgate"] * 1e15, "misfit_sense": misfits["sense"]}
+
+    wave.print_figures(network | {
         "gbw_mhz": fit["gbw"] / 1e6,
         "gm1_us": fit["gm1"] * 1e6,
         "fold_pole_mhz": fit["fold_pole"] / 1e6,
@@ -656,11 +900,7 @@ def main():
         "sink_exponent": fit["sink_exponent"],
         "o1_low_v": fit["o1_low"],
         "o1_high_v": fit["o1_high"],
-        "rsense_kohm": fit["rsense"] / 1e3,
-        "csense_ff": fit["csense"] * 1e15,
-        "rswitch_kohm": fit["rswitch"] / 1e3,
-        "csense_node_ff": fit["csense_node"] * 1e15,
-        "cgate_ff": fit["cgate"] * 1e15,
+        "csc_ff": fit["csc"] * 1e15,
         "cm_gm_us": fit["cm_gm"] * 1e6,
         "cm_pole_mhz": fit["cm_pole"] / 1e6,
         "cm_g1_ns": fit["cm_g1"] * 1e9,
@@ -669,7 +909,6 @@ def main():
         "tail_follow_us": fit["tail_follow"] * 1e6,
         "cin_ff": fit["cin"] * 1e15,
         "idd_ma": fit["idd"] * 1e3,
-        "misfit_sense": misfits["sense"],
         "misfit_output": misfits["output"],
         "misfit_first": misfits["first"],
         "misfit_cm": misfits["cm"],

@@ -1,8 +1,10 @@
 * ilmota model fit: broken-loop DM gain at two loads, CM loop gain, input CM response, gate current and open-loop slew
-* model/fit.py fills in the @...@ paths and runs this in the bench's folder
+* model/fit.py fills in the @...@ paths and the mode (1 for SC) and runs this in the bench's folder
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/bench/network.spice
+.param mode_sc=@SC@
+.csparam sc_mode=@SC@
 
 * slew: the drive's step and its window, filled in for the rate
 .param tstep=@SLEW_START@ tw=@SLEW_WINDOW@
@@ -22,6 +24,15 @@ rsrcp srcp_src srcp 200
 rsrcn srcn_src srcn 200
 
 xref vdd vgen 0 ibias pd benchref
+
+* CMFB mode. The refresh stands in its amplify phase (p1 high) at DC, in the sweeps and
+* in the slew run, so in SC mode the slices' control nodes only hold what the DC closure
+* puts there: vbe plus the outputs' DC CM error.
+vsc sc 0 {mode_sc*vdd}
+vp1 p1 0 {mode_sc*vdd}
+vp2 p2 0 0
+vpre pre 0 0
+@CLOSURE@
 
 * The outputs reach the network through ammeters, so the network's own load is read
 * apart from the core's. The second DM sweep adds an ideal @EXTRA_LOAD@ per output,
@@ -52,13 +63,16 @@ ldcn dcn ninn 1T
 vgp inp dcp dc 0 ac 0.5 pwl(0 0 {tstep} 0 {tstep+0.1n} 0.25 {tstep+tw} 0.25 {tstep+tw+0.1n} -0.25)
 vgn inn dcn dc 0 ac 0.5 180 pwl(0 0 {tstep} 0 {tstep+0.1n} -0.25 {tstep+tw} -0.25 {tstep+tw+0.1n} 0.25)
 
-* CM loop broken between sense (driving) and sensg (driven) by a series source, closed
-* at DC and in the transient
+* CM loop broken by a series source, closed at DC and in the transient: in CT mode
+* between sense (driving) and sensg (driven), in SC mode between the outputs (driving)
+* and the SC network's pins scp/scn (driven), both sides alike
 vcm sensg sense dc 0 ac 0
+vcsp scp outp dc 0 ac 0
+vcsn scn outn dc 0 ac 0
 
 xbias vdd 0 ibias pd quarter vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_bias
 xcore vdd 0 inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0 enb1 enb2 enb3
-+ outp outn 0 0 0 0 ilmota_core
++ scp scn sc p1 p2 pre ilmota_core
 
 .nodeset v(inp)=1.0 v(inn)=1.0 v(ninp)=1.0 v(ninn)=1.0 v(outp)=0.9 v(outn)=0.9
 + v(sense)=0.9 v(sensg)=0.9
@@ -111,22 +125,37 @@ wrdata fit_dm_load.txt re_vod im_vod re_vid im_vid re_vo1 im_vo1
 alter rxp = 1e12
 alter rxn = 1e12
 
-* CM: sense against sensg with the input common mode held by the gates' drive, and
-* the current into the error amplifiers' gates
+* CM with the input common mode held by the gates' drive: in CT mode sense against
+* sensg and the current into the error amplifiers' gates; in SC mode (written under the
+* same names) the output CM against the SC pins' and the current into the SC network
 alter vgp acmag=0
 alter vgn acmag=0
-alter vcm acmag=1
-ac dec 20 10 3g
-let re_sense = real(v(sense))
-let im_sense = imag(v(sense))
-let re_sensg = real(v(sensg))
-let im_sensg = imag(v(sensg))
-let re_icm = real(i(vcm))
-let im_icm = imag(i(vcm))
+if sc_mode > 0.5
+  alter vcsp acmag=1
+  alter vcsn acmag=1
+  ac dec 20 10 3g
+  let re_sense = real(v(outp) + v(outn))/2
+  let im_sense = imag(v(outp) + v(outn))/2
+  let re_sensg = real(v(scp) + v(scn))/2
+  let im_sensg = imag(v(scp) + v(scn))/2
+  let re_icm = real(i(vcsp) + i(vcsn))
+  let im_icm = imag(i(vcsp) + i(vcsn))
+  alter vcsp acmag=0
+  alter vcsn acmag=0
+else
+  alter vcm acmag=1
+  ac dec 20 10 3g
+  let re_sense = real(v(sense))
+  let im_sense = imag(v(sense))
+  let re_sensg = real(v(sensg))
+  let im_sensg = imag(v(sensg))
+  let re_icm = real(i(vcm))
+  let im_icm = imag(i(vcm))
+  alter vcm acmag=0
+end
 wrdata fit_cm.txt re_sense im_sense re_sensg im_sensg re_icm im_icm
 
 * input CM: both gates driven in phase, CM loop closed
-alter vcm acmag=0
 alter vgp acmag=1
 alter vgn acmag=1
 alter vgn acphase=0

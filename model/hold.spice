@@ -1,8 +1,10 @@
-* ilmota model fit: output-stage limits and CM sense network with the outputs held at 0.9 V
-* model/fit.py fills in the @...@ paths and runs this in the bench's folder
+* ilmota model fit: output-stage limits and CM sense networks with the outputs held at 0.9 V
+* model/fit.py fills in the @...@ paths and the mode (1 for SC) and runs this in the bench's folder
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/bench/network.spice
+.param mode_sc=@SC@
+.csparam sc_mode=@SC@
 
 vdd vdd 0 {vdd}
 vgen vgen 0 {vdd}
@@ -12,20 +14,37 @@ vrst rst 0 0
 vvocm vocm 0 0.9
 xref vdd vgen 0 ibias pd benchref
 
+* CMFB mode, with the refresh in its amplify phase (p1 high)
+vsc sc 0 {mode_sc*vdd}
+vp1 p1 0 {mode_sc*vdd}
+vp2 p2 0 0
+vpre pre 0 0
+
 * Outputs, sense node and error amplifiers' gates held at 0.9 V. The gates are driven
 * 0.6 V apart, so o1p falls to its low limit (its NMOS off, the PMOS load alone sourcing
 * into outp) and o1n rises to its high limit (the NMOS sinking its most). Each output
-* also feeds its sense resistor, half of what vsense takes.
+* also feeds its sense resistor, half of what vsense takes. In SC mode the sense node
+* is held at vss, where the core's own pull puts it, so it takes nothing.
 vhp outp 0 0.9
 vhn outn 0 0.9
-vsense sense 0 dc 0.9 ac 0
+vsense sense 0 dc {0.9*(1 - mode_sc)} ac 0
 vsensg sensg 0 0.9
 vinp inp 0 1.3
 vinn inn 0 0.7
 
 xbias vdd 0 ibias pd quarter vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0 enb1 enb2 enb3 ilmota_bias
 xcore vdd 0 inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0 enb1 enb2 enb3
-+ outp outn 0 0 0 0 ilmota_core
++ outp outn sc p1 p2 pre ilmota_core
+
+* The slices' control nodes are driven together through 1 F for the SC sense
+* capacitors' sweep. In SC mode they have no DC path, and the closure holds each at
+* vbe, its balance level with the outputs at vocm; in CT mode the core holds them.
+vcms cmsac 0 dc 0 ac 0
+ccms0 cmsac xcore.cms0 1
+ccms1 cmsac xcore.cms1 1
+ccms2 cmsac xcore.cms2 1
+ccms3 cmsac xcore.cms3 1
+@CLOSURE@
 
 .control
 set wr_singlescale
@@ -43,14 +62,48 @@ let o1low = v(xcore.o1p)
 let o1high = v(xcore.o1n)
 wrdata hold_op.txt isource isink o1low o1high isense
 
-* Sense network admittance with the outputs held, up to 1 GHz, so the mode switches'
-* resistance in series with the bypass capacitors shows. The switches' resistance
-* depends on their source level, so the sense node sits at the outputs' level as in
-* operation, and no DC current measures the resistors.
-alter vsense acmag=1
+* SC sense capacitors: the control nodes driven with the outputs held. What one held
+* output takes is its sense capacitance, what the drive gives is the nodes' whole load.
+alter vcms acmag=1
 ac dec 10 100k 1g
-let re_ysense = real(-i(vsense))
-let im_ysense = imag(-i(vsense))
-wrdata hold_sense.txt re_ysense im_ysense
+let re_ysc = real(i(vhp))
+let im_ysc = imag(i(vhp))
+let re_ycontrol = real(-i(vcms))
+let im_ycontrol = imag(-i(vcms))
+wrdata hold_sc.txt re_ysc im_ysc re_ycontrol im_ycontrol
+alter vcms acmag=0
+
+if sc_mode < 0.5
+  * Sense network admittance with the outputs held, up to 1 GHz, so the mode switches'
+  * resistance in series with the bypass capacitors shows, and what one held output
+  * takes of it. The switches' resistance depends on their source level, so the sense
+  * node sits at the outputs' level as in operation, and no DC current measures the
+  * resistors.
+  alter vsense acmag=1
+  ac dec 10 100k 1g
+  let re_ysense = real(-i(vsense))
+  let im_ysense = imag(-i(vsense))
+  let re_ybranch = real(i(vhp))
+  let im_ybranch = imag(i(vhp))
+  wrdata hold_sense.txt re_ysense im_ysense re_ybranch im_ybranch
+
+  * Outputs held apart, half and then a whole full-scale step, the sense node still at
+  * their mean: the current that it then gives shows how the switches' resistance moves
+  * with their level
+  alter vhp dc=@HELD_HIGH1@
+  alter vhn dc=@HELD_LOW1@
+  op
+  let index = 0
+  setscale index
+  let isense_dm = i(vsense)
+  wrdata hold_dm1.txt isense_dm
+  alter vhp dc=@HELD_HIGH2@
+  alter vhn dc=@HELD_LOW2@
+  op
+  let index = 0
+  setscale index
+  let isense_dm = i(vsense)
+  wrdata hold_dm2.txt isense_dm
+end
 .endc
 .end

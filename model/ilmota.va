@@ -11,8 +11,9 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     electrical vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc, phase1, phase2, preset;
 
     // first-stage current (fold pole), the pair's tail, first-stage outputs,
-    // Miller midpoints, output-stage gates, CM sense and the CM loop's state
-    electrical fold, tail_node, o1p, o1n, czp, czn, gatep, gaten, senp, senn, sense, cmc;
+    // Miller midpoints, output-stage gates, CM sense, the SC control node and
+    // the CM loop's state
+    electrical fold, tail_node, o1p, o1n, czp, czn, gatep, gaten, senp, senn, sense, control, cmc;
 
     // first stage, per range
     (* type="instance" *) parameter real gm1_full = 644.7e-6 from (0:inf);
@@ -68,6 +69,8 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     (* type="instance" *) parameter real rsense = 60.03e3 from (0:inf);
     (* type="instance" *) parameter real csense = 1.042e-12 from [0:inf);
     (* type="instance" *) parameter real rswitch = 2e3 from (0:inf);
+    (* type="instance" *) parameter real switch_vov = 0.5;
+    (* type="instance" *) parameter real switch_width = 0.05 from (0:inf);
     (* type="instance" *) parameter real csense_node = 20e-15 from [0:inf);
     (* type="instance" *) parameter real cgate_full = 110.8e-15 from (0:inf);
     (* type="instance" *) parameter real cgate_quarter = 88.73e-15 from (0:inf);
@@ -77,6 +80,20 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     (* type="instance" *) parameter real cm_pole_quarter = 50.04e6 from (0:inf);
     (* type="instance" *) parameter real cm_g1_full = 570.5e-9 from (0:inf);
     (* type="instance" *) parameter real cm_g1_quarter = 143.1e-9 from (0:inf);
+
+    // CM loop of the SC CMFB: sense capacitance per side from each output to the
+    // control node, the node's own capacitance, the refresh's average conductance
+    // per side, and per range the correction from the control node into o1, its
+    // pole and the first stage's CM output conductance
+    (* type="instance" *) parameter real csc = 180e-15 from (0:inf);
+    (* type="instance" *) parameter real ccontrol = 60e-15 from [0:inf);
+    (* type="instance" *) parameter real gref = 1.0e-6 from [0:inf);
+    (* type="instance" *) parameter real cm_gm_sc_full = 150e-6 from (0:inf);
+    (* type="instance" *) parameter real cm_gm_sc_quarter = 37e-6 from (0:inf);
+    (* type="instance" *) parameter real cm_pole_sc_full = 50e6 from (0:inf);
+    (* type="instance" *) parameter real cm_pole_sc_quarter = 50e6 from (0:inf);
+    (* type="instance" *) parameter real cm_g1_sc_full = 570e-9 from (0:inf);
+    (* type="instance" *) parameter real cm_g1_sc_quarter = 143e-9 from (0:inf);
 
     // gate capacitance per input, per range (disabled slices load the inputs less)
     (* type="instance" *) parameter real cin_full = 589.8e-15 from [0:inf);
@@ -109,6 +126,7 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     // ddt(V) instead makes OpenVAF add implicit equations, on which ngspice's
     // transient stalls.
     localparam real rnode = 1e6;
+    localparam real rhold = 10;
     localparam real class_a_sharpness = 10;
     localparam real clamp_width = 0.02;
     localparam real clamp_g = 1e-3;
@@ -128,7 +146,7 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     real cfold, rfold, cgate_node, rgate_node, ccm, rcm;
     real vid, x1, idm, shift, itail_cm, icm, o1cm;
     real xp, xn, isinkp, isinkn;
-    real clamp_p, clamp_n, vbias;
+    real clamp_p, clamp_n, vbias, drive_sense, drive_p, drive_n, switch_scale;
 
     analog begin
         // pin levels against half the supply
@@ -156,9 +174,12 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
         sink_exponent = (1 - quarter_on) * sink_exponent_full + quarter_on * sink_exponent_quarter;
         g2 = (1 - quarter_on) * g2_full + quarter_on * g2_quarter;
         c2 = (1 - quarter_on) * c2_full + quarter_on * c2_quarter;
-        cm_gm = (1 - quarter_on) * cm_gm_full + quarter_on * cm_gm_quarter;
-        cm_pole = (1 - quarter_on) * cm_pole_full + quarter_on * cm_pole_quarter;
-        cm_g1 = (1 - quarter_on) * cm_g1_full + quarter_on * cm_g1_quarter;
+        cm_gm = ct_on * ((1 - quarter_on) * cm_gm_full + quarter_on * cm_gm_quarter)
+            + sc_on * ((1 - quarter_on) * cm_gm_sc_full + quarter_on * cm_gm_sc_quarter);
+        cm_pole = ct_on * ((1 - quarter_on) * cm_pole_full + quarter_on * cm_pole_quarter)
+            + sc_on * ((1 - quarter_on) * cm_pole_sc_full + quarter_on * cm_pole_sc_quarter);
+        cm_g1 = ct_on * ((1 - quarter_on) * cm_g1_full + quarter_on * cm_g1_quarter)
+            + sc_on * ((1 - quarter_on) * cm_g1_sc_full + quarter_on * cm_g1_sc_quarter);
         cgate = (1 - quarter_on) * cgate_full + quarter_on * cgate_quarter;
         tail_g = (1 - quarter_on) * tail_g_full + quarter_on * tail_g_quarter;
         tail_c = (1 - quarter_on) * tail_c_full + quarter_on * tail_c_quarter;
@@ -190,12 +211,30 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
         // branch from the sense node, which is pulled to vss.
         I(outp, senp) <+ V(outp, senp) / rsense + ddt(csense * V(outp, senp));
         I(outn, senn) <+ V(outn, senn) / rsense + ddt(csense * V(outn, senn));
-        I(senp, sense) <+ ct_on * V(senp, sense) / rswitch;
-        I(senn, sense) <+ ct_on * V(senn, sense) / rswitch;
+        // The switches follow an EKV law about vocm, so the branch of the higher
+        // output passes less during a large step. Their resistance at vocm is rswitch.
+        drive_sense = switch_width * softplus((switch_vov + V(vocm, sense)) / switch_width);
+        drive_p = switch_width * softplus((switch_vov + V(vocm, senp)) / switch_width);
+        drive_n = switch_width * softplus((switch_vov + V(vocm, senn)) / switch_width);
+        switch_scale = 2 * rswitch * switch_width * softplus(switch_vov / switch_width)
+            / (1 + exp(-switch_vov / switch_width));
+        I(senp, sense) <+ ct_on * (drive_sense * drive_sense - drive_p * drive_p) / switch_scale;
+        I(senn, sense) <+ ct_on * (drive_sense * drive_sense - drive_n * drive_n) / switch_scale;
         I(sense, vss) <+ ddt((cgate + csense_node) * V(sense, vss)) + sc_on * V(sense, vss) / rpull;
+
+        // SC sense capacitors to the control node, which stands for the slices'
+        // control nodes less their balance level. The refresh is modelled by its
+        // average, a conductance that pulls each capacitor's voltage towards vocm;
+        // its ripple is not modelled. In CT mode the control node is held at vss,
+        // stiffly, so the sense capacitors load the outputs alone up to the GHz.
+        I(outp, control) <+ ddt(csc * V(outp, control)) + sc_on * gref * (V(outp, control) - V(vocm, vss));
+        I(outn, control) <+ ddt(csc * V(outn, control)) + sc_on * gref * (V(outn, control) - V(vocm, vss));
+        I(control, vss) <+ ddt(ccontrol * V(control, vss)) + ct_on * V(control, vss) / rhold;
+
         ccm = 1 / (`M_TWO_PI * cm_pole_full * rnode);
         rcm = 1 / (`M_TWO_PI * cm_pole * ccm);
-        I(cmc) <+ ddt(ccm * V(cmc)) + (V(cmc) - enable * V(sense, vocm)) / rcm;
+        I(cmc) <+ ddt(ccm * V(cmc))
+            + (V(cmc) - enable * (ct_on * V(sense, vocm) + sc_on * V(control, vss))) / rcm;
         I(cmc) <+ off * ccm / tclear * V(cmc);
         icm = enable * cm_gm * V(cmc);
 

@@ -20,6 +20,21 @@ def sense_branch(s, p):
     return 1 / (p["rswitch"] + 1 / (1 / p["rsense"] + s * p["csense"]))
 
 
+def ct_branch(s, p):
+    """What the CT sense network takes from one output: nothing in SC mode, where it is cut."""
+    if p.get("sc"):
+        return np.zeros_like(np.asarray(s, dtype=complex))
+    return sense_branch(s, p)
+
+
+def sc_branch(s, p):
+    """One SC sense capacitor with the refresh's average conductance beside it.
+
+    In CT mode the control node is held, so the capacitor loads the output alone.
+    """
+    return s * p["csc"] + (p.get("gref", 0.0) if p.get("sc") else 0.0)
+
+
 def sense_node(s, p, branch):
     """Admittance at the held sense node: both branches and the node's own capacitance."""
     return 2 * branch + s * p["csense_node"]
@@ -32,7 +47,8 @@ def output_gm(s, p):
 def second_stage(s, p, load):
     """vod / vo1 with the loop broken at the gates (the sense node is a DM ground)."""
     ycc = miller(s, p)
-    return (ycc - output_gm(s, p)) / (p["g2"] + s * p["c2"] + sense_branch(s, p) + load + ycc)
+    own = p["g2"] + s * p["c2"] + ct_branch(s, p) + sc_branch(s, p)
+    return (ycc - output_gm(s, p)) / (own + load + ycc)
 
 
 def first_stage(s, p, load):
@@ -48,51 +64,66 @@ def open_loop(s, p, load):
 
 
 def _cm_nodes(s, p, load, injected, tail_drive, broken):
-    """Solve o1 CM, output CM and sense node voltages.
+    """Solve o1 CM, output CM and the loop's sensing node (sense node in CT mode,
+    control node in SC mode).
 
-    The CM loop is broken between the sense node and the error amplifiers'
-    gates by a source of `injected` volts (gates = sense + injected), or closed
-    when broken is False. tail_drive is the pair tail's CM current per side.
+    The CM loop is broken by a source of `injected` volts, or closed when broken
+    is False: in CT mode between the sense node and the error amplifiers' gates
+    (gates = sense + injected), in SC mode between the outputs and the SC sense
+    capacitors. tail_drive is the pair tail's CM current per side.
     """
     s = np.asarray(s, dtype=complex)
     ycc = miller(s, p)
-    ysense = sense_branch(s, p)
+    ysense = ct_branch(s, p)
+    ysc = sc_branch(s, p)
     correction = p["cm_gm"] / (1 + s / (TWO_PI * p["cm_pole"]))
     gm = output_gm(s, p)
-    gate_load = s * p["cgate"]
-    node_load = s * p["csense_node"]
     zero = np.zeros_like(s)
+    sc = bool(p.get("sc"))
+    shift = injected if broken else 0.0
 
-    # unknowns: o1 CM, output CM, sense node
+    # unknowns: o1 CM, output CM, sensing node
     matrix = np.empty(s.shape + (3, 3), dtype=complex)
     rhs = np.empty(s.shape + (3,), dtype=complex)
 
-    # o1 CM node: the correction flows in, driven by the gates
+    # o1 CM node: the correction flows in, driven by the gates (CT) or the control node (SC)
     matrix[..., 0, 0] = p["cm_g1"] + s * p["c1"] + ycc
     matrix[..., 0, 1] = -ycc
     matrix[..., 0, 2] = -correction
-    rhs[..., 0] = correction * injected - tail_drive
+    rhs[..., 0] = (0.0 if sc else correction * shift) - tail_drive
 
-    # output CM node
+    # output CM node; in CT mode the SC capacitors end on the held control node
     matrix[..., 1, 0] = gm - ycc
-    matrix[..., 1, 1] = p["g2"] + s * p["c2"] + load + ysense + ycc
-    matrix[..., 1, 2] = -ysense
-    rhs[..., 1] = zero
+    matrix[..., 1, 1] = p["g2"] + s * p["c2"] + load + ysense + ysc + ycc
+    matrix[..., 1, 2] = -ysense - (ysc if sc else zero)
+    rhs[..., 1] = -ysc * shift if sc else zero
 
-    # sense node: both resistors in, its own load, and the gates' load out through the break
-    matrix[..., 2, 0] = zero
-    matrix[..., 2, 1] = 2 * ysense
-    matrix[..., 2, 2] = -2 * ysense - node_load - gate_load
-    rhs[..., 2] = gate_load * injected if broken else zero
+    if sc:
+        # control node: both sense capacitors in, through the break, and its own load out
+        matrix[..., 2, 0] = zero
+        matrix[..., 2, 1] = 2 * ysc
+        matrix[..., 2, 2] = -2 * ysc - s * p["ccontrol"]
+        rhs[..., 2] = -2 * ysc * shift
+    else:
+        # sense node: both resistors in, its own load, and the gates' load out through the break
+        gate_load = s * p["cgate"]
+        matrix[..., 2, 0] = zero
+        matrix[..., 2, 1] = 2 * ysense
+        matrix[..., 2, 2] = -2 * ysense - s * p["csense_node"] - gate_load
+        rhs[..., 2] = gate_load * shift
 
     solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]
     return solution[..., 0], solution[..., 1], solution[..., 2]
 
 
 def cm_loop_gain(s, p, load):
-    """-v(sense) / v(gates) with the CM loop broken by a unit source, as in the fit bench."""
-    _, _, sense = _cm_nodes(s, p, load, 1.0, 0.0, broken=True)
-    return -sense / (sense + 1)
+    """CM loop gain with the loop broken by a unit source, as in the fit bench.
+
+    CT mode: -v(sense) / v(gates). SC mode: -v(output CM) / v(sense capacitors' pins).
+    """
+    _, output, sense = _cm_nodes(s, p, load, 1.0, 0.0, broken=True)
+    driving = output if p.get("sc") else sense
+    return -driving / (driving + 1)
 
 
 def input_cm(s, p, load):

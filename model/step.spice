@@ -1,12 +1,17 @@
 * ilmota model check: one 0.8 V differential output step each way in the gain-of-two network
 * model/fit.py fills in the @...@ lines, once with the transistors and once with the model
 .include @HEADER@
+@MODE@
+.param t_phases=0 t_pre=160n
 @CELLS@
 .include @ROOT@/bench/network.spice
+.include @ROOT@/bench/phases.spice
 
-* as the step bench, with shorter windows: about three times the settling time
+* As the step bench, with shorter windows: about three times the settling time. In SC
+* mode the reset lasts four refresh periods beyond the preset, so the refresh has
+* trimmed the output CM before the first step.
 .param k={1 + 3*quarter}
-.param tw={125n*k} t1={25n*k}
+.param tw={125n*k} t1={25n*k + sc*(t_pre + 320n)}
 .param ta={t1 + 10n} tb={ta + tw} tend={tb + tw}
 
 vdd vdd 0 {vdd}

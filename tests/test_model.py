@@ -23,11 +23,17 @@ S = 2j * np.pi * FREQUENCY
 STAGE = {"gm1": 165e-6, "fold_pole": 260e6, "g1": 0.18e-6, "c1": 0.28e-12,
          "cc": 1.07e-12, "rz": 1.7e3, "gm2": 1.44e-3, "gate_pole": 2e9,
          "g2": 79e-6, "c2": 0.4e-12, "rsense": 60e3, "csense": 1.04e-12, "rswitch": 3e3,
-         "csense_node": 30e-15, "cgate": 89e-15,
+         "csense_node": 30e-15, "cgate": 89e-15, "csc": 180e-15,
          "cm_gm": 37e-6, "cm_pole": 50e6, "cm_g1": 0.14e-6,
          "tail_g": 7.8e-6, "tail_c": 0.44e-12, "tail_follow": 46e-6}
 LOAD = 1e-6 + S * 1.87e-12
 SENSE = {name: STAGE[name] for name in fit.SENSE}
+NETWORK = dict(SENSE, csc=STAGE["csc"])
+
+# SC mode: the CT network cut, the control node's own load, and a loop through the
+# sense capacitors' divider (about 0.86) with a correction about four times stronger
+SC_STAGE = dict(STAGE, sc=True, ccontrol=60e-15, cm_gm=150e-6, cm_pole=80e6)
+SC_NETWORK = {"sc": True, "csc": STAGE["csc"]}
 
 
 def second_stage_sweeps(stage=STAGE, extra=fit.EXTRA_LOAD):
@@ -80,7 +86,18 @@ def test_output_stage_comes_back(scale):
     stage = dict(STAGE, gm2=STAGE["gm2"] * scale, g2=STAGE["g2"] * scale, c2=STAGE["c2"] * 1.5,
                  gate_pole=350e6)
     plain, loaded = second_stage_sweeps(stage)
-    values, misfit = fit.fit_output_stage(FREQUENCY, plain, LOAD, loaded, fit.EXTRA_LOAD, SENSE)
+    values, misfit = fit.fit_output_stage(FREQUENCY, plain, LOAD, loaded, fit.EXTRA_LOAD, NETWORK)
+    names = ("gm2", "gate_pole", "g2", "c2", "cc", "rz")
+    assert values == pytest.approx(picked(stage, names), rel=0.01)
+    assert misfit < 1e-3
+
+
+def test_output_stage_comes_back_in_sc_mode():
+    # with the CT network cut, only the SC sense capacitors come out of c2
+    stage = dict(SC_STAGE, c2=STAGE["c2"] * 1.5)
+    plain, loaded = second_stage_sweeps(stage)
+    values, misfit = fit.fit_output_stage(FREQUENCY, plain, LOAD, loaded, fit.EXTRA_LOAD,
+                                          SC_NETWORK)
     names = ("gm2", "gate_pole", "g2", "c2", "cc", "rz")
     assert values == pytest.approx(picked(stage, names), rel=0.01)
     assert misfit < 1e-3
@@ -90,19 +107,19 @@ def test_output_stage_needs_the_extra_load():
     # one load leaves the scale free: the same sweep twice cannot fit a known added load
     plain, _ = second_stage_sweeps()
     with pytest.raises(FitError, match="too little to set the stage's scale"):
-        fit.fit_output_stage(FREQUENCY, plain, LOAD, plain, fit.EXTRA_LOAD, SENSE)
+        fit.fit_output_stage(FREQUENCY, plain, LOAD, plain, fit.EXTRA_LOAD, NETWORK)
 
 
 def test_output_stage_non_inverting_fails():
     plain, loaded = second_stage_sweeps()
     with pytest.raises(FitError, match="not an inverting gain"):
-        fit.fit_output_stage(FREQUENCY, -plain, LOAD, -loaded, fit.EXTRA_LOAD, SENSE)
+        fit.fit_output_stage(FREQUENCY, -plain, LOAD, -loaded, fit.EXTRA_LOAD, NETWORK)
 
 
 def test_output_stage_below_sense_share_fails():
     # a sense resistor of a tenth of the real one would leave g2 negative
     plain, loaded = second_stage_sweeps()
-    sense = dict(SENSE, rsense=STAGE["rsense"] / 10)
+    sense = dict(NETWORK, rsense=STAGE["rsense"] / 10)
     with pytest.raises(FitError, match="below the sense network's share"):
         fit.fit_output_stage(FREQUENCY, plain, LOAD, loaded, fit.EXTRA_LOAD, sense)
 
@@ -112,9 +129,9 @@ def test_output_stage_garbled_fails():
     broken = plain.copy()
     broken[40] = np.nan
     with pytest.raises(FitError, match="not finite"):
-        fit.fit_output_stage(FREQUENCY, broken, LOAD, loaded, fit.EXTRA_LOAD, SENSE)
+        fit.fit_output_stage(FREQUENCY, broken, LOAD, loaded, fit.EXTRA_LOAD, NETWORK)
     with pytest.raises(FitError, match="mismatched"):
-        fit.fit_output_stage(FREQUENCY, plain[1:], LOAD, loaded, fit.EXTRA_LOAD, SENSE)
+        fit.fit_output_stage(FREQUENCY, plain[1:], LOAD, loaded, fit.EXTRA_LOAD, NETWORK)
 
 
 # ---- first stage --------------------------------------------------------------
@@ -151,6 +168,24 @@ def test_cm_loop_comes_back(cm_gm, cm_pole):
     values, misfit = fit.fit_cm_loop(FREQUENCY, loop_gain, LOAD, STAGE)
     assert values == pytest.approx(picked(stage, ("cm_gm", "cm_pole", "cm_g1")), rel=0.01)
     assert misfit < 1e-3
+
+
+@pytest.mark.parametrize("cm_gm, cm_pole", [(150e-6, 80e6), (40e-6, 40e6)])
+def test_cm_loop_comes_back_in_sc_mode(cm_gm, cm_pole):
+    stage = dict(SC_STAGE, cm_gm=cm_gm, cm_pole=cm_pole)
+    loop_gain = small_signal.cm_loop_gain(S, stage, LOAD)
+    values, misfit = fit.fit_cm_loop(FREQUENCY, loop_gain, LOAD, SC_STAGE)
+    assert values == pytest.approx(picked(stage, ("cm_gm", "cm_pole", "cm_g1")), rel=0.01)
+    assert misfit < 1e-3
+
+
+def test_sc_cm_loop_at_dc_is_divided():
+    # the sense capacitors against the control node's own load divide the output CM
+    dc = small_signal.cm_loop_gain(S[:1], SC_STAGE, LOAD[:1])[0]
+    divider = 2 * SC_STAGE["csc"] / (2 * SC_STAGE["csc"] + SC_STAGE["ccontrol"])
+    stage_gain = STAGE["gm2"] / (STAGE["g2"] + 1e-6)
+    assert dc.real == pytest.approx(
+        divider * SC_STAGE["cm_gm"] / SC_STAGE["cm_g1"] * stage_gain, rel=0.01)
 
 
 def test_cm_loop_positive_feedback_fails():
@@ -236,21 +271,78 @@ def test_sense_resistance():
         fit.sense_resistance(-3e-6 + 0j)
 
 
-def sense_admittance(sense=SENSE):
-    return small_signal.sense_node(S, sense, small_signal.sense_branch(S, sense))
+def sense_sweeps(sense=SENSE):
+    branch = small_signal.sense_branch(S, sense)
+    return branch, small_signal.sense_node(S, sense, branch)
 
 
-def test_sense_network_comes_back():
-    resistance = SENSE["rsense"] + SENSE["rswitch"]
-    values, misfit = fit.fit_sense_network(FREQUENCY, sense_admittance(), resistance)
-    assert values == pytest.approx(SENSE, rel=1e-3)
+@pytest.mark.parametrize("rswitch, csense_node", [(3e3, 30e-15), (300.0, 1e-12)])
+def test_sense_network_comes_back(rswitch, csense_node):
+    # a small switch with a large node capacitance: the node alone could not split them
+    sense = dict(SENSE, rswitch=rswitch, csense_node=csense_node)
+    resistance = sense["rsense"] + sense["rswitch"]
+    values, misfit = fit.fit_sense_network(FREQUENCY, *sense_sweeps(sense), resistance)
+    assert values == pytest.approx(sense, rel=1e-3)
     assert misfit < 1e-3
 
 
 def test_sense_network_switch_above_the_resistance_fails():
     # a DC resistance below the switch's own leaves no sense resistor to fit
     with pytest.raises(FitError, match="sense network"):
-        fit.fit_sense_network(FREQUENCY, sense_admittance(), SENSE["rswitch"] / 2)
+        fit.fit_sense_network(FREQUENCY, *sense_sweeps(), SENSE["rswitch"] / 2)
+
+
+@pytest.mark.parametrize("overdrive, width", [(0.35, 0.05), (0.06, 0.03), (-0.05, 0.05)])
+def test_switch_law_comes_back(overdrive, width):
+    # the branch of the higher output passes less, so the held sense node gives current
+    currents = [sum(fit.branch_current(0.9 + side * swing, 0.9, 0.9, SENSE["rsense"],
+                                       SENSE["rswitch"], overdrive, width) for side in (1, -1))
+                for swing in fit.HELD_SWINGS]
+    assert max(currents) < 0
+    assert fit.switch_law(currents, SENSE) == pytest.approx((overdrive, width), rel=1e-3)
+
+
+def test_switch_law_below_resolution_is_linear():
+    # leakage-sized currents, far below what one branch carries
+    assert fit.switch_law([-1e-11, -4e-11], SENSE) == (fit.LINEAR_OVERDRIVE, fit.LINEAR_WIDTH)
+
+
+def test_switch_law_with_current_above_zero_fails():
+    with pytest.raises(FitError, match="less than zero"):
+        fit.switch_law([-1e-8, 1e-7], SENSE)
+
+
+def test_sc_capacitances():
+    # 180 fF per side and 60 fF of the control nodes' own
+    omega = 2j * np.pi * FREQUENCY
+    held, drive = omega * 180e-15, omega * (2 * 180e-15 + 60e-15)
+    assert fit.sc_capacitances(FREQUENCY, held, drive) == pytest.approx((180e-15, 60e-15))
+    with pytest.raises(FitError, match="less than their sense capacitors"):
+        fit.sc_capacitances(FREQUENCY, held, omega * 300e-15)
+
+
+def refreshed(tau, ripple=3e-3, offset=9e-3):
+    """Output CM after the vocm step: per-period exponential steps with a sawtooth
+    ripple on top, and a static offset."""
+    time = np.arange(0, fit.REFRESH_STEP + fit.REFRESH_PERIODS * fit.REFRESH_PERIOD, 0.2 * NS)
+    after = time - fit.REFRESH_STEP - 10 * NS
+    periods = np.floor(np.clip(after, 0, None) / fit.REFRESH_PERIOD)
+    level = 0.9 + offset + fit.REFRESH_SIZE * (after > 0) * (
+        1 - np.exp(-(periods + 0.5) * fit.REFRESH_PERIOD / tau))
+    saw = ripple * ((time % fit.REFRESH_PERIOD) / fit.REFRESH_PERIOD - 0.5)
+    return time, level + saw
+
+
+@pytest.mark.parametrize("tau", [100 * NS, 250 * NS])
+def test_refresh_time_comes_back(tau):
+    assert fit.refresh_time(*refreshed(tau)) == pytest.approx(tau, rel=0.02)
+
+
+def test_refresh_time_without_approach_fails():
+    # an output CM that does not follow vocm at all
+    time, ocm = refreshed(100 * NS)
+    with pytest.raises(FitError, match="no exponential"):
+        fit.refresh_time(time, np.full(time.shape, 0.9) + (ocm - ocm.mean()) * 0.1)
 
 
 def test_capacitance():
@@ -369,7 +461,7 @@ def test_unfilled_template_fails():
     with pytest.raises(RuntimeError, match="is not filled in"):
         fit.fill("step.spice", {"HEADER": "header.spice"})
     with pytest.raises(RuntimeError, match="@EXTRA_LOAD@ is not filled in"):
-        fit.fill("fit.spice", {"HEADER": "h", "NETLIST": "n", "ROOT": "r", "SLEW_START": "1",
+        fit.fill("fit.spice", {"HEADER": "h", "NETLIST": "n", "ROOT": "r", "SC": "0", "CLOSURE": "", "SLEW_START": "1",
                                "SLEW_WINDOW": "1", "SLEW_STOP": "1", "SLEW_STEP": "1"})
 
 
@@ -431,6 +523,7 @@ MODEL_DECK = """* ilmota model in an ideal gain-of-two network
 vdd vdd 0 1.8
 vpd pd 0 pwl(0 0 600n 0 601n 1.8)
 vquarter quarter 0 {quarter}
+vsc sc 0 {sc}
 vrst rst 0 pwl(0 1.8 50n 1.8 51n 0)
 vocm vocm 0 0.9
 vcmi vcmi 0 1.0
@@ -446,7 +539,7 @@ cln outn 0 1p
 srp inp vcmi rst 0 switch
 srn inn vcmi rst 0 switch
 .model switch sw vt=0.9 ron=100 roff=1e15
-ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst 0 0 0 0 ilmota_va
+ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc 0 0 0 ilmota_va
 .model ilmota_va ilmota
 .tran 0.1n 1u
 .control
@@ -465,10 +558,11 @@ meas tran ibias_off find v(ibias) at=990n
 """
 
 
+@pytest.mark.parametrize("sc", [0, 1.8])
 @pytest.mark.parametrize("quarter, rate", [(0, "full"), (1.8, "quarter")])
-def test_model_defaults(tmp_path, quarter, rate):
+def test_model_defaults(tmp_path, quarter, rate, sc):
     osdi = compile_model(tmp_path)
-    output = run_deck(tmp_path, MODEL_DECK.format(quarter=quarter, osdi=osdi))
+    output = run_deck(tmp_path, MODEL_DECK.format(quarter=quarter, sc=sc, osdi=osdi))
     figures = {}
     for line in output.splitlines():
         name, _, value = line.partition("=")
@@ -492,6 +586,7 @@ AC_DECK = """* ilmota model with its DM loop closed at DC only, 1.8 pF on each o
 vdd vdd 0 1.8
 vpd pd 0 0
 vquarter quarter 0 {quarter}
+vsc sc 0 {sc}
 vrst rst 0 0
 vocm vocm 0 0.9
 rref vdd ibias 100k
@@ -505,7 +600,7 @@ vgp inp dcp dc 0 ac 0.5
 vgn inn dcn dc 0 ac 0.5 180
 clp outp 0 1.8p
 cln outn 0 1.8p
-ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst 0 0 0 0 ilmota_va
+ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc 0 0 0 ilmota_va
 .model ilmota_va ilmota
 .control
 pre_osdi {osdi}
@@ -528,13 +623,23 @@ wrdata cm.txt re_ocm im_ocm
 """
 
 
+def mode_parameters(rate, sc):
+    """The model's defaults as the equations take them in one mode."""
+    parameters = model_defaults(rate)
+    if sc:
+        parameters.update({name: parameters[f"{name}_sc"] for name in fit.SC_CM}, sc=True)
+    return parameters
+
+
+@pytest.mark.parametrize("sc", [0, 1.8])
 @pytest.mark.parametrize("quarter, rate", [(0, "full"), (1.8, "quarter")])
-def test_model_follows_its_equations(tmp_path, quarter, rate):
+def test_model_follows_its_equations(tmp_path, quarter, rate, sc):
     # The Verilog-A model's AC response at its defaults against the equations
     # that the fit inverts: open-loop DM gain, and output CM per volt of input CM.
+    # In SC mode the refresh's average conductance stands beside the sense capacitors.
     osdi = compile_model(tmp_path)
-    run_deck(tmp_path, AC_DECK.format(quarter=quarter, osdi=osdi))
-    parameters = model_defaults(rate)
+    run_deck(tmp_path, AC_DECK.format(quarter=quarter, sc=sc, osdi=osdi))
+    parameters = mode_parameters(rate, sc)
     dm = wave.read(tmp_path / "dm.txt", scale="frequency")
     cm = wave.read(tmp_path / "cm.txt", scale="frequency")
     s = 2j * np.pi * dm.scale
