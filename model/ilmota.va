@@ -82,9 +82,10 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     (* type="instance" *) parameter real cm_g1_quarter = 143.1e-9 from (0:inf);
 
     // CM loop of the SC CMFB: sense capacitance per side from each output to the
-    // control node, the node's own capacitance, the refresh's average conductance
-    // per side, and per range the correction from the control node into o1, its
-    // pole and the first stage's CM output conductance
+    // control node (loading the outputs in both modes), the node's own capacitance,
+    // the refresh's average conductance per side, and per range the correction
+    // from the control node into o1, its pole and the first stage's CM output
+    // conductance
     (* type="instance" *) parameter real csc = 180e-15 from (0:inf);
     (* type="instance" *) parameter real ccontrol = 60e-15 from [0:inf);
     (* type="instance" *) parameter real gref = 1.0e-6 from [0:inf);
@@ -208,7 +209,8 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
 
         // CM loop: the sense resistors' midpoint against vocm, one pole, and a
         // correction into both o1 nodes. In SC mode the switches cut each
-        // branch from the sense node, which is pulled to vss.
+        // branch from the sense node, which is pulled to vss, and the control
+        // node drives the correction instead.
         I(outp, senp) <+ V(outp, senp) / rsense + ddt(csense * V(outp, senp));
         I(outn, senn) <+ V(outn, senn) / rsense + ddt(csense * V(outn, senn));
         // The switches follow an EKV law about vocm, so the branch of the higher
@@ -223,10 +225,11 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
         I(sense, vss) <+ ddt((cgate + csense_node) * V(sense, vss)) + sc_on * V(sense, vss) / rpull;
 
         // SC sense capacitors to the control node, which stands for the slices'
-        // control nodes less their balance level. The refresh is modelled by its
-        // average, a conductance that pulls each capacitor's voltage towards vocm;
-        // its ripple is not modelled. In CT mode the control node is held at vss,
-        // stiffly, so the sense capacitors load the outputs alone up to the GHz.
+        // control nodes less their balance level. The refresh enters as its
+        // average, a conductance per side that pulls each capacitor's voltage
+        // towards vocm, and its ripple is not modelled. In CT mode the control
+        // node is held at vss through a small resistance, so the capacitors load
+        // the outputs alone.
         I(outp, control) <+ ddt(csc * V(outp, control)) + sc_on * gref * (V(outp, control) - V(vocm, vss));
         I(outn, control) <+ ddt(csc * V(outn, control)) + sc_on * gref * (V(outn, control) - V(vocm, vss));
         I(control, vss) <+ ddt(ccontrol * V(control, vss)) + ct_on * V(control, vss) / rhold;
