@@ -8,15 +8,16 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares, minimize_scalar
 
 from meas import step, wave
 from meas.wave import MeasureError
+from model import small_signal
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
 
-PLACEHOLDER = re.compile(r"@[A-Z]+@")
+PLACEHOLDER = re.compile(r"@[A-Z_]+@")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -25,15 +26,70 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# the broken-loop gain is fitted up to this fraction above its unity crossing
-FIT_TOP = 1.5
-# the gate admittance is read at this frequency, well below any pole of the input
-CIN_FREQUENCY = 1e6
+# The small-signal fits run up to FIT_TOP: above both loops' crossings, and below
+# where the extracted parasitics add poles that no lumped stage follows. The first
+# stage's fit stops at FIRST_STAGE_TOP: above it one fold pole no longer follows
+# the phase of vo1/vid, and the misfit there would pull the mid-band gm1.
+FIT_TOP = 300e6
+FIRST_STAGE_TOP = 200e6
+# The CM fits run up to CM_FIT_TOP times the CM loop's crossing. Above it the
+# broken loop's injection source and the sense node's parasitics shape the response.
+CM_FIT_TOP = 3
+# In SC mode the CM fits start at SC_FIT_BOTTOM. Below a few Hz the control nodes'
+# leakage (the off switches) takes the divider's ground; in operation the refresh's
+# average conductance, several thousand times larger, stands over it.
+SC_FIT_BOTTOM = 1e3
+# largest rms misfit of a fit, in natural-log units of the complex ratio
+MISFIT = 0.05
+# ideal capacitance added to each output in the second DM sweep, and the least change
+# (log units) that it must make somewhere in the second stage's gain
+EXTRA_LOAD = 1e-12
+LOAD_CHANGE = 0.02
+# gate, sense and error-amplifier capacitances are read at this frequency
+CAPACITANCE_FREQUENCY = 1e6
+# The sense node's own capacitance is read higher, where its susceptance stands
+# well above the difference of the node's and the branches' conductances.
+SENSE_NODE_FREQUENCY = 30e6
 # slew is read while vod crosses this band, inside the 0.8 V of the step
 SLEW_BAND = (0.1, 0.5)
 # the slew drive steps at SLEW_START, back after a window and holds for two (four times longer at quarter-rate)
 SLEW_START = 2e-9
 SLEW_WINDOW = 12e-9
+# the held-output bench holds the outputs at HELD_LEVEL, then each of HELD_SWINGS above
+# and below; the switch law must pass the currents there to within SWITCH_TOLERANCE
+HELD_LEVEL = 0.9
+HELD_SWINGS = (0.2, 0.4)
+SWITCH_TOLERANCE = 0.01
+# Where the sense node's current with the outputs apart stays below SWITCH_RESOLUTION of
+# one branch's current, the switches are taken as linear: an overdrive of LINEAR_OVERDRIVE
+# moves their resistance by about 2 % over the largest swing.
+SWITCH_RESOLUTION = 1e-3
+LINEAR_OVERDRIVE = 10.0
+LINEAR_WIDTH = 0.05
+# SC mode's refresh: the controller's period, and the transistors' vocm step at
+# REFRESH_STEP (10 ns before a refresh, 670 ns after the preset, where the output CM
+# has come to rest) of REFRESH_SIZE, followed for REFRESH_PERIODS periods. The output CM
+# is averaged over each period, and an exponential must follow the averages to within
+# REFRESH_FLOOR of the step.
+REFRESH_PERIOD = 80e-9
+REFRESH_STEP = 830e-9
+REFRESH_SIZE = 0.02
+REFRESH_PERIODS = 16
+REFRESH_FLOOR = 0.05
+# tail_swing is looked for from 0 to TAIL_SWING_TOP, to within TAIL_SWING_TOLERANCE
+TAIL_SWING_TOP = 3.0
+TAIL_SWING_TOLERANCE = 0.01
+
+STAGE = ("gm1", "fold_pole", "g1", "c1", "cc", "rz", "gm2", "gate_pole", "g2", "c2")
+TAIL = ("tail_g", "tail_c", "tail_follow", "tail_swing")
+CM = ("cm_gm", "cm_pole", "cm_g1", "cgate")
+SENSE = ("rsense", "csense", "rswitch", "csense_node")
+SWITCH = ("switch_vov", "switch_width")
+CONTROL = ("csc", "ccontrol", "gref")
+LIMITS = ("tail", "i2", "sink_exponent", "o1_low", "o1_high")
+PER_RANGE = STAGE + TAIL + CM + LIMITS + ("cin", "idd")
+# SC mode has its own CM loop; the error amplifiers' gate load belongs to CT mode alone
+SC_CM = ("cm_gm", "cm_pole", "cm_g1")
 
 
 class FitError(MeasureError):
@@ -41,11 +97,6 @@ class FitError(MeasureError):
 
 
 # ---- fits ----------------------------------------------------------------------
-
-def two_pole(frequency, a0, p1, p2):
-    s = 1j * frequency
-    return a0 / ((1 + s / p1) * (1 + s / p2))
-
 
 def unity_crossing(frequency, gain):
     """First frequency where |gain| falls through 1, interpolated in log-log."""
@@ -60,79 +111,207 @@ def unity_crossing(frequency, gain):
     return float(np.exp(low + fraction * (high - low)))
 
 
-def fit_two_pole(frequency, gain):
-    """DC gain, first and second pole (Hz) of a broken-loop gain.
-
-    Log magnitude and phase are fitted together from the lowest frequency to
-    FIT_TOP times the unity crossing, where the second pole sets the phase
-    that the closed loop sees.
-    """
+def check_response(frequency, *responses, top=FIT_TOP):
     frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.size < 10 or frequency.shape != gain.shape:
-        raise FitError("too few or mismatched points for the two-pole fit")
-    if not (np.all(np.isfinite(gain)) and np.all(np.abs(gain) > 0)):
-        raise FitError("the gain is zero or not finite at some frequency")
-    if gain[0].real <= 0 or abs(np.angle(gain[0])) > np.radians(20):
-        raise FitError(
-            f"the gain at {frequency[0]:.4g} Hz has phase {np.degrees(np.angle(gain[0])):.0f} deg, "
-            "not that of a non-inverting amplifier")
+    if frequency.size < 10 or any(np.shape(r) != frequency.shape for r in responses):
+        raise FitError("too few or mismatched points for the fit")
+    for response in responses:
+        if not (np.all(np.isfinite(response)) and np.all(np.abs(response) > 0)):
+            raise FitError("a response is zero or not finite at some frequency")
+    band = frequency <= top
+    if band.sum() < 10:
+        raise FitError(f"fewer than 10 points below {top:.3g} Hz")
+    return frequency, band
 
-    ugf = unity_crossing(frequency, gain)
-    band = frequency <= FIT_TOP * ugf
-    f, g = frequency[band], gain[band]
-    phase = np.unwrap(np.angle(g))
-    a0_start = abs(g[0])
-    p1_start = ugf / a0_start
-    p2_start = 3 * ugf
+
+def log_misfit(model, measured):
+    """Real and imaginary parts of log(model / measured), the phase wrapped to +-pi."""
+    ratio = np.log(np.asarray(model) / np.asarray(measured))
+    return np.concatenate([ratio.real, ratio.imag])
+
+
+def best_fit(residual, starts, what):
+    """Least squares in log parameters from several starts; the fit and its rms misfit."""
+    best = None
+    for start in starts:
+        try:
+            with np.errstate(all="ignore"):
+                result = least_squares(residual, np.log(start), method="lm")
+        except (ValueError, np.linalg.LinAlgError):
+            continue
+        if np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise FitError(f"{what} fit did not converge from any start")
+    misfit = float(np.sqrt(np.mean(best.fun ** 2)))
+    if misfit > MISFIT:
+        raise FitError(f"{what} fit leaves an rms misfit of {misfit:.3f} (log units)")
+    return np.exp(best.x), misfit
+
+
+def fit_output_stage(frequency, stage_gain, load, loaded_gain, extra_load, sense):
+    """Second stage (Cc, Rz, gm2 behind its gate pole, g2, c2) from vod/vo1 at two loads.
+
+    stage_gain is vod/vo1 with the network's admittance `load` on each output,
+    loaded_gain the same with extra_load (F) added. The known added load sets
+    the scale, which one load alone leaves free. sense holds the sense
+    networks' parameters: the SC sense capacitance csc, taken out of c2, and in
+    CT mode the CT network's, whose DC conductance and bypass capacitance are
+    taken out of g2 and c2. In SC mode (sense["sc"] true) the CT network is cut.
+    """
+    frequency, band = check_response(frequency, stage_gain, load, loaded_gain)
+    if abs(stage_gain[0]) <= 1 or abs(np.angle(-stage_gain[0])) > np.radians(20):
+        raise FitError(
+            f"the second stage's gain at {frequency[0]:.4g} Hz is "
+            f"{abs(stage_gain[0]):.3g} at {np.degrees(np.angle(stage_gain[0])):.0f} deg, "
+            "not an inverting gain above one")
+    s = 2j * np.pi * frequency[band]
+    loads = (load[band], load[band] + s * extra_load)
+    measured = (stage_gain[band], loaded_gain[band])
+    change = np.max(np.abs(np.log(measured[1] / measured[0])))
+    if change < LOAD_CHANGE:
+        raise FitError(
+            f"the added load changes the second stage's gain by at most {change:.3g} "
+            "(log units), too little to set the stage's scale")
+    if sense.get("sc"):
+        gs, cs = 0.0, sense["csc"]
+    else:
+        gs = 1 / (sense["rsense"] + sense["rswitch"])
+        cs = sense["csense"] + sense["csc"]
+
+    def parameters(x):
+        gm2, gate_pole, go, co, cc, rz = x
+        return dict(sense, gm2=gm2, gate_pole=gate_pole, g2=go - gs, c2=co - cs, cc=cc, rz=rz)
 
     def residual(x):
-        a0, p1, p2 = np.exp(x)
-        model = two_pole(f, a0, p1, p2)
-        return np.concatenate([np.log(np.abs(model) / np.abs(g)),
-                               np.unwrap(np.angle(model)) - phase])
+        p = parameters(np.exp(x))
+        return np.concatenate([log_misfit(small_signal.second_stage(s, p, y), h)
+                               for y, h in zip(loads, measured)])
 
-    result = least_squares(residual, np.log([a0_start, p1_start, p2_start]), method="lm")
-    if not result.success:
-        raise FitError(f"two-pole fit did not converge: {result.message}")
-    a0, p1, p2 = np.exp(result.x)
-    if p2 < p1:
-        p1, p2 = p2, p1
-    misfit = np.sqrt(np.mean(result.fun ** 2))
-    if misfit > 0.2:
-        raise FitError(f"two-pole fit leaves an rms misfit of {misfit:.2f} (log units)")
-    return float(a0), float(p1), float(p2)
-
-
-def fit_one_pole(frequency, loop_gain):
-    """DC gain and pole (Hz) of a loop gain, matched at DC and at its unity crossing."""
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if frequency.size < 10 or frequency.shape != loop_gain.shape:
-        raise FitError("too few or mismatched points for the one-pole fit")
-    if not (np.all(np.isfinite(loop_gain)) and np.all(np.abs(loop_gain) > 0)):
-        raise FitError("the loop gain is zero or not finite at some frequency")
-    if loop_gain[0].real <= 0 or abs(np.angle(loop_gain[0])) > np.radians(20):
+    dc_gain = abs(stage_gain[0])
+    starts = [(gm2, 3e8, gm2 / dc_gain, 1e-12, cc, 1e3)
+              for gm2 in (0.5e-3, 2e-3, 8e-3) for cc in (0.5e-12, 1e-12, 2e-12)]
+    x, misfit = best_fit(residual, starts, "output-stage")
+    p = parameters(x)
+    if p["g2"] <= 0 or p["c2"] <= 0:
         raise FitError(
-            f"the loop gain at {frequency[0]:.4g} Hz has phase "
+            f"the output stage's own conductance ({p['g2']:.3g} S) or capacitance "
+            f"({p['c2']:.3g} F) comes out below the sense network's share")
+    return {name: float(p[name]) for name in ("gm2", "gate_pole", "g2", "c2", "cc", "rz")}, misfit
+
+
+def fit_first_stage(frequency, gain, load, stage):
+    """First stage (gm1 behind the fold's pole, g1, c1) from vo1/vid, the second stage known."""
+    frequency, band = check_response(frequency, gain, load, top=FIRST_STAGE_TOP)
+    if gain[0].real >= 0 or abs(np.angle(-gain[0])) > np.radians(20):
+        raise FitError(
+            f"the first stage's gain at {frequency[0]:.4g} Hz has phase "
+            f"{np.degrees(np.angle(gain[0])):.0f} deg, not that of an inverting stage")
+    s = 2j * np.pi * frequency[band]
+    measured = gain[band]
+    y = load[band]
+
+    def parameters(x):
+        gm1, fold_pole, g1, c1 = x
+        return dict(stage, gm1=gm1, fold_pole=fold_pole, g1=g1, c1=c1)
+
+    def residual(x):
+        return log_misfit(small_signal.first_stage(s, parameters(np.exp(x)), y), measured)
+
+    # mid-band, where Cc dominates the first stage's load: gm1 ~ |vo1/vid| |Ycc (1 - A2)|
+    middle = np.argmin(np.abs(np.log(np.abs(measured))))
+    miller = small_signal.miller(s, stage) * (1 - small_signal.second_stage(s, stage, y))
+    gm1 = abs(measured[middle] * miller[middle])
+    starts = [(gm1, fold_pole, gm1 / abs(gain[0]), c1)
+              for fold_pole in (1e8, 3e8, 1e9) for c1 in (0.1e-12, 0.5e-12)]
+    x, misfit = best_fit(residual, starts, "first-stage")
+    p = parameters(x)
+    return {name: float(p[name]) for name in ("gm1", "fold_pole", "g1", "c1")}, misfit
+
+
+def fit_cm_loop(frequency, loop_gain, load, stage, bottom=0.0):
+    """CM correction (transconductance, pole) and the o1 CM conductance from the CM loop gain,
+    fitted from bottom (Hz) up."""
+    frequency, band = check_response(frequency, loop_gain, load)
+    # the SC loop's leakage high-pass turns the lowest point's phase by about 20 deg
+    if loop_gain[0].real <= 0 or abs(np.angle(loop_gain[0])) > np.radians(45):
+        raise FitError(
+            f"the CM loop gain at {frequency[0]:.4g} Hz has phase "
             f"{np.degrees(np.angle(loop_gain[0])):.0f} deg: positive feedback")
-    a0 = abs(loop_gain[0])
-    if a0 <= 1:
-        raise FitError(f"the loop gain {a0:.3g} at {frequency[0]:.4g} Hz is below one")
+    if abs(loop_gain[0]) <= 1:
+        raise FitError(f"the CM loop gain {abs(loop_gain[0]):.3g} at {frequency[0]:.4g} Hz is below one")
+    first = np.flatnonzero(frequency >= bottom)[0]
     crossing = unity_crossing(frequency, loop_gain)
-    return float(a0), float(crossing / np.sqrt(a0 ** 2 - 1))
+    band = (frequency >= bottom) & (frequency <= CM_FIT_TOP * crossing)
+    s = 2j * np.pi * frequency[band]
+    measured = loop_gain[band]
+    y = load[band]
+
+    def parameters(x):
+        cm_gm, cm_pole, cm_g1 = x
+        return dict(stage, cm_gm=cm_gm, cm_pole=cm_pole, cm_g1=cm_g1)
+
+    def residual(x):
+        return log_misfit(small_signal.cm_loop_gain(s, parameters(np.exp(x)), y), measured)
+
+    # in SC mode the sense capacitors and the control node's own load divide the output CM
+    divider = 1.0
+    if stage.get("sc"):
+        divider = 2 * stage["csc"] / (2 * stage["csc"] + stage["ccontrol"])
+    cm_gm = 2 * np.pi * crossing * stage["cc"] / divider
+    starts = [(cm_gm * scale, cm_pole,
+               cm_gm * scale * divider / abs(loop_gain[first]) * abs(stage["gm2"] / stage["g2"]))
+              for scale in (1.0, 3.0) for cm_pole in (3e7, 1e8, 3e8, 1e9)]
+    x, misfit = best_fit(residual, starts, "CM loop")
+    p = parameters(x)
+    return {name: float(p[name]) for name in ("cm_gm", "cm_pole", "cm_g1")}, misfit
 
 
-def input_capacitance(frequency, current, voltage, at=CIN_FREQUENCY):
-    """Capacitance (F) of a gate from its current and voltage, at one frequency."""
+def fit_tail(frequency, response, load, stage, top, bottom=0.0):
+    """The pair tail's node from the output CM per volt of input CM.
+
+    The pair follows the input CM into the tail node with the conductance
+    tail_follow, and the node draws tail_g and tail_c's charging current from
+    the fold. The fit runs from bottom up to top (Hz), where the CM loop still
+    holds the output CM.
+    """
+    frequency, band = check_response(frequency, response, load, top=top)
+    band &= frequency >= bottom
+    s = 2j * np.pi * frequency[band]
+    measured = response[band]
+    y = load[band]
+
+    def parameters(x):
+        tail_g, tail_c, tail_follow = x
+        return dict(stage, tail_g=tail_g, tail_c=tail_c, tail_follow=tail_follow)
+
+    def residual(x):
+        return log_misfit(small_signal.input_cm(s, parameters(np.exp(x)), y), measured)
+
+    # A rising input CM takes current from o1 and raises the output CM.
+    if measured[0].real <= 0:
+        raise FitError(
+            f"the output CM moves against the input CM at {frequency[band][0]:.4g} Hz "
+            f"(phase {np.degrees(np.angle(measured[0])):.0f} deg)")
+    unit = small_signal.input_cm(s[:1], dict(stage, tail_g=1.0, tail_c=0.0, tail_follow=1e9), y[:1])
+    tail_g = abs(measured[0] / unit[0])
+    starts = [(tail_g, tail_c, tail_follow)
+              for tail_c in (1e-14, 1e-13, 1e-12) for tail_follow in (1e-5, 1e-4, 1e-3, 1e-2)]
+    x, misfit = best_fit(residual, starts, "input CM")
+    p = parameters(x)
+    return {name: float(p[name]) for name in ("tail_g", "tail_c", "tail_follow")}, misfit
+
+
+def capacitance(frequency, current, voltage, at=CAPACITANCE_FREQUENCY):
+    """Capacitance (F) of a node from its current and voltage, at one frequency."""
     admittance = np.asarray(current, dtype=complex) / np.asarray(voltage, dtype=complex)
     if not np.all(np.isfinite(admittance)):
-        raise FitError("the gate admittance is not finite")
+        raise FitError("the admittance is not finite")
     if not frequency[0] <= at <= frequency[-1]:
         raise FitError(f"{at:.4g} Hz lies outside the sweep")
     susceptance = np.interp(np.log(at), np.log(frequency), admittance.imag)
     if susceptance <= 0:
-        raise FitError(f"the gate is not capacitive at {at:.4g} Hz")
+        raise FitError(f"the node is not capacitive at {at:.4g} Hz")
     return float(susceptance / (2 * np.pi * at))
 
 
@@ -167,7 +346,169 @@ def slew_rate(time, vod, band=SLEW_BAND):
     return float((rise + fall) / 2)
 
 
+def output_limits(isource, isink, o1_low, o1_high, o1_balanced):
+    """Class-A source current and the first stage's output range, from the held-output bench.
+
+    isink is what the output NMOS sinks with its gate at o1_high.
+    """
+    if not 0 < isource < isink:
+        raise FitError(
+            f"held outputs source {isource:.4g} A and sink {isink:.4g} A: "
+            "not a class-A stage that sinks more than it sources")
+    if not o1_low < o1_balanced < o1_high:
+        raise FitError(
+            f"o1 limits {o1_low:.3f} and {o1_high:.3f} V do not enclose "
+            f"its balanced level {o1_balanced:.3f} V")
+    return {"i2": isource, "i2_sink": isink,
+            "o1_low": o1_low - o1_balanced, "o1_high": o1_high - o1_balanced}
+
+
+def sink_exponent(i2, i2_sink, gm2, o1_high):
+    """Exponent m of the output NMOS's law i2 (1 + gm2 u / (m i2))^m through i2_sink at u = o1_high.
+
+    The law has slope gm2 at balance for any m. m = 1 is linear, m = 2 square-law,
+    and a large m tends to the exponential.
+    """
+    drive = gm2 * o1_high / i2
+    target = np.log(i2_sink / i2)
+
+    def excess(m):
+        return m * np.log1p(drive / m) - target
+
+    low, high = 0.05, 50.0
+    if drive <= 0 or not excess(low) < 0 < excess(high):
+        raise FitError(
+            f"no power law with slope {gm2:.4g} S at {i2:.4g} A reaches {i2_sink:.4g} A "
+            f"{o1_high:.3f} V above balance")
+    return float(brentq(excess, low, high))
+
+
+def sense_resistance(admittance):
+    """One sense branch's resistance (Ohm) from the sense node's admittance at the lowest frequency."""
+    if not admittance.real > 0:
+        raise FitError(f"the sense node's conductance is {admittance.real:.4g} S")
+    return 2 / admittance.real
+
+
+def fit_sense_network(frequency, branch, admittance, resistance, top=FIT_TOP):
+    """Bypass capacitance, mode switch and node capacitance of the sense network.
+
+    branch is what one held output gives the sense node when the node is
+    driven, admittance what the node takes from both outputs held, and
+    resistance one branch's DC resistance (sense resistor and switch in
+    series). The branch alone sets the bypass and the switch; fitted to the
+    node's admittance, they traded against the node's own capacitance where
+    the switch is small.
+    """
+    frequency, band = check_response(frequency, branch, admittance, top=top)
+    s = 2j * np.pi * frequency[band]
+    measured = branch[band]
+
+    def parameters(x):
+        rswitch, csense = x
+        return {"rsense": resistance - rswitch, "csense": csense, "rswitch": rswitch}
+
+    def residual(x):
+        p = parameters(np.exp(x))
+        if p["rsense"] <= 0:
+            return np.full(2 * s.size, 1e3)
+        return log_misfit(small_signal.sense_branch(s, p), measured)
+
+    starts = [(rswitch, csense)
+              for rswitch in (300.0, 3e3, 30e3) if rswitch < resistance
+              for csense in (0.3e-12, 1e-12, 3e-12)]
+    x, misfit = best_fit(residual, starts, "sense network")
+    sense = parameters(x)
+    own = admittance - 2 * branch
+    sense["csense_node"] = capacitance(frequency, own, np.ones_like(own), at=SENSE_NODE_FREQUENCY)
+    return sense, misfit
+
+
+def switch_drive(voltage, level, overdrive, width):
+    """EKV drive of a switch end: width ln(1 + exp((overdrive + level - voltage) / width))."""
+    return width * np.logaddexp(0.0, (overdrive + level - voltage) / width)
+
+
+def branch_current(output, sense, level, rsense, rswitch, overdrive, width):
+    """Current (A) from an output through its sense resistor and switch into the sense node.
+
+    The switch follows an EKV law, the difference of its two ends' squared
+    drives, scaled so that its resistance with both ends at level is rswitch.
+    """
+    scale = 2 * rswitch * switch_drive(level, level, overdrive, width) / (
+        1 + np.exp(-overdrive / width))
+
+    def balance(middle):
+        passed = (switch_drive(sense, level, overdrive, width) ** 2
+                  - switch_drive(middle, level, overdrive, width) ** 2) / scale
+        return (output - middle) / rsense - passed
+
+    if output == sense:
+        return 0.0
+    middle = brentq(balance, min(output, sense), max(output, sense))
+    return (output - middle) / rsense
+
+
+def switch_law(currents, sense, swings=HELD_SWINGS, level=HELD_LEVEL):
+    """Overdrive and width (V) of the mode switches' EKV law.
+
+    currents are what the sense node at level takes from both branches with
+    the outputs held at level +- each of swings, less what it takes with the
+    outputs together (leakage). The branch of the higher output passes less,
+    so each current is below zero. Below the resolution the switches are linear.
+    """
+    currents = np.asarray(currents, dtype=float)
+    branch = max(swings) / (sense["rsense"] + sense["rswitch"])
+    if np.max(np.abs(currents)) < SWITCH_RESOLUTION * branch:
+        return LINEAR_OVERDRIVE, LINEAR_WIDTH
+    if not np.all(currents < 0):
+        raise FitError(
+            f"the sense node gives {', '.join(f'{c:.4g}' for c in currents)} A with the outputs "
+            "apart, where a switch whose resistance rises with its level gives less than zero")
+
+    def total(overdrive, width, swing):
+        return sum(branch_current(level + side * swing, level, level, sense["rsense"],
+                                  sense["rswitch"], overdrive, width) for side in (1, -1))
+
+    # the overdrive may fall below zero, where the switch runs in weak inversion
+    def residual(x):
+        overdrive, width = x[0], np.exp(x[1])
+        return [total(overdrive, width, swing) / current - 1
+                for swing, current in zip(swings, currents)]
+
+    best = None
+    for overdrive in (-0.05, 0.05, 0.2, 0.5):
+        for width in (0.02, 0.05):
+            try:
+                result = least_squares(residual, [overdrive, np.log(width)],
+                                       bounds=([-0.5, np.log(5e-3)], [5.0, np.log(0.3)]))
+            except (ValueError, RuntimeError):
+                continue
+            if best is None or result.cost < best.cost:
+                best = result
+    if best is None or np.max(np.abs(best.fun)) > SWITCH_TOLERANCE:
+        raise FitError("no EKV switch law passes the sense node's currents with the outputs apart")
+    return float(best.x[0]), float(np.exp(best.x[1]))
+
+
 # ---- step comparison -------------------------------------------------------------
+
+def step_events(data):
+    """Reset release and the two large source steps, each as a step.Edge."""
+    time = data.scale
+    _, vsd = step.differential(data)
+    releases = [edge for edge in step.logic_edges(time, data["rst"]) if not edge.rising]
+    if not releases:
+        raise MeasureError("missing event: no reset release")
+    steps = [edge for edge in step.level_steps(time, vsd)
+             if edge.time > releases[0].time and abs(edge.delta) >= step.LARGE_STEP]
+    rising = [edge for edge in steps if edge.rising]
+    falling = [edge for edge in steps if not edge.rising]
+    if len(rising) != 1 or len(falling) != 1:
+        raise MeasureError(
+            f"expected one large step each way, found {len(rising)} up and {len(falling)} down")
+    return releases[0], steps
+
 
 def settle_times(path):
     """Settling time (s) of the rising and of the falling 0.8 V step in path."""
@@ -176,22 +517,34 @@ def settle_times(path):
     with wave.about(path):
         time = data.scale
         vod, vsd = step.differential(data)
-        releases = [edge for edge in step.logic_edges(time, data["rst"]) if not edge.rising]
-        if not releases:
-            raise MeasureError("missing event: no reset release")
-        reference = float(np.interp(releases[0].time, time, vsd))
-        steps = [edge for edge in step.level_steps(time, vsd)
-                 if edge.time > releases[0].time and abs(edge.delta) >= step.LARGE_STEP]
-        rising = [edge for edge in steps if edge.rising]
-        falling = [edge for edge in steps if not edge.rising]
-        if len(rising) != 1 or len(falling) != 1:
-            raise MeasureError(
-                f"expected one large step each way, found {len(rising)} up and {len(falling)} down")
+        release, steps = step_events(data)
+        reference = float(np.interp(release.time, time, vsd))
         times = {}
-        for edge, end in zip(steps, [steps[1].start if len(steps) > 1 else time[-1], time[-1]]):
+        for edge, end in zip(steps, [steps[1].start, time[-1]]):
             settle, _ = step.large_step(time, vod, edge, end, reference)
             times["rise" if edge.rising else "fall"] = settle
         return times["rise"], times["fall"]
+
+
+def cm_excursion(path):
+    """Lowest and highest output CM (V) against its level before each step.
+
+    The level is the output CM at the step's start; the excursion is looked
+    for until the next step starts (the rising step) or the file ends.
+    """
+    data = wave.read(path, scale="time")
+    data.require("outp", "outn", "srcp", "srcn", "rst")
+    with wave.about(path):
+        time = data.scale
+        ocm = (data["outp"] + data["outn"]) / 2
+        _, steps = step_events(data)
+        low, high = [], []
+        for edge, end in zip(steps, [steps[1].start, time[-1]]):
+            inside = (time >= edge.start) & (time <= end)
+            offset = ocm[inside] - float(np.interp(edge.start, time, ocm))
+            low.append(float(offset.min()))
+            high.append(float(offset.max()))
+        return min(low), max(high)
 
 
 def settle_error(model, transistor):
@@ -239,66 +592,248 @@ def complex_pair(data, name):
     return data[f"re_{name}"] + 1j * data[f"im_{name}"]
 
 
-def fit_transistors(directory, values, quarter):
-    window = SLEW_WINDOW * (4 if quarter else 1)
-    slew_times = {"SLEW_START": f"{SLEW_START:.4g}", "SLEW_WINDOW": f"{window:.4g}",
-                  "SLEW_STOP": f"{SLEW_START + 3 * window:.4g}", "SLEW_STEP": f"{window / 200:.4g}"}
-    run_ngspice(directory, "fit", fill("fit.spice", values | slew_times))
+def complex_columns(*names):
+    return [f"{part}_{name}" for name in names for part in ("re", "im")]
 
-    operating = read_columns(directory / "fit_op.txt", "index", "idd", "ocm")
+
+def sc_capacitances(frequency, held, drive):
+    """Sense capacitance per side and the control nodes' own capacitance (F).
+
+    held is what one held output takes, drive what the drive gives, per volt
+    on the control nodes in the amplify phase.
+    """
+    unit = np.ones_like(held)
+    csc = capacitance(frequency, held, unit)
+    ccontrol = capacitance(frequency, drive, unit) - 2 * csc
+    if ccontrol < 0:
+        raise FitError(f"the control nodes take less than their sense capacitors ({ccontrol:.4g} F)")
+    return csc, ccontrol
+
+
+def refresh_time(time, ocm, start=REFRESH_STEP, size=REFRESH_SIZE, period=REFRESH_PERIOD,
+                 floor=REFRESH_FLOOR):
+    """Time constant (s) with which the output CM follows a vocm step of size at start.
+
+    The output CM is averaged over each refresh period from 10 ns after the
+    step, which takes out the refresh's ripple, and an exponential with its
+    own end level is fitted to the averages, to within floor of the step.
+    """
+    def mean(begin, finish):
+        inside = (time >= begin) & (time < finish)
+        if inside.sum() < 5:
+            raise FitError(f"too few samples between {begin * 1e9:.0f} and {finish * 1e9:.0f} ns")
+        t, v = time[inside], ocm[inside]
+        return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+    first = start + 10e-9
+    count = int((time[-1] - first) // period + 1e-6)
+    if count < 6:
+        raise FitError(f"the run holds {count} refresh periods after the vocm step, fewer than 6")
+    levels = np.array([mean(first + n * period, first + (n + 1) * period)
+                       for n in range(count)]) / size
+    centres = period * (np.arange(count) + 0.5)
+
+    def residual(x):
+        level, amplitude, rate = x
+        return level - amplitude * np.exp(-rate * centres / period) - levels
+
+    result = least_squares(residual, [levels[-1], levels[-1] - levels[0], 1.0],
+                           bounds=([-np.inf, 0, 1e-3], [np.inf, np.inf, 20]))
+    level, amplitude, rate = result.x
+    if not 0.5 < amplitude < 2 or np.max(np.abs(result.fun)) > floor:
+        raise FitError(f"the output CM after a vocm step ({', '.join(f'{v:.3f}' for v in levels[:4])}"
+                       f", ... of the step) follows no exponential of about the step's size")
+    return float(period / rate)
+
+
+def closure(level, sc):
+    """DC closure of the slices' control nodes in SC mode, each through 1 TH from level.
+
+    In CT mode the core holds them, and left in, the closure's floating nodes stalled
+    the transient.
+    """
+    if not sc:
+        return "* no closure in CT mode"
+    lines = [f"bcms cmsdc 0 v = {level}"]
+    for index in range(4):
+        lines += [f"lcms{index} cmsdc cmsl{index} 1T", f"rcms{index} cmsl{index} xcore.cms{index} 1"]
+    return "\n".join(lines)
+
+
+def fit_transistors(directory, values, quarter, sc=False):
+    window = SLEW_WINDOW * (4 if quarter else 1)
+    values = values | {"SC": "1" if sc else "0"}
+    filled = values | {"SLEW_START": f"{SLEW_START:.4g}", "SLEW_WINDOW": f"{window:.4g}",
+                       "SLEW_STOP": f"{SLEW_START + 3 * window:.4g}",
+                       "SLEW_STEP": f"{window / 200:.4g}", "EXTRA_LOAD": f"{EXTRA_LOAD:.4g}"}
+    held_levels = {f"HELD_{edge}{index}": f"{HELD_LEVEL + side * swing:.4g}"
+                   for index, swing in enumerate(HELD_SWINGS, 1)
+                   for edge, side in (("HIGH", 1), ("LOW", -1))}
+    run_ngspice(directory, "hold", fill("hold.spice", values | held_levels
+                                        | {"CLOSURE": closure("v(vbe)", sc)}))
+    run_ngspice(directory, "fit", fill("fit.spice", filled | {
+        "CLOSURE": closure("v(vbe) + 0.5*(v(oqp) + v(oqn)) - v(vocm)", sc)}))
+
+    held = read_columns(directory / "hold_op.txt", "index",
+                        "isource", "isink", "o1low", "o1high", "isense")
+    sc_sweep = read_columns(directory / "hold_sc.txt", "frequency",
+                            *complex_columns("ysc", "ycontrol"))
+    operating = read_columns(directory / "fit_op.txt", "index", "idd", "ocm", "o1")
     dm = read_columns(directory / "fit_dm.txt", "frequency",
-                      *(f"{part}_{name}" for name in ("vod", "vid", "ig", "vg") for part in ("re", "im")))
+                      *complex_columns("vod", "vid", "vo1", "inet", "vnet", "ig", "vg"))
+    loaded = read_columns(directory / "fit_dm_load.txt", "frequency",
+                          *complex_columns("vod", "vid", "vo1"))
     cm = read_columns(directory / "fit_cm.txt", "frequency",
-                      "re_sense", "im_sense", "re_sensg", "im_sensg")
+                      *complex_columns("sense", "sensg", "icm"))
+    icm = read_columns(directory / "fit_icm.txt", "frequency", *complex_columns("ocm", "vic"))
     slew = read_columns(directory / "fit_slew.txt", "time", "vod", "vid")
 
+    fit = {"sc": sc}
+    misfits = {}
+    with wave.about(directory / "hold_op.txt"):
+        fit.update(output_limits(float(held["isource"][0]), float(held["isink"][0]),
+                                 float(held["o1low"][0]), float(held["o1high"][0]),
+                                 float(operating["o1"][0])))
+    with wave.about(directory / "hold_sc.txt"):
+        fit["csc"], fit["ccontrol"] = sc_capacitances(
+            sc_sweep.scale, complex_pair(sc_sweep, "ysc"), complex_pair(sc_sweep, "ycontrol"))
+    if not sc:
+        sense_sweep = read_columns(directory / "hold_sense.txt", "frequency",
+                                   *complex_columns("ysense", "ybranch"))
+        held_apart = [read_columns(directory / f"hold_dm{index}.txt", "index", "isense_dm")
+                      for index in range(1, len(HELD_SWINGS) + 1)]
+        with wave.about(directory / "hold_sense.txt"):
+            admittance = complex_pair(sense_sweep, "ysense")
+            sense, misfits["sense"] = fit_sense_network(
+                sense_sweep.scale, complex_pair(sense_sweep, "ybranch"), admittance,
+                sense_resistance(admittance[0]))
+            fit.update(sense)
+        with wave.about(directory / "hold_dm1.txt"):
+            leakage = float(held["isense"][0])
+            fit["switch_vov"], fit["switch_width"] = switch_law(
+                [float(apart["isense_dm"][0]) - leakage for apart in held_apart], sense)
+        with wave.about(directory / "fit_cm.txt"):
+            fit["cgate"] = capacitance(cm.scale, -complex_pair(cm, "icm"), complex_pair(cm, "sensg"))
+
     frequency = dm.scale
+    with wave.about(directory / "fit_dm_load.txt"):
+        if loaded.scale.shape != frequency.shape or not np.allclose(loaded.scale, frequency):
+            raise FitError("the two DM sweeps have different frequencies")
     with wave.about(directory / "fit_dm.txt"):
-        a0, p1, p2 = fit_two_pole(frequency, complex_pair(dm, "vod") / complex_pair(dm, "vid"))
-        cin = input_capacitance(frequency, complex_pair(dm, "ig"), complex_pair(dm, "vg"))
+        vid = complex_pair(dm, "vid")
+        first = complex_pair(dm, "vo1") / vid
+        load = complex_pair(dm, "inet") / complex_pair(dm, "vnet")
+        second = complex_pair(dm, "vod") / complex_pair(dm, "vo1")
+        second_loaded = complex_pair(loaded, "vod") / complex_pair(loaded, "vo1")
+        network = {name: fit[name] for name in ("sc", "csc") + (() if sc else SENSE)}
+        stage, misfits["output"] = fit_output_stage(
+            frequency, second, load, second_loaded, EXTRA_LOAD, network)
+        fit.update(stage)
+        stage, misfits["first"] = fit_first_stage(frequency, first, load, fit)
+        fit.update(stage)
+        fit["cin"] = capacitance(frequency, complex_pair(dm, "ig"), complex_pair(dm, "vg"))
     with wave.about(directory / "fit_cm.txt"):
-        cm_gain, cm_pole = fit_one_pole(cm.scale, -complex_pair(cm, "sense") / complex_pair(cm, "sensg"))
+        if cm.scale.shape != frequency.shape or not np.allclose(cm.scale, frequency):
+            raise FitError("the CM and DM sweeps have different frequencies")
+        loop_gain = -complex_pair(cm, "sense") / complex_pair(cm, "sensg")
+        bottom = SC_FIT_BOTTOM if sc else 0.0
+        stage, misfits["cm"] = fit_cm_loop(frequency, loop_gain, load, fit, bottom)
+        fit.update(stage)
+    with wave.about(directory / "fit_icm.txt"):
+        if icm.scale.shape != frequency.shape or not np.allclose(icm.scale, frequency):
+            raise FitError("the input CM and DM sweeps have different frequencies")
+        response = complex_pair(icm, "ocm") / complex_pair(icm, "vic")
+        top = CM_FIT_TOP * unity_crossing(frequency, loop_gain)
+        stage, misfits["tail"] = fit_tail(frequency, response, load, fit, top, bottom)
+        fit.update(stage)
     with wave.about(directory / "fit_slew.txt"):
-        slew_value = slew_rate(slew.scale, slew["vod"])
+        fit["slew"] = slew_rate(slew.scale, slew["vod"])
+        fit["tail"] = fit["slew"] * fit["cc"]
+    fit["sink_exponent"] = sink_exponent(fit["i2"], fit["i2_sink"], fit["gm2"], fit["o1_high"])
     idd = float(operating["idd"][0])
     if not 0 < idd < 0.1:
         raise FitError(f"supply current {idd:.4g} A is out of range")
-    return {"a0": a0, "p1": p1, "p2": p2, "cin": cin, "cm_gain": cm_gain,
-            "cm_pole": cm_pole, "slew": slew_value, "idd": idd}
+    fit["idd"] = idd
+    fit["gbw"] = fit["gm1"] / (2 * np.pi * fit["cc"])
+
+    # The sweeps stand in the amplify phase, where the refresh draws nothing, so its
+    # average joins the fit only after them. With the loop holding the control node,
+    # a conductance gref beside csc gives the output CM the time constant csc / gref.
+    if sc:
+        run_ngspice(directory, "refresh", fill("refresh.spice", values | {
+            "REFRESH_STEP": f"{REFRESH_STEP:.4g}",
+            "REFRESH_STOP": f"{REFRESH_STEP + REFRESH_PERIODS * REFRESH_PERIOD:.4g}"}))
+        refresh = read_columns(directory / "refresh.txt", "time", "outp", "outn")
+        with wave.about(directory / "refresh.txt"):
+            fit["refresh_time"] = refresh_time(refresh.scale, (refresh["outp"] + refresh["outn"]) / 2)
+        fit["gref"] = fit["csc"] / fit["refresh_time"]
+    return fit, misfits
 
 
 def instance_parameters(fit, quarter):
+    """The model's instance parameters for the fit's mode and range."""
     rate = "quarter" if quarter else "full"
-    values = {
-        f"gain_db_{rate}": 20 * np.log10(fit["a0"]),
-        f"p1_{rate}": fit["p1"],
-        f"p2_{rate}": fit["p2"],
-        f"slew_{rate}": fit["slew"],
-        f"cm_gain_db_{rate}": 20 * np.log10(fit["cm_gain"]),
-        f"cm_pole_{rate}": fit["cm_pole"],
-        f"idd_{rate}": fit["idd"],
-        f"cin_{rate}": fit["cin"],
-    }
+    if fit["sc"]:
+        names = [name for name in PER_RANGE if name != "cgate"]
+        values = {(f"{name}_sc_{rate}" if name in SC_CM else f"{name}_{rate}"): fit[name]
+                  for name in names}
+        values.update({name: fit[name] for name in CONTROL})
+    else:
+        values = {f"{name}_{rate}": fit[name] for name in PER_RANGE}
+        values.update({name: fit[name] for name in SENSE + SWITCH + ("csc",)})
     return " ".join(f"{name}={value:.6g}" for name, value in values.items())
 
 
-def compare_steps(directory, values, fit, quarter):
-    transistor = dict(values, OUTPUT="step_transistor.txt", PRE="",
-                      CELLS=f".include {values['NETLIST']}\n.include {ROOT}/spice/ilmota.spice",
-                      DUT="xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst 0 0 0 0 ilmota")
-    run_ngspice(directory, "step_transistor", fill("step.spice", transistor))
+def fit_tail_swing(excursion_at, target, top=TAIL_SWING_TOP):
+    """tail_swing whose model step gives the transistors' CM excursion.
 
+    excursion_at(tail_swing) returns the model's (lowest, highest) output CM
+    against its level before each step, target the transistors'. The lowest
+    and highest are matched together in the least-squares sense.
+    """
+    def misfit(tail_swing):
+        low, high = excursion_at(tail_swing)
+        return (low - target[0]) ** 2 + (high - target[1]) ** 2
+
+    result = minimize_scalar(misfit, bounds=(0, top), method="bounded",
+                             options={"xatol": TAIL_SWING_TOLERANCE})
+    if not result.success:
+        raise FitError(f"tail_swing fit did not converge: {result.message}")
+    if result.x > top - 2 * TAIL_SWING_TOLERANCE:
+        raise FitError(f"tail_swing runs to its bound {top}: the model's CM excursion "
+                       "does not reach the transistors'")
+    return float(result.x)
+
+
+def mode_line(sc):
+    """The step deck's mode: the header sets sc when the run is at an sc parameter."""
+    return "" if "SIGNOFF_SC" in os.environ else f".param sc={1 if sc else 0}"
+
+
+def step_transistors(directory, values, sc=False):
+    # In SC mode the slices' control nodes need the DC closure for the operating point.
+    cells = [f".include {values['NETLIST']}", f".include {ROOT}/spice/ilmota.spice"]
+    if sc:
+        cells.append(f".include {ROOT}/bench/closure.spice")
+    transistor = dict(values, OUTPUT="step_transistor.txt", PRE="", MODE=mode_line(sc),
+                      CELLS="\n".join(cells),
+                      DUT="xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst sc p1 p2 pre ilmota")
+    run_ngspice(directory, "step_transistor", fill("step.spice", transistor))
+    return directory / "step_transistor.txt"
+
+
+def step_model(directory, values, fit, quarter):
+    sc = fit["sc"]
     osdi = directory / "ilmota.osdi"
-    subprocess.run(["openvaf", str(MODEL / "ilmota.va"), "-o", str(osdi)], check=True,
-                   stdout=subprocess.DEVNULL)
-    model = dict(values, OUTPUT="step_model.txt", PRE=f"pre_osdi {osdi}",
+    if not osdi.exists():
+        subprocess.run(["openvaf", str(MODEL / "ilmota.va"), "-o", str(osdi)], check=True,
+                       capture_output=True)
+    model = dict(values, OUTPUT="step_model.txt", PRE=f"pre_osdi {osdi}", MODE=mode_line(sc),
                  CELLS=".model ilmota_va ilmota",
-                 DUT="ndut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst 0 0 0 0 ilmota_va "
+                 DUT="ndut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst sc p1 p2 pre ilmota_va "
                      + instance_parameters(fit, quarter))
     run_ngspice(directory, "step_model", fill("step.spice", model))
-
-    return (settle_times(directory / "step_transistor.txt"),
-            settle_times(directory / "step_model.txt"))
+    return directory / "step_model.txt"
 
 
 def main():
@@ -307,29 +842,84 @@ def main():
         values = {"HEADER": os.environ["SIGNOFF_HEADER"],
                   "NETLIST": os.environ["SIGNOFF_NETLIST"], "ROOT": str(ROOT)}
         quarter = float(os.environ["SIGNOFF_QUARTER"]) > 0.5
+        sc = float(os.environ.get("SIGNOFF_SC", "0")) > 0.5
     except (KeyError, ValueError) as error:
         print(f"model.fit: environment: {error}", file=sys.stderr)
         return 2
     (directory / ".spiceinit").write_text(SPICEINIT)
 
     try:
-        fit = fit_transistors(directory, values, quarter)
-        transistor, model = compare_steps(directory, values, fit, quarter)
+        fit, misfits = fit_transistors(directory, values, quarter, sc)
+        transistor_steps = step_transistors(directory, values, sc)
+        excursion = cm_excursion(transistor_steps)
+
+        # The model's DM tail rise is matched to the transistors' CM excursion,
+        # then the model steps once more with the fitted value.
+        (directory / "ilmota.osdi").unlink(missing_ok=True)
+        fit["tail_swing"] = fit_tail_swing(
+            lambda tail_swing: cm_excursion(
+                step_model(directory, values, dict(fit, tail_swing=tail_swing), quarter)),
+            excursion)
+        model_steps = step_model(directory, values, fit, quarter)
+        model_excursion = cm_excursion(model_steps)
+
+        transistor = settle_times(transistor_steps)
+        model = settle_times(model_steps)
         error = settle_error(model, transistor)
     except (MeasureError, RuntimeError, subprocess.CalledProcessError) as failure:
         print(f"model.fit: {failure}", file=sys.stderr)
         return 1
 
-    wave.print_figures({
-        "a0_db": 20 * np.log10(fit["a0"]),
-        "p1_khz": fit["p1"] / 1e3,
-        "p2_mhz": fit["p2"] / 1e6,
-        "gbw_mhz": fit["a0"] * fit["p1"] / 1e6,
+    # the sense network's figures of the run's mode
+    if sc:
+        network = {"ccontrol_ff": fit["ccontrol"] * 1e15,
+                   "refresh_time_ns": fit["refresh_time"] * 1e9, "gref_us": fit["gref"] * 1e6}
+    else:
+        network = {"rsense_kohm": fit["rsense"] / 1e3, "csense_ff": fit["csense"] * 1e15,
+                   "rswitch_kohm": fit["rswitch"] / 1e3,
+                   "csense_node_ff": fit["csense_node"] * 1e15,
+                   "switch_vov_v": fit["switch_vov"], "switch_width_v": fit["switch_width"],
+                   "cgate_ff": fit["cgate"] * 1e15, "misfit_sense": misfits["sense"]}
+
+    wave.print_figures(network | {
+        "gbw_mhz": fit["gbw"] / 1e6,
+        "gm1_us": fit["gm1"] * 1e6,
+        "fold_pole_mhz": fit["fold_pole"] / 1e6,
+        "g1_ns": fit["g1"] * 1e9,
+        "c1_ff": fit["c1"] * 1e15,
+        "cc_ff": fit["cc"] * 1e15,
+        "rz_kohm": fit["rz"] / 1e3,
+        "gm2_us": fit["gm2"] * 1e6,
+        "gate_pole_mhz": fit["gate_pole"] / 1e6,
+        "g2_us": fit["g2"] * 1e6,
+        "c2_ff": fit["c2"] * 1e15,
         "slew_v_per_us": fit["slew"] / 1e6,
-        "cm_gain_db": 20 * np.log10(fit["cm_gain"]),
-        "cm_pole_khz": fit["cm_pole"] / 1e3,
+        "tail_ua": fit["tail"] * 1e6,
+        "i2_ua": fit["i2"] * 1e6,
+        "i2_sink_ua": fit["i2_sink"] * 1e6,
+        "sink_exponent": fit["sink_exponent"],
+        "o1_low_v": fit["o1_low"],
+        "o1_high_v": fit["o1_high"],
+        "csc_ff": fit["csc"] * 1e15,
+        "cm_gm_us": fit["cm_gm"] * 1e6,
+        "cm_pole_mhz": fit["cm_pole"] / 1e6,
+        "cm_g1_ns": fit["cm_g1"] * 1e9,
+        "tail_g_us": fit["tail_g"] * 1e6,
+        "tail_c_ff": fit["tail_c"] * 1e15,
+        "tail_follow_us": fit["tail_follow"] * 1e6,
         "cin_ff": fit["cin"] * 1e15,
         "idd_ma": fit["idd"] * 1e3,
+        "misfit_output": misfits["output"],
+        "misfit_first": misfits["first"],
+        "misfit_cm": misfits["cm"],
+        "misfit_tail": misfits["tail"],
+        "tail_swing": fit["tail_swing"],
+        "cm_low_mv": excursion[0] * 1e3,
+        "cm_high_mv": excursion[1] * 1e3,
+        "model_cm_low_mv": model_excursion[0] * 1e3,
+        "model_cm_high_mv": model_excursion[1] * 1e3,
+        "cm_peak_mv": max(-excursion[0], excursion[1]) * 1e3,
+        "model_cm_peak_mv": max(-model_excursion[0], model_excursion[1]) * 1e3,
         "settle_rise_ns": transistor[0] * 1e9,
         "settle_fall_ns": transistor[1] * 1e9,
         "model_settle_rise_ns": model[0] * 1e9,
