@@ -66,15 +66,22 @@ SWITCH_TOLERANCE = 0.01
 SWITCH_RESOLUTION = 1e-3
 LINEAR_OVERDRIVE = 10.0
 LINEAR_WIDTH = 0.05
+# the model smooths the switch's |vds| in its DIBL term by this much (V)
+SWITCH_SMOOTH = 1e-3
 # SC mode's refresh: the controller's period, and the transistors' vocm step at
-# REFRESH_STEP (10 ns before a refresh, 670 ns after the preset, where the output CM
-# has come to rest) of REFRESH_SIZE, followed for REFRESH_PERIODS periods. The output CM
-# is averaged over each period, and an exponential must follow the averages to within
-# REFRESH_FLOOR of the step.
+# REFRESH_STEP (10 ns before a p2, 670 ns after the preset) of REFRESH_SIZE, followed
+# for REFRESH_PERIODS periods. Cr samples the new vocm in the next p1, so the first p2
+# that carries it comes REFRESH_DELAY after the step. The output CM is averaged over
+# each period from one p2 to the next, from REFRESH_BEFORE periods before the step,
+# because at the slow corners it still comes to rest from the preset there. One time
+# constant must follow the averages on both sides of the step to within REFRESH_FLOOR
+# of the step.
 REFRESH_PERIOD = 80e-9
 REFRESH_STEP = 830e-9
+REFRESH_DELAY = 90e-9
 REFRESH_SIZE = 0.02
 REFRESH_PERIODS = 16
+REFRESH_BEFORE = 6
 REFRESH_FLOOR = 0.05
 # tail_swing is looked for from 0 to TAIL_SWING_TOP, to within TAIL_SWING_TOLERANCE
 TAIL_SWING_TOP = 3.0
@@ -84,12 +91,13 @@ STAGE = ("gm1", "fold_pole", "g1", "c1", "cc", "rz", "gm2", "gate_pole", "g2", "
 TAIL = ("tail_g", "tail_c", "tail_follow", "tail_swing")
 CM = ("cm_gm", "cm_pole", "cm_g1", "cgate")
 SENSE = ("rsense", "csense", "rswitch", "csense_node")
-SWITCH = ("switch_vov", "switch_width")
+SWITCH = ("switch_vov", "switch_width", "switch_dibl")
+SC_SENSE = ("csense", "csense_node", "rpull")
 CONTROL = ("csc", "ccontrol", "gref")
 LIMITS = ("tail", "i2", "sink_exponent", "o1_low", "o1_high")
 PER_RANGE = STAGE + TAIL + CM + LIMITS + ("cin", "idd")
-# SC mode has its own CM loop; the error amplifiers' gate load belongs to CT mode alone
-SC_CM = ("cm_gm", "cm_pole", "cm_g1")
+# SC mode has its own CM loop, and its error amplifiers' gates sit at vss on the sense node
+SC_CM = ("cm_gm", "cm_pole", "cm_g1", "cgate")
 
 
 class FitError(MeasureError):
@@ -155,9 +163,10 @@ def fit_output_stage(frequency, stage_gain, load, loaded_gain, extra_load, sense
     stage_gain is vod/vo1 with the network's admittance `load` on each output,
     loaded_gain the same with extra_load (F) added. The known added load sets
     the scale, which one load alone leaves free. sense holds the sense
-    networks' parameters: the SC sense capacitance csc, taken out of c2, and in
-    CT mode the CT network's, whose DC conductance and bypass capacitance are
-    taken out of g2 and c2. In SC mode (sense["sc"] true) the CT network is cut.
+    networks' parameters: the SC sense capacitance csc and the bypass
+    capacitance, taken out of c2, and in CT mode the sense branch's DC
+    conductance, taken out of g2. In SC mode (sense["sc"] true) the resistors
+    are cut.
     """
     frequency, band = check_response(frequency, stage_gain, load, loaded_gain)
     if abs(stage_gain[0]) <= 1 or abs(np.angle(-stage_gain[0])) > np.radians(20):
@@ -173,11 +182,8 @@ def fit_output_stage(frequency, stage_gain, load, loaded_gain, extra_load, sense
         raise FitError(
             f"the added load changes the second stage's gain by at most {change:.3g} "
             "(log units), too little to set the stage's scale")
-    if sense.get("sc"):
-        gs, cs = 0.0, sense["csc"]
-    else:
-        gs = 1 / (sense["rsense"] + sense["rswitch"])
-        cs = sense["csense"] + sense["csc"]
+    gs = 0.0 if sense.get("sc") else 1 / (sense["rsense"] + sense["rswitch"])
+    cs = sense["csense"] + sense["csc"]
 
     def parameters(x):
         gm2, gate_pole, go, co, cc, rz = x
@@ -390,105 +396,117 @@ def sense_resistance(admittance):
     return 2 / admittance.real
 
 
-def fit_sense_network(frequency, branch, admittance, resistance, top=FIT_TOP):
-    """Bypass capacitance, mode switch and node capacitance of the sense network.
+def fit_sense_network(frequency, branch, admittance, sc, gates=None, top=FIT_TOP):
+    """Bypass capacitance, the branch's resistance and the sense node's own load.
 
     branch is what one held output gives the sense node when the node is
-    driven, admittance what the node takes from both outputs held, and
-    resistance one branch's DC resistance (sense resistor and switch in
-    series). The branch alone sets the bypass and the switch; fitted to the
-    node's admittance, they traded against the node's own capacitance where
-    the switch is small.
+    driven, admittance what the node takes from both outputs held. In CT mode
+    a branch is the bypass capacitor beside the sense resistor and its switch
+    in series ("rtotal"); in SC mode the resistors are cut, the node is held at
+    vss and what it takes beyond the branches is its pull ("rpull") and its
+    capacitance. gates is what the error amplifiers' gates take in SC mode,
+    where they sit on the sense node. The misfit is the branch model's against
+    the branch.
     """
     frequency, band = check_response(frequency, branch, admittance, top=top)
+    unit = np.ones_like(branch)
+    network = {"csense": capacitance(frequency, branch, unit)}
     s = 2j * np.pi * frequency[band]
-    measured = branch[band]
-
-    def parameters(x):
-        rswitch, csense = x
-        return {"rsense": resistance - rswitch, "csense": csense, "rswitch": rswitch}
-
-    def residual(x):
-        p = parameters(np.exp(x))
-        if p["rsense"] <= 0:
-            return np.full(2 * s.size, 1e3)
-        return log_misfit(small_signal.sense_branch(s, p), measured)
-
-    starts = [(rswitch, csense)
-              for rswitch in (300.0, 3e3, 30e3) if rswitch < resistance
-              for csense in (0.3e-12, 1e-12, 3e-12)]
-    x, misfit = best_fit(residual, starts, "sense network")
-    sense = parameters(x)
+    model = s * network["csense"]
     own = admittance - 2 * branch
-    sense["csense_node"] = capacitance(frequency, own, np.ones_like(own), at=SENSE_NODE_FREQUENCY)
-    return sense, misfit
+    if sc:
+        if not own[0].real > 0:
+            raise FitError(f"the sense node's pull in SC mode conducts {own[0].real:.4g} S")
+        network["rpull"] = float(1 / own[0].real)
+        network["cgate"] = capacitance(frequency, gates, unit)
+    else:
+        network["rtotal"] = sense_resistance(admittance[0])
+        model = model + 1 / network["rtotal"]
+    network["csense_node"] = capacitance(frequency, own, unit, at=SENSE_NODE_FREQUENCY)
+    misfit = float(np.sqrt(np.mean(log_misfit(model, branch[band]) ** 2)))
+    if misfit > MISFIT:
+        raise FitError(f"sense branch fit leaves an rms misfit of {misfit:.3f} (log units)")
+    return network, misfit
 
 
-def switch_drive(voltage, level, overdrive, width):
-    """EKV drive of a switch end: width ln(1 + exp((overdrive + level - voltage) / width))."""
-    return width * np.logaddexp(0.0, (overdrive + level - voltage) / width)
-
-
-def branch_current(output, sense, level, rsense, rswitch, overdrive, width):
-    """Current (A) from an output through its sense resistor and switch into the sense node.
+def switch_current(high, low, level, rswitch, overdrive, width, dibl):
+    """Current (A) through a mode switch from its end at high to its end at low.
 
     The switch follows an EKV law, the difference of its two ends' squared
-    drives, scaled so that its resistance with both ends at level is rswitch.
+    drives, whose pinch-off rises by dibl times its voltage (smoothed as the
+    model does), scaled so that its resistance with both ends at level is rswitch.
     """
-    scale = 2 * rswitch * switch_drive(level, level, overdrive, width) / (
+    lowered = dibl * np.sqrt((high - low) ** 2 + SWITCH_SMOOTH ** 2)
+
+    def drive(voltage):
+        return width * np.logaddexp(0.0, (overdrive + lowered + level - voltage) / width)
+
+    scale = 2 * rswitch * width * np.logaddexp(0.0, overdrive / width) / (
         1 + np.exp(-overdrive / width))
-
-    def balance(middle):
-        passed = (switch_drive(sense, level, overdrive, width) ** 2
-                  - switch_drive(middle, level, overdrive, width) ** 2) / scale
-        return (output - middle) / rsense - passed
-
-    if output == sense:
-        return 0.0
-    middle = brentq(balance, min(output, sense), max(output, sense))
-    return (output - middle) / rsense
+    return (drive(low) ** 2 - drive(high) ** 2) / scale
 
 
-def switch_law(currents, sense, swings=HELD_SWINGS, level=HELD_LEVEL):
-    """Overdrive and width (V) of the mode switches' EKV law.
+def switch_law(held, leakage, rtotal, swings=HELD_SWINGS, level=HELD_LEVEL):
+    """Sense resistor, mode switch's resistance and its EKV law from the held-apart runs.
 
-    currents are what the sense node at level takes from both branches with
-    the outputs held at level +- each of swings, less what it takes with the
-    outputs together (leakage). The branch of the higher output passes less,
-    so each current is below zero. Below the resolution the switches are linear.
+    held holds, for each swing, the sense node's current (less leakage, the
+    current with the outputs together) and the levels between each resistor
+    and its switch, with the outputs at level +- swing and the sense node at
+    level. The resistors are linear, so what the two take together gives
+    their resistance, and the rest of rtotal is the switch's. Below the
+    resolution the switches are taken as linear.
     """
-    currents = np.asarray(currents, dtype=float)
-    branch = max(swings) / (sense["rsense"] + sense["rswitch"])
-    if np.max(np.abs(currents)) < SWITCH_RESOLUTION * branch:
-        return LINEAR_OVERDRIVE, LINEAR_WIDTH
+    swings = np.asarray(swings, dtype=float)
+    currents = np.array([current for current, _, _ in held]) - leakage
+    high_ends = np.array([high for _, high, _ in held])
+    low_ends = np.array([low for _, _, low in held])
+    # A linear switch carries its resistor's current, so the drops across the two, at
+    # the smallest swing, split the branch.
+    if np.max(np.abs(currents)) < SWITCH_RESOLUTION * max(swings) / rtotal:
+        ratio = np.mean([(high_ends[0] - level) / (level + swings[0] - high_ends[0]),
+                         (level - low_ends[0]) / (low_ends[0] - level + swings[0])])
+        if not 0 < ratio < 1:
+            raise FitError(f"the switches drop {ratio:.3g} times what their resistors drop")
+        return {"rsense": float(rtotal / (1 + ratio)), "rswitch": float(rtotal * ratio / (1 + ratio)),
+                "switch_vov": LINEAR_OVERDRIVE, "switch_width": LINEAR_WIDTH, "switch_dibl": 0.0}
     if not np.all(currents < 0):
         raise FitError(
             f"the sense node gives {', '.join(f'{c:.4g}' for c in currents)} A with the outputs "
             "apart, where a switch whose resistance rises with its level gives less than zero")
+    drops = (level + swings - high_ends) + (level - swings - low_ends)
+    estimates = drops / currents
+    rsense = float(np.mean(estimates))
+    if not 0 < rsense < rtotal or np.ptp(estimates) > SWITCH_TOLERANCE * rsense:
+        raise FitError(
+            f"the sense resistors come out at {', '.join(f'{r:.4g}' for r in estimates)} Ohm "
+            f"against a branch of {rtotal:.4g} Ohm")
+    rswitch = rtotal - rsense
+    upper = (level + swings - high_ends) / rsense
+    lower = (level - swings - low_ends) / rsense
 
-    def total(overdrive, width, swing):
-        return sum(branch_current(level + side * swing, level, level, sense["rsense"],
-                                  sense["rswitch"], overdrive, width) for side in (1, -1))
+    def residual(x):
+        overdrive, width, dibl = x[0], np.exp(x[1]), x[2]
+        return np.concatenate([
+            switch_current(high_ends, level, level, rswitch, overdrive, width, dibl) / upper - 1,
+            switch_current(low_ends, level, level, rswitch, overdrive, width, dibl) / lower - 1])
 
     # the overdrive may fall below zero, where the switch runs in weak inversion
-    def residual(x):
-        overdrive, width = x[0], np.exp(x[1])
-        return [total(overdrive, width, swing) / current - 1
-                for swing, current in zip(swings, currents)]
-
     best = None
-    for overdrive in (-0.05, 0.05, 0.2, 0.5):
-        for width in (0.02, 0.05):
-            try:
-                result = least_squares(residual, [overdrive, np.log(width)],
-                                       bounds=([-0.5, np.log(5e-3)], [5.0, np.log(0.3)]))
-            except (ValueError, RuntimeError):
-                continue
-            if best is None or result.cost < best.cost:
-                best = result
+    for overdrive in (-0.1, 0.0, 0.1, 0.3):
+        for width in (0.03, 0.05, 0.1):
+            for dibl in (0.0, 0.1):
+                try:
+                    result = least_squares(
+                        residual, [overdrive, np.log(width), dibl],
+                        bounds=([-0.5, np.log(5e-3), 0.0], [5.0, np.log(0.3), 1.0]))
+                except (ValueError, RuntimeError):
+                    continue
+                if best is None or result.cost < best.cost:
+                    best = result
     if best is None or np.max(np.abs(best.fun)) > SWITCH_TOLERANCE:
-        raise FitError("no EKV switch law passes the sense node's currents with the outputs apart")
-    return float(best.x[0]), float(np.exp(best.x[1]))
+        raise FitError("no EKV switch law passes the switches' currents with the outputs apart")
+    return {"rsense": rsense, "rswitch": rswitch, "switch_vov": float(best.x[0]),
+            "switch_width": float(np.exp(best.x[1])), "switch_dibl": float(best.x[2])}
 
 
 # ---- step comparison -------------------------------------------------------------
@@ -611,12 +629,15 @@ def sc_capacitances(frequency, held, drive):
 
 
 def refresh_time(time, ocm, start=REFRESH_STEP, size=REFRESH_SIZE, period=REFRESH_PERIOD,
-                 floor=REFRESH_FLOOR):
+                 floor=REFRESH_FLOOR, before=REFRESH_BEFORE, delay=REFRESH_DELAY):
     """Time constant (s) with which the output CM follows a vocm step of size at start.
 
-    The output CM is averaged over each refresh period from 10 ns after the
-    step, which takes out the refresh's ripple, and an exponential with its
-    own end level is fitted to the averages, to within floor of the step.
+    The output CM is averaged over each refresh period, which takes out the
+    refresh's ripple, with the periods lined up on the first refresh that
+    carries the step, delay after it: before periods ahead of that refresh
+    and every whole one from it to the end. One time constant carries both
+    what is left of the approach from the preset and the step's own
+    response, and the output CM must follow the step by about its size.
     """
     def mean(begin, finish):
         inside = (time >= begin) & (time < finish)
@@ -625,23 +646,27 @@ def refresh_time(time, ocm, start=REFRESH_STEP, size=REFRESH_SIZE, period=REFRES
         t, v = time[inside], ocm[inside]
         return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
 
-    first = start + 10e-9
+    first = start + delay
     count = int((time[-1] - first) // period + 1e-6)
     if count < 6:
         raise FitError(f"the run holds {count} refresh periods after the vocm step, fewer than 6")
-    levels = np.array([mean(first + n * period, first + (n + 1) * period)
-                       for n in range(count)]) / size
-    centres = period * (np.arange(count) + 0.5)
+    begins = first + period * np.arange(-before, count)
+    levels = np.array([mean(begin, begin + period) for begin in begins]) / size
+    centres = (begins - first) / period + 0.5
+    after = centres > 0
 
     def residual(x):
-        level, amplitude, rate = x
-        return level - amplitude * np.exp(-rate * centres / period) - levels
+        level, approach, follow, lag, rate = x
+        decay = np.exp(-rate * centres)
+        return (level + approach * decay
+                + after * follow * (1 - lag * decay) - levels)
 
-    result = least_squares(residual, [levels[-1], levels[-1] - levels[0], 1.0],
-                           bounds=([-np.inf, 0, 1e-3], [np.inf, np.inf, 20]))
-    level, amplitude, rate = result.x
-    if not 0.5 < amplitude < 2 or np.max(np.abs(result.fun)) > floor:
-        raise FitError(f"the output CM after a vocm step ({', '.join(f'{v:.3f}' for v in levels[:4])}"
+    result = least_squares(residual, [levels[before - 1], 0.0, 1.0, 1.0, 0.3],
+                           bounds=([-np.inf, -np.inf, -np.inf, 0.0, 1e-3],
+                                   [np.inf, np.inf, np.inf, np.inf, 20]))
+    level, approach, follow, lag, rate = result.x
+    if not 0.5 < follow < 2 or np.max(np.abs(result.fun)) > floor:
+        raise FitError(f"the output CM after a vocm step ({', '.join(f'{v - levels[before - 1]:.3f}' for v in levels[before:before + 4])}"
                        f", ... of the step) follows no exponential of about the step's size")
     return float(period / rate)
 
@@ -697,21 +722,21 @@ def fit_transistors(directory, values, quarter, sc=False):
     with wave.about(directory / "hold_sc.txt"):
         fit["csc"], fit["ccontrol"] = sc_capacitances(
             sc_sweep.scale, complex_pair(sc_sweep, "ysc"), complex_pair(sc_sweep, "ycontrol"))
+    sense_sweep = read_columns(directory / "hold_sense.txt", "frequency",
+                               *complex_columns("ysense", "ybranch", "ygates"))
+    with wave.about(directory / "hold_sense.txt"):
+        sense, misfits["sense"] = fit_sense_network(
+            sense_sweep.scale, complex_pair(sense_sweep, "ybranch"),
+            complex_pair(sense_sweep, "ysense"), sc, complex_pair(sense_sweep, "ygates"))
+        fit.update(sense)
     if not sc:
-        sense_sweep = read_columns(directory / "hold_sense.txt", "frequency",
-                                   *complex_columns("ysense", "ybranch"))
-        held_apart = [read_columns(directory / f"hold_dm{index}.txt", "index", "isense_dm")
+        held_apart = [read_columns(directory / f"hold_dm{index}.txt", "index",
+                                   "isense_dm", "senp", "senn")
                       for index in range(1, len(HELD_SWINGS) + 1)]
-        with wave.about(directory / "hold_sense.txt"):
-            admittance = complex_pair(sense_sweep, "ysense")
-            sense, misfits["sense"] = fit_sense_network(
-                sense_sweep.scale, complex_pair(sense_sweep, "ybranch"), admittance,
-                sense_resistance(admittance[0]))
-            fit.update(sense)
         with wave.about(directory / "hold_dm1.txt"):
-            leakage = float(held["isense"][0])
-            fit["switch_vov"], fit["switch_width"] = switch_law(
-                [float(apart["isense_dm"][0]) - leakage for apart in held_apart], sense)
+            fit.update(switch_law(
+                [(float(apart["isense_dm"][0]), float(apart["senp"][0]), float(apart["senn"][0]))
+                 for apart in held_apart], float(held["isense"][0]), fit["rtotal"]))
         with wave.about(directory / "fit_cm.txt"):
             fit["cgate"] = capacitance(cm.scale, -complex_pair(cm, "icm"), complex_pair(cm, "sensg"))
 
@@ -725,7 +750,7 @@ def fit_transistors(directory, values, quarter, sc=False):
         load = complex_pair(dm, "inet") / complex_pair(dm, "vnet")
         second = complex_pair(dm, "vod") / complex_pair(dm, "vo1")
         second_loaded = complex_pair(loaded, "vod") / complex_pair(loaded, "vo1")
-        network = {name: fit[name] for name in ("sc", "csc") + (() if sc else SENSE)}
+        network = {name: fit[name] for name in ("sc", "csc") + (SC_SENSE if sc else SENSE)}
         stage, misfits["output"] = fit_output_stage(
             frequency, second, load, second_loaded, EXTRA_LOAD, network)
         fit.update(stage)
@@ -774,10 +799,9 @@ def instance_parameters(fit, quarter):
     """The model's instance parameters for the fit's mode and range."""
     rate = "quarter" if quarter else "full"
     if fit["sc"]:
-        names = [name for name in PER_RANGE if name != "cgate"]
         values = {(f"{name}_sc_{rate}" if name in SC_CM else f"{name}_{rate}"): fit[name]
-                  for name in names}
-        values.update({name: fit[name] for name in CONTROL})
+                  for name in PER_RANGE}
+        values.update({name: fit[name] for name in CONTROL + SC_SENSE})
     else:
         values = {f"{name}_{rate}": fit[name] for name in PER_RANGE}
         values.update({name: fit[name] for name in SENSE + SWITCH + ("csc",)})
@@ -870,16 +894,19 @@ def main():
         print(f"model.fit: {failure}", file=sys.stderr)
         return 1
 
+    # the fitted instance line, from which the model's defaults are taken
+    (directory / "parameters.txt").write_text(instance_parameters(fit, quarter) + "\n")
+
     # the sense network's figures of the run's mode
+    network = {"csense_ff": fit["csense"] * 1e15, "csense_node_ff": fit["csense_node"] * 1e15,
+               "cgate_ff": fit["cgate"] * 1e15, "misfit_sense": misfits["sense"]}
     if sc:
-        network = {"ccontrol_ff": fit["ccontrol"] * 1e15,
-                   "refresh_time_ns": fit["refresh_time"] * 1e9, "gref_us": fit["gref"] * 1e6}
+        network |= {"rpull_kohm": fit["rpull"] / 1e3, "ccontrol_ff": fit["ccontrol"] * 1e15,
+                    "refresh_time_ns": fit["refresh_time"] * 1e9, "gref_us": fit["gref"] * 1e6}
     else:
-        network = {"rsense_kohm": fit["rsense"] / 1e3, "csense_ff": fit["csense"] * 1e15,
-                   "rswitch_kohm": fit["rswitch"] / 1e3,
-                   "csense_node_ff": fit["csense_node"] * 1e15,
-                   "switch_vov_v": fit["switch_vov"], "switch_width_v": fit["switch_width"],
-                   "cgate_ff": fit["cgate"] * 1e15, "misfit_sense": misfits["sense"]}
+        network |= {"rsense_kohm": fit["rsense"] / 1e3, "rswitch_kohm": fit["rswitch"] / 1e3,
+                    "switch_vov_v": fit["switch_vov"], "switch_width_v": fit["switch_width"],
+                    "switch_dibl": fit["switch_dibl"]}
 
     wave.print_figures(network | {
         "gbw_mhz": fit["gbw"] / 1e6,

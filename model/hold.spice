@@ -24,11 +24,12 @@ vpre pre 0 0
 * 0.6 V apart, so o1p falls to its low limit (its NMOS off, the PMOS load alone sourcing
 * into outp) and o1n rises to its high limit (the NMOS sinking its most). Each output
 * also feeds its sense resistor, half of what vsense takes. In SC mode the sense node
-* is held at vss, where the core's own pull puts it, so it takes nothing.
+* and the error amplifiers' gates are held at vss, where the core's own pull puts them,
+* so the sense node takes nothing.
 vhp outp 0 0.9
 vhn outn 0 0.9
 vsense sense 0 dc {0.9*(1 - mode_sc)} ac 0
-vsensg sensg 0 0.9
+vsensg sensg 0 dc {0.9*(1 - mode_sc)} ac 0
 vinp inp 0 1.3
 vinn inn 0 0.7
 
@@ -73,37 +74,47 @@ let im_ycontrol = imag(-i(vcms))
 wrdata hold_sc.txt re_ysc im_ysc re_ycontrol im_ycontrol
 alter vcms acmag=0
 
-if sc_mode < 0.5
-  * Sense network admittance with the outputs held, up to 1 GHz, so the mode switches'
-  * resistance in series with the bypass capacitors shows, and what one held output
-  * takes of it. The switches' resistance depends on their source level, so the sense
-  * node sits at the outputs' level as in operation, and no DC current measures the
-  * resistors.
-  alter vsense acmag=1
-  ac dec 10 100k 1g
-  let re_ysense = real(-i(vsense))
-  let im_ysense = imag(-i(vsense))
-  let re_ybranch = real(i(vhp))
-  let im_ybranch = imag(i(vhp))
-  wrdata hold_sense.txt re_ysense im_ysense re_ybranch im_ybranch
+* Sense network admittance with the outputs held, up to 1 GHz, and what one held output
+* takes of it. In CT mode the switches' resistance depends on their source level, so the
+* sense node sits at the outputs' level as in operation, and no DC current measures the
+* resistors. In SC mode the gates are driven with the node, as they sit on it.
+alter vsense acmag=1
+if sc_mode > 0.5
+  alter vsensg acmag=1
+end
+ac dec 10 100k 1g
+let re_ysense = real(-i(vsense))
+let im_ysense = imag(-i(vsense))
+let re_ybranch = real(i(vhp))
+let im_ybranch = imag(i(vhp))
+let re_ygates = real(-i(vsensg))
+let im_ygates = imag(-i(vsensg))
+wrdata hold_sense.txt re_ysense im_ysense re_ybranch im_ybranch re_ygates im_ygates
+alter vsense acmag=0
+alter vsensg acmag=0
 
+if sc_mode < 0.5
   * Outputs held apart, half and then a whole full-scale step, the sense node still at
-  * their mean: the current that it then gives shows how the switches' resistance moves
-  * with their level
+  * their mean: the current that it then gives, and the levels between each resistor and
+  * its switch, show the resistors and how the switches' resistance moves with level
   alter vhp dc=@HELD_HIGH1@
   alter vhn dc=@HELD_LOW1@
   op
   let index = 0
   setscale index
   let isense_dm = i(vsense)
-  wrdata hold_dm1.txt isense_dm
+  let senp = v(xcore.senp)
+  let senn = v(xcore.senn)
+  wrdata hold_dm1.txt isense_dm senp senn
   alter vhp dc=@HELD_HIGH2@
   alter vhn dc=@HELD_LOW2@
   op
   let index = 0
   setscale index
   let isense_dm = i(vsense)
-  wrdata hold_dm2.txt isense_dm
+  let senp = v(xcore.senp)
+  let senn = v(xcore.senn)
+  wrdata hold_dm2.txt isense_dm senp senn
 end
 .endc
 .end

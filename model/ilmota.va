@@ -62,16 +62,19 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     (* type="instance" *) parameter real c2_full = 418.9e-15 from (0:inf);
     (* type="instance" *) parameter real c2_quarter = 396.9e-15 from (0:inf);
 
-    // CM loop of the continuous-time CMFB: sense resistor and bypass per side
-    // behind the mode switch, the sense node's own capacitance, and per range
-    // the error amplifiers' gate load, the correction's transconductance per
-    // side into o1, its pole and the first stage's CM output conductance
+    // CM loop of the continuous-time CMFB: sense resistor per side behind the
+    // mode switch, bypass capacitor per side straight to the sense node, the
+    // sense node's own capacitance and its pull to vss in SC mode, and per
+    // range the error amplifiers' gate load, the correction's transconductance
+    // per side into o1, its pole and the first stage's CM output conductance
     (* type="instance" *) parameter real rsense = 60.03e3 from (0:inf);
     (* type="instance" *) parameter real csense = 1.042e-12 from [0:inf);
     (* type="instance" *) parameter real rswitch = 2e3 from (0:inf);
     (* type="instance" *) parameter real switch_vov = 0.5;
     (* type="instance" *) parameter real switch_width = 0.05 from (0:inf);
+    (* type="instance" *) parameter real switch_dibl = 0 from [0:inf);
     (* type="instance" *) parameter real csense_node = 20e-15 from [0:inf);
+    (* type="instance" *) parameter real rpull = 10e3 from (0:inf);
     (* type="instance" *) parameter real cgate_full = 110.8e-15 from (0:inf);
     (* type="instance" *) parameter real cgate_quarter = 88.73e-15 from (0:inf);
     (* type="instance" *) parameter real cm_gm_full = 148.9e-6 from (0:inf);
@@ -84,8 +87,8 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     // CM loop of the SC CMFB: sense capacitance per side from each output to the
     // control node (loading the outputs in both modes), the node's own capacitance,
     // the refresh's average conductance per side, and per range the correction
-    // from the control node into o1, its pole and the first stage's CM output
-    // conductance
+    // from the control node into o1, its pole, the first stage's CM output
+    // conductance and the error amplifiers' gate load, off at vss
     (* type="instance" *) parameter real csc = 180e-15 from (0:inf);
     (* type="instance" *) parameter real ccontrol = 60e-15 from [0:inf);
     (* type="instance" *) parameter real gref = 1.0e-6 from [0:inf);
@@ -95,6 +98,8 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     (* type="instance" *) parameter real cm_pole_sc_quarter = 50e6 from (0:inf);
     (* type="instance" *) parameter real cm_g1_sc_full = 570e-9 from (0:inf);
     (* type="instance" *) parameter real cm_g1_sc_quarter = 143e-9 from (0:inf);
+    (* type="instance" *) parameter real cgate_sc_full = 60e-15 from (0:inf);
+    (* type="instance" *) parameter real cgate_sc_quarter = 50e-15 from (0:inf);
 
     // gate capacitance per input, per range (disabled slices load the inputs less)
     (* type="instance" *) parameter real cin_full = 589.8e-15 from [0:inf);
@@ -112,7 +117,6 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     (* type="instance" *) parameter real req = 300 from (0:inf);
     (* type="instance" *) parameter real req1 = 1e3 from (0:inf);
     (* type="instance" *) parameter real rpd = 3e3 from (0:inf);
-    (* type="instance" *) parameter real rpull = 10e3 from (0:inf);
     (* type="instance" *) parameter real tclear = 1e-9 from (0:inf);
     (* type="instance" *) parameter real vibias = 0.45;
     (* type="instance" *) parameter real ribias = 20e3 from (0:inf);
@@ -147,7 +151,8 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     real cfold, rfold, cgate_node, rgate_node, ccm, rcm;
     real vid, x1, idm, shift, itail_cm, icm, o1cm;
     real xp, xn, isinkp, isinkn;
-    real clamp_p, clamp_n, vbias, drive_sense, drive_p, drive_n, switch_scale;
+    real clamp_p, clamp_n, vbias, switch_scale, dibl_p, dibl_n;
+    real drive_sense_p, drive_sense_n, drive_p, drive_n;
 
     analog begin
         // pin levels against half the supply
@@ -181,7 +186,8 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
             + sc_on * ((1 - quarter_on) * cm_pole_sc_full + quarter_on * cm_pole_sc_quarter);
         cm_g1 = ct_on * ((1 - quarter_on) * cm_g1_full + quarter_on * cm_g1_quarter)
             + sc_on * ((1 - quarter_on) * cm_g1_sc_full + quarter_on * cm_g1_sc_quarter);
-        cgate = (1 - quarter_on) * cgate_full + quarter_on * cgate_quarter;
+        cgate = ct_on * ((1 - quarter_on) * cgate_full + quarter_on * cgate_quarter)
+            + sc_on * ((1 - quarter_on) * cgate_sc_full + quarter_on * cgate_sc_quarter);
         tail_g = (1 - quarter_on) * tail_g_full + quarter_on * tail_g_quarter;
         tail_c = (1 - quarter_on) * tail_c_full + quarter_on * tail_c_quarter;
         tail_follow = (1 - quarter_on) * tail_follow_full + quarter_on * tail_follow_quarter;
@@ -207,21 +213,29 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
             + tail_follow * (V(tail_node) - shift);
         itail_cm = enable * tail_follow * (shift - V(tail_node));
 
-        // CM loop: the sense resistors' midpoint against vocm, one pole, and a
-        // correction into both o1 nodes. In SC mode the switches cut each
-        // branch from the sense node, which is pulled to vss, and the control
-        // node drives the correction instead.
-        I(outp, senp) <+ V(outp, senp) / rsense + ddt(csense * V(outp, senp));
-        I(outn, senn) <+ V(outn, senn) / rsense + ddt(csense * V(outn, senn));
-        // The switches follow an EKV law about vocm, so the branch of the higher
-        // output passes less during a large step. Their resistance at vocm is rswitch.
-        drive_sense = switch_width * softplus((switch_vov + V(vocm, sense)) / switch_width);
-        drive_p = switch_width * softplus((switch_vov + V(vocm, senp)) / switch_width);
-        drive_n = switch_width * softplus((switch_vov + V(vocm, senn)) / switch_width);
+        // CM loop: the sense network's midpoint against vocm, one pole, and a
+        // correction into both o1 nodes. In SC mode the switches cut the
+        // resistors from the sense node, which is pulled to vss, so the bypass
+        // capacitors load the outputs to vss, and the control node drives the
+        // correction instead.
+        I(outp, senp) <+ V(outp, senp) / rsense;
+        I(outn, senn) <+ V(outn, senn) / rsense;
+        I(outp, sense) <+ ddt(csense * V(outp, sense));
+        I(outn, sense) <+ ddt(csense * V(outn, sense));
+
+        // The switches follow an EKV law about vocm whose pinch-off rises with
+        // their drain-source voltage (DIBL), so the branch of the higher output
+        // passes less during a large step. Their resistance at vocm is rswitch.
+        dibl_p = switch_dibl * sqrt(V(senp, sense) * V(senp, sense) + 1e-6);
+        dibl_n = switch_dibl * sqrt(V(senn, sense) * V(senn, sense) + 1e-6);
+        drive_sense_p = switch_width * softplus((switch_vov + dibl_p + V(vocm, sense)) / switch_width);
+        drive_sense_n = switch_width * softplus((switch_vov + dibl_n + V(vocm, sense)) / switch_width);
+        drive_p = switch_width * softplus((switch_vov + dibl_p + V(vocm, senp)) / switch_width);
+        drive_n = switch_width * softplus((switch_vov + dibl_n + V(vocm, senn)) / switch_width);
         switch_scale = 2 * rswitch * switch_width * softplus(switch_vov / switch_width)
             / (1 + exp(-switch_vov / switch_width));
-        I(senp, sense) <+ ct_on * (drive_sense * drive_sense - drive_p * drive_p) / switch_scale;
-        I(senn, sense) <+ ct_on * (drive_sense * drive_sense - drive_n * drive_n) / switch_scale;
+        I(senp, sense) <+ ct_on * (drive_sense_p * drive_sense_p - drive_p * drive_p) / switch_scale;
+        I(senn, sense) <+ ct_on * (drive_sense_n * drive_sense_n - drive_n * drive_n) / switch_scale;
         I(sense, vss) <+ ddt((cgate + csense_node) * V(sense, vss)) + sc_on * V(sense, vss) / rpull;
 
         // SC sense capacitors to the control node, which stands for the slices'

@@ -16,15 +16,12 @@ def miller(s, p):
 
 
 def sense_branch(s, p):
-    """Admittance of one sense resistor with its bypass capacitor, behind the mode switch."""
-    return 1 / (p["rswitch"] + 1 / (1 / p["rsense"] + s * p["csense"]))
-
-
-def ct_branch(s, p):
-    """What the CT sense network takes from one output: nothing in SC mode, where it is cut."""
+    """Admittance from one output to the sense node: the bypass capacitor, and in CT mode
+    the sense resistor behind its mode switch (cut in SC mode)."""
+    bypass = s * p["csense"]
     if p.get("sc"):
-        return np.zeros_like(np.asarray(s, dtype=complex))
-    return sense_branch(s, p)
+        return bypass
+    return bypass + 1 / (p["rsense"] + p["rswitch"])
 
 
 def sc_branch(s, p):
@@ -36,8 +33,10 @@ def sc_branch(s, p):
 
 
 def sense_node(s, p, branch):
-    """Admittance at the held sense node: both branches and the node's own capacitance."""
-    return 2 * branch + s * p["csense_node"]
+    """Admittance at the held sense node: both branches, the node's own capacitance and
+    in SC mode its pull to vss."""
+    pull = 1 / p["rpull"] if p.get("sc") else 0.0
+    return 2 * branch + s * p["csense_node"] + pull
 
 
 def output_gm(s, p):
@@ -47,7 +46,7 @@ def output_gm(s, p):
 def second_stage(s, p, load):
     """vod / vo1 with the loop broken at the gates (the sense node is a DM ground)."""
     ycc = miller(s, p)
-    own = p["g2"] + s * p["c2"] + ct_branch(s, p) + sc_branch(s, p)
+    own = p["g2"] + s * p["c2"] + sense_branch(s, p) + sc_branch(s, p)
     return (ycc - output_gm(s, p)) / (own + load + ycc)
 
 
@@ -64,8 +63,7 @@ def open_loop(s, p, load):
 
 
 def _cm_nodes(s, p, load, injected, tail_drive, broken):
-    """Solve o1 CM, output CM and the loop's sensing node (sense node in CT mode,
-    control node in SC mode).
+    """Solve o1 CM, output CM, the sense node and the control node.
 
     The CM loop is broken by a source of `injected` volts, or closed when broken
     is False: in CT mode between the sense node and the error amplifiers' gates
@@ -74,7 +72,7 @@ def _cm_nodes(s, p, load, injected, tail_drive, broken):
     """
     s = np.asarray(s, dtype=complex)
     ycc = miller(s, p)
-    ysense = ct_branch(s, p)
+    ysense = sense_branch(s, p)
     ysc = sc_branch(s, p)
     correction = p["cm_gm"] / (1 + s / (TWO_PI * p["cm_pole"]))
     gm = output_gm(s, p)
@@ -82,38 +80,43 @@ def _cm_nodes(s, p, load, injected, tail_drive, broken):
     sc = bool(p.get("sc"))
     shift = injected if broken else 0.0
 
-    # unknowns: o1 CM, output CM, sensing node
-    matrix = np.empty(s.shape + (3, 3), dtype=complex)
-    rhs = np.empty(s.shape + (3,), dtype=complex)
+    # unknowns: o1 CM, output CM, sense node, control node
+    matrix = np.zeros(s.shape + (4, 4), dtype=complex)
+    rhs = np.zeros(s.shape + (4,), dtype=complex)
 
     # o1 CM node: the correction flows in, driven by the gates (CT) or the control node (SC)
     matrix[..., 0, 0] = p["cm_g1"] + s * p["c1"] + ycc
     matrix[..., 0, 1] = -ycc
-    matrix[..., 0, 2] = -correction
+    matrix[..., 0, 3 if sc else 2] = -correction
     rhs[..., 0] = (0.0 if sc else correction * shift) - tail_drive
 
     # output CM node; in CT mode the SC capacitors end on the held control node
     matrix[..., 1, 0] = gm - ycc
     matrix[..., 1, 1] = p["g2"] + s * p["c2"] + load + ysense + ysc + ycc
-    matrix[..., 1, 2] = -ysense - (ysc if sc else zero)
+    matrix[..., 1, 2] = -ysense
+    matrix[..., 1, 3] = -ysc if sc else zero
     rhs[..., 1] = -ysc * shift if sc else zero
 
+    # Sense node: both branches in, its own load and the gates' load out. In CT mode
+    # the gates sit beyond the break; in SC mode they sit on the node, which is pulled.
+    gate_load = s * p["cgate"]
+    matrix[..., 2, 1] = 2 * ysense
+    matrix[..., 2, 2] = -2 * ysense - s * p["csense_node"] - gate_load
     if sc:
-        # control node: both sense capacitors in, through the break, and its own load out
-        matrix[..., 2, 0] = zero
-        matrix[..., 2, 1] = 2 * ysc
-        matrix[..., 2, 2] = -2 * ysc - s * p["ccontrol"]
-        rhs[..., 2] = -2 * ysc * shift
+        matrix[..., 2, 2] -= 1 / p["rpull"]
     else:
-        # sense node: both resistors in, its own load, and the gates' load out through the break
-        gate_load = s * p["cgate"]
-        matrix[..., 2, 0] = zero
-        matrix[..., 2, 1] = 2 * ysense
-        matrix[..., 2, 2] = -2 * ysense - s * p["csense_node"] - gate_load
         rhs[..., 2] = gate_load * shift
 
+    # control node: both sense capacitors in, through the break, and its own load out
+    if sc:
+        matrix[..., 3, 1] = 2 * ysc
+        matrix[..., 3, 3] = -2 * ysc - s * p["ccontrol"]
+        rhs[..., 3] = -2 * ysc * shift
+    else:
+        matrix[..., 3, 3] = 1.0
+
     solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]
-    return solution[..., 0], solution[..., 1], solution[..., 2]
+    return solution[..., 0], solution[..., 1], solution[..., 2], solution[..., 3]
 
 
 def cm_loop_gain(s, p, load):
@@ -121,7 +124,7 @@ def cm_loop_gain(s, p, load):
 
     CT mode: -v(sense) / v(gates). SC mode: -v(output CM) / v(sense capacitors' pins).
     """
-    _, output, sense = _cm_nodes(s, p, load, 1.0, 0.0, broken=True)
+    _, output, sense, _ = _cm_nodes(s, p, load, 1.0, 0.0, broken=True)
     driving = output if p.get("sc") else sense
     return -driving / (driving + 1)
 
@@ -131,5 +134,5 @@ def input_cm(s, p, load):
     s = np.asarray(s, dtype=complex)
     tail = p["tail_g"] + s * p["tail_c"]
     tail_drive = tail * p["tail_follow"] / (p["tail_follow"] + tail) / 2
-    _, output, _ = _cm_nodes(s, p, load, 0.0, tail_drive, broken=False)
+    _, output, _, _ = _cm_nodes(s, p, load, 0.0, tail_drive, broken=False)
     return output

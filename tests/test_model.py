@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 import synthetic
 from meas import wave
@@ -28,21 +29,25 @@ STAGE = {"gm1": 165e-6, "fold_pole": 260e6, "g1": 0.18e-6, "c1": 0.28e-12,
          "tail_g": 7.8e-6, "tail_c": 0.44e-12, "tail_follow": 46e-6}
 LOAD = 1e-6 + S * 1.87e-12
 SENSE = {name: STAGE[name] for name in fit.SENSE}
+
+
+def picked(values, names):
+    return {name: values[name] for name in names}
+
+
 NETWORK = dict(SENSE, csc=STAGE["csc"])
 
-# SC mode: the CT network cut, the control node's own load, and a loop through the
-# sense capacitors' divider (about 0.86) with a correction about four times stronger
-SC_STAGE = dict(STAGE, sc=True, ccontrol=60e-15, cm_gm=150e-6, cm_pole=80e6)
-SC_NETWORK = {"sc": True, "csc": STAGE["csc"]}
+# SC mode: the sense resistors cut, the sense node pulled to vss, the control node's own
+# load, and a loop through the sense capacitors' divider (about 0.86) with a correction
+# about four times stronger
+SC_STAGE = dict(STAGE, sc=True, ccontrol=60e-15, cm_gm=150e-6, cm_pole=80e6, rpull=5e3,
+                cgate=50e-15)
+SC_NETWORK = dict(picked(SC_STAGE, fit.SC_SENSE), sc=True, csc=STAGE["csc"])
 
 
 def second_stage_sweeps(stage=STAGE, extra=fit.EXTRA_LOAD):
     return (small_signal.second_stage(S, stage, LOAD),
             small_signal.second_stage(S, stage, LOAD + S * extra))
-
-
-def picked(values, names):
-    return {name: values[name] for name in names}
 
 
 # ---- small-signal equations -----------------------------------------------
@@ -276,40 +281,83 @@ def sense_sweeps(sense=SENSE):
     return branch, small_signal.sense_node(S, sense, branch)
 
 
-@pytest.mark.parametrize("rswitch, csense_node", [(3e3, 30e-15), (300.0, 1e-12)])
-def test_sense_network_comes_back(rswitch, csense_node):
-    # a small switch with a large node capacitance: the node alone could not split them
-    sense = dict(SENSE, rswitch=rswitch, csense_node=csense_node)
-    resistance = sense["rsense"] + sense["rswitch"]
-    values, misfit = fit.fit_sense_network(FREQUENCY, *sense_sweeps(sense), resistance)
-    assert values == pytest.approx(sense, rel=1e-3)
+@pytest.mark.parametrize("csense, csense_node", [(1.04e-12, 30e-15), (0.5e-12, 1e-12)])
+def test_sense_network_comes_back(csense, csense_node):
+    sense = dict(SENSE, csense=csense, csense_node=csense_node)
+    values, misfit = fit.fit_sense_network(FREQUENCY, *sense_sweeps(sense), False)
+    assert values == pytest.approx({"csense": csense, "csense_node": csense_node,
+                                    "rtotal": sense["rsense"] + sense["rswitch"]}, rel=1e-3)
     assert misfit < 1e-3
 
 
-def test_sense_network_switch_above_the_resistance_fails():
-    # a DC resistance below the switch's own leaves no sense resistor to fit
-    with pytest.raises(FitError, match="sense network"):
-        fit.fit_sense_network(FREQUENCY, *sense_sweeps(), SENSE["rswitch"] / 2)
+def test_sense_network_comes_back_in_sc_mode():
+    # the resistors cut, the node pulled to vss, the error amplifiers' gates on the node
+    values, misfit = fit.fit_sense_network(FREQUENCY, *sense_sweeps(SC_STAGE), True,
+                                           S * SC_STAGE["cgate"])
+    names = ("csense", "csense_node", "rpull", "cgate")
+    assert values == pytest.approx(picked(SC_STAGE, names), rel=1e-3)
+    assert misfit < 1e-3
 
 
-@pytest.mark.parametrize("overdrive, width", [(0.35, 0.05), (0.06, 0.03), (-0.05, 0.05)])
-def test_switch_law_comes_back(overdrive, width):
+def test_sense_network_bypass_behind_the_switch_fails():
+    # a bypass capacitor that reaches the node through 30 kOhm is not the drawn network
+    sense = dict(SENSE, rswitch=30e3)
+    branch = 1 / (sense["rswitch"] + 1 / (1 / sense["rsense"] + S * sense["csense"]))
+    admittance = small_signal.sense_node(S, sense, branch)
+    with pytest.raises(FitError, match="sense branch"):
+        fit.fit_sense_network(FREQUENCY, branch, admittance, False)
+
+
+def held_apart(rsense, rswitch, overdrive, width, dibl, swings=fit.HELD_SWINGS, level=0.9):
+    """Sense node current and the levels between resistors and switches, outputs held apart."""
+    def middle(output):
+        def balance(node):
+            return (output - node) / rsense - fit.switch_current(
+                node, level, level, rswitch, overdrive, width, dibl)
+        return brentq(balance, min(output, level), max(output, level))
+
+    runs = []
+    for swing in swings:
+        high, low = middle(level + swing), middle(level - swing)
+        runs.append(((level + swing - high + level - swing - low) / rsense, high, low))
+    return runs
+
+
+@pytest.mark.parametrize("overdrive, width, dibl",
+                         [(0.35, 0.05, 0.0), (0.06, 0.03, 0.02), (-0.06, 0.05, 0.06)])
+def test_switch_law_comes_back(overdrive, width, dibl):
     # the branch of the higher output passes less, so the held sense node gives current
-    currents = [sum(fit.branch_current(0.9 + side * swing, 0.9, 0.9, SENSE["rsense"],
-                                       SENSE["rswitch"], overdrive, width) for side in (1, -1))
-                for swing in fit.HELD_SWINGS]
-    assert max(currents) < 0
-    assert fit.switch_law(currents, SENSE) == pytest.approx((overdrive, width), rel=1e-3)
+    rsense, rswitch = 64e3, 25e3
+    runs = held_apart(rsense, rswitch, overdrive, width, dibl)
+    assert max(current for current, _, _ in runs) < 0
+    law = fit.switch_law([(current + 1e-11, high, low) for current, high, low in runs],
+                         1e-11, rsense + rswitch)
+    assert law == pytest.approx({"rsense": rsense, "rswitch": rswitch, "switch_vov": overdrive,
+                                 "switch_width": width, "switch_dibl": dibl},
+                                rel=1e-3, abs=1e-4)
 
 
 def test_switch_law_below_resolution_is_linear():
-    # leakage-sized currents, far below what one branch carries
-    assert fit.switch_law([-1e-11, -4e-11], SENSE) == (fit.LINEAR_OVERDRIVE, fit.LINEAR_WIDTH)
+    # leakage-sized currents, far below what one branch carries; each switch drops 2 mV
+    # of the 200 mV across its branch
+    law = fit.switch_law([(-1e-11, 0.902, 0.898), (-4e-11, 0.904, 0.896)], 0.0, 60e3)
+    assert law == pytest.approx({"rsense": 59.4e3, "rswitch": 0.6e3,
+                                 "switch_vov": fit.LINEAR_OVERDRIVE,
+                                 "switch_width": fit.LINEAR_WIDTH, "switch_dibl": 0.0}, rel=1e-3)
 
 
 def test_switch_law_with_current_above_zero_fails():
     with pytest.raises(FitError, match="less than zero"):
-        fit.switch_law([-1e-8, 1e-7], SENSE)
+        fit.switch_law([(-1e-8, 0.902, 0.898), (1e-7, 0.904, 0.896)], 0.0, 63e3)
+
+
+def test_switch_law_with_nonlinear_resistors_fails():
+    # the two swings give resistors 10 % apart
+    runs = held_apart(64e3, 25e3, 0.06, 0.03, 0.02)
+    current, high, low = runs[1]
+    runs[1] = (current / 1.1, high, low)
+    with pytest.raises(FitError, match="sense resistors come out"):
+        fit.switch_law(runs, 0.0, 89e3)
 
 
 def test_sc_capacitances():
@@ -321,14 +369,14 @@ def test_sc_capacitances():
         fit.sc_capacitances(FREQUENCY, held, omega * 300e-15)
 
 
-def refreshed(tau, ripple=3e-3, offset=9e-3):
-    """Output CM after the vocm step: per-period exponential steps with a sawtooth
+def refreshed(tau, ripple=3e-3, offset=9e-3, approach=-8e-3):
+    """Output CM around the vocm step: a level per refresh period that follows the step
+    and what is left of the approach from the preset with one time constant, a sawtooth
     ripple on top, and a static offset."""
     time = np.arange(0, fit.REFRESH_STEP + fit.REFRESH_PERIODS * fit.REFRESH_PERIOD, 0.2 * NS)
-    after = time - fit.REFRESH_STEP - 10 * NS
-    periods = np.floor(np.clip(after, 0, None) / fit.REFRESH_PERIOD)
-    level = 0.9 + offset + fit.REFRESH_SIZE * (after > 0) * (
-        1 - np.exp(-(periods + 0.5) * fit.REFRESH_PERIOD / tau))
+    periods = np.floor((time - fit.REFRESH_STEP - fit.REFRESH_DELAY) / fit.REFRESH_PERIOD)
+    decay = np.exp(-(periods + 1) * fit.REFRESH_PERIOD / tau)
+    level = 0.9 + offset + approach * decay + fit.REFRESH_SIZE * (periods >= 0) * (1 - decay)
     saw = ripple * ((time % fit.REFRESH_PERIOD) / fit.REFRESH_PERIOD - 0.5)
     return time, level + saw
 
