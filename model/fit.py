@@ -36,8 +36,8 @@ FIRST_STAGE_TOP = 200e6
 # broken loop's injection source and the sense node's parasitics shape the response.
 CM_FIT_TOP = 3
 # In SC mode the CM fits start at SC_FIT_BOTTOM. Below a few Hz the control nodes'
-# leakage (the off switches) takes the divider's ground; in operation the refresh's
-# average conductance, several thousand times larger, stands over it.
+# leakage (the off switches) takes the divider's ground; in operation the refresh,
+# several thousand times stronger on average, stands over it.
 SC_FIT_BOTTOM = 1e3
 # largest rms misfit of a fit, in natural-log units of the complex ratio
 MISFIT = 0.05
@@ -68,21 +68,9 @@ LINEAR_OVERDRIVE = 10.0
 LINEAR_WIDTH = 0.05
 # the model smooths the switch's |vds| in its DIBL term by this much (V)
 SWITCH_SMOOTH = 1e-3
-# SC mode's refresh: the controller's period, and the transistors' vocm step at
-# REFRESH_STEP (10 ns before a p2, 670 ns after the preset) of REFRESH_SIZE, followed
-# for REFRESH_PERIODS periods. Cr samples the new vocm in the next p1, so the first p2
-# that carries it comes REFRESH_DELAY after the step. The output CM is averaged over
-# each period from one p2 to the next, from REFRESH_BEFORE periods before the step,
-# because at the slow corners it still comes to rest from the preset there. One time
-# constant must follow the averages on both sides of the step to within REFRESH_FLOOR
-# of the step.
-REFRESH_PERIOD = 80e-9
-REFRESH_STEP = 830e-9
-REFRESH_DELAY = 90e-9
-REFRESH_SIZE = 0.02
-REFRESH_PERIODS = 16
-REFRESH_BEFORE = 6
-REFRESH_FLOOR = 0.05
+# The refresh capacitors' switches are read from SWITCHED_FROM up to FIT_TOP, where
+# their resistance in series with the capacitors shows.
+SWITCHED_FROM = 20e6
 # tail_swing is looked for from 0 to TAIL_SWING_TOP, to within TAIL_SWING_TOLERANCE
 TAIL_SWING_TOP = 3.0
 TAIL_SWING_TOLERANCE = 0.01
@@ -93,11 +81,13 @@ CM = ("cm_gm", "cm_pole", "cm_g1", "cgate")
 SENSE = ("rsense", "csense", "rswitch", "csense_node")
 SWITCH = ("switch_vov", "switch_width", "switch_dibl")
 SC_SENSE = ("csense", "csense_node", "rpull")
-CONTROL = ("csc", "ccontrol", "gref")
+CONTROL = ("csc", "ccontrol", "rphase")
 LIMITS = ("tail", "i2", "sink_exponent", "o1_low", "o1_high")
 PER_RANGE = STAGE + TAIL + CM + LIMITS + ("cin", "idd")
 # SC mode has its own CM loop, and its error amplifiers' gates sit at vss on the sense node
 SC_CM = ("cm_gm", "cm_pole", "cm_g1", "cgate")
+# SC mode's refresh capacitance per side, per range
+REFRESH = ("cr",)
 
 
 class FitError(MeasureError):
@@ -628,47 +618,22 @@ def sc_capacitances(frequency, held, drive):
     return csc, ccontrol
 
 
-def refresh_time(time, ocm, start=REFRESH_STEP, size=REFRESH_SIZE, period=REFRESH_PERIOD,
-                 floor=REFRESH_FLOOR, before=REFRESH_BEFORE, delay=REFRESH_DELAY):
-    """Time constant (s) with which the output CM follows a vocm step of size at start.
+def refresh_capacitance(frequency, amplify, refresh, top=FIT_TOP):
+    """Refresh capacitance per side (F) and its switches' resistance (Ohm).
 
-    The output CM is averaged over each refresh period, which takes out the
-    refresh's ripple, with the periods lined up on the first refresh that
-    carries the step, delay after it: before periods ahead of that refresh
-    and every whole one from it to the end. One time constant carries both
-    what is left of the approach from the preset and the step's own
-    response, and the output CM must follow the step by about its size.
+    amplify and refresh are what one held output takes per volt on the control
+    nodes in the amplify phase (p1, the sense capacitor alone) and in the
+    refresh phase (p2, the refresh capacitor beside it through its switches).
     """
-    def mean(begin, finish):
-        inside = (time >= begin) & (time < finish)
-        if inside.sum() < 5:
-            raise FitError(f"too few samples between {begin * 1e9:.0f} and {finish * 1e9:.0f} ns")
-        t, v = time[inside], ocm[inside]
-        return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
-
-    first = start + delay
-    count = int((time[-1] - first) // period + 1e-6)
-    if count < 6:
-        raise FitError(f"the run holds {count} refresh periods after the vocm step, fewer than 6")
-    begins = first + period * np.arange(-before, count)
-    levels = np.array([mean(begin, begin + period) for begin in begins]) / size
-    centres = (begins - first) / period + 0.5
-    after = centres > 0
-
-    def residual(x):
-        level, approach, follow, lag, rate = x
-        decay = np.exp(-rate * centres)
-        return (level + approach * decay
-                + after * follow * (1 - lag * decay) - levels)
-
-    result = least_squares(residual, [levels[before - 1], 0.0, 1.0, 1.0, 0.3],
-                           bounds=([-np.inf, -np.inf, -np.inf, 0.0, 1e-3],
-                                   [np.inf, np.inf, np.inf, np.inf, 20]))
-    level, approach, follow, lag, rate = result.x
-    if not 0.5 < follow < 2 or np.max(np.abs(result.fun)) > floor:
-        raise FitError(f"the output CM after a vocm step ({', '.join(f'{v - levels[before - 1]:.3f}' for v in levels[before:before + 4])}"
-                       f", ... of the step) follows no exponential of about the step's size")
-    return float(period / rate)
+    extra = np.asarray(refresh, dtype=complex) - np.asarray(amplify, dtype=complex)
+    cr = capacitance(frequency, extra, np.ones_like(extra))
+    band = (frequency >= SWITCHED_FROM) & (frequency <= top)
+    if band.sum() < 3:
+        raise FitError(f"fewer than 3 points between {SWITCHED_FROM:.3g} and {top:.3g} Hz")
+    resistance = float(np.median((1 / extra[band]).real))
+    if resistance <= 0:
+        raise FitError(f"the refresh switches read {resistance:.4g} Ohm")
+    return cr, resistance
 
 
 def closure(level, sc):
@@ -703,6 +668,8 @@ def fit_transistors(directory, values, quarter, sc=False):
                         "isource", "isink", "o1low", "o1high", "isense")
     sc_sweep = read_columns(directory / "hold_sc.txt", "frequency",
                             *complex_columns("ysc", "ycontrol"))
+    if sc:
+        refresh_sweep = read_columns(directory / "hold_cr.txt", "frequency", *complex_columns("ycr"))
     operating = read_columns(directory / "fit_op.txt", "index", "idd", "ocm", "o1")
     dm = read_columns(directory / "fit_dm.txt", "frequency",
                       *complex_columns("vod", "vid", "vo1", "inet", "vnet", "ig", "vg"))
@@ -722,6 +689,12 @@ def fit_transistors(directory, values, quarter, sc=False):
     with wave.about(directory / "hold_sc.txt"):
         fit["csc"], fit["ccontrol"] = sc_capacitances(
             sc_sweep.scale, complex_pair(sc_sweep, "ysc"), complex_pair(sc_sweep, "ycontrol"))
+    if sc:
+        with wave.about(directory / "hold_cr.txt"):
+            if not np.allclose(refresh_sweep.scale, sc_sweep.scale):
+                raise FitError("the two phases' sweeps have different frequencies")
+            fit["cr"], fit["rphase"] = refresh_capacitance(
+                sc_sweep.scale, complex_pair(sc_sweep, "ysc"), complex_pair(refresh_sweep, "ycr"))
     sense_sweep = read_columns(directory / "hold_sense.txt", "frequency",
                                *complex_columns("ysense", "ybranch", "ygates"))
     with wave.about(directory / "hold_sense.txt"):
@@ -781,17 +754,6 @@ def fit_transistors(directory, values, quarter, sc=False):
     fit["idd"] = idd
     fit["gbw"] = fit["gm1"] / (2 * np.pi * fit["cc"])
 
-    # The sweeps stand in the amplify phase, where the refresh draws nothing, so its
-    # average joins the fit only after them. With the loop holding the control node,
-    # a conductance gref beside csc gives the output CM the time constant csc / gref.
-    if sc:
-        run_ngspice(directory, "refresh", fill("refresh.spice", values | {
-            "REFRESH_STEP": f"{REFRESH_STEP:.4g}",
-            "REFRESH_STOP": f"{REFRESH_STEP + REFRESH_PERIODS * REFRESH_PERIOD:.4g}"}))
-        refresh = read_columns(directory / "refresh.txt", "time", "outp", "outn")
-        with wave.about(directory / "refresh.txt"):
-            fit["refresh_time"] = refresh_time(refresh.scale, (refresh["outp"] + refresh["outn"]) / 2)
-        fit["gref"] = fit["csc"] / fit["refresh_time"]
     return fit, misfits
 
 
@@ -800,7 +762,7 @@ def instance_parameters(fit, quarter):
     rate = "quarter" if quarter else "full"
     if fit["sc"]:
         values = {(f"{name}_sc_{rate}" if name in SC_CM else f"{name}_{rate}"): fit[name]
-                  for name in PER_RANGE}
+                  for name in PER_RANGE + REFRESH}
         values.update({name: fit[name] for name in CONTROL + SC_SENSE})
     else:
         values = {f"{name}_{rate}": fit[name] for name in PER_RANGE}
@@ -902,7 +864,7 @@ def main():
                "cgate_ff": fit["cgate"] * 1e15, "misfit_sense": misfits["sense"]}
     if sc:
         network |= {"rpull_kohm": fit["rpull"] / 1e3, "ccontrol_ff": fit["ccontrol"] * 1e15,
-                    "refresh_time_ns": fit["refresh_time"] * 1e9, "gref_us": fit["gref"] * 1e6}
+                    "cr_ff": fit["cr"] * 1e15, "rphase_kohm": fit["rphase"] / 1e3}
     else:
         network |= {"rsense_kohm": fit["rsense"] / 1e3, "rswitch_kohm": fit["rswitch"] / 1e3,
                     "switch_vov_v": fit["switch_vov"], "switch_width_v": fit["switch_width"],

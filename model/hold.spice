@@ -14,10 +14,12 @@ vrst rst 0 0
 vvocm vocm 0 0.9
 xref vdd vgen 0 ibias pd benchref
 
-* CMFB mode, with the refresh in its amplify phase (p1 high)
+* CMFB mode, with the refresh in its amplify phase (p1 high), or in its refresh phase
+* (p2 high) once vphase is set to 1
 vsc sc 0 {mode_sc*vdd}
-vp1 p1 0 {mode_sc*vdd}
-vp2 p2 0 0
+vphase phase 0 0
+bp1 p1 0 v = {mode_sc*vdd} * (1 - v(phase))
+bp2 p2 0 v = {mode_sc*vdd} * v(phase)
 vpre pre 0 0
 
 * Outputs, sense node and error amplifiers' gates held at 0.9 V. The gates are driven
@@ -72,6 +74,16 @@ let im_ysc = imag(i(vhp))
 let re_ycontrol = real(-i(vcms))
 let im_ycontrol = imag(-i(vcms))
 wrdata hold_sc.txt re_ysc im_ysc re_ycontrol im_ycontrol
+
+* the same in the refresh phase, where each output takes its refresh capacitor as well
+if sc_mode > 0.5
+  alter vphase dc=1
+  ac dec 10 100k 1g
+  let re_ycr = real(i(vhp))
+  let im_ycr = imag(i(vhp))
+  wrdata hold_cr.txt re_ycr im_ycr
+  alter vphase dc=0
+end
 alter vcms acmag=0
 
 * Sense network admittance with the outputs held, up to 1 GHz, and what one held output

@@ -15,6 +15,9 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     // the CM loop's state
     electrical fold, tail_node, o1p, o1n, czp, czn, gatep, gaten, senp, senn, sense, control, cmc;
 
+    // refresh capacitors' plates, top and bottom per side
+    electrical crtp, crbp, crtn, crbn;
+
     // first stage, per range
     (* type="instance" *) parameter real gm1_full = 644.7e-6 from (0:inf);
     (* type="instance" *) parameter real gm1_quarter = 163.3e-6 from (0:inf);
@@ -86,12 +89,16 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
 
     // CM loop of the SC CMFB: sense capacitance per side from each output to the
     // control node (loading the outputs in both modes), the node's own capacitance,
-    // the refresh's average conductance per side, and per range the correction
-    // from the control node into o1, its pole, the first stage's CM output
-    // conductance and the error amplifiers' gate load, off at vss
+    // the refresh switches' resistance, the preset's hold, and per range the
+    // refresh capacitance per side, the correction from the control node into o1,
+    // its pole, the first stage's CM output conductance and the error amplifiers'
+    // gate load, off at vss
     (* type="instance" *) parameter real csc = 180e-15 from (0:inf);
     (* type="instance" *) parameter real ccontrol = 60e-15 from [0:inf);
-    (* type="instance" *) parameter real gref = 1.0e-6 from [0:inf);
+    (* type="instance" *) parameter real cr_full = 140e-15 from [0:inf);
+    (* type="instance" *) parameter real cr_quarter = 35e-15 from [0:inf);
+    (* type="instance" *) parameter real rphase = 5e3 from (0:inf);
+    (* type="instance" *) parameter real rpreset = 10e3 from (0:inf);
     (* type="instance" *) parameter real cm_gm_sc_full = 150e-6 from (0:inf);
     (* type="instance" *) parameter real cm_gm_sc_quarter = 37e-6 from (0:inf);
     (* type="instance" *) parameter real cm_pole_sc_full = 50e6 from (0:inf);
@@ -132,6 +139,7 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     // transient stalls.
     localparam real rnode = 1e6;
     localparam real rhold = 10;
+    localparam real rfloat = 1e12;
     localparam real class_a_sharpness = 10;
     localparam real clamp_width = 0.02;
     localparam real clamp_g = 1e-3;
@@ -145,6 +153,7 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     endfunction
 
     real half, quarter_on, reset_on, enable, off, sc_on, ct_on;
+    real phase1_on, phase2_on, preset_on, cr;
     real gm1, tail, fold_pole, g1, c1, o1_low, o1_high, cc, rz;
     real gm2, gate_pole, i2, sink_exponent, g2, c2;
     real cm_gm, cm_pole, cm_g1, cgate, tail_g, tail_c, tail_follow, tail_swing, cin, idd;
@@ -163,6 +172,9 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
         off = 1 - enable;
         sc_on = 0.5 * (1 + tanh((V(sc, vss) - half) / vsharp));
         ct_on = 1 - sc_on;
+        phase1_on = sc_on * enable * 0.5 * (1 + tanh((V(phase1, vss) - half) / vsharp));
+        phase2_on = sc_on * enable * 0.5 * (1 + tanh((V(phase2, vss) - half) / vsharp));
+        preset_on = sc_on * 0.5 * (1 + tanh((V(preset, vss) - half) / vsharp));
 
         // range
         gm1 = (1 - quarter_on) * gm1_full + quarter_on * gm1_quarter;
@@ -193,6 +205,7 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
         tail_follow = (1 - quarter_on) * tail_follow_full + quarter_on * tail_follow_quarter;
         tail_swing = (1 - quarter_on) * tail_swing_full + quarter_on * tail_swing_quarter;
         cin = (1 - quarter_on) * cin_full + quarter_on * cin_quarter;
+        cr = (1 - quarter_on) * cr_full + quarter_on * cr_quarter;
         idd = (1 - quarter_on) * idd_full + quarter_on * idd_quarter;
 
         // first stage: tanh-limited pair current through the fold's pole
@@ -239,14 +252,33 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
         I(sense, vss) <+ ddt((cgate + csense_node) * V(sense, vss)) + sc_on * V(sense, vss) / rpull;
 
         // SC sense capacitors to the control node, which stands for the slices'
-        // control nodes less their balance level. The refresh enters as its
-        // average, a conductance per side that pulls each capacitor's voltage
-        // towards vocm, and its ripple is not modelled. In CT mode the control
-        // node is held at vss through a small resistance, so the capacitors load
-        // the outputs alone.
-        I(outp, control) <+ ddt(csc * V(outp, control)) + sc_on * gref * (V(outp, control) - V(vocm, vss));
-        I(outn, control) <+ ddt(csc * V(outn, control)) + sc_on * gref * (V(outn, control) - V(vocm, vss));
+        // control nodes less their balance level. In CT mode the control node is
+        // held at vss through a small resistance, so the capacitors load the
+        // outputs alone.
+        I(outp, control) <+ ddt(csc * V(outp, control));
+        I(outn, control) <+ ddt(csc * V(outn, control));
         I(control, vss) <+ ddt(ccontrol * V(control, vss)) + ct_on * V(control, vss) / rhold;
+
+        // Refresh capacitors: on vocm and the control node's balance level (vss here)
+        // in phase1, beside the sense capacitors in phase2. The switches are
+        // conductances of the phase pins' levels, which ngspice follows like any
+        // other pin. preset holds the control node at its balance level.
+        I(crtp, crbp) <+ ddt(cr * V(crtp, crbp));
+        I(crtn, crbn) <+ ddt(cr * V(crtn, crbn));
+        I(crtp, vocm) <+ phase1_on * V(crtp, vocm) / rphase;
+        I(crtn, vocm) <+ phase1_on * V(crtn, vocm) / rphase;
+        I(crbp, vss) <+ phase1_on * V(crbp, vss) / rphase;
+        I(crbn, vss) <+ phase1_on * V(crbn, vss) / rphase;
+        I(crtp, outp) <+ phase2_on * V(crtp, outp) / rphase;
+        I(crtn, outn) <+ phase2_on * V(crtn, outn) / rphase;
+        I(crbp, control) <+ phase2_on * V(crbp, control) / rphase;
+        I(crbn, control) <+ phase2_on * V(crbn, control) / rphase;
+        I(crtp, vss) <+ V(crtp, vss) / rfloat;
+        I(crtn, vss) <+ V(crtn, vss) / rfloat;
+        I(crbp, vss) <+ V(crbp, vss) / rfloat;
+        I(crbn, vss) <+ V(crbn, vss) / rfloat;
+        I(control, vss) <+ V(control, vss) / rfloat;
+        I(control, vss) <+ preset_on * V(control, vss) / rpreset;
 
         ccm = 1 / (`M_TWO_PI * cm_pole_full * rnode);
         rcm = 1 / (`M_TWO_PI * cm_pole * ccm);

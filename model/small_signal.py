@@ -8,6 +8,8 @@ each output. They follow the model's node equations term by term.
 import numpy as np
 
 TWO_PI = 2 * np.pi
+# the model's leak on nodes that only capacitors reach (rfloat in ilmota.va)
+FLOAT = 1e12
 
 
 def miller(s, p):
@@ -25,11 +27,11 @@ def sense_branch(s, p):
 
 
 def sc_branch(s, p):
-    """One SC sense capacitor with the refresh's average conductance beside it.
+    """One SC sense capacitor, in the amplify phase (the refresh capacitors off the outputs).
 
     In CT mode the control node is held, so the capacitor loads the output alone.
     """
-    return s * p["csc"] + (p.get("gref", 0.0) if p.get("sc") else 0.0)
+    return s * p["csc"]
 
 
 def sense_node(s, p, branch):
@@ -110,7 +112,7 @@ def _cm_nodes(s, p, load, injected, tail_drive, broken):
     # control node: both sense capacitors in, through the break, and its own load out
     if sc:
         matrix[..., 3, 1] = 2 * ysc
-        matrix[..., 3, 3] = -2 * ysc - s * p["ccontrol"]
+        matrix[..., 3, 3] = -2 * ysc - s * p["ccontrol"] - 1 / FLOAT
         rhs[..., 3] = -2 * ysc * shift
     else:
         matrix[..., 3, 3] = 1.0

@@ -369,28 +369,14 @@ def test_sc_capacitances():
         fit.sc_capacitances(FREQUENCY, held, omega * 300e-15)
 
 
-def refreshed(tau, ripple=3e-3, offset=9e-3, approach=-8e-3):
-    """Output CM around the vocm step: a level per refresh period that follows the step
-    and what is left of the approach from the preset with one time constant, a sawtooth
-    ripple on top, and a static offset."""
-    time = np.arange(0, fit.REFRESH_STEP + fit.REFRESH_PERIODS * fit.REFRESH_PERIOD, 0.2 * NS)
-    periods = np.floor((time - fit.REFRESH_STEP - fit.REFRESH_DELAY) / fit.REFRESH_PERIOD)
-    decay = np.exp(-(periods + 1) * fit.REFRESH_PERIOD / tau)
-    level = 0.9 + offset + approach * decay + fit.REFRESH_SIZE * (periods >= 0) * (1 - decay)
-    saw = ripple * ((time % fit.REFRESH_PERIOD) / fit.REFRESH_PERIOD - 0.5)
-    return time, level + saw
-
-
-@pytest.mark.parametrize("tau", [100 * NS, 250 * NS])
-def test_refresh_time_comes_back(tau):
-    assert fit.refresh_time(*refreshed(tau)) == pytest.approx(tau, rel=0.02)
-
-
-def test_refresh_time_without_approach_fails():
-    # an output CM that does not follow vocm at all
-    time, ocm = refreshed(100 * NS)
-    with pytest.raises(FitError, match="no exponential"):
-        fit.refresh_time(time, np.full(time.shape, 0.9) + (ocm - ocm.mean()) * 0.1)
+def test_refresh_capacitance():
+    # 140 fF per side behind 3 kOhm of switches, beside the 180 fF sense capacitor
+    amplify = S * 180e-15
+    refresh = amplify + 1 / (3e3 + 1 / (S * 140e-15))
+    assert fit.refresh_capacitance(FREQUENCY, amplify, refresh) == pytest.approx(
+        (140e-15, 3e3), rel=0.01)
+    with pytest.raises(FitError, match="not capacitive"):
+        fit.refresh_capacitance(FREQUENCY, refresh, amplify)
 
 
 def test_capacitance():
@@ -684,7 +670,7 @@ def mode_parameters(rate, sc):
 def test_model_follows_its_equations(tmp_path, quarter, rate, sc):
     # The Verilog-A model's AC response at its defaults against the equations
     # that the fit inverts: open-loop DM gain, and output CM per volt of input CM.
-    # In SC mode the refresh's average conductance stands beside the sense capacitors.
+    # In SC mode the phases stand still, so the refresh capacitors float.
     osdi = compile_model(tmp_path)
     run_deck(tmp_path, AC_DECK.format(quarter=quarter, sc=sc, osdi=osdi))
     parameters = mode_parameters(rate, sc)
