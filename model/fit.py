@@ -624,6 +624,8 @@ def refresh_capacitance(frequency, amplify, refresh, top=FIT_TOP):
     amplify and refresh are what one held output takes per volt on the control
     nodes in the amplify phase (p1, the sense capacitor alone) and in the
     refresh phase (p2, the refresh capacitor beside it through its switches).
+    The bench holds the outputs a full step apart and fits each side; the
+    model takes their mean.
     """
     extra = np.asarray(refresh, dtype=complex) - np.asarray(amplify, dtype=complex)
     cr = capacitance(frequency, extra, np.ones_like(extra))
@@ -669,7 +671,8 @@ def fit_transistors(directory, values, quarter, sc=False):
     sc_sweep = read_columns(directory / "hold_sc.txt", "frequency",
                             *complex_columns("ysc", "ycontrol"))
     if sc:
-        refresh_sweep = read_columns(directory / "hold_cr.txt", "frequency", *complex_columns("ycr"))
+        phases = [read_columns(directory / f"hold_{phase}.txt", "frequency", *complex_columns("yp", "yn"))
+                  for phase in ("amplify", "refresh")]
     operating = read_columns(directory / "fit_op.txt", "index", "idd", "ocm", "o1")
     dm = read_columns(directory / "fit_dm.txt", "frequency",
                       *complex_columns("vod", "vid", "vo1", "inet", "vnet", "ig", "vg"))
@@ -690,11 +693,13 @@ def fit_transistors(directory, values, quarter, sc=False):
         fit["csc"], fit["ccontrol"] = sc_capacitances(
             sc_sweep.scale, complex_pair(sc_sweep, "ysc"), complex_pair(sc_sweep, "ycontrol"))
     if sc:
-        with wave.about(directory / "hold_cr.txt"):
-            if not np.allclose(refresh_sweep.scale, sc_sweep.scale):
+        with wave.about(directory / "hold_refresh.txt"):
+            amplify, refresh = phases
+            if not np.allclose(amplify.scale, refresh.scale):
                 raise FitError("the two phases' sweeps have different frequencies")
-            fit["cr"], fit["rphase"] = refresh_capacitance(
-                sc_sweep.scale, complex_pair(sc_sweep, "ysc"), complex_pair(refresh_sweep, "ycr"))
+            sides = [refresh_capacitance(amplify.scale, complex_pair(amplify, side),
+                                         complex_pair(refresh, side)) for side in ("yp", "yn")]
+            fit["cr"], fit["rphase"] = (float(np.mean(values)) for values in zip(*sides))
     sense_sweep = read_columns(directory / "hold_sense.txt", "frequency",
                                *complex_columns("ysense", "ybranch", "ygates"))
     with wave.about(directory / "hold_sense.txt"):

@@ -75,14 +75,28 @@ let re_ycontrol = real(-i(vcms))
 let im_ycontrol = imag(-i(vcms))
 wrdata hold_sc.txt re_ysc im_ysc re_ycontrol im_ycontrol
 
-* the same in the refresh phase, where each output takes its refresh capacitor as well
+* The same with the outputs a full step apart, in each phase: in the refresh phase each
+* output takes its refresh capacitor as well. The refresh kicks the outputs only while
+* they stand apart, and there its switches conduct far better than at 0.9 V.
 if sc_mode > 0.5
+  alter vhp dc=@HELD_HIGH2@
+  alter vhn dc=@HELD_LOW2@
+  ac dec 10 100k 1g
+  let re_yp = real(i(vhp))
+  let im_yp = imag(i(vhp))
+  let re_yn = real(i(vhn))
+  let im_yn = imag(i(vhn))
+  wrdata hold_amplify.txt re_yp im_yp re_yn im_yn
   alter vphase dc=1
   ac dec 10 100k 1g
-  let re_ycr = real(i(vhp))
-  let im_ycr = imag(i(vhp))
-  wrdata hold_cr.txt re_ycr im_ycr
+  let re_yp = real(i(vhp))
+  let im_yp = imag(i(vhp))
+  let re_yn = real(i(vhn))
+  let im_yn = imag(i(vhn))
+  wrdata hold_refresh.txt re_yp im_yp re_yn im_yn
   alter vphase dc=0
+  alter vhp dc=0.9
+  alter vhn dc=0.9
 end
 alter vcms acmag=0
 
