@@ -500,11 +500,11 @@ in a 60 x 60 um block. At 50 MHz it has 3.48 ns of setup slack and 0.13 ns
 of hold slack at the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty
 corners with a 5 % derate; the kit has no Liberty view at 1.98 V.
 
-One row is not met: the model's settling time at ss_cold, quarter-rate,
-where the transistors settle a rising step 1.38 times faster than a falling
-one and the model is 48.8 % off. Elsewhere the model is within 10.1 % of the
-transistors. A system simulation at that corner and rate should allow for
-the model settling later than the silicon would.
+In that run one row was not met: the model's settling time at ss_cold,
+quarter-rate, 48.8 % from the transistors' against 15 % allowed. The model
+has since taken the circuit's structure, and the model bench's later runs
+meet the row at every corner and rate in both CMFB modes (section "Using the
+model in a system simulation").
 
 Curves
 ------

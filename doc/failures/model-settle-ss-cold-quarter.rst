@@ -87,12 +87,13 @@ The model now
 The model now has the circuit's structure. A tanh-limited pair drives the
 two first-stage outputs through one fold pole, each output drives its own
 class-A second stage (a fixed source current, an NMOS law that never goes
-below zero) through Cc and Rz, and the sense resistors with their bypass
-capacitors load the outputs. The CM loop compares the resistors' midpoint
-with vocm and injects its correction into both first-stage outputs, and the
-pair's tail node draws a CM current from the fold when the input CM moves or
-the pair switches. Its parameters sit in one group, so a second CMFB mode
-can bring its own set.
+below zero) through Cc and Rz, and the CM sense network loads the outputs:
+each sense resistor reaches the sense node through its mode switch, and each
+bypass capacitor goes straight to the sense node, as drawn since commit
+69f5ff9. The CM loop compares the sense node with vocm and injects its
+correction into both first-stage outputs, and the pair's tail node draws a
+CM current from the fold when the input CM moves or the pair switches. The
+SC mode brings its own CM loop parameters.
 
 Every parameter comes from the transistors at the bench's corner and rate:
 
@@ -116,10 +117,17 @@ Every parameter comes from the transistors at the bench's corner and rate:
    * - tail_g, tail_c, tail_follow
      - both gates driven in phase, CM loop closed
      - output CM per volt of input CM, same band
-   * - i2, sink exponent, o1 limits, rsense, csense
+   * - i2, sink exponent, o1 limits
      - outputs held at 0.9 V, the gates driven 0.6 V apart
-     - the PMOS load's current, the NMOS's current at the top of o1, the
-       sense node's current and admittance
+     - the PMOS load's current, the NMOS's current at the top of o1
+   * - csense, csense_node, the branch's resistance
+     - the same, the sense node driven up to 1 GHz
+     - what one output and what the node take
+   * - rsense, rswitch, switch_vov, switch_width, switch_dibl
+     - the outputs held 0.2 and 0.4 V either side of 0.9 V, the sense node
+       at 0.9 V
+     - the sense node's current and the levels between each resistor and its
+       switch
    * - tail
      - open-loop step of the gates
      - slew times Cc
@@ -150,21 +158,119 @@ What was tried on the way:
    equations, on which the transient stalled at its first steps. Each
    charge is now written on the node's distance from its balanced level,
    so a rate change at balance moves nothing.
+7. With the bypass capacitors moved to the sense node (commit 69f5ff9) the
+   old fit, which put each capacitor behind its switch, found no EKV law
+   for the switches at ss_cold, quarter-rate. The switches there are two
+   fingers of 4 um of low-threshold NMOS whose source sits at 0.9 V with
+   1.62 V on the gate, so they run near threshold: 24.6 kOhm at balance
+   beside a 64.3 kOhm resistor, and with the outputs 0.4 V apart the branch
+   of the higher output passes 2.1 uA against the lower one's 5.4 uA. The
+   levels between resistors and switches now split the branch, and a
+   plain EKV law missed the switches' currents by up to 19 %, because the
+   higher switch's current still rises with its drain in saturation. A
+   pinch-off that rises with the drain-source voltage (DIBL) brings the
+   misfit below 1 %.
 
 Results
 -------
 
-Runs of ``signoff sim signoff/ilmota.toml model --corner C --at quarter=Q``
-on commit @COMMIT@, the model against the extracted core (bias as
-schematic). The CM columns give the lowest and highest output CM over both
-steps against its level before each step.
+Runs of ``signoff sim signoff/ilmota.toml model --corner C --at quarter=Q
+--at sc=0``, the model against the extracted core (bias as schematic), on
+commits 4cb65a6 to dc4d354, which differ only in the SC mode's path. The CM
+columns give the lowest and highest output CM over both steps against its
+level before each step.
 
-@RESULTS@
+.. list-table::
+   :header-rows: 1
 
-The row is met at every corner and rate; the worst error is @WORST@. The
-model's CM excursion follows the transistors' to within about 1.5 mV. With
-tail_swing fitted it cannot show whether the tail's DM rise or the output
-NMOS's curvature dominates at a given corner, only their sum. The CM
-recovery after the step is slower in the model at tt, full-rate (0.5 to
-1.6 mV below the level for 20 ns, where the transistors stay within
-0.4 mV), which moves the settling time by less than 1 %.
+   * - Corner
+     - Rate
+     - Transistors rise / fall (ns)
+     - Model rise / fall (ns)
+     - Error (%)
+     - CM low / high, transistors (mV)
+     - CM low / high, model (mV)
+   * - tt
+     - full
+     - 45.6 / 45.5
+     - 46.1 / 46.2
+     - 1.5
+     - -5.6 / 4.8
+     - -6.4 / 5.6
+   * - tt
+     - quarter
+     - 149.7 / 149.3
+     - 152.3 / 152.9
+     - 2.4
+     - -5.2 / 2.3
+     - -4.6 / 1.8
+   * - ss_cold
+     - full
+     - 46.7 / 47.5
+     - 47.9 / 48.7
+     - 2.6
+     - -56.9 / 99.9
+     - -55.5 / 101.4
+   * - ss_cold
+     - quarter
+     - 143.2 / 152.1
+     - 148.6 / 157.3
+     - 3.8
+     - -160.4 / 166.1
+     - -159.1 / 168.0
+   * - ss_hot
+     - full
+     - 57.3 / 57.1
+     - 57.8 / 57.7
+     - 1.1
+     - -7.0 / 4.8
+     - -7.8 / 5.6
+   * - ss_hot
+     - quarter
+     - 188.4 / 187.9
+     - 191.6 / 191.5
+     - 1.9
+     - -5.3 / 3.5
+     - -3.4 / 3.5
+   * - ff_cold
+     - full
+     - 34.8 / 34.7
+     - 35.3 / 35.4
+     - 1.9
+     - -3.9 / 6.0
+     - -5.0 / 6.9
+   * - ff_cold
+     - quarter
+     - 113.7 / 113.1
+     - 115.9 / 116.5
+     - 3.0
+     - -4.5 / 1.7
+     - -4.4 / 2.3
+   * - ff_hot
+     - full
+     - 42.8 / 42.8
+     - 43.1 / 43.2
+     - 1.1
+     - -4.0 / 4.1
+     - -4.9 / 4.9
+   * - ff_hot
+     - quarter
+     - 144.7 / 144.2
+     - 147.1 / 147.6
+     - 2.4
+     - -5.2 / 2.8
+     - -4.2 / 2.3
+
+The row is met at every corner and rate; the worst error is 3.8 % (ss_cold,
+quarter-rate). The model's CM excursion follows the transistors' to within
+1.9 mV. With tail_swing fitted it cannot show whether the tail's DM rise or
+the output NMOS's curvature dominates at a given corner, only their sum.
+
+Note that at ss_cold the transistors' output CM rises by 100 mV during the
+full-rate step and by 166 mV during the quarter-rate one, where the old
+core's excursion was about 5 mV. The mode switches of commit 69f5ff9 run
+near threshold there (item 7 above), so the sense node reads the outputs'
+midpoint low while they stand apart, and the CM loop lifts both outputs
+until the step ends. The model follows it through the switches' law, but
+the excursion is the circuit's and belongs to row cm_step.
+@SC@

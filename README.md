@@ -159,12 +159,11 @@ every sample, so that aim is missed in quarter-rate. The note "Mismatch
 margin at 1.62 V, -40 C" records the attempts, and the row `aim:mismatch_cm`
 in `signoff/pending` keeps the miss.
 
-One row of the specification is not met: `model_settle` at ss_cold,
-quarter-rate, where the transistors' rising step settles 1.38 times faster
-than their falling one and the model, the same both ways, is 48.8 % off
-(15 % allowed; every other corner and rate is within 10.1 %). Three attempts
-are in the note "Model settling at ss_cold, quarter-rate", and the row stands
-in `signoff/pending` with its figure. The two stretch rows are missed too:
+In that run one row of the specification was not met: `model_settle` at
+ss_cold, quarter-rate, 48.8 % against 15 %. The model bench's later runs, with
+the model in the circuit's structure, meet it at every corner and rate in
+both CMFB modes (note "Model settling at ss_cold, quarter-rate"). The two
+stretch rows are missed too:
 noise (25.8 nV/rtHz against 15) and wake-up (346 to 630 ns against 200,
 record "Wake-up"). The sign-off's verdict on this run is `SIGNOFF OPEN`:
 everything that fails is on that list. `signoff run signoff/ilmota_core.toml`
