@@ -119,6 +119,9 @@ print v(outp) v(outn) v(inp) v(inn) v(sense) v(vbn) v(vbnc) v(vbp) v(vbpc) v(vbp
 set op_plot = $curplot
 let ocm = (v(outp) + v(outn))/2
 if sc_mode > 0.5
+  * Gear integration: with trapezoidal steps this transient stopped on "timestep too
+  * small" in its first 20 ns at ff_cold and at 1.5 V, tt; with Gear it runs through
+  option method=gear
   tran 0.5n 800n
   let ocm_tran = (v(outp) + v(outn))/2
   meas tran ocm_refreshed avg ocm_tran from=720n to=800n

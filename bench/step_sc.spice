@@ -54,12 +54,15 @@ ckick0 kick xdut.xcore.cms0 10f
 ckick1 kick xdut.xcore.cms1 10f
 ckick2 kick xdut.xcore.cms2 10f
 ckick3 kick xdut.xcore.cms3 10f
-vvocm vocm_src 0 pwl(0 0.9 {tk} 0.9 {tk+1n} 0.92)
-rvocm vocm_src vocm 1k
+* vocm is the source's node and vocm_pin the amplifier's, behind 1 kOhm: each p1 puts the
+* refresh capacitors' bottom plates on the pin, which kicks it (spikes of tens of mV at
+* ss, -40 C, during the large steps), so the measurement reads its reference at the source
+vvocm vocm 0 pwl(0 0.9 {tk} 0.9 {tk+1n} 0.92)
+rvocm vocm vocm_pin 1k
 
 xref vdd vgen 0 ibias pd benchref
 xnet vdd 0 cinp cinn inp inn outp outn vcmi rst network
-xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
+xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst sc p1 p2 pre ilmota
 
 * the CT bench's steps: 0.4 ns full-rate, 0.8 ns quarter-rate
 .tran {0.4n*(1 + quarter)} {tend}

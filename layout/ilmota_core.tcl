@@ -910,7 +910,11 @@ proc rise {terminal track_y} {
 # error pair and the CM control devices, the sinks with the NMOS cascodes, the error
 # tail with the NMOS switches and pulls, the PMOS switches. The CM loop's devices
 # sit in two adjacent rows, so its nodes (ea, eb, cmc) stay short, and a b-side device
-# mirrors its a-side twin.
+# mirrors its a-side twin. Above them the SC mode's gating logic, its switches, and its
+# capacitors; me5s sits in the PMOS switch row beside the capacitors, so the control
+# node cms stays within the SC rows and cmc, a diode node, makes the long run down.
+# With me5s beside me5 instead, cms crossed the logic rows' channels, and the extracted
+# core's refreshed output common mode at tt stood 10.8 mV above vocm (0.8 mV now).
 
 set d $slice_devices
 set nmos_switches {}
@@ -927,7 +931,7 @@ set slice_rows [list \
     [row [list [array [share $d m9a 0 2]] [mirrored [share $d m9b 0 2]]] 1] \
     [row [list [array [share $d m9a 1 2]] [mirrored [share $d m9b 1 2]]] 1] \
     [row [list [array [single $d m4a]] [array [single $d sq13]] [array [single $d sp18]] \
-        [array [pair $d me3 me4]] [mirrored [single $d me5]] [mirrored [single $d me5s]] [array [group $d sq15 sq16]] \
+        [array [pair $d me3 me4]] [mirrored [single $d me5]] [array [group $d sq15 sq16]] \
         [mirrored [single $d sp20]] [mirrored [single $d sq14]] [mirrored [single $d m4b]]] 1] \
     [row [list [array [single $d m8a]] [array [single $d sq6]] [array [single $d sp17]] [array [pair $d me1 me2]] \
         [array [pair $d m7a m7b]] [array [single $d me6]] [array [single $d me6c]] [array [single $d sq5]] \
@@ -944,7 +948,7 @@ set slice_rows [list \
     [row [list [array [group $d sq21 sq22]] [array [single $d sw4]] [array [single $d sw6]] [array [single $d sw3]] [array [single $d sw2]] \
         [array [single $d sw1]] [array [single $d sd1]] [array [single $d sw8]] [array [single $d sw9]] \
         [array [single $d sw10]] [array [single $d sw12]] [array [group $d sq23 sq24]]] 0] \
-    [row [list [array [single $d sw5]] [array [single $d sw7]] [array [single $d sq20]] \
+    [row [list [array [single $d sw5]] [array [single $d sw7]] [array [single $d sq20]] [array [single $d me5s]] \
         [mirrored [single $d sw13]] [mirrored [single $d sw11]]] 1] \
     [row [list [list capacitor crp 0] [list capacitor csp 0] [list capacitor csn 1] [list capacitor crn 1]] 0]]
 
