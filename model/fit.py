@@ -71,6 +71,8 @@ SWITCH_SMOOTH = 1e-3
 # The refresh capacitors' switches are read from SWITCHED_FROM up to FIT_TOP, where
 # their resistance in series with the capacitors shows.
 SWITCHED_FROM = 20e6
+# SC mode's refresh period, over which the output CM excursion is averaged
+REFRESH_PERIOD = 80e-9
 # tail_swing is looked for from 0 to TAIL_SWING_TOP, to within TAIL_SWING_TOLERANCE
 TAIL_SWING_TOP = 3.0
 TAIL_SWING_TOLERANCE = 0.01
@@ -534,11 +536,23 @@ def settle_times(path):
         return times["rise"], times["fall"]
 
 
-def cm_excursion(path):
+def period_mean(time, value, period, points=400):
+    """value averaged over one period about each time, where the record holds it."""
+    grid = np.linspace(time[0], time[-1], int(round((time[-1] - time[0]) / period * points)) + 1)
+    step_size = grid[1] - grid[0]
+    count = max(int(round(period / step_size)), 1)
+    smooth = np.convolve(np.interp(grid, time, value), np.ones(count) / count, mode="valid")
+    return grid[count // 2: count // 2 + smooth.size], smooth
+
+
+def cm_excursion(path, period=None):
     """Lowest and highest output CM (V) against its level before each step.
 
     The level is the output CM at the step's start; the excursion is looked
-    for until the next step starts (the rising step) or the file ends.
+    for until the next step starts (the rising step) or the file ends. With a
+    period (SC mode's refresh) the output CM is averaged over one period
+    first, and the level is its mean over the period before the step, so the
+    refresh's ripple and kicks leave the excursion alone.
     """
     data = wave.read(path, scale="time")
     data.require("outp", "outn", "srcp", "srcn", "rst")
@@ -546,10 +560,16 @@ def cm_excursion(path):
         time = data.scale
         ocm = (data["outp"] + data["outn"]) / 2
         _, steps = step_events(data)
+        before = 0.0
+        if period:
+            time, ocm = period_mean(time, ocm, period)
+            before = period / 2
         low, high = [], []
         for edge, end in zip(steps, [steps[1].start, time[-1]]):
             inside = (time >= edge.start) & (time <= end)
-            offset = ocm[inside] - float(np.interp(edge.start, time, ocm))
+            if not inside.any():
+                raise MeasureError(f"no averaged samples after the step at {edge.time * 1e9:.3f} ns")
+            offset = ocm[inside] - float(np.interp(edge.start - before, time, ocm))
             low.append(float(offset.min()))
             high.append(float(offset.max()))
         return min(low), max(high)
@@ -842,17 +862,18 @@ def main():
     try:
         fit, misfits = fit_transistors(directory, values, quarter, sc)
         transistor_steps = step_transistors(directory, values, sc)
-        excursion = cm_excursion(transistor_steps)
+        period = REFRESH_PERIOD if sc else None
+        excursion = cm_excursion(transistor_steps, period)
 
         # The model's DM tail rise is matched to the transistors' CM excursion,
         # then the model steps once more with the fitted value.
         (directory / "ilmota.osdi").unlink(missing_ok=True)
         fit["tail_swing"] = fit_tail_swing(
             lambda tail_swing: cm_excursion(
-                step_model(directory, values, dict(fit, tail_swing=tail_swing), quarter)),
+                step_model(directory, values, dict(fit, tail_swing=tail_swing), quarter), period),
             excursion)
         model_steps = step_model(directory, values, fit, quarter)
-        model_excursion = cm_excursion(model_steps)
+        model_excursion = cm_excursion(model_steps, period)
 
         transistor = settle_times(transistor_steps)
         model = settle_times(model_steps)

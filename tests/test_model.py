@@ -683,3 +683,12 @@ def test_model_follows_its_equations(tmp_path, quarter, rate, sc):
         ratio = np.log(measured / expected)
         assert np.max(np.abs(ratio.real)) < 0.01
         assert np.max(np.abs(ratio.imag)) < np.radians(0.5)
+
+
+def test_period_mean_takes_out_a_ripple():
+    # a 5 mV ripple of the refresh's period on a slow ramp
+    time = np.linspace(0, 800 * NS, 4001)
+    ripple = 5e-3 * np.sin(2 * np.pi * time / fit.REFRESH_PERIOD)
+    centres, mean = fit.period_mean(time, 0.9 + 1e4 * time + ripple, fit.REFRESH_PERIOD)
+    assert centres[0] == pytest.approx(40 * NS, abs=1 * NS)
+    assert np.max(np.abs(mean - 0.9 - 1e4 * centres)) < 1e-4
