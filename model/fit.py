@@ -795,16 +795,17 @@ def instance_parameters(fit, quarter):
     return " ".join(f"{name}={value:.6g}" for name, value in values.items())
 
 
-def fit_tail_swing(excursion_at, target, top=TAIL_SWING_TOP):
+def fit_tail_swing(excursion_at, target, top=TAIL_SWING_TOP, rise_only=False):
     """tail_swing whose model step gives the transistors' CM excursion.
 
     excursion_at(tail_swing) returns the model's (lowest, highest) output CM
     against its level before each step, target the transistors'. The lowest
-    and highest are matched together in the least-squares sense.
+    and highest are matched together in the least-squares sense, or with
+    rise_only the highest alone.
     """
     def misfit(tail_swing):
         low, high = excursion_at(tail_swing)
-        return (low - target[0]) ** 2 + (high - target[1]) ** 2
+        return (0.0 if rise_only else (low - target[0]) ** 2) + (high - target[1]) ** 2
 
     result = minimize_scalar(misfit, bounds=(0, top), method="bounded",
                              options={"xatol": TAIL_SWING_TOLERANCE})
@@ -866,12 +867,15 @@ def main():
         excursion = cm_excursion(transistor_steps, period)
 
         # The model's DM tail rise is matched to the transistors' CM excursion,
-        # then the model steps once more with the fitted value.
+        # then the model steps once more with the fitted value. In SC mode the
+        # output CM still comes to rest from the preset during the steps, and
+        # the refresh pulls it down as it does, which the tail's rise cannot
+        # follow, so the rise alone is matched there.
         (directory / "ilmota.osdi").unlink(missing_ok=True)
         fit["tail_swing"] = fit_tail_swing(
             lambda tail_swing: cm_excursion(
                 step_model(directory, values, dict(fit, tail_swing=tail_swing), quarter), period),
-            excursion)
+            excursion, rise_only=sc)
         model_steps = step_model(directory, values, fit, quarter)
         model_excursion = cm_excursion(model_steps, period)
 

@@ -692,3 +692,10 @@ def test_period_mean_takes_out_a_ripple():
     centres, mean = fit.period_mean(time, 0.9 + 1e4 * time + ripple, fit.REFRESH_PERIOD)
     assert centres[0] == pytest.approx(40 * NS, abs=1 * NS)
     assert np.max(np.abs(mean - 0.9 - 1e4 * centres)) < 1e-4
+
+
+def test_tail_swing_on_the_rise_alone():
+    # a fall that no tail_swing reaches leaves the rise's match alone
+    value = fit.fit_tail_swing(lambda swing: (-0.001, 0.004 * swing), (-0.013, 0.002),
+                               rise_only=True)
+    assert value == pytest.approx(0.5, abs=2 * fit.TAIL_SWING_TOLERANCE)
