@@ -569,65 +569,129 @@ and a deck loads and places it as
     pre_osdi ilmota.osdi
     .endc
     .model ilmota_va ilmota
-    ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst ilmota_va
+    ndut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota_va
 
-The model holds, for each range, a first stage whose current is limited by a
-tanh (slew), an integrating node that sets the DC gain and the first pole, a
-second pole, and a first-order CM loop that drives the output common mode to
-vocm through its own gain and pole. The input offset is the parameter
-``vos``, and each input carries its gate capacitance. While rst is high the
-differential states are shorted and the outputs equalised; in power-down the
-outputs are pulled to vss, every state is cleared and the supply draws only
-leakage. The range follows the quarter pin. The parameters, with their
-defaults (the fit of the extracted core at tt), are:
+The model has the circuit's structure. A tanh-limited input pair drives the
+two first-stage outputs through one fold pole, and each first-stage output
+drives its own class-A output stage through Cc and Rz: the PMOS sources a
+fixed current, and the NMOS sinks along a power law that never goes below
+zero. The pair's tail node follows the input common mode and rises as the
+pair switches, and the first-stage outputs stay within the levels where the
+fold leaves saturation. The sc pin selects the CMFB mode:
+
+- In CT mode the sense resistors reach the sense node through the mode
+  switches and the bypass capacitors go straight to it. The switches follow
+  an EKV law whose pinch-off rises with their drain-source voltage, so
+  during a large step the branch of the higher output passes less and the
+  sense node sits below the outputs' midpoint, as it does in the circuit.
+  The sense node against vocm drives the correction into both first-stage
+  outputs through one pole.
+- In SC mode the resistors are cut and the sense node is pulled to vss, so
+  the bypass capacitors load each output to vss. The sense capacitors couple
+  the outputs to a control node, which drives the correction. A refresh
+  capacitor per side sits on vocm and the control node's balance level while
+  phase1 is high and beside its sense capacitor while phase2 is high, and
+  preset holds the control node at its balance level.
+
+Only part of the refresh's ripple is modelled. OpenVAF compiles
+continuous-time Verilog-A only, and its event functions (cross, timer,
+transition) compile but give wrong results, so the model cannot time a
+refresh or model the switches' charge injection and clock feedthrough. Its
+refresh switches are instead conductances that follow the levels of the
+phase pins, which the simulator steps through like any other source. The
+phase pins must therefore be driven as the controller drives them, one 20 ns
+pulse of each per 80 ns period at 50 MHz. With the phases standing still the
+refresh capacitors float and the control node holds its charge. What the
+model does have is the refresh's charge sharing: the output CM moves by one
+step per period, and each phase2 kicks the differential output as a refresh
+capacitor charged to vocm does to an output away from vocm.
+
+While rst is high the first-stage and output nodes are equalised; in
+power-down the outputs are pulled to vss, every state is cleared and the
+supply draws only leakage. The range follows the quarter pin. A parameter
+per range has a ``_full`` and a ``_quarter`` value, and SC mode's own CM
+loop has a second set named with ``_sc`` (``cm_gm_sc_full``). Every default
+is the fit of the extracted core at tt.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Full-rate
-     - Quarter-rate
+   * - Parameters
+     - Per range
+     - Mode
      - Meaning
-   * - gain_db_full, gain_db_quarter
-     - 83.4 dB
-     - 81.2 dB
-     - DC differential gain
-   * - p1_full, p1_quarter
-     - 6.19 kHz
-     - 1.92 kHz
-     - first pole
-   * - p2_full, p2_quarter
-     - 233 MHz
-     - 29 MHz
-     - second pole
-   * - slew_full, slew_quarter
-     - 109 V/us
-     - 24.9 V/us
-     - differential slew rate
-   * - cm_gain_db_full, cm_gain_db_quarter
-     - 73.6 dB
-     - 73.5 dB
-     - CM loop gain
-   * - cm_pole_full, cm_pole_quarter
-     - 4.06 kHz
-     - 1.05 kHz
-     - CM loop pole
-   * - cin_full, cin_quarter
-     - 0.59 pF
-     - 0.31 pF
-     - gate capacitance per input
-   * - idd_full, idd_quarter
-     - 1.12 mA
-     - 0.288 mA
-     - supply current while on
+   * - gm1, tail, fold_pole, g1, c1, o1_low, o1_high
+     - yes
+     - both
+     - first stage: pair transconductance and tail current, fold pole, o1
+       conductance and capacitance, o1's range about its balanced level
+   * - tail_g, tail_c, tail_follow, tail_swing
+     - yes
+     - both
+     - the pair's tail node and its rise as the pair switches
+   * - cc, rz
+     - yes
+     - both
+     - Miller capacitance and nulling resistor
+   * - gm2, gate_pole, i2, sink_exponent, g2, c2
+     - yes
+     - both
+     - output stage per side
+   * - cin, idd
+     - yes
+     - both
+     - gate capacitance per input, supply current while on
+   * - cm_gm, cm_pole, cm_g1, cgate
+     - yes
+     - CT
+     - CM loop: correction per side into o1 and its pole, the first stage's
+       CM output conductance, the error amplifiers' gate load
+   * - cm_gm_sc, cm_pole_sc, cm_g1_sc, cgate_sc
+     - yes
+     - SC
+     - the same for SC mode, the gates at vss on the sense node
+   * - rsense, rswitch, switch_vov, switch_width, switch_dibl
+     - no
+     - CT
+     - sense resistor and mode switch per side
+   * - csense, csense_node
+     - no
+     - both
+     - bypass capacitor per side, the sense node's own capacitance
+   * - rpull
+     - no
+     - SC
+     - the sense node's pull to vss
+   * - csc
+     - no
+     - both
+     - SC sense capacitance per side, which loads the outputs in CT mode too
+   * - cr
+     - yes
+     - SC
+     - refresh capacitance per side (the enabled slices')
+   * - ccontrol, rphase, rpreset
+     - no
+     - SC
+     - the control node's own capacitance, the refresh switches' resistance,
+       the preset's hold (rpreset is a fixed 10 kOhm, not fitted)
+   * - vos, vicm
+     - no
+     - both
+     - input offset, the input common mode at which the tail node is balanced
 
-The bench ``model`` fits these at each corner from short runs of the
-transistors (the broken-loop gain and its two poles, the CM loop broken at
-the sense node, the gate admittance, the slew of an open-loop step and the
-supply current), writes them into the model and runs both through the same
-0.8 V step in the test network. Row ``model_settle`` holds the model's
-settling time within 15 % of the transistors' in the worst direction. The
-model settles up to 8 % slower than the transistors in quarter-rate, where
-the input pair's current limits more sharply than a tanh. It has no noise,
-no mismatch beyond ``vos``, and no wake-up dynamics beyond the CM pole: the
-controller's counts, not the model, set how long a wake takes.
+The bench ``model`` fits every parameter at the corner, rate and mode of its
+run from short runs of the transistors: the broken-loop DM gain at two
+loads, the CM loop broken at the sense node (CT) or at the sense capacitors
+(SC), the input CM response, the sense network's admittance with the
+outputs held, the outputs held apart for the switches' law, an open-loop
+slew, and in SC mode the held outputs' admittance in each phase, whose
+difference is the refresh capacitor behind its switches. The model and the
+transistors then take the same 0.8 V step in the test network. Rows
+``model_settle`` (CT) and ``model_settle_sc`` (SC) hold the model's
+settling time within 15 % of the transistors' in the worst direction.
+@RESULTS@
+
+The model has no noise, no mismatch beyond ``vos``, and no wake-up dynamics
+beyond its poles: the controller's counts, not the model, set how long a
+wake takes.

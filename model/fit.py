@@ -868,9 +868,8 @@ def main():
 
         # The model's DM tail rise is matched to the transistors' CM excursion,
         # then the model steps once more with the fitted value. In SC mode the
-        # output CM still comes to rest from the preset during the steps, and
-        # the refresh pulls it down as it does, which the tail's rise cannot
-        # follow, so the rise alone is matched there.
+        # output CM can still come down from the preset during the steps, which
+        # the tail's rise cannot follow, so the rise alone is matched there.
         (directory / "ilmota.osdi").unlink(missing_ok=True)
         fit["tail_swing"] = fit_tail_swing(
             lambda tail_swing: cm_excursion(

@@ -1,7 +1,8 @@
 // ilmota behavioural model: folded-cascode first stage, class-A second stage per
-// side with Miller compensation, CM sense resistors and a CM loop on the first
-// stage's output. Defaults are the fit of the extracted core at tt (1.8 V, 27 C)
-// by the model bench, model/fit.py, in both ranges.
+// side with Miller compensation, and a CM loop on the first stage's output fed by
+// the CT sense network or by the SC sense and refresh capacitors. Defaults are the
+// fit of the extracted core at tt (1.8 V, 27 C) by the model bench, model/fit.py,
+// in both ranges and both CMFB modes.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -19,51 +20,51 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     electrical crtp, crbp, crtn, crbn;
 
     // first stage, per range
-    (* type="instance" *) parameter real gm1_full = 644.7e-6 from (0:inf);
-    (* type="instance" *) parameter real gm1_quarter = 163.3e-6 from (0:inf);
-    (* type="instance" *) parameter real tail_full = 147.8e-6 from (0:inf);
-    (* type="instance" *) parameter real tail_quarter = 31.76e-6 from (0:inf);
-    (* type="instance" *) parameter real fold_pole_full = 388.4e6 from (0:inf);
-    (* type="instance" *) parameter real fold_pole_quarter = 238.7e6 from (0:inf);
-    (* type="instance" *) parameter real g1_full = 719.2e-9 from (0:inf);
-    (* type="instance" *) parameter real g1_quarter = 182.3e-9 from (0:inf);
-    (* type="instance" *) parameter real c1_full = 566.4e-15 from (0:inf);
-    (* type="instance" *) parameter real c1_quarter = 260.4e-15 from (0:inf);
+    (* type="instance" *) parameter real gm1_full = 646e-6 from (0:inf);
+    (* type="instance" *) parameter real gm1_quarter = 161.9e-6 from (0:inf);
+    (* type="instance" *) parameter real tail_full = 134.3e-6 from (0:inf);
+    (* type="instance" *) parameter real tail_quarter = 31.25e-6 from (0:inf);
+    (* type="instance" *) parameter real fold_pole_full = 423.2e6 from (0:inf);
+    (* type="instance" *) parameter real fold_pole_quarter = 223.8e6 from (0:inf);
+    (* type="instance" *) parameter real g1_full = 720.7e-9 from (0:inf);
+    (* type="instance" *) parameter real g1_quarter = 180.8e-9 from (0:inf);
+    (* type="instance" *) parameter real c1_full = 657.2e-15 from (0:inf);
+    (* type="instance" *) parameter real c1_quarter = 253.6e-15 from (0:inf);
     (* type="instance" *) parameter real o1_low_full = -0.7461;
-    (* type="instance" *) parameter real o1_low_quarter = -0.7461;
+    (* type="instance" *) parameter real o1_low_quarter = -0.7462;
     (* type="instance" *) parameter real o1_high_full = 0.9157;
-    (* type="instance" *) parameter real o1_high_quarter = 0.9157;
+    (* type="instance" *) parameter real o1_high_quarter = 0.9156;
 
     // the pair's tail node, per range: it follows the input CM through
     // tail_follow and draws tail_g and tail_c's current from the fold
-    (* type="instance" *) parameter real tail_g_full = 29.4e-6 from [0:inf);
-    (* type="instance" *) parameter real tail_g_quarter = 7.762e-6 from [0:inf);
-    (* type="instance" *) parameter real tail_c_full = 1.57e-12 from [0:inf);
-    (* type="instance" *) parameter real tail_c_quarter = 439.9e-15 from [0:inf);
-    (* type="instance" *) parameter real tail_follow_full = 270.1e-6 from (0:inf);
-    (* type="instance" *) parameter real tail_follow_quarter = 45.95e-6 from (0:inf);
-    (* type="instance" *) parameter real tail_swing_full = 0.4471 from [0:inf);
-    (* type="instance" *) parameter real tail_swing_quarter = 0.009927 from [0:inf);
+    (* type="instance" *) parameter real tail_g_full = 29.5e-6 from [0:inf);
+    (* type="instance" *) parameter real tail_g_quarter = 7.734e-6 from [0:inf);
+    (* type="instance" *) parameter real tail_c_full = 1.53e-12 from [0:inf);
+    (* type="instance" *) parameter real tail_c_quarter = 435.4e-15 from [0:inf);
+    (* type="instance" *) parameter real tail_follow_full = 281.3e-6 from (0:inf);
+    (* type="instance" *) parameter real tail_follow_quarter = 45.7e-6 from (0:inf);
+    (* type="instance" *) parameter real tail_swing_full = 0.3845 from [0:inf);
+    (* type="instance" *) parameter real tail_swing_quarter = 0.005758 from [0:inf);
 
     // Miller compensation, per range
-    (* type="instance" *) parameter real cc_full = 1.055e-12 from (0:inf);
-    (* type="instance" *) parameter real cc_quarter = 1.068e-12 from (0:inf);
-    (* type="instance" *) parameter real rz_full = 1.724e3 from (0:inf);
-    (* type="instance" *) parameter real rz_quarter = 1.711e3 from (0:inf);
+    (* type="instance" *) parameter real cc_full = 1.062e-12 from (0:inf);
+    (* type="instance" *) parameter real cc_quarter = 1.073e-12 from (0:inf);
+    (* type="instance" *) parameter real rz_full = 1.236e3 from (0:inf);
+    (* type="instance" *) parameter real rz_quarter = 1.248e3 from (0:inf);
 
     // second stage, per side and range
-    (* type="instance" *) parameter real gm2_full = 5.751e-3 from (0:inf);
-    (* type="instance" *) parameter real gm2_quarter = 1.439e-3 from (0:inf);
-    (* type="instance" *) parameter real gate_pole_full = 5.505e9 from (0:inf);
-    (* type="instance" *) parameter real gate_pole_quarter = 4.55e9 from (0:inf);
+    (* type="instance" *) parameter real gm2_full = 0.005753 from (0:inf);
+    (* type="instance" *) parameter real gm2_quarter = 0.001442 from (0:inf);
+    (* type="instance" *) parameter real gate_pole_full = 5.123e9 from (0:inf);
+    (* type="instance" *) parameter real gate_pole_quarter = 3.576e9 from (0:inf);
     (* type="instance" *) parameter real i2_full = 434.6e-6 from (0:inf);
     (* type="instance" *) parameter real i2_quarter = 108.7e-6 from (0:inf);
     (* type="instance" *) parameter real sink_exponent_full = 1.68 from (0:inf);
-    (* type="instance" *) parameter real sink_exponent_quarter = 1.679 from (0:inf);
-    (* type="instance" *) parameter real g2_full = 315.3e-6 from (0:inf);
-    (* type="instance" *) parameter real g2_quarter = 78.93e-6 from (0:inf);
-    (* type="instance" *) parameter real c2_full = 418.9e-15 from (0:inf);
-    (* type="instance" *) parameter real c2_quarter = 396.9e-15 from (0:inf);
+    (* type="instance" *) parameter real sink_exponent_quarter = 1.677 from (0:inf);
+    (* type="instance" *) parameter real g2_full = 315.4e-6 from (0:inf);
+    (* type="instance" *) parameter real g2_quarter = 79.08e-6 from (0:inf);
+    (* type="instance" *) parameter real c2_full = 617.9e-15 from (0:inf);
+    (* type="instance" *) parameter real c2_quarter = 588.7e-15 from (0:inf);
 
     // CM loop of the continuous-time CMFB: sense resistor per side behind the
     // mode switch, bypass capacitor per side straight to the sense node, the
@@ -71,21 +72,21 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     // range the error amplifiers' gate load, the correction's transconductance
     // per side into o1, its pole and the first stage's CM output conductance
     (* type="instance" *) parameter real rsense = 60.03e3 from (0:inf);
-    (* type="instance" *) parameter real csense = 1.042e-12 from [0:inf);
-    (* type="instance" *) parameter real rswitch = 2e3 from (0:inf);
-    (* type="instance" *) parameter real switch_vov = 0.5;
+    (* type="instance" *) parameter real csense = 1.026e-12 from [0:inf);
+    (* type="instance" *) parameter real rswitch = 407.6 from (0:inf);
+    (* type="instance" *) parameter real switch_vov = 10;
     (* type="instance" *) parameter real switch_width = 0.05 from (0:inf);
     (* type="instance" *) parameter real switch_dibl = 0 from [0:inf);
-    (* type="instance" *) parameter real csense_node = 20e-15 from [0:inf);
-    (* type="instance" *) parameter real rpull = 10e3 from (0:inf);
-    (* type="instance" *) parameter real cgate_full = 110.8e-15 from (0:inf);
-    (* type="instance" *) parameter real cgate_quarter = 88.73e-15 from (0:inf);
-    (* type="instance" *) parameter real cm_gm_full = 148.9e-6 from (0:inf);
-    (* type="instance" *) parameter real cm_gm_quarter = 37.34e-6 from (0:inf);
-    (* type="instance" *) parameter real cm_pole_full = 54.48e6 from (0:inf);
-    (* type="instance" *) parameter real cm_pole_quarter = 50.04e6 from (0:inf);
-    (* type="instance" *) parameter real cm_g1_full = 570.5e-9 from (0:inf);
-    (* type="instance" *) parameter real cm_g1_quarter = 143.1e-9 from (0:inf);
+    (* type="instance" *) parameter real csense_node = 76.46e-15 from [0:inf);
+    (* type="instance" *) parameter real rpull = 2.309e3 from (0:inf);
+    (* type="instance" *) parameter real cgate_full = 107e-15 from (0:inf);
+    (* type="instance" *) parameter real cgate_quarter = 84.54e-15 from (0:inf);
+    (* type="instance" *) parameter real cm_gm_full = 150e-6 from (0:inf);
+    (* type="instance" *) parameter real cm_gm_quarter = 37.21e-6 from (0:inf);
+    (* type="instance" *) parameter real cm_pole_full = 52.67e6 from (0:inf);
+    (* type="instance" *) parameter real cm_pole_quarter = 49.25e6 from (0:inf);
+    (* type="instance" *) parameter real cm_g1_full = 574.5e-9 from (0:inf);
+    (* type="instance" *) parameter real cm_g1_quarter = 142.6e-9 from (0:inf);
 
     // CM loop of the SC CMFB: sense capacitance per side from each output to the
     // control node (loading the outputs in both modes), the node's own capacitance,
@@ -93,28 +94,28 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     // refresh capacitance per side, the correction from the control node into o1,
     // its pole, the first stage's CM output conductance and the error amplifiers'
     // gate load, off at vss
-    (* type="instance" *) parameter real csc = 180e-15 from (0:inf);
-    (* type="instance" *) parameter real ccontrol = 60e-15 from [0:inf);
-    (* type="instance" *) parameter real cr_full = 140e-15 from [0:inf);
-    (* type="instance" *) parameter real cr_quarter = 35e-15 from [0:inf);
-    (* type="instance" *) parameter real rphase = 5e3 from (0:inf);
+    (* type="instance" *) parameter real csc = 163.1e-15 from (0:inf);
+    (* type="instance" *) parameter real ccontrol = 281.4e-15 from [0:inf);
+    (* type="instance" *) parameter real cr_full = 167.9e-15 from [0:inf);
+    (* type="instance" *) parameter real cr_quarter = 41.97e-15 from [0:inf);
+    (* type="instance" *) parameter real rphase = 7.05e3 from (0:inf);
     (* type="instance" *) parameter real rpreset = 10e3 from (0:inf);
-    (* type="instance" *) parameter real cm_gm_sc_full = 150e-6 from (0:inf);
-    (* type="instance" *) parameter real cm_gm_sc_quarter = 37e-6 from (0:inf);
-    (* type="instance" *) parameter real cm_pole_sc_full = 50e6 from (0:inf);
-    (* type="instance" *) parameter real cm_pole_sc_quarter = 50e6 from (0:inf);
-    (* type="instance" *) parameter real cm_g1_sc_full = 570e-9 from (0:inf);
-    (* type="instance" *) parameter real cm_g1_sc_quarter = 143e-9 from (0:inf);
-    (* type="instance" *) parameter real cgate_sc_full = 60e-15 from (0:inf);
-    (* type="instance" *) parameter real cgate_sc_quarter = 50e-15 from (0:inf);
+    (* type="instance" *) parameter real cm_gm_sc_full = 212.3e-6 from (0:inf);
+    (* type="instance" *) parameter real cm_gm_sc_quarter = 47.01e-6 from (0:inf);
+    (* type="instance" *) parameter real cm_pole_sc_full = 84.96e6 from (0:inf);
+    (* type="instance" *) parameter real cm_pole_sc_quarter = 76.13e6 from (0:inf);
+    (* type="instance" *) parameter real cm_g1_sc_full = 581.3e-9 from (0:inf);
+    (* type="instance" *) parameter real cm_g1_sc_quarter = 142.2e-9 from (0:inf);
+    (* type="instance" *) parameter real cgate_sc_full = 86.73e-15 from (0:inf);
+    (* type="instance" *) parameter real cgate_sc_quarter = 86.73e-15 from (0:inf);
 
     // gate capacitance per input, per range (disabled slices load the inputs less)
-    (* type="instance" *) parameter real cin_full = 589.8e-15 from [0:inf);
-    (* type="instance" *) parameter real cin_quarter = 309.6e-15 from [0:inf);
+    (* type="instance" *) parameter real cin_full = 590.5e-15 from [0:inf);
+    (* type="instance" *) parameter real cin_quarter = 309.8e-15 from [0:inf);
 
     // supply current while on, and leakage
-    (* type="instance" *) parameter real idd_full = 1.557e-3 from [0:inf);
-    (* type="instance" *) parameter real idd_quarter = 396.6e-6 from [0:inf);
+    (* type="instance" *) parameter real idd_full = 0.001577 from [0:inf);
+    (* type="instance" *) parameter real idd_quarter = 401.6e-6 from [0:inf);
     (* type="instance" *) parameter real rleak = 180e6 from (0:inf);
 
     // pins and fixed limits
