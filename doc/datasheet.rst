@@ -690,7 +690,12 @@ difference is the refresh capacitor behind its switches. The model and the
 transistors then take the same 0.8 V step in the test network. Rows
 ``model_settle`` (CT) and ``model_settle_sc`` (SC) hold the model's
 settling time within 15 % of the transistors' in the worst direction.
-@RESULTS@
+Runs of the bench at every corner and rate put the model's settling
+within 3.8 % of the transistors' in CT mode and within 9.4 % in SC mode
+(note "Model settling at ss_cold, quarter-rate", section "Results", which
+gives every corner). In SC mode at quarter-rate the bench's rising step
+ends 10 ns after a phase2 kick, so the row there judges the falling step
+alone.
 
 The model has no noise, no mismatch beyond ``vos``, and no wake-up dynamics
 beyond its poles: the controller's counts, not the model, set how long a

@@ -273,4 +273,101 @@ near threshold there (item 7 above), so the sense node reads the outputs'
 midpoint low while they stand apart, and the CM loop lifts both outputs
 until the step ends. The model follows it through the switches' law, but
 the excursion is the circuit's and belongs to row cm_step.
-@SC@
+
+SC mode
+-------
+
+Row ``model_settle_sc`` runs the same bench with ``--at sc=1``, here on
+commit aac2bdf, after the merge of commit f7012fa (the note "Model settling
+in SC mode: the refresh's differential kick" gives the model's refresh). The
+CM columns are taken on the output CM's mean over each refresh period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rate
+     - Transistors rise / fall (ns)
+     - Model rise / fall (ns)
+     - Error (%)
+     - CM low / high, transistors (mV)
+     - CM low / high, model (mV)
+   * - tt
+     - full
+     - 106.9 / 45.2
+     - 100.4 / 45.9
+     - 6.0
+     - -13.4 / -2.9
+     - -0.2 / 0.3
+   * - tt
+     - quarter
+     - 499.5 / 146.1
+     - 499.5 / 149.6
+     - 2.4
+     - -7.9 / 3.3
+     - -0.5 / 3.3
+   * - ss_cold
+     - full
+     - 100.4 / 47.8
+     - 99.3 / 48.7
+     - 2.0
+     - -14.3 / -2.6
+     - -0.2 / 0.3
+   * - ss_cold
+     - quarter
+     - 499.5 / 150.5
+     - 499.5 / 156.6
+     - 4.0
+     - -12.5 / 0.0
+     - -1.4 / 1.0
+   * - ss_hot
+     - full
+     - 107.6 / 56.6
+     - 103.7 / 57.2
+     - 3.7
+     - -7.4 / -0.8
+     - -0.1 / 0.3
+   * - ss_hot
+     - quarter
+     - 499.5 / 183.8
+     - 499.5 / 187.7
+     - 2.1
+     - -4.5 / 5.0
+     - -0.5 / 5.0
+   * - ff_cold
+     - full
+     - 106.4 / 35.1
+     - 96.4 / 35.1
+     - 9.4
+     - -24.1 / -4.7
+     - -0.2 / 0.3
+   * - ff_cold
+     - quarter
+     - 499.5 / 110.9
+     - 499.5 / 114.0
+     - 2.8
+     - -10.4 / 3.9
+     - -1.2 / 3.9
+   * - ff_hot
+     - full
+     - 106.8 / 42.9
+     - 100.5 / 42.8
+     - 6.0
+     - -13.6 / -3.0
+     - -0.1 / 0.3
+   * - ff_hot
+     - quarter
+     - 499.5 / 140.4
+     - 499.5 / 144.0
+     - 2.6
+     - -4.4 / 1.9
+     - -0.1 / 1.9
+
+The row is met at every corner and rate; the worst error is 9.4 % (ff_cold,
+full-rate). In quarter-rate a phase2 falls 10 ns before the rising step's
+window ends, where neither the transistors' nor the model's vod is back in
+the 0.1 % band, so both read the whole window and the row judges the
+falling step alone there. Windows that end just before a phase2 would let
+it judge the rising step too; that was not run. The transistors' averaged
+output CM comes down by 4 to 24 mV during the steps while the model's stays
+within 1.4 mV below its level; the row is met with that difference.
