@@ -262,7 +262,10 @@ level before each step.
      - -4.2 / 2.3
 
 The row is met at every corner and rate; the worst error is 3.8 % (ss_cold,
-quarter-rate). The model's CM excursion follows the transistors' to within
+quarter-rate). After the merge of commit f7012fa (the core's SC rows
+redrawn), six of the runs were repeated on commit af93a98: 1.5 and 2.5 % at
+tt, 2.9 and 3.9 % at ss_cold, 1.9 % at ss_hot, quarter-rate, and 3.0 % at
+ff_cold, quarter-rate. The other four were not repeated. The model's CM excursion follows the transistors' to within
 1.9 mV. With tail_swing fitted it cannot show whether the tail's DM rise or
 the output NMOS's curvature dominates at a given corner, only their sum.
 
