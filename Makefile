@@ -55,7 +55,7 @@ clean:
 
 # records outside CI, each written into doc/ with its command and date
 YIELD_SAMPLES ?= 200
-.PHONY: saturation crossings yield
+.PHONY: saturation crossings yield supply_floor
 
 saturation: all
 	$(PYTHON) tools/saturation.py
@@ -65,3 +65,6 @@ crossings: all
 
 yield: all
 	$(PYTHON) tools/mc_yield.py --samples $(YIELD_SAMPLES)
+
+supply_floor: all
+	$(PYTHON) tools/supply_floor.py

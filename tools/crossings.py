@@ -19,6 +19,7 @@ CROSSINGS = [
 ]
 BENCHES = ["loop", "step"]
 RATES = {"0": "full-rate", "1": "quarter-rate"}
+MODES = {"0": "CT mode", "1": "SC mode"}
 
 OUT = ROOT / "build" / "crossings"
 CONFIG = OUT / "crossings.toml"
@@ -36,13 +37,15 @@ def write_config():
 
 
 def summaries(text, crossing):
-    """The bench lines of a sim run: {(bench, rate): {figure: value}}, or the failure's words."""
+    """The bench lines of a sim run: {(bench, rate, sc): {figure: value}}, or the failure's words."""
     found = {}
-    for bench, corner, quarter, rest in re.findall(r"(?m)^(\w+) (\S+) quarter=(\S+): (.*)$", text):
+    for bench, corner, conditions, rest in re.findall(r"(?m)^(\w+) (\S+) ((?:\w+=\S+ )*\w+=\S+): (.*)$", text):
         if corner != crossing or bench not in BENCHES:
             continue
+        settings = dict(re.findall(r"(\w+)=(\S+)", conditions))
+        key = (bench, f"{float(settings.get('quarter', 0)):g}", f"{float(settings.get('sc', 0)):g}")
         figures = dict(re.findall(r"(\w+)=(\S+?)(?:,|$)", rest))
-        found[(bench, f"{float(quarter):g}")] = figures if figures and "failed" not in rest and "ngspice" not in rest else rest
+        found[key] = figures if figures and "failed" not in rest and "ngspice" not in rest else rest
     return found
 
 
@@ -81,11 +84,11 @@ def main(argv=None):
             values.setdefault(row, []).append(value)
             netlists.append(netlist)
         bench_lines = summaries(text, name)
-        for bench in BENCHES:
-            for quarter, rate in RATES.items():
-                line = bench_lines.get((bench, quarter))
-                if not isinstance(line, dict):
-                    problems.append(f"{name}, {bench} bench, {rate}: {line or 'no run'}")
+        for bench, quarter, sc in sorted({key for key in bench_lines} | {(bench, quarter, "0") for bench in BENCHES
+                                                                          for quarter in RATES}):
+            line = bench_lines.get((bench, quarter, sc))
+            if not isinstance(line, dict):
+                problems.append(f"{name}, {bench} bench, {RATES[quarter]}, {MODES[sc]}: {line or 'no run'}")
         results[name] = {"rows": rows, "values": values, "benches": bench_lines}
         print(f"  {name}: {timing[name]:.0f} s", flush=True)
 
@@ -105,14 +108,16 @@ def main(argv=None):
                               f"{' / '.join(f'{value:.4g}' for value in results[name]['values'].get(row, [])) or 'no figure'}")
         body.append(line)
 
-    # output common mode, which no row of these benches judges
+    # output common mode against vocm (0.9 V), which the crossings' rows judge only in CT mode
     ocm = []
-    for quarter, rate in RATES.items():
-        line = [f"ocm_v, {rate}", "(no row)"]
-        for name, *_ in CROSSINGS:
-            figures = results[name]["benches"].get(("loop", quarter))
-            line.append(figures.get("ocm_v", "") if isinstance(figures, dict) else "")
-        ocm.append(line)
+    for sc, mode in MODES.items():
+        for quarter, rate in RATES.items():
+            line = [f"ocm_v, {rate}, {mode}", "(0.9 V)"]
+            for name, *_ in CROSSINGS:
+                figures = results[name]["benches"].get(("loop", quarter, sc))
+                line.append(figures.get("ocm_v", "") if isinstance(figures, dict) else "")
+            if any(line[2:]):
+                ocm.append(line)
 
     crossing_rows = [[name, process, f"{vdd:g} V", f"{temp:g} C", passives or "typical"]
                      for name, process, vdd, temp, passives in CROSSINGS]
@@ -129,7 +134,8 @@ fast process at the top. The specification's ranges also allow the opposite
 pairings, a skewed process, and passives that move against the transistors.
 Here each block's shortest benches, ``loop`` (open-loop gain, unity-gain
 frequency, both phase margins) and ``step`` (settling, overshoot, settled
-error), run once at each of these crossings, at both rates:
+error), run once at each of these crossings, at both rates, and the loop bench
+again in SC mode for the SC mode's rows:
 
 {table(["Crossing", "Process", "Supply", "Temperature", "Resistors and capacitors"], crossing_rows)}
 Slow transistors go with low resistors and capacitors and fast ones with high
@@ -146,7 +152,9 @@ crossing::
 
 Each figure is held to the limit of its row in ``signoff/ilmota.limits.toml``
 by signoff itself, and a miss is shown in bold. Rows with two figures give
-full-rate first.
+full-rate first. The last lines give the output common mode at the loop bench's
+operating point (in SC mode, averaged over the last refresh period of a transient
+from it), to be read against vocm, 0.9 V.
 
 Results
 -------

@@ -127,12 +127,12 @@ def drawn_cells():
     return sorted(cell["name"] for cell in config.get("cell", []) if cell.get("layout"))
 
 
-def source(netlists):
+def source(netlists, schematic=False):
     """Where the figures come from. signoff marks a figure "schematic" while any
     block of the run is a schematic, so the drawn cells come from the configuration."""
     if not netlists:
         raise RecordError("no figures, so no netlist to name")
-    drawn = drawn_cells()
+    drawn = [] if schematic else drawn_cells()
     if not drawn:
         return ("the schematic (the xschem netlists with junction areas, and estimated wire loads "
                 "on the bias lines only: the core's wiring comes from its extraction)")
