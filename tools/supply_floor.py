@@ -146,6 +146,9 @@ def section(mode, results, commands, seconds, first_failure, date, state, netlis
         outcome += f" The output common mode is more than the project's {OCM_PROJECT_MV} mV from vocm at {TOP:.2f} V."
     else:
         outcome += f" The output common mode stays within the project's {OCM_PROJECT_MV} mV down to {project_floor:.2f} V."
+    broken = [f"- {vdd:.2f} V: {'; '.join(misses)}" for vdd, (figures, misses) in sorted(results.items(), reverse=True)
+              if figures is None]
+    unfinished = "Runs that gave no figures, which count as failures:\n\n" + "\n".join(broken) + "\n\n" if broken else ""
     ocm_words = ("the loop bench's operating point" if ocm_bench == "loop"
                  else "the step bench's settled output, averaged over a refresh period")
     title = f"{words} (sc = {sc})"
@@ -163,7 +166,7 @@ Benches ``{benches[0]}`` and ``{benches[1]}`` at full-rate. The common mode come
 {outcome}
 
 {table(["Supply (V)", "Settling (ns)", "Gain (dB)", "ocm error (mV)", "UGF (MHz)", "pm_dm (deg)", "pm_cm (deg)", "Verdict"], rows)}
-.. end of section {mode}
+{unfinished}.. end of section {mode}
 """
 
 
