@@ -27,6 +27,10 @@ RULES = {
         (r"m\w+", "m*", None),
         (r"sp\d+", "sp*", "pass gates between the shared bias lines and the slice"),
         (r"sq\d+", "sq*", "pulls that turn a disabled slice off"),
+        (r"sw\d+", "sw*", "SC mode's switches on the sense and refresh capacitors"),
+        (r"sd\d+", "sd*", "SC mode's dummy switch on the control node"),
+        (r"g\d+[pn]?", "g*", "mode decode logic"),
+        (r"h\d+[pn]?", "h*", "gating of the refresh phases"),
     ],
     "ilmota_bias_slice": [
         (r"[np]\d+c?", "n*, p*", None),
@@ -45,6 +49,9 @@ RULES = {
         (r"rst[pn]", "rstp, rstn", "reset inverter"),
         (r"e\d[pn]", "e*", "reset equalisers"),
         (r"d\d+", "d*", "power-down pulls on the shared nodes"),
+        (r"ct[pn]", "ctp, ctn", "inverter for the CT sense network's cut"),
+        (r"csw\d+", "csw*", "CT sense network's cut switches"),
+        (r"csq", "csq", "SC mode's pull on the sense node"),
     ],
 }
 BLOCK_NAMES = {"ilmota_slice": "slice", "ilmota_bias_slice": "bias", "ilmota_bias": "bias"}

@@ -1,0 +1,30 @@
+CT sense network's cut at full output swing, ss, -40 C
+=======================================================
+
+The saturation record (``make saturation``, schematic, commit 67fcc86 with
+the record's new device rules) no longer holds the output common mode with
+the outputs at a full-scale step at ss_cold. With vod = +0.8 V the outputs
+sit at 1.487 and 0.687 V, a common mode of 1.087 V against vocm's 0.9 V, at
+both rates. The same record before the SC mode (commit 85b87b0) held them at
+1.299 and 0.499 V. At ff_hot every case is still held.
+
+Cause: since the SC mode (commits 45431a2 and 69f5ff9) each sense resistor
+reaches the sense node through a low-threshold NMOS switch whose gate (ctc)
+sits at vdd in CT mode. An operating point of the saturation bench at
+ss_cold, vod = +0.8 V, printed the resistor's end (senp) at 1.309 V while the
+sense node sits at 0.899 V and ctc at 1.620 V. The switch on the high side
+then has 0.31 V of gate drive from its source at senp, so the high output's
+resistor barely reaches the sense node, the sense node follows the low output,
+and the loop settles the outputs' average about 190 mV high.
+
+The same loss shows on the extracted core at ss_cold, full-rate, in the step
+bench's CM excursion during a 0.8 V step (``cm_step_mv``, which no row judges
+at full-rate): 157 mV at 1.62 V, 198 mV at 1.60 V and 226 mV at 1.56 V (record
+"Supply floor"). The CT mode's settling there rises from 47 ns at 1.62 V to
+198 ns at 1.58 V, which we take to come from the same switch, though no run
+has separated the two yet.
+
+Fix, not made yet: a PMOS beside each cut switch, gate on sc (low in CT
+mode), so that the pair passes the whole output range as a transmission gate.
+The core's schematic and layout change together, and the saturation, step and
+supply floor records must be made again on the fixed core.

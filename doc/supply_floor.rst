@@ -1,0 +1,51 @@
+Supply floor
+============
+
+.. This file is written by tools/supply_floor.py (make supply_floor); edit that script, not this file.
+
+The SC CMFB mode exists to run the OTA below the specification's 1.62 V. This
+record finds, for each CMFB mode, the lowest supply at which the full-rate
+amplifier still meets three limits of the specification at the slow process
+and -40 C (corner ``ss_cold``, resistors and capacitors high), where headroom
+is least: settling of a 0.8 V step to 0.1 % within 100 ns, DC gain of at least
+60 dB, and the output common mode within 30 mV of vocm. The project's 10 mV
+figure for the common mode is shown beside them but does not set the floor.
+
+The supply starts at 1.62 V and falls in 20 mV steps through the benches'
+``vdd`` parameter (``--at vdd=...``), two supplies to a ``signoff sim`` run. A
+mode's descent stops one step below the first supply that fails, or after 16
+steps. The floor is the lowest supply at which every limit holds there and at
+every supply above it. The command was ``make supply_floor``
+(``tools/supply_floor.py``, ``--mode ct`` or ``--mode sc`` for one mode).
+Unity-gain frequency and both phase margins are shown for reference and do not
+set the floor.
+
+CT CMFB mode (sc = 0)
+---------------------
+
+.. section ct: rewritten by tools/supply_floor.py --mode ct
+
+Benches ``loop`` and ``step`` at full-rate. The common mode comes from the
+loop bench's operating point. The figures come from the extracted layout of
+ilmota_core (Magic, capacitance only) with the rest as schematic (the bias's
+xschem netlist with junction areas and estimated wire loads), simulated in
+ngspice 45 on 2026-12-26 06:17 UTC, commit 42d4780 with uncommitted changes
+(netlist digest 1859733c626c). The runs took 19.6 min in all and were::
+
+    signoff sim signoff/ilmota.toml loop step --corner ss_cold --at quarter=0 --at sc=0 --at vdd=1.62,1.60 -j 2 --out build/supply_floor/ct_1.62
+    signoff sim signoff/ilmota.toml loop step --corner ss_cold --at quarter=0 --at sc=0 --at vdd=1.58,1.56 -j 2 --out build/supply_floor/ct_1.58
+
+The floor of the CT CMFB mode is **1.60 V**. At 1.58 V it fails: settling
+198.0 ns (at most 100). The output common mode stays within the project's 10
+mV down to 1.56 V.
+
+==========  =============  =========  ==============  =========  ===========  ===========  =======
+Supply (V)  Settling (ns)  Gain (dB)  ocm error (mV)  UGF (MHz)  pm_dm (deg)  pm_cm (deg)  Verdict
+==========  =============  =========  ==============  =========  ===========  ===========  =======
+1.62        47.4           83.7       1.2             142.4      89.2         65.2         holds
+1.60        92.8           84.1       1.6             121.8      87.5         65.2         holds
+1.58        **198.0**      84.6       4.6             101.2      85.5         64.9         fails
+1.56        **249.5**      85.0       7.5             84.4       83.5         64.4         fails
+==========  =============  =========  ==============  =========  ===========  ===========  =======
+
+.. end of section ct
