@@ -41,6 +41,7 @@ def test_supply_ladder_steps_down_from_the_top():
     ladder = supply_floor.supplies()
     assert ladder[:3] == [1.62, 1.6, 1.58]
     assert len(ladder) == supply_floor.MAX_STEPS + 1
+    assert supply_floor.supplies(1.5, 3) == [1.5, 1.48, 1.46]
 
 
 def test_crossings_tell_the_modes_apart():

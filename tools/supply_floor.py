@@ -27,8 +27,8 @@ OUT = ROOT / "build" / "supply_floor"
 DOC = ROOT / "doc" / "supply_floor.rst"
 
 
-def supplies():
-    return [round(TOP - STEP * index, 2) for index in range(MAX_STEPS + 1)]
+def supplies(top=TOP, count=MAX_STEPS + 1):
+    return [round(top - STEP * index, 2) for index in range(count)]
 
 
 def bench_lines(text):
@@ -76,12 +76,12 @@ def judge(mode, vdd, lines):
     return figures, misses
 
 
-def descend(mode, cores):
-    """Step the supply down in pairs of runs until one more step past the first that fails."""
+def descend(mode, cores, ladder, written):
+    """Step the supply down in pairs of runs until one more step past the first that fails.
+    written(results, commands, seconds, first_failure, done) records each pair as it ends."""
     sc = MODES[mode][0]
     benches = MODES[mode][2]
     results, commands, seconds = {}, [], 0.0
-    ladder = supplies()
     first_failure = None
     index = 0
     while index < len(ladder):
@@ -103,12 +103,14 @@ def descend(mode, cores):
             if misses and first_failure is None:
                 first_failure = vdd
         index += len(batch)
-        if first_failure is not None and any(vdd < first_failure for vdd in results):
+        done = index >= len(ladder) or first_failure is not None and any(vdd < first_failure for vdd in results)
+        written(results, commands, seconds, first_failure, done)
+        if done:
             break
-    return results, commands, seconds, first_failure
+    return results
 
 
-def section(mode, results, commands, seconds, first_failure, date, state, netlists):
+def section(mode, results, commands, seconds, first_failure, done, date, state, netlists):
     sc, words, benches, ocm_bench = MODES[mode]
     holding = [vdd for vdd, (figures, misses) in results.items() if figures and not misses]
     floor = min((vdd for vdd in holding if all(not results[above][1] for above in results if above > vdd)),
@@ -133,17 +135,22 @@ def section(mode, results, commands, seconds, first_failure, date, state, netlis
                      f"{figures['ugf_mhz']:.1f}", f"{figures['pm_dm_deg']:.1f}", f"{figures['pm_cm_deg']:.1f}",
                      "holds" if not misses else "fails"])
     shown = "\n".join("    signoff " + " ".join(map(str, command)) for command in commands)
+    top = max(results)
     if floor is None:
-        outcome = f"No supply held in {words}, not even {TOP:.2f} V."
+        outcome = f"No supply held in {words}, not even {top:.2f} V."
     else:
         outcome = f"The floor of the {words} is **{floor:.2f} V**."
         if first_failure is not None:
             failed_rows = "; ".join(results[first_failure][1])
             outcome += f" At {first_failure:.2f} V it fails: {failed_rows}."
+        elif done:
+            outcome = (f"The {words} holds at every supply run, down to **{floor:.2f} V**, where the descent "
+                       f"reached its count of {len(results)} supplies, so the floor lies lower.")
         else:
-            outcome += f" The descent ended at its last step, {min(results):.2f} V, without a failure."
+            outcome = (f"The {words} holds at every supply run so far, down to **{floor:.2f} V**. The descent "
+                       f"had not ended when this section was written, after the run of {min(results):.2f} V.")
     if project_floor is None:
-        outcome += f" The output common mode is more than the project's {OCM_PROJECT_MV} mV from vocm at {TOP:.2f} V."
+        outcome += f" The output common mode is more than the project's {OCM_PROJECT_MV} mV from vocm at {top:.2f} V."
     else:
         outcome += f" The output common mode stays within the project's {OCM_PROJECT_MV} mV down to {project_floor:.2f} V."
     broken = [f"- {vdd:.2f} V: {'; '.join(misses)}" for vdd, (figures, misses) in sorted(results.items(), reverse=True)
@@ -157,7 +164,7 @@ def section(mode, results, commands, seconds, first_failure, date, state, netlis
 
 .. section {mode}: rewritten by tools/supply_floor.py --mode {mode}
 
-Benches ``{benches[0]}`` and ``{benches[1]}`` at full-rate. The common mode comes from
+The descent starts at {top:.2f} V. Benches ``{benches[0]}`` and ``{benches[1]}`` run at full-rate. The common mode comes from
 {ocm_words}. The figures come from {source(netlists)}, simulated in ngspice 45 on
 {date}, {state}. The runs took {seconds / 60:.1f} min in all and were::
 
@@ -185,25 +192,7 @@ def kept_sections(modes):
     return kept
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="tools/supply_floor.py")
-    parser.add_argument("--mode", choices=[*MODES, "both"], default="both")
-    parser.add_argument("-j", dest="cores", type=int, default=2, help="parallel ngspice runs")
-    args = parser.parse_args(argv)
-    modes = list(MODES) if args.mode == "both" else [args.mode]
-    start = time.monotonic()
-    sections = kept_sections(modes)
-
-    for mode in modes:
-        date, state = stamp()
-        digest = netlist_digest()
-        results, commands, seconds, first_failure = descend(mode, args.cores)
-        unchanged(digest)
-        netlists = []
-        for command in commands:
-            netlists += [netlist for *_, netlist in read_values(ROOT / command[command.index("--out") + 1] / "spec")]
-        sections[mode] = section(mode, results, commands, seconds, first_failure, date, state, netlists)
-
+def write(sections):
     body = "\n".join(sections[mode] for mode in MODES if mode in sections)
     doc = f"""Supply floor
 ============
@@ -218,16 +207,46 @@ settling of a 0.8 V step to 0.1 % within {SETTLE_NS} ns, DC gain of at least
 {GAIN_DB} dB, and the output common mode within {OCM_MV} mV of vocm. The project's
 {OCM_PROJECT_MV} mV figure for the common mode is shown beside them but does not set the floor.
 
-The supply starts at {TOP:.2f} V and falls in {STEP * 1000:.0f} mV steps through the benches'
+The supply falls from {TOP:.2f} V in {STEP * 1000:.0f} mV steps through the benches'
 ``vdd`` parameter (``--at vdd=...``), two supplies to a ``signoff sim`` run. A mode's
-descent stops one step below the first supply that fails, or after {MAX_STEPS} steps.
+descent stops one step below the first supply that fails, or after {MAX_STEPS + 1} supplies.
 The floor is the lowest supply at which every limit holds there and at every
-supply above it. The command was ``make supply_floor`` (``tools/supply_floor.py``,
-``--mode ct`` or ``--mode sc`` for one mode). Unity-gain frequency and both phase
-margins are shown for reference and do not set the floor.
+supply above it. The command is ``make supply_floor`` (``tools/supply_floor.py``;
+``--mode ct`` or ``--mode sc`` runs one mode and keeps the other's section, and
+``--top`` and ``--count`` start lower or stop sooner). Unity-gain frequency and both
+phase margins are shown for reference and do not set the floor.
 
 {body}"""
     DOC.write_text(reflow(doc))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tools/supply_floor.py")
+    parser.add_argument("--mode", choices=[*MODES, "both"], default="both")
+    parser.add_argument("--top", type=float, default=TOP, help="first supply (V)")
+    parser.add_argument("--count", type=int, default=MAX_STEPS + 1, help="most supplies to run")
+    parser.add_argument("-j", dest="cores", type=int, default=2, help="parallel ngspice runs")
+    args = parser.parse_args(argv)
+    if not 0 < args.top <= TOP or args.count < 1:
+        raise RecordError(f"--top takes a supply up to {TOP} V and --count 1 or more")
+    modes = list(MODES) if args.mode == "both" else [args.mode]
+    start = time.monotonic()
+    sections = kept_sections(modes)
+
+    for mode in modes:
+        date, state = stamp()
+        digest = netlist_digest()
+
+        def written(results, commands, seconds, first_failure, done):
+            unchanged(digest)
+            netlists = []
+            for command in commands:
+                netlists += [netlist for *_, netlist in read_values(ROOT / command[command.index("--out") + 1] / "spec")]
+            sections[mode] = section(mode, results, commands, seconds, first_failure, done, date, state, netlists)
+            write(sections)
+
+        descend(mode, args.cores, supplies(args.top, args.count), written)
+
     print(f"wrote {DOC.relative_to(ROOT)}; whole record {time.monotonic() - start:.0f} s")
     return 0
 
