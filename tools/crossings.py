@@ -40,7 +40,7 @@ def summaries(text, crossing):
     """The bench lines of a sim run: {(bench, rate, sc): {figure: value}}, or the failure's words."""
     found = {}
     for bench, corner, conditions, rest in re.findall(r"(?m)^(\w+) (\S+) ((?:\w+=\S+ )*\w+=\S+): (.*)$", text):
-        if corner != crossing or bench not in BENCHES:
+        if corner != crossing:
             continue
         settings = dict(re.findall(r"(\w+)=(\S+)", conditions))
         key = (bench, f"{float(settings.get('quarter', 0)):g}", f"{float(settings.get('sc', 0)):g}")
@@ -61,7 +61,18 @@ def cell(values, status):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/crossings.py")
     parser.add_argument("-j", dest="cores", type=int, default=2, help="parallel ngspice runs")
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="one bench only (repeat for more)")
+    parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUES",
+                        help="fixed rate or mode for every run, as signoff sim takes it (quarter, sc)")
     args = parser.parse_args(argv)
+    benches = args.bench or BENCHES
+    fixed = {}
+    for setting in args.at:
+        name, _, values = setting.partition("=")
+        if name not in ("quarter", "sc") or not values:
+            raise RecordError(f"--at takes quarter=VALUES or sc=VALUES, not {setting!r}")
+        fixed[name] = [f"{float(value):g}" for value in values.split(",")]
+    rates = {quarter: rate for quarter, rate in RATES.items() if quarter in fixed.get("quarter", RATES)}
     start = time.monotonic()
     date, state = stamp()
     digest = netlist_digest()
@@ -73,7 +84,8 @@ def main(argv=None):
 
     results, problems, timing, commands, netlists = {}, [], {}, [], []
     for name, *_ in CROSSINGS:
-        command = ["sim", CONFIG.relative_to(ROOT), *BENCHES, "--corner", name,
+        command = ["sim", CONFIG.relative_to(ROOT), *benches, "--corner", name,
+                   *[word for setting in args.at for word in ("--at", setting)],
                    "-j", args.cores, "--out", f"build/crossings/{name}"]
         commands.append(command)
         _, text, timing[name] = signoff(command, OUT / f"{name}.log")
@@ -84,8 +96,9 @@ def main(argv=None):
             values.setdefault(row, []).append(value)
             netlists.append(netlist)
         bench_lines = summaries(text, name)
-        for bench, quarter, sc in sorted({key for key in bench_lines} | {(bench, quarter, "0") for bench in BENCHES
-                                                                          for quarter in RATES}):
+        for bench, quarter, sc in sorted({key for key in bench_lines} | {(bench, quarter, sc) for bench in benches
+                                                                          for quarter in rates
+                                                                          for sc in fixed.get("sc", ["0"])}):
             line = bench_lines.get((bench, quarter, sc))
             if not isinstance(line, dict):
                 problems.append(f"{name}, {bench} bench, {RATES[quarter]}, {MODES[sc]}: {line or 'no run'}")
@@ -93,7 +106,14 @@ def main(argv=None):
         print(f"  {name}: {timing[name]:.0f} s", flush=True)
 
     unchanged(digest)
-    row_order = list(dict.fromkeys(row for result in results.values() for row in result["rows"]))
+    def relevant(row):
+        """A row whose own rate and mode are among the fixed ones (runs under --at take the fixed values)."""
+        own = {name: value if isinstance(value, list) else [value] for name, value in row.get("at", {}).items()}
+        return all(any(f"{float(value):g}" in values for value in own.get(name, [0]))
+                   for name, values in fixed.items())
+
+    row_order = list(dict.fromkeys(row for result in results.values() for row, found in result["rows"].items()
+                                   if relevant(found["row"])))
     body, misses = [], []
     for row in row_order:
         first = next(result["rows"][row] for result in results.values() if row in result["rows"])
@@ -122,6 +142,12 @@ def main(argv=None):
     crossing_rows = [[name, process, f"{vdd:g} V", f"{temp:g} C", passives or "typical"]
                      for name, process, vdd, temp, passives in CROSSINGS]
     shown = " ".join(map(str, commands[0])).replace(CROSSINGS[0][0], "NAME")
+    made = "``make crossings``"
+    if args.bench or args.at:
+        made = (f"``python3 tools/crossings.py {' '.join(sys.argv[1:] if argv is None else argv)}``, limited to "
+                f"{' and '.join(f'``{bench}``' for bench in benches)}"
+                + (f" with {', '.join(args.at)} for every run, so rows of other rates or modes are left out," if args.at else ",")
+                )
     problems_text = "\n".join(f"- {problem}" for problem in problems) or "Every run finished."
     misses_text = "\n".join(f"- {miss}" for miss in misses) or "Every row is met at every crossing."
     doc = f"""Crossings of the corners
@@ -144,7 +170,7 @@ processes keep typical passives.
 
 The figures come from {source(netlists)}, simulated in ngspice 45 on {date},
 {state}.
-The command was ``make crossings``, which writes ``build/crossings/crossings.toml``
+The command was {made}, which writes ``build/crossings/crossings.toml``
 (``signoff/ilmota.toml`` with the crossings added as corners) and runs for each
 crossing::
 

@@ -165,7 +165,7 @@ def section(mode, results, commands, seconds, first_failure, done, date, state, 
 .. section {mode}: rewritten by tools/supply_floor.py --mode {mode}
 
 The descent starts at {top:.2f} V. Benches ``{benches[0]}`` and ``{benches[1]}`` run at full-rate. The common mode comes from
-{ocm_words}. The figures come from {source(netlists)}, simulated in ngspice 45 on
+{ocm_words}. The figures come from {source(netlists) if netlists else "no run, since every run failed"}, simulated in ngspice 45 on
 {date}, {state}. The runs took {seconds / 60:.1f} min in all and were::
 
 {shown}
