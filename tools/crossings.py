@@ -83,9 +83,11 @@ def main(argv=None):
         raise RecordError(f"signoff validate rejects {CONFIG.relative_to(ROOT)}: {text.strip()}")
 
     results, problems, timing, commands, netlists = {}, [], {}, [], []
-    for name, *_ in CROSSINGS:
+    for name, _, vdd, *_ in CROSSINGS:
         command = ["sim", CONFIG.relative_to(ROOT), *benches, "--corner", name,
                    *[word for setting in args.at for word in ("--at", setting)],
+                   # a row's own supply (gain_1v5_sc) would otherwise add runs at it
+                   *(["--at", f"vdd={vdd:g}"] if args.at else []),
                    "-j", args.cores, "--out", f"build/crossings/{name}"]
         commands.append(command)
         _, text, timing[name] = signoff(command, OUT / f"{name}.log")
@@ -109,8 +111,8 @@ def main(argv=None):
     def relevant(row):
         """A row whose own rate and mode are among the fixed ones (runs under --at take the fixed values)."""
         own = {name: value if isinstance(value, list) else [value] for name, value in row.get("at", {}).items()}
-        return all(any(f"{float(value):g}" in values for value in own.get(name, [0]))
-                   for name, values in fixed.items())
+        return "vdd" not in own and all(any(f"{float(value):g}" in values for value in own.get(name, [0]))
+                                        for name, values in fixed.items())
 
     row_order = list(dict.fromkeys(row for result in results.values() for row, found in result["rows"].items()
                                    if relevant(found["row"])))
