@@ -21,6 +21,7 @@ settle_full_sc, ovs_dm_full_sc, ovs_cm_full_sc, function_sc, ocm_corners_sc
 and cm_ripple_sc at full-rate are expected to find no figure there as well;
 no sign-off run was made to confirm it.
 
-Fix, not made yet: the SC mode's reference at vocm is being reworked on main.
-The floor is measured with ``tools/supply_floor.py --mode sc`` once a
-``step_sc`` run at ss_cold, 1.62 V, gives figures.
+Fix, on main in commit f7012fa: the SC step bench reads vocm at its source,
+and the loop bench's SC transient uses Gear integration. After the merge
+(commit 1c63ab5) both benches gave figures at ss_cold in the supply floor's
+runs at 1.52 and 1.50 V (record "Supply floor").
