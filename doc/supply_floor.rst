@@ -11,14 +11,15 @@ is least: settling of a 0.8 V step to 0.1 % within 100 ns, DC gain of at least
 60 dB, and the output common mode within 30 mV of vocm. The project's 10 mV
 figure for the common mode is shown beside them but does not set the floor.
 
-The supply starts at 1.62 V and falls in 20 mV steps through the benches'
-``vdd`` parameter (``--at vdd=...``), two supplies to a ``signoff sim`` run. A
-mode's descent stops one step below the first supply that fails, or after 16
-steps. The floor is the lowest supply at which every limit holds there and at
-every supply above it. The command was ``make supply_floor``
-(``tools/supply_floor.py``, ``--mode ct`` or ``--mode sc`` for one mode).
-Unity-gain frequency and both phase margins are shown for reference and do not
-set the floor.
+The supply falls from 1.62 V in 20 mV steps through the benches' ``vdd``
+parameter (``--at vdd=...``), two supplies to a ``signoff sim`` run. A mode's
+descent stops one step below the first supply that fails, or after 17
+supplies. The floor is the lowest supply at which every limit holds there and
+at every supply above it. The command is ``make supply_floor``
+(``tools/supply_floor.py``; ``--mode ct`` or ``--mode sc`` runs one mode and
+keeps the other's section, and ``--top`` and ``--count`` start lower or stop
+sooner). Unity-gain frequency and both phase margins are shown for reference
+and do not set the floor.
 
 CT CMFB mode (sc = 0)
 ---------------------
@@ -49,3 +50,30 @@ Supply (V)  Settling (ns)  Gain (dB)  ocm error (mV)  UGF (MHz)  pm_dm (deg)  pm
 ==========  =============  =========  ==============  =========  ===========  ===========  =======
 
 .. end of section ct
+
+SC CMFB mode (sc = 1)
+---------------------
+
+.. section sc: rewritten by tools/supply_floor.py --mode sc
+
+The descent starts at 1.52 V. Benches ``loop`` and ``step_sc`` run at
+full-rate. The common mode comes from the step bench's settled output,
+averaged over a refresh period. The figures come from the extracted layout of
+ilmota_core (Magic, capacitance only) with the rest as schematic (the bias's
+xschem netlist with junction areas and estimated wire loads), simulated in
+ngspice 45 on 2026-12-26 07:45 UTC, commit 1c63ab5 with uncommitted changes
+(netlist digest cb46c230b108). The runs took 8.2 min in all and were::
+
+    signoff sim signoff/ilmota.toml loop step_sc --corner ss_cold --at quarter=0 --at sc=1 --at vdd=1.52,1.50 -j 2 --out build/supply_floor/sc_1.52
+
+No supply held in SC CMFB mode, not even 1.52 V. The output common mode stays
+within the project's 10 mV down to 1.52 V.
+
+==========  =============  =========  ==============  =========  ===========  ===========  =======
+Supply (V)  Settling (ns)  Gain (dB)  ocm error (mV)  UGF (MHz)  pm_dm (deg)  pm_cm (deg)  Verdict
+==========  =============  =========  ==============  =========  ===========  ===========  =======
+1.52        **249.5**      85.8       9.6             60.5       79.4         69.7         fails
+1.50        **249.5**      86.1       10.1            50.7       77.4         69.4         fails
+==========  =============  =========  ==============  =========  ===========  ===========  =======
+
+.. end of section sc

@@ -61,6 +61,8 @@ def cell(values, status):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/crossings.py")
     parser.add_argument("-j", dest="cores", type=int, default=2, help="parallel ngspice runs")
+    parser.add_argument("--crossing", action="append", choices=[name for name, *_ in CROSSINGS],
+                        help="one crossing only (repeat for more)")
     parser.add_argument("--bench", action="append", choices=BENCHES, help="one bench only (repeat for more)")
     parser.add_argument("--at", action="append", default=[], metavar="NAME=VALUES",
                         help="fixed rate or mode for every run, as signoff sim takes it (quarter, sc)")
@@ -73,6 +75,7 @@ def main(argv=None):
             raise RecordError(f"--at takes quarter=VALUES or sc=VALUES, not {setting!r}")
         fixed[name] = [f"{float(value):g}" for value in values.split(",")]
     rates = {quarter: rate for quarter, rate in RATES.items() if quarter in fixed.get("quarter", RATES)}
+    crossings = [crossing for crossing in CROSSINGS if not args.crossing or crossing[0] in args.crossing]
     start = time.monotonic()
     date, state = stamp()
     digest = netlist_digest()
@@ -83,7 +86,7 @@ def main(argv=None):
         raise RecordError(f"signoff validate rejects {CONFIG.relative_to(ROOT)}: {text.strip()}")
 
     results, problems, timing, commands, netlists = {}, [], {}, [], []
-    for name, _, vdd, *_ in CROSSINGS:
+    for name, _, vdd, *_ in crossings:
         command = ["sim", CONFIG.relative_to(ROOT), *benches, "--corner", name,
                    *[word for setting in args.at for word in ("--at", setting)],
                    # a row's own supply (gain_1v5_sc) would otherwise add runs at it
@@ -121,7 +124,7 @@ def main(argv=None):
         first = next(result["rows"][row] for result in results.values() if row in result["rows"])
         unit = f" {first['unit']}" if first["unit"] else ""
         line = [row, first["limit"] + unit]
-        for name, *_ in CROSSINGS:
+        for name, *_ in crossings:
             found = results[name]["rows"].get(row)
             status = found["status"] if found else ""
             line.append(cell(results[name]["values"].get(row, []), status))
@@ -135,17 +138,18 @@ def main(argv=None):
     for sc, mode in MODES.items():
         for quarter, rate in RATES.items():
             line = [f"ocm_v, {rate}, {mode}", "(0.9 V)"]
-            for name, *_ in CROSSINGS:
+            for name, *_ in crossings:
                 figures = results[name]["benches"].get(("loop", quarter, sc))
                 line.append(figures.get("ocm_v", "") if isinstance(figures, dict) else "")
             if any(line[2:]):
                 ocm.append(line)
 
     crossing_rows = [[name, process, f"{vdd:g} V", f"{temp:g} C", passives or "typical"]
-                     for name, process, vdd, temp, passives in CROSSINGS]
-    shown = " ".join(map(str, commands[0])).replace(CROSSINGS[0][0], "NAME")
+                     for name, process, vdd, temp, passives in crossings]
+    shown = " ".join(map(str, commands[0])).replace(crossings[0][0], "NAME").replace(
+        f"vdd={crossings[0][2]:g}", "vdd=SUPPLY")
     made = "``make crossings``"
-    if args.bench or args.at:
+    if args.bench or args.at or args.crossing:
         made = (f"``python3 tools/crossings.py {' '.join(sys.argv[1:] if argv is None else argv)}``, limited to "
                 f"{' and '.join(f'``{bench}``' for bench in benches)}"
                 + (f" with {', '.join(args.at)} for every run, so rows of other rates or modes are left out," if args.at else ",")
@@ -174,7 +178,7 @@ The figures come from {source(netlists)}, simulated in ngspice 45 on {date},
 {state}.
 The command was {made}, which writes ``build/crossings/crossings.toml``
 (``signoff/ilmota.toml`` with the crossings added as corners) and runs for each
-crossing::
+crossing (SUPPLY being its own where runs are held at one)::
 
     signoff {shown}
 
@@ -187,7 +191,7 @@ from it), to be read against vocm, 0.9 V.
 Results
 -------
 
-{table(["Row", "Limit", *[name for name, *_ in CROSSINGS]], body + ocm)}
+{table(["Row", "Limit", *[name for name, *_ in crossings]], body + ocm)}
 Misses
 ------
 
