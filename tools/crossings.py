@@ -178,7 +178,7 @@ The figures come from {source(netlists)}, simulated in ngspice 45 on {date},
 {state}.
 The command was {made}, which writes ``build/crossings/crossings.toml``
 (``signoff/ilmota.toml`` with the crossings added as corners) and runs for each
-crossing (SUPPLY being its own where runs are held at one)::
+crossing (SUPPLY, where it appears, is the crossing's own supply)::
 
     signoff {shown}
 
