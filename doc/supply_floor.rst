@@ -56,24 +56,24 @@ SC CMFB mode (sc = 1)
 
 .. section sc: rewritten by tools/supply_floor.py --mode sc
 
-The descent starts at 1.52 V. Benches ``loop`` and ``step_sc`` run at
+The descent starts at 1.62 V. Benches ``loop`` and ``step_sc`` run at
 full-rate. The common mode comes from the step bench's settled output,
 averaged over a refresh period. The figures come from the extracted layout of
 ilmota_core (Magic, capacitance only) with the rest as schematic (the bias's
 xschem netlist with junction areas and estimated wire loads), simulated in
-ngspice 45 on 2026-12-26 07:45 UTC, commit 1c63ab5 with uncommitted changes
-(netlist digest cb46c230b108). The runs took 8.2 min in all and were::
+ngspice 45 on 2026-12-26 07:55 UTC, commit 1c63ab5 with uncommitted changes
+(netlist digest cb46c230b108). The runs took 9.1 min in all and were::
 
-    signoff sim signoff/ilmota.toml loop step_sc --corner ss_cold --at quarter=0 --at sc=1 --at vdd=1.52,1.50 -j 2 --out build/supply_floor/sc_1.52
+    signoff sim signoff/ilmota.toml loop step_sc --corner ss_cold --at quarter=0 --at sc=1 --at vdd=1.62,1.60 -j 2 --out build/supply_floor/sc_1.62
 
-No supply held in SC CMFB mode, not even 1.52 V. The output common mode stays
-within the project's 10 mV down to 1.52 V.
+No supply held in SC CMFB mode, not even 1.62 V. The output common mode stays
+within the project's 10 mV down to 1.60 V.
 
 ==========  =============  =========  ==============  =========  ===========  ===========  =======
 Supply (V)  Settling (ns)  Gain (dB)  ocm error (mV)  UGF (MHz)  pm_dm (deg)  pm_cm (deg)  Verdict
 ==========  =============  =========  ==============  =========  ===========  ===========  =======
-1.52        **249.5**      85.8       9.6             60.5       79.4         69.7         fails
-1.50        **249.5**      86.1       10.1            50.7       77.4         69.4         fails
+1.62        **249.5**      84.0       0.8             145.8      89.3         73.2         fails
+1.60        **249.5**      84.4       1.6             124.6      87.5         72.5         fails
 ==========  =============  =========  ==============  =========  ===========  ===========  =======
 
 .. end of section sc
