@@ -1,37 +1,44 @@
-SC mode's settling below 1.62 V at ss, -40 C
-=============================================
+SC mode's settling at ss, -40 C
+===============================
 
-The SC CMFB mode is meant to hold settling, gain and output common mode at
-1.5 V, ss, -40 C (row settle_1v5_sc and its neighbours), and the supply floor
-record aims at 1.45 V or lower. On commit 1c63ab5 (main's f7012fa merged), the
-extracted core at ss_cold, full-rate, in SC mode misses settling well above
-that:
+The SC CMFB mode is meant to hold every binding row at 1.62 V and settling,
+gain and output common mode at 1.5 V, ss, -40 C, and the supply floor record
+aims at 1.45 V or lower. On commit 1c63ab5 (main's f7012fa merged), the
+extracted core at ss_cold, full-rate, in SC mode does not settle at any supply
+that was run, 1.62 V included:
 
-=========  =============  =========  ==============  =========
-Supply     Settling (ns)  Gain (dB)  ocm error (mV)  UGF (MHz)
-=========  =============  =========  ==============  =========
-1.52 V     249.5          85.8       9.6             60.5
-1.50 V     249.5          86.1       10.1            50.7
-1.46 V     no figure      86.5       18.6            35.4
-1.44 V     no figure      86.7       19.0            29.3
-=========  =============  =========  ==============  =========
+======  =============  ================  ==============  ==============  =========  =========
+Supply  Settling (ns)  DM overshoot (%)  CM ripple (mV)  ocm error (mV)  Gain (dB)  UGF (MHz)
+======  =============  ================  ==============  ==============  =========  =========
+1.62 V  249.5          73.9              70.8            0.8             84.0       145.8
+1.60 V  249.5          78.6              64.7            1.6             84.4       124.6
+1.52 V  249.5          92.8              43.9            9.6             85.8       60.5
+1.50 V  249.5          79.7              40.0            10.1            86.1       50.7
+1.46 V  no figure      no figure         no figure       no figure       86.5       35.4
+1.44 V  no figure      no figure         no figure       no figure       86.7       29.3
+======  =============  ================  ==============  ==============  =========  =========
 
-The runs were ``tools/supply_floor.py --mode sc --top 1.52 --count 4`` and
-``--top 1.46 --count 2`` (``signoff sim signoff/ilmota.toml loop step_sc
---corner ss_cold --at quarter=0 --at sc=1 --at vdd=...``). A settling time of
-249.5 ns is the end of the 250 ns window, so the output never entered the
-0.1 % band. At 1.46 and 1.44 V the step bench's output stayed at -0.78 V
-after the full-scale steps and did not follow the following 20 mV step, so its
-measurement gave no figures. The 1.50 V run is the sign-off point of row
-settle_1v5_sc, which therefore fails.
+The runs were ``tools/supply_floor.py --mode sc`` with ``--top 1.62 --count
+5``, ``--top 1.52 --count 4`` and ``--top 1.46 --count 2`` (``signoff sim
+signoff/ilmota.toml loop step_sc --corner ss_cold --at quarter=0 --at sc=1
+--at vdd=...``). Settling, overshoot, ripple and ocm error come from the step
+bench, gain and UGF from the loop bench. A settling time of 249.5 ns is the
+end of the 250 ns window, so the output never entered the 0.1 % band. At 1.46
+and 1.44 V the step bench's output stayed at -0.78 V after the full-scale
+steps and did not follow the next 20 mV step, so its measurement gave no
+figures. The 1.62 V run is the sign-off point of corner ss_cold in SC mode
+and the 1.50 V run that of row settle_1v5_sc, so rows settle_full_sc,
+ovs_dm_full_sc, ovs_cm_full_sc, cm_ripple_sc and settle_1v5_sc fail there.
+No sign-off run was made.
 
-Cause, not traced yet: the unity-gain frequency falls with the supply much
-faster than the gain, from 121.9 MHz at 1.60 V (commit 42d4780) to 50.7 MHz at
-1.50 V. The CT mode shows the same pattern at a higher supply (settling 47 ns
-at 1.62 V, 198 ns at 1.58 V), which points at the main amplifier's headroom
-rather than at the CMFB. The saturation record has no case below 1.62 V to
-show which device leaves saturation first.
+Cause, not traced yet: the loop bench's small-signal figures are sound at
+1.62 V (UGF 145.8 MHz, both phase margins above 70 deg), while the step bench
+shows a 71 mV peak-to-peak CM ripple from the refresh against the 5 mV of row
+cm_ripple_sc, and a small step's DM overshoot of 74 %. The refresh's
+disturbance, not the amplifier's speed, keeps the output out of the band at
+1.62 V. Below 1.55 V the UGF falls fast as well (50.7 MHz at 1.50 V), as it
+does in the CT mode at a higher supply.
 
-Fix: not made. A saturation case at 1.5 V, ss, -40 C would name the device;
-the record "Supply floor" is then made again with ``tools/supply_floor.py
---mode sc``.
+Fix: not made. The SC refresh's disturbance at ss, -40 C comes first; the
+record "Supply floor" is then made again with ``tools/supply_floor.py --mode
+sc``.
