@@ -74,6 +74,9 @@ def main(argv=None):
         if name not in ("quarter", "sc") or not values:
             raise RecordError(f"--at takes quarter=VALUES or sc=VALUES, not {setting!r}")
         fixed[name] = [f"{float(value):g}" for value in values.split(",")]
+        # signoff sim puts every row at every value given, so a row of one rate would be judged at both
+        if len(fixed[name]) > 1:
+            raise RecordError(f"--at {name} takes one value; leave it out for the rows' own")
     rates = {quarter: rate for quarter, rate in RATES.items() if quarter in fixed.get("quarter", RATES)}
     crossings = [crossing for crossing in CROSSINGS if not args.crossing or crossing[0] in args.crossing]
     start = time.monotonic()
