@@ -155,8 +155,7 @@ def main(argv=None):
     if args.bench or args.at or args.crossing:
         made = (f"``python3 tools/crossings.py {' '.join(sys.argv[1:] if argv is None else argv)}``, limited to "
                 f"{' and '.join(f'``{bench}``' for bench in benches)}"
-                + (f" with {', '.join(args.at)} for every run, so rows of other rates or modes are left out," if args.at else ",")
-                )
+                + (f" with {', '.join(args.at)} for every run, so rows of other rates or modes are left out" if args.at else ""))
     problems_text = "\n".join(f"- {problem}" for problem in problems) or "Every run finished."
     misses_text = "\n".join(f"- {miss}" for miss in misses) or "Every row is met at every crossing."
     doc = f"""Crossings of the corners
