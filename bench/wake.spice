@@ -5,13 +5,13 @@
 .param vdd=1.8 quarter=0 sc=0 t_pre=160n
 
 * event times. Reset is held 1 us after pd falls at full-rate and 1.5 us at quarter-rate,
-* well past the controller's wake counts, so the wake time is measured at every corner
-* rather than cut off by the window. Each step window is at least twice the settling
-* limit of its rate.
+* 1.5 us longer in SC mode, well past the controller's wake counts, so the wake time is
+* measured at every corner rather than cut off by the window. Each step window is at
+* least twice the settling limit of its rate.
 .param t_ramp=100n
 .param t_wake=200n
 .param t_phases={t_wake}
-.param t_release={t_wake + 1u + quarter*0.5u}
+.param t_release={t_wake + 1u + quarter*0.5u + sc*1.5u}
 .param t_step={t_release + 50n}
 .param t_change={t_step + 250n + quarter*750n}
 .param t_end={t_change + 500n}

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import step, wave
+from meas.step_sc import REFRESH, mean_over
 from meas.wave import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -71,6 +72,23 @@ def mode_counts(controller, data):
                        WAKE_NAMES + SC_WAKE_NAMES if sc else WAKE_NAMES)
 
 
+def refresh_settle(time, outputs, start, held_at):
+    """Wake time in SC mode and the window it is read in.
+
+    The refresh leaves a ripple of several mV on each output, larger than the
+    wake band, so each output is compared with itself one or more whole
+    refresh periods later, in the last period before held_at. The window ends
+    where that reference period begins."""
+    end = held_at - REFRESH
+    if end <= start:
+        raise MeasureError("rst falls less than a refresh period after pd falls")
+    settle = 0.0
+    for output in outputs:
+        reference = np.interp(held_at - np.mod(held_at - time, REFRESH), time, output)
+        settle = max(settle, step.settle_time(time, output - reference, start, end, 0.0, WAKE_BAND))
+    return settle, end - start
+
+
 def measure(directory, controller=None):
     path = Path(directory) / "wake.txt"
     data = wave.read(path, scale="time")
@@ -98,19 +116,24 @@ def measure_wave(data, counts):
     held_at = release.start - HOLD_LEAD
     if held_at <= wake.time:
         raise MeasureError("rst falls too soon after pd falls")
-    settle = 0.0
-    for output in (outp, outn):
-        held = float(np.interp(held_at, time, output))
-        settle = max(settle, step.settle_time(
-            time, output, wake.time, held_at, held, WAKE_BAND))
+    sc = high(data, "sc", release.time)
+    if sc:
+        settle, window = refresh_settle(time, (outp, outn), wake.time, held_at)
+        held_cm = mean_over(time, ocm - vocm, held_at - REFRESH, held_at)
+    else:
+        settle, window = 0.0, held_at - wake.time
+        for output in (outp, outn):
+            held = float(np.interp(held_at, time, output))
+            settle = max(settle, step.settle_time(
+                time, output, wake.time, held_at, held, WAKE_BAND))
+        held_cm = np.interp(held_at, time, ocm - vocm)
 
-    held_cm = np.interp(held_at, time, ocm - vocm)
-    settled = settle < held_at - wake.time and abs(held_cm) <= WOKEN_CM
+    settled = settle < window and abs(held_cm) <= WOKEN_CM
     if not settled:
         settle = release.time - wake.time
 
     # the controller's count for the rate and mode held through the wake
-    count = counts[count_name(high(data, "quarter", release.time), high(data, "sc", release.time))]
+    count = counts[count_name(high(data, "quarter", release.time), sc)]
     margin = count * CLOCK - settle
     if not settled and margin >= 0:
         raise MeasureError(
@@ -119,7 +142,10 @@ def measure_wave(data, counts):
 
     # output common mode before the release and at the end of the run
     held_error = abs(held_cm)
-    end_error = abs(ocm[-1] - vocm[-1])
+    if sc:
+        end_error = abs(mean_over(time, ocm - vocm, time[-1] - REFRESH, time[-1]))
+    else:
+        end_error = abs(ocm[-1] - vocm[-1])
 
     # large step after the release, windowed by the rate change
     rate_changes = [("quarter", edge) for edge in step.logic_edges(time, data["quarter"])

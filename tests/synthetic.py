@@ -295,9 +295,16 @@ def step_columns(tau_rise=10 * NS, tau_fall=10 * NS, residue=0.0, zeta_dm=0.5, z
     }
 
 
+def refresh_ripple(time, start, height, period=80 * NS, width=20 * NS):
+    """A bump of the given height in the first width of every refresh period from start."""
+    phase = np.mod(time - start, period)
+    return np.where((time >= start) & (phase < width), height * np.sin(np.pi * phase / width) ** 2, 0.0)
+
+
 def wake_run(path, tau_p=15 * NS, tau_n=25 * NS, ocm_held=0.005, ocm_end=-0.012,
-             residue=0.002, drop=(), sc=False):
-    """Wake bench run; returns the expected wake time in seconds."""
+             residue=0.002, drop=(), sc=False, ripple=0.0):
+    """Wake bench run; returns the expected wake time in seconds. A ripple (V) rides
+    on both outputs from the wake on, as the SC mode's refresh leaves it."""
     time = np.arange(0, 1600 * NS, 0.2 * NS)
     vdd = np.interp(time, [0, 100 * NS], [0, VDD])
     wake_at, release_at, step_at, rate_at = 200 * NS, 600 * NS, 800 * NS, 1200 * NS
@@ -323,6 +330,7 @@ def wake_run(path, tau_p=15 * NS, tau_n=25 * NS, ocm_held=0.005, ocm_end=-0.012,
         outp = np.where(time >= step_at, outp + vod / 2, outp)
         outn = np.where(time >= step_at, outn - vod / 2, outn)
     shift = respond(time, 0.0, [(rate_at, ocm_end - ocm_held, common_shape)])
+    shift += refresh_ripple(time, wake_at, ripple)
     outp, outn = outp + shift, outn + shift
 
     wave.write(path, {

@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import synthetic
@@ -58,6 +59,24 @@ def test_sc_mode_takes_its_own_count(tmp_path):
     columns["quarter"] = data["vdd"] - data["quarter"]
     wave.write(tmp_path / "wake.txt", columns)
     assert wake.measure(tmp_path)["count_margin_ns"] == pytest.approx(540 - expected / NS, abs=0.05)
+
+
+def test_sc_mode_reads_through_the_refresh_ripple(tmp_path):
+    # a 5 mV bump in every 80 ns refresh period, whose mean over the period is 0.625 mV
+    synthetic.wake_run(tmp_path / "wake.txt", sc=True, ripple=5e-3, ocm_held=-0.012)
+    figures = wake.measure(tmp_path)
+    expected = max(tau * np.log(abs(0.888 - start) / 0.8e-3)
+                   for tau, start in ((15 * NS, 0.3), (25 * NS, 1.5)))
+    assert figures["wake_ns"] == pytest.approx(expected / NS, abs=0.2)
+    assert figures["count_margin_ns"] == pytest.approx(460 - expected / NS, abs=0.2)
+    assert figures["ocm_err_mv"] == pytest.approx(12 - 0.625, abs=0.01)
+
+
+def test_sc_mode_slow_wake_reads_reset_window(tmp_path):
+    synthetic.wake_run(tmp_path / "wake.txt", sc=True, ripple=5e-3, tau_n=100 * NS)
+    path = controller(tmp_path, "parameter int WAKE_FULL = 12, parameter int WAKE_QUARTER = 40, "
+                                "parameter int WAKE_FULL_SC = 12, parameter int WAKE_QUARTER_SC = 40")
+    assert wake.measure(tmp_path, path)["count_margin_ns"] == pytest.approx(240 - 400, abs=0.01)
 
 
 def test_sc_mode_needs_its_counts(tmp_path):
