@@ -17,8 +17,8 @@
 module ilmota_ctrl #(
     parameter int WAKE_FULL = 40,
     parameter int WAKE_QUARTER = 54,
-    parameter int WAKE_FULL_SC = 48,
-    parameter int WAKE_QUARTER_SC = 62
+    parameter int WAKE_FULL_SC = 115,
+    parameter int WAKE_QUARTER_SC = 116
 ) (
     input  logic clk,
     input  logic rst_n,
