@@ -143,10 +143,7 @@ phase is high for one cycle of four, with a cycle between p1 and p2 (an 80 ns
 refresh period at 50 MHz). Each power-up in SC mode and each change into it
 starts with pre high for 8 cycles (160 ns), during which p1 runs and p2 stays
 low. The phases start on the clock edge that releases pd and are parked low at
-once when pd rises or the mode returns to CT. A rate change in SC mode parks
-them for the cycle in which quarter changes and then starts them again with
-the preset, so the slices that a change to full-rate enables start with their
-control nodes at vbe.
+once when pd rises or the mode returns to CT.
 
 .. list-table:: Wake counts
    :header-rows: 1

@@ -9,8 +9,8 @@
 // falls at once whenever the rate or mode input differs from the applied one.
 // The mode request (sc_req) is handled like the rate, with its own wake counts.
 // In SC mode the refresh phases p1 and p2 run in a four-cycle pattern with a
-// cycle between them, and every power-up, change into SC mode or rate change
-// in SC mode starts with eight cycles of preset, during which p2 stays low.
+// cycle between them, and every power-up or change into SC mode starts with
+// eight cycles of preset, during which p2 stays low.
 
 `timescale 1ns / 1ps
 
@@ -52,7 +52,6 @@ module ilmota_ctrl #(
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] count_end;
     logic refresh;
-    logic rate_restart;
     logic [2:0] cycle;
     logic preset_done;
 
@@ -118,11 +117,6 @@ module ilmota_ctrl #(
     // with pd and sc rather than a cycle later.
     assign refresh = en_sync[1] & sc_sync[1];
 
-    // A rate change in SC mode parks the phases for the cycle in which quarter
-    // changes, so the slices that it enables start from a preset, and p1 never
-    // follows p2 without a gap.
-    assign rate_restart = sc & (rate_sync[1] != quarter);
-
     always_ff @(posedge clk or posedge off) begin
         if (off) begin
             cycle <= '0;
@@ -130,7 +124,7 @@ module ilmota_ctrl #(
             p1 <= 1'b0;
             p2 <= 1'b0;
             pre <= 1'b0;
-        end else if (!refresh || rate_restart) begin
+        end else if (!refresh) begin
             cycle <= '0;
             preset_done <= 1'b0;
             p1 <= 1'b0;

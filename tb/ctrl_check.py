@@ -276,28 +276,17 @@ class Checker:
         if waves.next_edge("sc", rising, start, end + 4 * PERIOD + DELAY) is not None:
             self.fail("mode_pulse_applied", f"sc followed the unseen sc_req pulse at {start * 1e9:.1f} ns")
 
-    def rate_changes_in_sc(self):
-        """Edges of quarter while the OTA is on in SC mode."""
-        waves = self.waves
-        edges = np.concatenate([waves.rises["quarter"], waves.falls["quarter"]])
-        return sorted(edge for edge in edges
-                      if waves.at("sc", edge + DELAY) and waves.at("sc", edge - DELAY)
-                      and not waves.at("pd", edge + DELAY))
-
     def refresh_starts(self):
-        """Times at which the refresh must start: pd releases in SC mode, changes into SC mode,
-        and one cycle after each rate change in SC mode."""
+        """Times at which the refresh must start: pd releases in SC mode and changes into SC mode."""
         waves = self.waves
         starts = [release for release in waves.falls["pd"] if waves.at("sc", release + DELAY)]
         starts += [change for change in waves.rises["sc"] if not waves.at("pd", change + DELAY)]
-        starts += [change + PERIOD for change in self.rate_changes_in_sc()]
         return sorted(starts)
 
     def refresh_end(self, start):
-        """End of the refresh run that begins at start: the next pd rise, sc fall or rate change."""
+        """End of the refresh run that begins at start: the next pd rise or sc fall."""
         waves = self.waves
         ends = [waves.next_edge("pd", True, start), waves.next_edge("sc", False, start)]
-        ends += [change for change in self.rate_changes_in_sc() if change > start + DELAY]
         ends = [end for end in ends if end is not None]
         return min(ends) if ends else waves.time[-1]
 
@@ -313,12 +302,7 @@ class Checker:
         # preset and pattern of every refresh run
         for start in self.refresh_starts():
             end = self.refresh_end(start)
-            if any(abs(start - PERIOD - change) < DELAY for change in self.rate_changes_in_sc()):
-                self.covered.add("refresh_after_rate")
-                if waves.next_edge("p1", True, start - PERIOD - DELAY, start - DELAY) is not None:
-                    self.fail("rate_park", f"p1 rose in the cycle of the rate change before {start * 1e9:.1f} ns")
-            else:
-                self.covered.add("refresh_after_wake" if waves.at("sc", start - DELAY) else "refresh_after_change")
+            self.covered.add("refresh_after_wake" if waves.at("sc", start - DELAY) else "refresh_after_change")
             pre_rise = waves.next_edge("pre", True, start - DELAY, start + DELAY)
             p1_rise = waves.next_edge("p1", True, start - DELAY, start + DELAY)
             if pre_rise is None or p1_rise is None:
@@ -422,8 +406,7 @@ class Checker:
         wanted = ["ramp", "wake_reset", "pass_through", "wake_sample_rst_low", "short_pulse", "pulse",
                   "wake_full", "wake_quarter", "rate_up", "rate_down", "reset_pulse",
                   "mode_up", "mode_down", "mode_in_wake", "mode_pulse", "wake_full_sc",
-                  "refresh", "refresh_after_wake", "refresh_after_change", "refresh_after_rate",
-                  "parked_pd_sc", "parked_ct"]
+                  "refresh", "refresh_after_wake", "refresh_after_change", "parked_pd_sc", "parked_ct"]
         for case in wanted:
             if case not in self.covered:
                 self.fail(f"missing_{case}", "the run never reached this case")

@@ -90,8 +90,7 @@ def simulate(path, wake_full=WAKE_FULL, wake_quarter=WAKE_QUARTER, wake_full_sc=
             else:
                 next_state = (quarter, sc, count, counted)
             refresh = en_sync[1] and (sc_sync[1] or slip == "phases_in_ct")
-            rate_restart = sc and rate_sync[1] != quarter and slip != "no_rate_preset"
-            if refresh and not rate_restart:
+            if refresh:
                 gap = 1 if slip == "phase_gap_dropped" else 2
                 p1, p2, pre = cycle % 4 == 0, cycle % 4 == gap and preset_done, not preset_done
                 if cycle == preset_cycles - 1:
@@ -220,11 +219,6 @@ def test_dropped_phase_gap_fails(tmp_path):
     failures = names(check(simulate(tmp_path / "run.txt", slip="phase_gap_dropped"), *COUNTS))
     assert "phase_gap" in failures
     assert "phase_overlap" not in failures
-
-
-def test_rate_change_without_preset_fails(tmp_path):
-    failures = names(check(simulate(tmp_path / "run.txt", slip="no_rate_preset"), *COUNTS))
-    assert "refresh_start" in failures
 
 
 def test_short_preset_fails(tmp_path):

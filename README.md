@@ -75,8 +75,8 @@ holds it low and restarts the count. A mode change on sc_req works like a rate
 change, with the SC mode's own counts (115 cycles full-rate, 116 quarter-rate,
 set the same way). In SC mode p1 and p2 are each
 high one clock cycle of four with a cycle between them, and pre is high for
-the first 8 cycles after pd's release, a change into SC mode or a rate change
-in SC mode, with p2 held low.
+the first 8 cycles after pd's release or a change into SC mode, with p2 held
+low.
 
 ## Results
 
