@@ -8,11 +8,11 @@
 * The user's per-sample reset stays low, so only the controller holds rst high while
 * the OTA wakes. The clock starts with the supply up, as a system's clock source
 * would. The mode request sc_req is the parameter sc. The run ends 1.12 us
-* (full-rate) or 1.52 us (quarter-rate) after the reset release, 1.5 us later in
+* (full-rate) or 1.52 us (quarter-rate) after the reset release, 1.7 us later in
 * SC mode, which leaves room for the synchroniser, the count and 250 ns after ready.
 .param t_ramp=1u
 .param t_por={t_ramp + 100n}
-.param t_end={t_por + 1.12u + quarter*0.4u + sc*1.5u}
+.param t_end={t_por + 1.12u + quarter*0.4u + sc*1.7u}
 
 * supply and references
 vdd vdd 0 pwl(0 0 {t_ramp} {vdd})

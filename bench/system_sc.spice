@@ -13,7 +13,7 @@
 * 200 ns at full-rate and 400 ns at quarter-rate.
 .param t_ramp=200n
 .param t_por={t_ramp + 100n}
-.param wait_full=0.9u wait_full_sc=2.38u wait_quarter_sc=2.4u
+.param wait_full=0.9u wait_full_sc=2.58u wait_quarter_sc=2.46u
 .param t_release1={t_por + wait_full_sc}
 .param t_step1={t_release1 + 20n}
 .param t_reset2={t_step1 + 200n}

@@ -3,6 +3,7 @@
 .include network.spice
 .include phases.spice
 .param vdd=1.8 quarter=0 sc=0 t_pre=160n
+.csparam sc_mode={sc}
 
 * event times. Reset is held 1 us after pd falls at full-rate and 1.5 us at quarter-rate,
 * 1.5 us longer in SC mode, well past the controller's wake counts, so the wake time is
@@ -45,6 +46,12 @@ xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 .tran 1n {t_end} uic
 
 .control
+* Gear integration in SC mode: with trapezoidal steps the refreshed common mode at
+* ss_cold, quarter-rate, wandered by about 1 mV from one refresh to the next, more
+* than the wake band, and with Gear it settles
+if sc_mode > 0.5
+  option method=gear
+end
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -72,21 +72,30 @@ def mode_counts(controller, data):
                        WAKE_NAMES + SC_WAKE_NAMES if sc else WAKE_NAMES)
 
 
-def refresh_settle(time, outputs, start, held_at):
+def refresh_settle(time, outp, outn, start, held_at):
     """Wake time in SC mode and the window it is read in.
 
-    The refresh leaves a ripple of several mV on each output, larger than the
-    wake band, so each output is compared with itself one or more whole
-    refresh periods later, in the last period before held_at. The window ends
-    where that reference period begins."""
+    The refresh leaves a common-mode ripple of several mV, which the SC mode's
+    budget allows and which is larger than the wake band. So the differential
+    output is compared with itself at the same point of the last refresh
+    period before held_at, and the common mode is judged by its mean over the
+    refresh period before each instant, against its mean over that last period.
+    The window ends where the reference period begins."""
     end = held_at - REFRESH
-    if end <= start:
-        raise MeasureError("rst falls less than a refresh period after pd falls")
-    settle = 0.0
-    for output in outputs:
-        reference = np.interp(held_at - np.mod(held_at - time, REFRESH), time, output)
-        settle = max(settle, step.settle_time(time, output - reference, start, end, 0.0, WAKE_BAND))
-    return settle, end - start
+    if end <= start + REFRESH:
+        raise MeasureError("rst falls less than two refresh periods after pd falls")
+    vod = outp - outn
+    reference = np.interp(held_at - np.mod(held_at - time, REFRESH), time, vod)
+    settle = step.settle_time(time, vod - reference, start, end, 0.0, WAKE_BAND)
+
+    grid = np.arange(start, held_at, REFRESH / 320)
+    ocm = np.interp(grid, time, (outp + outn) / 2)
+    width = 320
+    total = np.concatenate([[0.0], np.cumsum(ocm)])
+    mean = (total[width:] - total[:-width]) / width
+    mean_time = grid[width - 1:]
+    settle_cm = step.settle_time(mean_time, mean, start, end, mean[-1], WAKE_BAND)
+    return max(settle, settle_cm), end - start
 
 
 def measure(directory, controller=None):
@@ -118,7 +127,7 @@ def measure_wave(data, counts):
         raise MeasureError("rst falls too soon after pd falls")
     sc = high(data, "sc", release.time)
     if sc:
-        settle, window = refresh_settle(time, (outp, outn), wake.time, held_at)
+        settle, window = refresh_settle(time, outp, outn, wake.time, held_at)
         held_cm = mean_over(time, ocm - vocm, held_at - REFRESH, held_at)
     else:
         settle, window = 0.0, held_at - wake.time

@@ -17,8 +17,8 @@
 module ilmota_ctrl #(
     parameter int WAKE_FULL = 40,
     parameter int WAKE_QUARTER = 54,
-    parameter int WAKE_FULL_SC = 115,
-    parameter int WAKE_QUARTER_SC = 116
+    parameter int WAKE_FULL_SC = 125,
+    parameter int WAKE_QUARTER_SC = 119
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -50,26 +50,50 @@ def test_quarter_rate_takes_its_own_count(tmp_path):
     assert figures["count_margin_ns"] == pytest.approx(380 - expected / NS, abs=0.05)
 
 
+def sc_wake_ns(tau=25 * NS):
+    # both outputs with one time constant: the differential output, from -1.2 V, settles
+    # last, and the common mode's mean over a refresh period is within the band sooner
+    return tau * np.log(1.2 / 0.8e-3) / NS
+
+
 def test_sc_mode_takes_its_own_count(tmp_path):
-    expected = synthetic.wake_run(tmp_path / "wake.txt", sc=True)
-    assert wake.measure(tmp_path)["count_margin_ns"] == pytest.approx(460 - expected / NS, abs=0.05)
+    synthetic.wake_run(tmp_path / "wake.txt", sc=True, tau_p=25 * NS, tau_n=25 * NS)
+    expected = sc_wake_ns()
+    assert wake.measure(tmp_path)["count_margin_ns"] == pytest.approx(460 - expected, abs=0.2)
 
     data = wave.read(tmp_path / "wake.txt")
     columns = {name: data[name] for name in data.names}
     columns["quarter"] = data["vdd"] - data["quarter"]
     wave.write(tmp_path / "wake.txt", columns)
-    assert wake.measure(tmp_path)["count_margin_ns"] == pytest.approx(540 - expected / NS, abs=0.05)
+    assert wake.measure(tmp_path)["count_margin_ns"] == pytest.approx(540 - expected, abs=0.2)
 
 
 def test_sc_mode_reads_through_the_refresh_ripple(tmp_path):
     # a 5 mV bump in every 80 ns refresh period, whose mean over the period is 0.625 mV
-    synthetic.wake_run(tmp_path / "wake.txt", sc=True, ripple=5e-3, ocm_held=-0.012)
+    synthetic.wake_run(tmp_path / "wake.txt", sc=True, ripple=5e-3, ocm_held=-0.012,
+                       tau_p=25 * NS, tau_n=25 * NS)
     figures = wake.measure(tmp_path)
-    expected = max(tau * np.log(abs(0.888 - start) / 0.8e-3)
-                   for tau, start in ((15 * NS, 0.3), (25 * NS, 1.5)))
-    assert figures["wake_ns"] == pytest.approx(expected / NS, abs=0.2)
-    assert figures["count_margin_ns"] == pytest.approx(460 - expected / NS, abs=0.2)
+    assert figures["wake_ns"] == pytest.approx(sc_wake_ns(), abs=0.2)
+    assert figures["count_margin_ns"] == pytest.approx(460 - sc_wake_ns(), abs=0.2)
     assert figures["ocm_err_mv"] == pytest.approx(12 - 0.625, abs=0.01)
+
+
+def test_sc_mode_judges_the_common_mode_by_its_mean(tmp_path):
+    # the common mode moves 10 mV with a 60 ns time constant after a quick differential
+    # settling. Its mean over the trailing 80 ns is 10 mV * 60 / 80 * (exp(80 / 60) - 1)
+    # times exp(-t / 60 ns), read against the same mean 397.5 ns after pd falls.
+    synthetic.wake_run(tmp_path / "wake.txt", sc=True, ripple=5e-3, tau_p=5 * NS, tau_n=5 * NS)
+    data = wave.read(tmp_path / "wake.txt")
+    columns = {name: data[name] for name in data.names}
+    time = data.scale
+    shift = np.where(time >= 200 * NS, -0.01 * np.exp(-(time - 200 * NS) / (60 * NS)), 0.0)
+    columns["outp"] = columns["outp"] + shift
+    columns["outn"] = columns["outn"] + shift
+    wave.write(tmp_path / "wake.txt", columns)
+    tau = 60 * NS
+    height = 0.01 * tau / (80 * NS) * (np.exp(80 / 60) - 1)
+    expected = tau * np.log(height / (0.8e-3 + height * np.exp(-397.5 * NS / tau))) / NS
+    assert wake.measure(tmp_path)["wake_ns"] == pytest.approx(expected, abs=0.5)
 
 
 def test_sc_mode_slow_wake_reads_reset_window(tmp_path):
