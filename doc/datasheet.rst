@@ -158,17 +158,17 @@ once when pd rises or the mode returns to CT.
      - WAKE_QUARTER = 54 (1080 ns)
      - 852.2 ns
    * - Full-rate, SC mode
-     - WAKE_FULL_SC = 115 (2300 ns)
-     - 1827.8 ns
+     - WAKE_FULL_SC = 125 (2500 ns)
+     - 1987.3 ns
    * - Quarter-rate, SC mode
-     - WAKE_QUARTER_SC = 116 (2320 ns)
-     - 1851.4 ns
+     - WAKE_QUARTER_SC = 119 (2380 ns)
+     - 1902.1 ns
 
 The SC-mode figures come from ``signoff sim signoff/ilmota.toml wake
 --corner ss_cold --at quarter=0 --at sc=1`` (and ``quarter=1``) on commit
-3a93f58, extracted core. In SC mode the outputs come up through the refresh, which
-removes part of the common-mode error in each 80 ns period, so the SC wake
-takes about three times as long as the CT wake.
+ae966d7, extracted core. In SC mode the outputs come up through the refresh,
+which removes part of the common-mode error in each 80 ns period, so the SC
+wake takes about three times as long as the CT wake.
 
 The network's reset switches should take the controller's rst, as the
 amplifier does, so the inputs sit at their reset level while the amplifier

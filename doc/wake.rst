@@ -119,3 +119,29 @@ The controller's RTL now holds these counts, and the whole run's row
 228 ns quarter-rate. With the quarter-rate window at 1.5 us (shortened for
 CI time once the counts were known), the wake bench reads the same wake
 times at ss_cold (629.9 and 852.1 ns).
+
+SC mode
+-------
+
+In SC mode the preset holds each slice's control node at vbe for the first
+eight cycles after pd falls, with the CM loop open, and the outputs stay
+near vss. From the first p2 the refresh closes the loop, and each 80 ns
+period removes part of the common-mode error, so the outputs come up over
+about ten refresh periods (see the failure note "SC-mode wake counts
+shorter than the SC wake"). The wake bench holds rst 1.5 us longer in SC
+mode and integrates with Gear there. The measurement takes the refresh's
+ripple out: the differential output is compared with the same point of the
+last refresh period before the release, and the common mode is judged by
+its mean over a refresh period. Both must stay within the 0.8 mV band.
+
+From ``signoff sim signoff/ilmota.toml wake --corner C --at quarter=Q --at
+sc=1`` on commit ae966d7 (extracted core), with the controller's SC counts
+of 125 and 119 cycles. ``ocm_err_mv`` is the larger of the common-mode
+error before the release and at the end of the run, after the bench's rate
+change, each as a mean over a refresh period.
+
+WAKE_SC_TABLE
+
+The slowest corner is ss_cold at both rates, so WAKE_FULL_SC is
+1987.3 x 1.25 / 20 ns = 124.2, rounded up to 125 cycles, and
+WAKE_QUARTER_SC is 1902.1 x 1.25 / 20 ns = 118.9, rounded up to 119 cycles.

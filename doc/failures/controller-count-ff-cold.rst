@@ -30,9 +30,11 @@ sources at ff_cold, with the supply ramp shortened to 100 ns:
 Static timing agrees. At the fast Liberty corner (1.95 V, -40 C) with the
 5 % derate and a 1 ns transition on clk, the counter flops keep 0.16 to
 0.22 ns of hold slack after the 0.2 ns clock uncertainty, and the design's
-worst, 0.13 ns, is the stale flop's own feedback path. The figure is the same
-for clock edges from 0.2 to 2 ns, because the clock tree's root buffer
-reshapes the edge.
+worst, 0.13 ns, was the stale flop's own feedback path. The figure is the
+same for clock edges from 0.2 to 2 ns, because the clock tree's root buffer
+reshapes the edge. With the SC mode's logic added the design's worst is
+0.11 ns, on the preset_done flop's own feedback path (``signoff sim
+signoff/ilmota.toml ctrl_flow`` on commit ae966d7).
 
 Fix: the benches that carry the netlist (ramp and system) take their clock
 from ``bench/clock.spice``. Its edges keep the 1 ns ramp but carry a
@@ -44,8 +46,13 @@ of trtol=1 with a 1 ns step (ready never rose), and the 0.25 ns step itself.
 Corners every 0.2 ns still counted exactly 40 alone at ff_cold, so the
 chosen spacing has a factor of two in hand.
 
+With the fix the supply-ramp bench at ff_cold counted exactly 40 cycles
+from pd's release to ready (``signoff sim signoff/ilmota.toml ramp --corner
+ff_cold --at quarter=0 --at sc=0`` on commit 3a93f58), as it did at tt.
+
 Both measurements now read the count and fail a run whose count differs
-from the controller's WAKE_FULL or WAKE_QUARTER, read from its RTL: the
+from the controller's count for the rate and mode (WAKE_FULL, WAKE_QUARTER,
+or WAKE_FULL_SC and WAKE_QUARTER_SC where sc is high), read from its RTL: the
 ramp bench from pd's fall to ready (``ready_cycles``), the system bench
 from the wake and from each rate change (``wake_cycles``,
 ``change_cycles``).

@@ -72,7 +72,7 @@ time (40 cycles full-rate, 54 quarter-rate: the slowest corner's measured wake
 plus 25 %), then raises ready. ready falls at once when the rate input differs
 from the applied rate, and a flop set by any pd assertion, however short,
 holds it low and restarts the count. A mode change on sc_req works like a rate
-change, with the SC mode's own counts (115 cycles full-rate, 116 quarter-rate,
+change, with the SC mode's own counts (125 cycles full-rate, 119 quarter-rate,
 set the same way). In SC mode p1 and p2 are each
 high one clock cycle of four with a cycle between them, and pre is high for
 the first 8 cycles after pd's release or a change into SC mode, with p2 held
