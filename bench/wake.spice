@@ -15,7 +15,10 @@
 .param t_release={t_wake + 1u + quarter*0.5u + sc*1.5u}
 .param t_step={t_release + 50n}
 .param t_change={t_step + 250n + quarter*750n}
-.param t_end={t_change + 500n}
+* After a change to full-rate in SC mode the refresh brings the output common mode back
+* over about a microsecond, while the controller holds ready low for its SC count, so in
+* SC mode the run goes on 2 us longer and the common mode is read about a count later.
+.param t_end={t_change + 500n + sc*2u}
 
 * supplies and pins, each pin through 200 Ohm with 1 ns edges. pd, rst and quarter
 * follow vdd up, and every reference level ramps with it.
