@@ -137,11 +137,31 @@ its mean over a refresh period. Both must stay within the 0.8 mV band.
 From ``signoff sim signoff/ilmota.toml wake --corner C --at quarter=Q --at
 sc=1`` on commit ae966d7 (extracted core), with the controller's SC counts
 of 125 and 119 cycles. ``ocm_err_mv`` is the larger of the common-mode
-error before the release and at the end of the run, after the bench's rate
-change, each as a mean over a refresh period.
+error before the release and at the end of the run, each as a mean over a
+refresh period. In these runs the end came 500 ns after the bench's rate
+change. The corners marked "not run" were not run for lack of time.
 
-WAKE_SC_TABLE
+=======  ==========  ============  ==========  ============  ===========
+Corner   wake_ns     count margin  wake_ns     count margin  ocm_err_mv
+         full-rate   full-rate     quarter     quarter       full, quarter
+=======  ==========  ============  ==========  ============  ===========
+tt       1086.8      1413.2        968.3       1411.7        1.2, 48.0
+ss_cold  1987.3      512.8         1902.1      477.9         28.0, 37.1
+ss_hot   1093.4      1406.6        not run     not run       7.0, not run
+ff_cold  not run     not run       not run     not run       not run, not run
+ff_hot   not run     not run       not run     not run       not run, not run
+=======  ==========  ============  ==========  ============  ===========
 
-The slowest corner is ss_cold at both rates, so WAKE_FULL_SC is
+After the change from quarter-rate to full-rate the common mode falls by
+about 470 mV at tt, as the design review found for the slices that the
+change enables, and the refresh brings it back over about a microsecond. At
+500 ns it was still 48 mV low at tt and 37 mV off at ss_cold, which is why the
+quarter-rate runs miss row ``startup_sc``. The controller holds ready low
+for its SC count after a rate change, so the bench now runs 2 us past the
+change in SC mode before it reads the common mode.
+
+The slowest corner of those run is ss_cold at both rates, as in CT mode
+and in every SC run before the merge of the core's me5s change, so
+WAKE_FULL_SC is
 1987.3 x 1.25 / 20 ns = 124.2, rounded up to 125 cycles, and
 WAKE_QUARTER_SC is 1902.1 x 1.25 / 20 ns = 118.9, rounded up to 119 cycles.

@@ -41,8 +41,8 @@ With Gear integration, which the loop bench already uses for its SC
 transient, it settles, so the wake bench uses Gear in SC mode.
 
 Fix: the counts are set as the CT counts are, the slowest corner's
-measured wake plus 25 %, rounded up to whole cycles. The slowest corner is
-ss_cold, at 1987.3 ns full-rate and 1902.1 ns quarter-rate (``signoff sim
+measured wake plus 25 %, rounded up to whole cycles. The slowest corner
+run is ss_cold, at 1987.3 ns full-rate and 1902.1 ns quarter-rate (``signoff sim
 signoff/ilmota.toml wake --corner ss_cold --at quarter=0 --at sc=1`` and
 ``--at quarter=1`` on commit ae966d7, extracted core), so
 WAKE_FULL_SC = 125 (2.50 us) and WAKE_QUARTER_SC = 119 (2.38 us). A shorter
