@@ -139,7 +139,8 @@ sc=1`` on commit ae966d7 (extracted core), with the controller's SC counts
 of 125 and 119 cycles. ``ocm_err_mv`` is the larger of the common-mode
 error before the release and at the end of the run, each as a mean over a
 refresh period. In these runs the end came 500 ns after the bench's rate
-change. The corners marked "not run" were not run for lack of time.
+change, except at ff_cold, full-rate (commit 0e85e30, 2 us after the change,
+see below). The corners marked "not run" were not run for lack of time.
 
 =======  ==========  ============  ==========  ============  ===========
 Corner   wake_ns     count margin  wake_ns     count margin  ocm_err_mv
@@ -148,7 +149,7 @@ Corner   wake_ns     count margin  wake_ns     count margin  ocm_err_mv
 tt       1086.8      1413.2        968.3       1411.7        1.2, 48.0
 ss_cold  1987.3      512.8         1902.1      477.9         28.0, 37.1
 ss_hot   1093.4      1406.6        not run     not run       7.0, not run
-ff_cold  not run     not run       not run     not run       not run, not run
+ff_cold  1032.7      1467.3        not run     not run       2.7, not run
 ff_hot   not run     not run       not run     not run       not run, not run
 =======  ==========  ============  ==========  ============  ===========
 
