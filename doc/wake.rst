@@ -159,9 +159,9 @@ change enables, and the refresh brings it back over about a microsecond. At
 500 ns it was still 48 mV low at tt and 37 mV off at ss_cold, which is why the
 quarter-rate runs miss row ``startup_sc``. The controller holds ready low
 for its SC count after a rate change, so the bench now runs 2 us past the
-change in SC mode before it reads the common mode. With that, tt at
-quarter-rate reads 6.9 mV (same command on commit c8e33a8), and its wake
-time is unchanged.
+change in SC mode before it reads the common mode. With that, quarter-rate
+reads 6.9 mV at tt (same command on commit c8e33a8) and 21.5 mV at ss_cold
+(commit 46b219f), and the wake times are unchanged.
 
 The slowest corner of those run is ss_cold at both rates, as in CT mode
 and in every SC run before the merge of the core's me5s change, so
