@@ -3,18 +3,22 @@
 .include network.spice
 .include phases.spice
 .param vdd=1.8 quarter=0 sc=0 t_pre=160n
+.csparam sc_mode={sc}
 
 * event times. Reset is held 1 us after pd falls at full-rate and 1.5 us at quarter-rate,
-* well past the controller's wake counts, so the wake time is measured at every corner
-* rather than cut off by the window. Each step window is at least twice the settling
-* limit of its rate.
+* 1.5 us longer in SC mode, well past the controller's wake counts, so the wake time is
+* measured at every corner rather than cut off by the window. Each step window is at
+* least twice the settling limit of its rate.
 .param t_ramp=100n
 .param t_wake=200n
 .param t_phases={t_wake}
-.param t_release={t_wake + 1u + quarter*0.5u}
+.param t_release={t_wake + 1u + quarter*0.5u + sc*1.5u}
 .param t_step={t_release + 50n}
 .param t_change={t_step + 250n + quarter*750n}
-.param t_end={t_change + 500n}
+* After a change to full-rate in SC mode the refresh brings the output common mode back
+* over about a microsecond, while the controller holds ready low for its SC count, so in
+* SC mode the run goes on 2 us longer and the common mode is read about a count later.
+.param t_end={t_change + 500n + sc*2u}
 
 * supplies and pins, each pin through 200 Ohm with 1 ns edges. pd, rst and quarter
 * follow vdd up, and every reference level ramps with it.
@@ -45,6 +49,12 @@ xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 .tran 1n {t_end} uic
 
 .control
+* Gear integration in SC mode: with trapezoidal steps the refreshed common mode at
+* ss_cold, quarter-rate, wandered by about 1 mV from one refresh to the next, more
+* than the wake band, and with Gear it settles
+if sc_mode > 0.5
+  option method=gear
+end
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -119,3 +119,52 @@ The controller's RTL now holds these counts, and the whole run's row
 228 ns quarter-rate. With the quarter-rate window at 1.5 us (shortened for
 CI time once the counts were known), the wake bench reads the same wake
 times at ss_cold (629.9 and 852.1 ns).
+
+SC mode
+-------
+
+In SC mode the preset holds each slice's control node at vbe for the first
+eight cycles after pd falls, with the CM loop open, and the outputs stay
+near vss. From the first p2 the refresh closes the loop, and each 80 ns
+period removes part of the common-mode error, so the outputs come up over
+about ten refresh periods (see the failure note "SC-mode wake counts
+shorter than the SC wake"). The wake bench holds rst 1.5 us longer in SC
+mode and integrates with Gear there. The measurement takes the refresh's
+ripple out: the differential output is compared with the same point of the
+last refresh period before the release, and the common mode is judged by
+its mean over a refresh period. Both must stay within the 0.8 mV band.
+
+From ``signoff sim signoff/ilmota.toml wake --corner C --at quarter=Q --at
+sc=1`` on commit ae966d7 (extracted core), with the controller's SC counts
+of 125 and 119 cycles. ``ocm_err_mv`` is the larger of the common-mode
+error before the release and at the end of the run, each as a mean over a
+refresh period. In these runs the end came 500 ns after the bench's rate
+change, except at ff_cold, full-rate (commit 0e85e30, 2 us after the change,
+see below). The corners marked "not run" were not run for lack of time.
+
+=======  ==========  ============  ==========  ============  ===========
+Corner   wake_ns     count margin  wake_ns     count margin  ocm_err_mv
+         full-rate   full-rate     quarter     quarter       full, quarter
+=======  ==========  ============  ==========  ============  ===========
+tt       1086.8      1413.2        968.3       1411.7        1.2, 48.0
+ss_cold  1987.3      512.8         1902.1      477.9         28.0, 37.1
+ss_hot   1093.4      1406.6        not run     not run       7.0, not run
+ff_cold  1032.7      1467.3        not run     not run       2.7, not run
+ff_hot   not run     not run       not run     not run       not run, not run
+=======  ==========  ============  ==========  ============  ===========
+
+After the change from quarter-rate to full-rate the common mode falls by
+about 470 mV at tt, as the design review found for the slices that the
+change enables, and the refresh brings it back over about a microsecond. At
+500 ns it was still 48 mV low at tt and 37 mV off at ss_cold, which is why the
+quarter-rate runs miss row ``startup_sc``. The controller holds ready low
+for its SC count after a rate change, so the bench now runs 2 us past the
+change in SC mode before it reads the common mode. With that, quarter-rate
+reads 6.9 mV at tt (same command on commit c8e33a8) and 21.5 mV at ss_cold
+(commit 46b219f), and the wake times are unchanged.
+
+The slowest corner of those run is ss_cold at both rates, as in CT mode
+and in every SC run before the merge of the core's me5s change, so
+WAKE_FULL_SC is
+1987.3 x 1.25 / 20 ns = 124.2, rounded up to 125 cycles, and
+WAKE_QUARTER_SC is 1902.1 x 1.25 / 20 ns = 118.9, rounded up to 119 cycles.
