@@ -77,10 +77,11 @@ rcms1 cmsl1 xcore.cms1 {1 + (1 - sc)*1e15}
 rcms2 cmsl2 xcore.cms2 {1 + (1 - sc)*1e15}
 rcms3 cmsl3 xcore.cms3 {1 + (1 - sc)*1e15}
 
-* loop break between the probes and the network's input nodes, closed (1 mOhm)
-* except in the broken-loop runs
-rbp tpp ninp 1m
-rbn tpn ninn 1m
+* loop break between the probes and the network's input nodes, closed (1 Ohm, beside the
+* network's capacitors) except in the broken-loop runs. At 1 mOhm the SC transient stopped
+* on "timestep too small" in its first femtoseconds at tt on one drawn core (node tpn)
+rbp tpp ninp 1
+rbn tpn ninn 1
 
 * broken-loop drive: a DM source on the gates through 1 F, connected (1 mOhm) only
 * in the broken-loop runs; injection into the network's input nodes for the second run

@@ -910,11 +910,14 @@ proc rise {terminal track_y} {
 # error pair and the CM control devices, the sinks with the NMOS cascodes, the error
 # tail with the NMOS switches and pulls, the PMOS switches. The CM loop's devices
 # sit in two adjacent rows, so its nodes (ea, eb, cmc) stay short, and a b-side device
-# mirrors its a-side twin. Above them the SC mode's gating logic, its switches, and its
-# capacitors; me5s sits in the PMOS switch row beside the capacitors, so the control
-# node cms stays within the SC rows and cmc, a diode node, makes the long run down.
-# With me5s beside me5 instead, cms crossed the logic rows' channels, and the extracted
-# core's refreshed output common mode at tt stood 10.8 mV above vocm (0.8 mV now).
+# mirrors its a-side twin. Above them the SC mode's gating logic, its switches and its
+# capacitors. The SC loop's nodes are kept from the phase lines, each of whose edges would
+# otherwise move the output common mode by about 20 mV per fF of coupling (the note "SC
+# mode's refresh ripple on the drawn core"): the control node cms runs between rail tracks
+# in the channels it uses and on a strap between a vdd and a vss strap at the slice's edge,
+# with me5s beside me5 so cmc stays short; vbe runs between rail tracks too, and the CT
+# error tail's switches (sp21, sp22, sq25) sit with the other enable switches, so vbt stays
+# out of the logic rows' channels.
 
 set d $slice_devices
 set nmos_switches {}
@@ -931,24 +934,25 @@ set slice_rows [list \
     [row [list [array [share $d m9a 0 2]] [mirrored [share $d m9b 0 2]]] 1] \
     [row [list [array [share $d m9a 1 2]] [mirrored [share $d m9b 1 2]]] 1] \
     [row [list [array [single $d m4a]] [array [single $d sq13]] [array [single $d sp18]] \
-        [array [pair $d me3 me4]] [mirrored [single $d me5]] [array [group $d sq15 sq16]] \
-        [mirrored [single $d sp20]] [mirrored [single $d sq14]] [mirrored [single $d m4b]]] 1] \
+        [array [pair $d me3 me4]] [mirrored [single $d me5]] [mirrored [single $d me5s]] [array [group $d sq15 sq16]] \
+        [mirrored [single $d sp20]] [mirrored [single $d sq14]] [mirrored [single $d m4b]]] 1 {vdd cms vdd}] \
     [row [list [array [single $d m8a]] [array [single $d sq6]] [array [single $d sp17]] [array [pair $d me1 me2]] \
         [array [pair $d m7a m7b]] [array [single $d me6]] [array [single $d me6c]] [array [single $d sq5]] \
         [array [single $d sq19]] [mirrored [single $d sp19]] [mirrored [single $d sq7]] [mirrored [single $d m8b]]] 0] \
     [row [list [array [share $d m5a 0 2]] [array [pair $d m6a m6b 0 2]] [mirrored [share $d m5b 0 2]]] 0] \
     [row [list [array [share $d m5a 1 2]] [array [pair $d m6a m6b 1 2]] [mirrored [share $d m5b 1 2]]] 0] \
     [row [list [array [single $d me0]] [array [group $d sq17 sq18]] [array [group $d sq1 sq2]] [array [single $d sq3]] \
-        {*}$nmos_switches] 0] \
-    [row [list {*}$pmos_switches [array [group $d sq8 sq9]] [array [single $d sq10]] [array [single $d sq12]]] 1] \
+        {*}$nmos_switches [array [single $d sp21]] [array [single $d sq25]]] 0] \
+    [row [list {*}$pmos_switches [array [group $d sq8 sq9]] [array [single $d sq10]] [array [single $d sq12]] \
+        [array [single $d sp22]]] 1] \
     [row [list {*}[lmap name {g1n g2n g4 g3n g5n g6n g7n h1n h2n h4 h3n} {array [single $d $name]}]] 0] \
-    [row [list {*}[lmap name {h5n h6n h8 h7n h9n h10n h12 h11n g8 sp21 sq25} {array [single $d $name]}]] 0] \
+    [row [list {*}[lmap name {h5n h6n h8 h7n h9n h10n h12 h11n g8} {array [single $d $name]}]] 0] \
     [row [list {*}[lmap name {g1p g2p g3p g6p g5p g7p h1p h2p h3p} {array [single $d $name]}]] 1] \
-    [row [list {*}[lmap name {h5p h6p h7p h9p h10p h11p sp22} {array [single $d $name]}]] 1] \
-    [row [list [array [group $d sq21 sq22]] [array [single $d sw4]] [array [single $d sw6]] [array [single $d sw3]] [array [single $d sw2]] \
+    [row [list {*}[lmap name {h5p h6p h7p h9p h10p h11p} {array [single $d $name]}]] 1] \
+    [row [list [array [group $d sq21 sq22]] [array [single $d sw4]] [array [single $d sw6]] [array [single $d sd2]] [array [single $d sw3]] [array [single $d sw2]] \
         [array [single $d sw1]] [array [single $d sd1]] [array [single $d sw8]] [array [single $d sw9]] \
-        [array [single $d sw10]] [array [single $d sw12]] [array [group $d sq23 sq24]]] 0] \
-    [row [list [array [single $d sw5]] [array [single $d sw7]] [array [single $d sq20]] [array [single $d me5s]] \
+        [array [single $d sw10]] [array [single $d sw12]] [array [group $d sq23 sq24]]] 0 {vss cms vss vbe vss}] \
+    [row [list [array [single $d sw5]] [array [single $d sw7]] [array [single $d sq20]] \
         [mirrored [single $d sw13]] [mirrored [single $d sw11]]] 1] \
     [row [list [list capacitor crp 0] [list capacitor csp 0] [list capacitor csn 1] [list capacitor crn 1]] 0]]
 
@@ -991,7 +995,8 @@ dict set slice_trunks o1p $cascodes
 dict set slice_trunks o1n $cascodes
 set enable_slot [grid [expr {$slice_width / 2}]]
 set slice [draw_block $slice_devices $slice_rows {vss vdd} $slice_trunks \
-    [list vss 0.5 vdd 1.5 vdd [expr {$slice_width - 1.5}] vss [expr {$slice_width - 0.5}] enb $enable_slot] \
+    [list vss 0.5 vdd 1.5 cms 2.5 vss 3.5 vdd [expr {$slice_width - 1.5}] vss [expr {$slice_width - 0.5}] \
+        enb $enable_slot] \
     $slice_width]
 set slice_top [dict get $slice top]
 
@@ -1003,7 +1008,7 @@ set edit_cell ilmota_core
 load ilmota_core
 units microns
 set slice_gap 1.0
-set corridor_nets {vbt sc vdd o1p outp outn o1n vss}
+set corridor_nets {vbe vbt sc vdd o1p outp outn o1n vss vocm}
 set corridor [expr {([llength $corridor_nets] + 1) * $strap_pitch + 1.0}]
 set end_room 2.0
 set slice_pitch [expr {$slice_width + $slice_gap}]
@@ -1046,13 +1051,13 @@ foreach tracks $channels index [lsearch -all [lrepeat [llength $channels] x] x] 
 set c $core_devices
 set decap_box [cell_box [generate cap_mim_m3_1 [dict create w [dict get $c cdt w] l [dict get $c cdt l]]]]
 set shared_rows [list \
-    [row [list [list resistor rza 0] [list resistor rsa 0] [array [single $c csw1]] [array [single $c d3]] \
+    [row [list [list resistor rza 0] [list resistor rsa 0] [array [single $c csw1]] [array [single $c csp1]] [array [single $c d3]] \
         [array [single $c d1]] [array [single $c e1n]] [array [single $c e2n]] [array [single $c csq]] \
         [array [single $c ctn]] [array [single $c rstn]] [array [single $c ctp]] [array [single $c rstp]] \
         [mirrored [single $c e2p]] [mirrored [single $c e1p]] [mirrored [single $c d2]] [mirrored [single $c d4]] \
-        [mirrored [single $c csw2]] [list resistor rsb 1] [list resistor rzb 1]] mixed] \
-    [row [list [list space [expr {[lindex $decap_box 2] - [lindex $decap_box 0]}]] [list capacitor cca 0] \
-        [list capacitor csa 0] [list space $corridor] [list capacitor csb 1] [list capacitor ccb 1] [list capacitor cdt 0]] 0]]
+        [mirrored [single $c csp2]] [mirrored [single $c csw2]] [list resistor rsb 1] [list resistor rzb 1]] mixed] \
+    [row [list [list capacitor cvo 0] [list capacitor cde 0] [list capacitor cca 0] \
+        [list capacitor csa 0] [list space $corridor] [list capacitor csb 1] [list capacitor ccb 1] [list capacitor cdt 0] [list space [expr {[lindex $decap_box 2] - [lindex $decap_box 0]}]]] 0]]
 set shared_y [grid [expr {$slice_top + 1.0}]]
 set fixed {}
 foreach {net x} $corridor_x {

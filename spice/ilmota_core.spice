@@ -36,13 +36,18 @@ xcsb outn sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 * the CT sense draws no current. Only the resistors pass through the cut: with the bypass
 * caps behind the switches as well, the switches' own capacitance sat on sense and
 * senp/senn, and a vocm step's CM overshoot at ff, -40 C rose from 11 to 19 % on the
-* extracted core. 8 um of low-threshold NMOS in series with 60 kOhm: a square-law estimate
-* puts its on-resistance near 0.3 kOhm at 1.62 V, ss, -40 C. In SC mode the bypass caps
+* extracted core. Each cut is a transmission gate of low-threshold devices, NMOS on ctc and
+* PMOS on sc, the PMOS 32 um wide: at 0.9 V on 1.62 V, ss, -40 C both halves sit near their
+* threshold. The NMOS alone read 24.6 kOhm there against the resistor's 64 kOhm (the
+* model's fit), and with a standard PMOS of 8 um beside it the high output's branch still
+* read 30 kOhm in a 0.8 V step and the output CM rose by 45 mV. In SC mode the bypass caps
 * load each output with 1 pF to vss, the differential load they present in CT mode anyway.
 xctp ctc sc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xctn ctc sc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcsw1 senp ctc sense vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
 xcsw2 senn ctc sense vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
+xcsp1 senp sc sense vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 mult=8 m=8
+xcsp2 senn sc sense vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 mult=8 m=8
 xcsq sense sc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset equalisers across o1p-o1n and outp-outn, closed while rst is high. Low-threshold
@@ -61,6 +66,16 @@ xe2p outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=0.58 as=0
 * vbt, which moves every tail current; 2 pF cut a vocm step's CM overshoot at 1.62 V,
 * -40 C from 15 to 11 %
 xcdt vbt vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+
+* vbe decoupling, to vdd as vbe is a PMOS gate reference: each p1 edge couples into vbe
+* through the refresh switches' gates and channels, and the refresh capacitors sample vbe
+* on the falling edge
+xcde vbe vdd sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+
+* vocm decoupling: in SC mode the refresh capacitors' bottom plates sample the vocm pin as p1
+* falls, while that edge kicks the pin through the same switches (10 to 25 mV behind the
+* benches' 1 kOhm source, extracted core, tt); 2 pF hold the pin still on the edge
+xcvo vocm vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 
 * power-down pulls on the shared nodes
 xd1 o1p enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

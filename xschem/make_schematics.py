@@ -193,25 +193,29 @@ SLICE = {
                     "so the sinks must carry less, and a node that follows the outputs can only do that\n"
                     "through a PMOS into the NMOS diode. vbe is me5s's replica at 5 uA in the bias.\n"
                     "Cr (crp, crn) sits on vocm and vbe in p1 (amplify) and beside Cs in p2 (reset).\n"
-                    "pre holds cms at vbe while the bias comes up. The switches on cms are long, and\n"
-                    "sd1 takes back the charge that sw2 and sw8 leave on cms when p2 falls.\n"
+                    "pre holds cms at vbe while the bias comes up. sd1 takes back the charge that p2's\n"
+                    "falling edge leaves on cms through sw2, sw8 and their wiring, sd2 the charge that\n"
+                    "p1's falling edge leaves on crp's top plate; both sized on the extracted core at tt\n"
+                    "(refreshed output CM against vocm: sd1 as wide as sw2 +22 mV, sd1 0.9 um +16 mV,\n"
+                    "then 0.8 um dummies on both top plates -45 mV, sd2 alone at 0.42 um -8 mV).\n"
                     "Cs 40 fF and Cr 35 fF per side: 0.3 pF per output over the four slices.",
             "devices": [
                 ("me5s", "p", "cmc cms vdd vdd", 1, 16, 4, 0, 0),
                 ("sw1", "n", "cms prek vbe vss", 0.5, 0.42, 1, 1, 0),
-                ("sw2", "n", "rpt p2k cms vss", 0.5, 0.42, 1, 0, 1),
+                ("sw2", "n", "rpt p2k cms vss", 0.15, 0.42, 1, 0, 1),
                 ("sw3", "n", "rpt p1k vbe vss", 0.15, 0.42, 1, 1, 1),
                 ("sw4", "nl", "rpb p2k scp vss", 0.15, 1, 1, 2, 1),
                 ("sw5", "p", "rpb p2kb scp vdd", 0.15, 1, 1, 3, 1),
                 ("sw6", "nl", "rpb p1k vocm vss", 0.15, 1, 1, 4, 1),
                 ("sw7", "p", "rpb p1kb vocm vdd", 0.15, 1, 1, 5, 1),
-                ("sw8", "n", "rnt p2k cms vss", 0.5, 0.42, 1, 0, 2),
+                ("sw8", "n", "rnt p2k cms vss", 0.15, 0.42, 1, 0, 2),
                 ("sw9", "n", "rnt p1k vbe vss", 0.15, 0.42, 1, 1, 2),
                 ("sw10", "nl", "rnb p2k scn vss", 0.15, 1, 1, 2, 2),
                 ("sw11", "p", "rnb p2kb scn vdd", 0.15, 1, 1, 3, 2),
                 ("sw12", "nl", "rnb p1k vocm vss", 0.15, 1, 1, 4, 2),
                 ("sw13", "p", "rnb p1kb vocm vdd", 0.15, 1, 1, 5, 2),
-                ("sd1", "n", "cms p2kb cms vss", 0.5, 0.42, 1, 2, 0),
+                ("sd1", "n", "cms p2kb cms vss", 0.15, 0.9, 1, 2, 0),
+                ("sd2", "n", "rpt p1kb rpt vss", 0.15, 0.42, 1, 3, 0),
                 ("csp", "c", "cms scp", 4.47, 4.47, 1, 0, 3),
                 ("csn", "c", "cms scn", 4.47, 4.47, 1, 1, 3),
                 ("crp", "c", "rpt rpb", 4.18, 4.18, 1, 2, 3),

@@ -24,7 +24,17 @@ at full-rate): 157 mV at 1.62 V, 198 mV at 1.60 V and 226 mV at 1.56 V (record
 198 ns at 1.58 V, which we take to come from the same switch, though no run
 has separated the two yet.
 
-Fix, not made yet: a PMOS beside each cut switch, gate on sc (low in CT
-mode), so that the pair passes the whole output range as a transmission gate.
-The core's schematic and layout change together, and the saturation, step and
-supply floor records must be made again on the fixed core.
+Fix: a PMOS beside each cut switch, gate on sc (low in CT mode), so that the
+pair passes the output range as a transmission gate. A standard PMOS of two
+4 um fingers (L = 0.15 um) was tried first: at ss_cold, 1.62 V, in a 0.8 V
+step its branch on the high output still read about 30 kOhm against the
+resistor's 64 kOhm, since the PMOS at 0.9 to 1.05 V with its body at vdd sits
+near its threshold too, and the output common mode rose by 45 mV during the
+step (a copy of the step bench's deck that writes senp, senn and sense). The
+kept fix is a low-threshold PMOS of eight 4 um fingers, L = 0.35 um. Step
+bench at ss_cold, CT mode, extracted core, on the netlist of the commit that
+carries it (``signoff sim signoff/ilmota.toml step --corner ss_cold --at
+sc=0``): full-rate CM excursion 18.4 mV (157 mV before), CM overshoot
+17.9 %, settling 47.7 ns; quarter-rate CM excursion 3.9 mV (row cm_step,
+10 mV), CM overshoot 6.1 %, settling 155.4 ns. The saturation and supply
+floor records were not made again on the fixed core.

@@ -22,13 +22,16 @@ Attempts, loop bench at tt, 1.8 V, full-rate, extracted core:
 
 1. me5s moved into the PMOS switch row beside the sense capacitors, so cms
    stays within the SC rows and cmc, the CMFB diode's node, makes the long
-   run down: 0.8 mV (``ocm_refreshed`` 0.9008 V). Kept.
+   run down: 0.8 mV (``ocm_refreshed`` 0.9008 V). Kept at first (commit
+   f7012fa), then undone: cmc took the phase lines' coupling instead, and
+   the refresh left a 78 mV ripple (note "SC mode's refresh ripple on the
+   drawn core").
 2. In addition, the channels above both SC switch rows ordered with cms
    between two rail tracks as shields: 6.6 mV. The shields put 14 fF from
    cms to each rail, and p2k and p2kb kept 1.2 and 1.8 fF through the
-   switches' own terminals; not kept.
+   switches' own terminals; not kept then, and part of the final fix.
 
-With attempt 1 (``signoff sim signoff/ilmota.toml loop --corner C --at
+With attempt 1 alone (``signoff sim signoff/ilmota.toml loop --corner C --at
 sc=1`` before the commit that carries it): ff_cold 3.6 mV full-rate and
 4.4 mV quarter-rate; tt at 1.5 V -5.9 mV. The 1.5 V and ff_cold transients
 stopped on "timestep too small" with trapezoidal integration and run with
