@@ -34,15 +34,15 @@ ctrl:
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, which is printed
-# when both have ended; the drawn core's DRC and LVS then overlap the long runs.
+# The configurations run one after the other, each into its own log, printed as it ends.
+# Side by side, each with a run per core, they held about 16 ngspice runs of 1.5 to 2.8 GB
+# at once on this 23 GB machine; with three runs of other work beside them the kernel
+# killed three of them for memory (2026-12-26).
 signoff: all
-	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	    log=build/$$(basename $$config .toml).signoff.log; \
-	    signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(SIGNOFF_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
-	exit $$status
+	    signoff run $$config > $$log 2>&1 || status=1; cat $$log; \
+	done; exit $$status
 
 # the main job at typical: the whole circuit through wake, steps at both rates and power-down
 tt: all

@@ -360,3 +360,170 @@ before the design work.
      - Minor
      - Measured on the whole run once built; see the README's CI time.
      - ``.ci/run``.
+
+Review of the drawn core, the model and the controller
+------------------------------------------------------
+
+The landed project was run whole on a clean clone, and the extracted core was
+re-measured with decks written apart from the project's (the design review's
+section of the same title). Its findings, and two that the switched-capacitor
+work showed in the continuous mode, with what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1. The extracted core's output common mode stood 48 to 60 mV from
+       vocm at the skewed processes, sf and fs, 1.62 V.
+     - Serious
+     - Traced to the kit's threshold shift, which scales with each
+       instance's width: the schematics stated devices of many fingers as
+       one wide instance (note "Output common mode at the skewed processes
+       on the drawn core"). Every MOSFET is now stated as its drawn finger
+       times the count. The loop bench at the four skewed crossings, CT
+       mode, reads 2.4 to 5.2 mV (record "Crossings of the corners", run on
+       commit 1c63ab5). The correcting stage was not reworked, and the
+       mismatch yield record was not made again (``aim:mismatch_cm`` in
+       signoff/pending).
+     - Project row ``ocm_corners`` (10 mV) at every corner; the crossings
+       record.
+   * - 2. The drawn input pair was not the schematic's (4 fingers of
+       2.23 um against 2 of 4.45 um), and the extracted fold currents
+       differed by 2 to 5 % at sf.
+     - Serious
+     - Schematics state every drawn finger; ``tests/test_fingers.py`` holds
+       each device's finger width, length and count in the extraction
+       against the schematic, and the layout script draws each finger at the
+       netlist's width and stops with an error on a device drawn with
+       another finger count than the netlist's. The operating-point difference is in
+       the record "Slice currents" where it was made, else listed in
+       signoff/pending.
+     - ``tests/test_fingers.py``; LVS.
+   * - 3. The model had no common-mode path, and missed model_settle at
+       ss_cold, quarter-rate (48.8 %).
+     - Serious
+     - A second stage per side with class-A limits, the CT sense network
+       behind its mode switch, the CM loop on the first stage's common
+       mode, and in SC mode the refresh capacitors switched by the phase
+       pins; every parameter measured from the transistors at the corner
+       (note "Model settling at ss_cold, quarter-rate").
+     - Rows ``model_settle`` and ``model_settle_sc`` at every corner and
+       rate.
+   * - 4. The controller's routed netlist skipped counts at ff_cold.
+     - Serious
+     - ngspice's step across the flops' switching; the benches that carry
+       the netlist take their clock from ``bench/clock.spice``, whose edges
+       carry a corner every 0.1 ns (note "Controller's count skipping at
+       ff_cold in the supply-ramp bench"). The CT supply-ramp bench at
+       ff_cold counts 40.
+     - Rows ``ramp_count`` and ``ramp_count_sc``.
+   * - 5. Noise is white above a few MHz, and the CMFB's correcting devices
+       carry a quarter of it.
+     - Minor (stretch row)
+     - Not reworked; the breakdown stands in the stretch row's reason in
+       signoff/pending.
+     - Stretch row ``noise``.
+   * - 6. (SC work) The CT sense network's cut switches, a low-threshold
+       NMOS at 0.9 V, all but opened on the high output's side at ss_cold:
+       the output common mode rose 157 mV during a full-scale step.
+     - Serious
+     - Transmission gates with a low-threshold PMOS of 32 um (note "CT
+       sense network's cut at full output swing, ss, -40 C"): 18.4 mV
+       full-rate, 3.9 mV quarter-rate.
+     - Rows ``cm_step`` and ``ovs_cm_*``; the saturation record.
+   * - 7. (SC work) The first cut put its switches in the CT sense bypass's
+       path, and the CM overshoot at ff_cold rose to 19.4 %.
+     - Serious
+     - Bypass capacitors straight to the sense node (note "CM overshoot at
+       ff, -40 C from the CT sense network's cut").
+     - Row ``ovs_cm_full``.
+
+How the switched-capacitor mode was judged
+------------------------------------------
+
+The SC mode (pin sc) was judged as the continuous mode is: every row of the
+specification has an SC counterpart with the same limit (names ending in
+``_sc``, project rows of ``signoff/ilmota.toml``), at every locked corner, on
+the extracted core, with the phases from the benches' pulse sources (p1 the
+first 20 ns of every 80, p2 40 to 60 ns). The mode's own rows hold the
+output CM ripple that the refresh leaves (5 mV), vocm tracking, and gain,
+settling and output common mode at 1.5 V, ss, -40 C. The supply-floor record
+steps the supply down at ss, -40 C in both modes. The planted fault
+``tests/faults/sc_refresh_phases_swapped.patch`` swaps one refresh
+capacitor's phases.
+
+What the drawn core showed, each in a note of doc/failures:
+
+* Coupling from the phase lines onto the control node and the CMFB diode's
+  node moves the output common mode by about 20 mV per fF, against the
+  sense capacitors' 40 fF per side and slice. The channel router put those
+  nodes beside the phase lines; five attempts and the final shielding and
+  dummy switches are in "SC mode's output common mode off by the control
+  node's coupling" and "SC mode's refresh ripple on the drawn core".
+* Each p1 kicks the vocm pin through the refresh switches, and the refresh
+  capacitors sample it on that edge: vocm is decoupled on the core by 2 pF,
+  and so is vbe, the reference they sample beside it.
+* At every p2 the refresh capacitors' bottom plates, at vocm since p1, meet
+  the outputs, so each p2 kicks the differential output by a share of vod
+  (17 mV at tt for a 0.8 V output): the mode's settling rows read the kick
+  that falls last in the window. Not fixed; the fix is a refresh that meets
+  the outputs only while rst holds them together, in the controller and the
+  benches.
+* The preset holds the control node at vbe with the CM loop open, so the
+  refresh must then bring the outputs up over many periods: the SC wake
+  takes 1 to 2 us, and the controller's SC counts are 125 and 119 cycles
+  (note "SC-mode wake counts shorter than the SC wake").
+
+The rows that the mode misses stand in signoff/pending with their figures.
+
+The controller's mode change
+----------------------------
+
+Each rule of the controller's mode change (the specification's rules for the
+rate change, applied to sc_req) and of the refresh phases, with the case of
+``ctrl_sim`` (tb/ctrl_check.py, RTL around the model) that covers it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Rule
+     - Covered by
+   * - sc_req passes two flops; a pulse shorter than a clock period is
+       either missed whole or applied whole.
+     - Cases ``mode_up``, ``mode_down`` and ``mode_pulse`` (sc follows
+       within three edges, ``*_applied``).
+   * - ready falls at once while sc_req differs from the applied mode.
+     - ``ready_mode_mismatch``, checked in every sample.
+   * - rst stays high and the mode's count runs after every change, also
+       during a wake.
+     - ``*_rst_held`` and ``*_count`` for ``mode_up``, ``mode_down`` and
+       ``mode_in_wake``; ``wake_full_sc``.
+   * - The sticky pd flop holds ready low after any pd assertion.
+     - ``short_pulse`` and ``pulse``, as before; the planted fault
+       ``ctrl_pulse_unseen.patch``.
+   * - p1 and p2 never overlap and are a clock cycle apart; each is high one
+       cycle of four.
+     - ``phase_overlap`` in every sample, ``phase_gap`` and
+       ``phase_spacing`` per refresh run; the planted fault
+       ``ctrl_phase_gap_dropped.patch`` (p2 with no gap) fails 196 checks.
+   * - pre is high for the first 8 cycles of every refresh run, p2 held low
+       meanwhile.
+     - ``pre_length`` and ``p2_in_preset`` for ``refresh_after_wake`` and
+       ``refresh_after_change``.
+   * - Phases and pre are parked low in power-down and in CT mode.
+     - ``phases_parked_pd`` and ``phases_parked_ct`` (cases
+       ``parked_pd_sc`` and ``parked_ct``).
+   * - No output is unknown after reset.
+     - ``ctrl_reset`` (Icarus), counting sc, p1, p2 and pre with the
+       others.
+
+The design review's fix for its finding 2 on the SC plan, a preset on every
+rate change in SC mode, was built and measured in the wake bench at ss_cold:
+the outputs fell to about 10 mV during the preset and ended 115 mV off,
+against 37 mV without it, so it was taken out again; the wake bench's rate change in SC mode
+covers the case as it stands.

@@ -1008,7 +1008,7 @@ set edit_cell ilmota_core
 load ilmota_core
 units microns
 set slice_gap 1.0
-set corridor_nets {vbe vbt sc vdd o1p outp outn o1n vss vocm}
+set corridor_nets {vbe vbt sc vdd o1p outp outn o1n vss}
 set corridor [expr {([llength $corridor_nets] + 1) * $strap_pitch + 1.0}]
 set end_room 2.0
 set slice_pitch [expr {$slice_width + $slice_gap}]
@@ -1056,8 +1056,8 @@ set shared_rows [list \
         [array [single $c ctn]] [array [single $c rstn]] [array [single $c ctp]] [array [single $c rstp]] \
         [mirrored [single $c e2p]] [mirrored [single $c e1p]] [mirrored [single $c d2]] [mirrored [single $c d4]] \
         [mirrored [single $c csp2]] [mirrored [single $c csw2]] [list resistor rsb 1] [list resistor rzb 1]] mixed] \
-    [row [list [list capacitor cvo 0] [list capacitor cde 0] [list capacitor cca 0] \
-        [list capacitor csa 0] [list space $corridor] [list capacitor csb 1] [list capacitor ccb 1] [list capacitor cdt 0] [list space [expr {[lindex $decap_box 2] - [lindex $decap_box 0]}]]] 0]]
+    [row [list [list capacitor cde 0] [list capacitor cca 0] \
+        [list capacitor csa 0] [list space $corridor] [list capacitor csb 1] [list capacitor ccb 1] [list capacitor cdt 0]] 0]]
 set shared_y [grid [expr {$slice_top + 1.0}]]
 set fixed {}
 foreach {net x} $corridor_x {

@@ -27,27 +27,28 @@ xccb czb outn sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 MF=1 m=1
 * CM sense, 2 x 60 kOhm at tt, each bypassed by about 1 pF, several times the error pairs' gate
 * load, so the sense node has no pole near the CM crossover; 60 rather than 120 kOhm halves
 * the slow tail that the bypass leaves after a large CM excursion (wake-up)
-xrsa outp senp vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
-xrsb outn senn vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
+xrsa senp sense vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
+xrsb senn sense vss sky130_fd_pr__res_high_po W=0.35 L=59.35 mult=1 m=1
 xcsa outp sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xcsb outn sense sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 
-* In SC mode the sense resistors are cut at the sense node and sense is pulled to vss, so
+* In SC mode the sense resistors are cut from the outputs and sense is pulled to vss, so
 * the CT sense draws no current. Only the resistors pass through the cut: with the bypass
 * caps behind the switches as well, the switches' own capacitance sat on sense and
 * senp/senn, and a vocm step's CM overshoot at ff, -40 C rose from 11 to 19 % on the
-* extracted core. Each cut is a transmission gate of low-threshold devices, NMOS on ctc and
-* PMOS on sc, the PMOS 32 um wide: at 0.9 V on 1.62 V, ss, -40 C both halves sit near their
-* threshold. The NMOS alone read 24.6 kOhm there against the resistor's 64 kOhm (the
-* model's fit), and with a standard PMOS of 8 um beside it the high output's branch still
-* read 30 kOhm in a 0.8 V step and the output CM rose by 45 mV. In SC mode the bypass caps
+* extracted core. Each cut is a transmission gate at the output's end, low-threshold NMOS
+* on ctc and PMOS on sc: with a full-scale output one half has the whole swing as its gate
+* drive. At the sense node's end (0.9 V) both halves sat near threshold at 1.62 V, ss,
+* -40 C, and the high output's branch read 30 kOhm against the resistor's 64 kOhm, so the
+* output CM rose by 45 mV in a 0.8 V step; a 32 um low-threshold PMOS there cured that but
+* loaded sense, and the CM overshoot at ff, -40 C rose to 26 %. In SC mode the bypass caps
 * load each output with 1 pF to vss, the differential load they present in CT mode anyway.
 xctp ctc sc vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xctn ctc sc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcsw1 senp ctc sense vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
-xcsw2 senn ctc sense vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
-xcsp1 senp sc sense vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 mult=8 m=8
-xcsp2 senn sc sense vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=0.58 as=0.725 pd=4.29 ps=5.3625 mult=8 m=8
+xcsw1 outp ctc senp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
+xcsw2 outn ctc senn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
+xcsp1 outp sc senp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
+xcsp2 outn sc senn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=0.58 as=1.16 pd=4.29 ps=8.58 mult=2 m=2
 xcsq sense sc vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset equalisers across o1p-o1n and outp-outn, closed while rst is high. Low-threshold
@@ -71,11 +72,6 @@ xcdt vbt vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 * through the refresh switches' gates and channels, and the refresh capacitors sample vbe
 * on the falling edge
 xcde vbe vdd sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
-
-* vocm decoupling: in SC mode the refresh capacitors' bottom plates sample the vocm pin as p1
-* falls, while that edge kicks the pin through the same switches (10 to 25 mV behind the
-* benches' 1 kOhm source, extracted core, tt); 2 pF hold the pin still on the edge
-xcvo vocm vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 
 * power-down pulls on the shared nodes
 xd1 o1p enb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
