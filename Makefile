@@ -55,7 +55,7 @@ clean:
 
 # records outside CI, each written into doc/ with its command and date
 YIELD_SAMPLES ?= 200
-.PHONY: saturation crossings yield supply_floor
+.PHONY: saturation crossings yield supply_floor slice_currents
 
 saturation: all
 	$(PYTHON) tools/saturation.py
@@ -68,3 +68,6 @@ yield: all
 
 supply_floor: all
 	$(PYTHON) tools/supply_floor.py
+
+slice_currents: all
+	$(PYTHON) tools/slice_currents.py

@@ -50,7 +50,7 @@ RULES = {
         (r"e\d[pn]", "e*", "reset equalisers"),
         (r"d\d+", "d*", "power-down pulls on the shared nodes"),
         (r"ct[pn]", "ctp, ctn", "inverter for the CT sense network's cut"),
-        (r"csw\d+", "csw*", "CT sense network's cut switches"),
+        (r"cs[wp]\d+", "csw*, csp*", "CT sense network's cut (transmission gates)"),
         (r"csq", "csq", "SC mode's pull on the sense node"),
     ],
 }
