@@ -1,10 +1,13 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import crossings
 import mc_yield
+import slice_currents
 import supply_floor
 
 # lines as signoff sim prints them
@@ -58,3 +61,24 @@ def test_yield_reads_rate_and_mode():
     assert mc_yield.settings("ss_cold quarter=1, mean of 200 samples") == ("1", "0", " quarter=1", 200)
     assert mc_yield.settings("ss_cold quarter=0.0 sc=1.0, sigma of 40 samples") == ("0", "1", " quarter=0.0 sc=1.0", 40)
     assert mc_yield.settings("tt quarter=1, mean of 200 samples") is None
+
+
+DEVICE = {"name": "m1a", "model": "sky130_fd_pr__nfet_01v8", "nodes": ["xs0_fa", "inp", "xs0_tail", "vss"],
+          "w": 2.23, "l": 2.5, "copies": 2}
+
+
+def test_slice_fingers_found_either_way_round(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt ilmota_core vdd vss\n"
+                       "X1 xs0_fa inp xs0_tail vss sky130_fd_pr__nfet_01v8 ad=0.3 w=2.23 l=2.5\n"
+                       "X2 xs0_tail inp xs0_fa vss sky130_fd_pr__nfet_01v8 ad=0.3 w=2.23 l=2.5\n"
+                       "X3 xs1_fa inp xs1_tail vss sky130_fd_pr__nfet_01v8 ad=0.3 w=2.23 l=2.5\n"
+                       "X4 xs0_tail xs0_tail xs0_tail vss sky130_fd_pr__nfet_01v8 w=2.23 l=2.5\n.ends\n")
+    assert slice_currents.fingers([DEVICE], netlist) == {"m1a": ["x1", "x2"]}
+
+
+def test_slice_fingers_must_add_up_to_the_schematic(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("X1 xs0_fa inp xs0_tail vss sky130_fd_pr__nfet_01v8 w=2.23 l=2.5\n")
+    with pytest.raises(slice_currents.RecordError, match="width"):
+        slice_currents.fingers([DEVICE], netlist)

@@ -22,7 +22,7 @@ CONFIG = OUT / "slice_currents.toml"
 EXTRACTED = ROOT / "build" / "extracted" / "ilmota_core.spice"
 LOOP = ROOT / "bench" / "loop.spice"
 DOC = ROOT / "doc" / "slice_currents.rst"
-NETLISTS = {"schematic": "the schematic core", "extracted": "the extracted core"}
+NETLISTS = ["schematic", "extracted"]
 
 
 def parameters(line):

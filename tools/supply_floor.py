@@ -145,7 +145,8 @@ def section(mode, results, commands, seconds, first_failure, done, date, state, 
             outcome += f" At {first_failure:.2f} V it fails: {failed_rows}."
         elif done:
             outcome = (f"The {words} holds at every supply run, down to **{floor:.2f} V**, where the descent "
-                       f"reached its count of {len(results)} supplies, so the floor lies lower.")
+                       f"reached its count of {len(results)} supplies. The floor is {floor:.2f} V or lower, "
+                       f"since no lower supply was run.")
         else:
             outcome = (f"The {words} holds at every supply run so far, down to **{floor:.2f} V**. The descent "
                        f"had not ended when this section was written, after the run of {min(results):.2f} V.")
