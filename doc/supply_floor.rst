@@ -61,19 +61,18 @@ full-rate. The common mode comes from the step bench's settled output,
 averaged over a refresh period. The figures come from the extracted layout of
 ilmota_core (Magic, capacitance only) with the rest as schematic (the bias's
 xschem netlist with junction areas and estimated wire loads), simulated in
-ngspice 45 on 2026-12-26 07:55 UTC, commit 1c63ab5 with uncommitted changes
-(netlist digest cb46c230b108). The runs took 9.1 min in all and were::
+ngspice 45 on 2026-12-26 09:02 UTC, commit cb890bf (netlist digest
+b17af85c4dbd). The runs took 4.9 min in all and were::
 
-    signoff sim signoff/ilmota.toml loop step_sc --corner ss_cold --at quarter=0 --at sc=1 --at vdd=1.62,1.60 -j 2 --out build/supply_floor/sc_1.62
+    signoff sim signoff/ilmota.toml loop step_sc --corner ss_cold --at quarter=0 --at sc=1 --at vdd=1.62 -j 2 --out build/supply_floor/sc_1.62
 
 No supply held in SC CMFB mode, not even 1.62 V. The output common mode stays
-within the project's 10 mV down to 1.60 V.
+within the project's 10 mV down to 1.62 V.
 
 ==========  =============  =========  ==============  =========  ===========  ===========  =======
 Supply (V)  Settling (ns)  Gain (dB)  ocm error (mV)  UGF (MHz)  pm_dm (deg)  pm_cm (deg)  Verdict
 ==========  =============  =========  ==============  =========  ===========  ===========  =======
-1.62        **249.5**      84.0       0.8             145.8      89.3         73.2         fails
-1.60        **249.5**      84.4       1.6             124.6      87.5         72.5         fails
+1.62        **249.6**      84.0       4.9             141.2      89.0         76.5         fails
 ==========  =============  =========  ==============  =========  ===========  ===========  =======
 
 .. end of section sc
