@@ -39,6 +39,14 @@ disturbance, not the amplifier's speed, keeps the output out of the band at
 1.62 V. Below 1.55 V the UGF falls fast as well (50.7 MHz at 1.50 V), as it
 does in the CT mode at a higher supply.
 
+On the final circuit (commit 146d4ed, with the CT sense cut as transmission
+gates and the SC network reworked), the extracted core at 1.62 V still does
+not settle (249.6 ns, the end of the window), from ``tools/supply_floor.py
+--mode sc --top 1.62 --count 1`` on commit cb890bf. The CM ripple fell to
+16.1 mV, against 70.8 mV before and the 5 mV of row cm_ripple_sc. The DM
+overshoot is 84.7 %, the ocm error 4.9 mV, the gain 84.0 dB and the UGF
+141.2 MHz. Lower supplies were not run again.
+
 Fix: not made. The SC refresh's disturbance at ss, -40 C comes first; the
 record "Supply floor" is then made again with ``tools/supply_floor.py --mode
 sc``.
