@@ -26,27 +26,25 @@ CT CMFB mode (sc = 0)
 
 .. section ct: rewritten by tools/supply_floor.py --mode ct
 
-Benches ``loop`` and ``step`` at full-rate. The common mode comes from the
-loop bench's operating point. The figures come from the extracted layout of
-ilmota_core (Magic, capacitance only) with the rest as schematic (the bias's
-xschem netlist with junction areas and estimated wire loads), simulated in
-ngspice 45 on 2026-12-26 06:17 UTC, commit 42d4780 with uncommitted changes
-(netlist digest 1859733c626c). The runs took 19.6 min in all and were::
+The descent starts at 1.62 V. Benches ``loop`` and ``step`` run at full-rate.
+The common mode comes from the loop bench's operating point. The figures come
+from the extracted layout of ilmota_core (Magic, capacitance only) with the
+rest as schematic (the bias's xschem netlist with junction areas and estimated
+wire loads), simulated in ngspice 45 on 2026-12-26 09:07 UTC, commit 936dd1d
+(netlist digest b17af85c4dbd). The runs took 7.3 min in all and were::
 
     signoff sim signoff/ilmota.toml loop step --corner ss_cold --at quarter=0 --at sc=0 --at vdd=1.62,1.60 -j 2 --out build/supply_floor/ct_1.62
-    signoff sim signoff/ilmota.toml loop step --corner ss_cold --at quarter=0 --at sc=0 --at vdd=1.58,1.56 -j 2 --out build/supply_floor/ct_1.58
 
-The floor of the CT CMFB mode is **1.60 V**. At 1.58 V it fails: settling
-198.0 ns (at most 100). The output common mode stays within the project's 10
-mV down to 1.56 V.
+The CT CMFB mode holds at every supply run, down to **1.60 V**, where the
+descent reached its count of 2 supplies. The floor is 1.60 V or lower, since
+no lower supply was run. The output common mode stays within the project's 10
+mV down to 1.60 V.
 
 ==========  =============  =========  ==============  =========  ===========  ===========  =======
 Supply (V)  Settling (ns)  Gain (dB)  ocm error (mV)  UGF (MHz)  pm_dm (deg)  pm_cm (deg)  Verdict
 ==========  =============  =========  ==============  =========  ===========  ===========  =======
-1.62        47.4           83.7       1.2             142.4      89.2         65.2         holds
-1.60        92.8           84.1       1.6             121.8      87.5         65.2         holds
-1.58        **198.0**      84.6       4.6             101.2      85.5         64.9         fails
-1.56        **249.5**      85.0       7.5             84.4       83.5         64.4         fails
+1.62        47.7           83.5       1.2             141.3      89.1         64.9         holds
+1.60        50.3           83.9       1.6             120.9      87.3         64.8         holds
 ==========  =============  =========  ==============  =========  ===========  ===========  =======
 
 .. end of section ct
