@@ -15,8 +15,8 @@ figure from the device models.
 The figures come from the schematic (the xschem netlists with junction areas,
 and estimated wire loads on the bias lines only, since the core's wiring comes
 from its extraction), simulated in ngspice 45 by ``signoff sim`` on 2026-12-26
-06:43 UTC, commit 67fcc86 with uncommitted changes (netlist digest
-1859733c626c). The command was ``make saturation``, which runs::
+09:14 UTC, commit 1a87c8a (netlist digest b17af85c4dbd). The command was
+``make saturation``, which runs::
 
     signoff sim build/saturation/saturation.toml saturation --corner ss_cold,ff_hot --at quarter=0,1 --at vod=0,0.8,-0.8 --schematic -j 2 --out build/saturation/run
 
@@ -35,22 +35,22 @@ output common mode as in operation. Every block of the IP stays transistors. A
 case counts as held when vod is within 5 mV and the output common mode within
 30 mV of its target.
 
-=======  ============  ======  ========  ========  ======
+=======  ============  ======  ========  ========  ====
 Corner   Rate          vod     outp (V)  outn (V)  Held
-=======  ============  ======  ========  ========  ======
+=======  ============  ======  ========  ========  ====
 ss_cold  full-rate     0       0.899     0.899     yes
-ss_cold  full-rate     +0.8 V  1.487     0.687     **no**
-ss_cold  full-rate     -0.8 V  0.687     1.487     **no**
+ss_cold  full-rate     +0.8 V  1.299     0.499     yes
+ss_cold  full-rate     -0.8 V  0.499     1.299     yes
 ss_cold  quarter-rate  0       0.899     0.899     yes
-ss_cold  quarter-rate  +0.8 V  1.487     0.687     **no**
-ss_cold  quarter-rate  -0.8 V  0.687     1.487     **no**
+ss_cold  quarter-rate  +0.8 V  1.299     0.499     yes
+ss_cold  quarter-rate  -0.8 V  0.499     1.299     yes
 ff_hot   full-rate     0       0.904     0.904     yes
 ff_hot   full-rate     +0.8 V  1.304     0.505     yes
 ff_hot   full-rate     -0.8 V  0.505     1.304     yes
 ff_hot   quarter-rate  0       0.905     0.905     yes
 ff_hot   quarter-rate  +0.8 V  1.305     0.505     yes
 ff_hot   quarter-rate  -0.8 V  0.505     1.305     yes
-=======  ============  ======  ========  ========  ======
+=======  ============  ======  ========  ========  ====
 
 Devices
 -------
@@ -68,7 +68,7 @@ Block  Devices     Count  Role
 slice  sp*         18     pass gates between the shared bias lines and the slice
 slice  sq*         24     pulls that turn a disabled slice off
 slice  sw*         13     SC mode's switches on the sense and refresh capacitors
-slice  sd*         1      SC mode's dummy switch on the control node
+slice  sd*         2      SC mode's dummy switch on the control node
 slice  g*          14     mode decode logic
 slice  h*          21     gating of the refresh phases
 bias   r0s         1      the reference's enable switch
@@ -79,7 +79,7 @@ bias   k*          4      start-up pull on vbp and the starved inverter that rel
 bias   s*          16     pass gates between the slice's replicas and the shared lines
 bias   q*          13     pulls that turn a disabled bias slice off
 core   ctp, ctn    2      inverter for the CT sense network's cut
-core   csw*        2      CT sense network's cut switches
+core   csw*, csp*  4      CT sense network's cut (transmission gates)
 core   csq         1      SC mode's pull on the sense node
 core   rstp, rstn  2      reset inverter
 core   e*          4      reset equalisers
@@ -92,52 +92,52 @@ Full-rate
 ==========  ====================  =============  ===================  ============
 Device      ss_cold, common mode  ss_cold, step  ff_hot, common mode  ff_hot, step
 ==========  ====================  =============  ===================  ============
-slice m1a   980                                  1006                 1004
-slice m1b   980                                  1006                 1004
-slice m0    112                                  131                  131
-slice m3a   96                                   230                  228
-slice m3b   96                                   230                  228
-slice m4a   360                                  597                  570
-slice m4b   360                                  597                  570
-slice m5a   443                                  201                  177
-slice m5b   443                                  201                  177
-slice m6a   98                                   100                  99
-slice m6b   98                                   100                  99
-slice m7a   220                                  268                  267
-slice m7b   220                                  268                  267
-slice m8a   833                                  809                  396
-slice m8b   833                                  809                  396
-slice m9a   575                                  891                  492
-slice m9b   575                                  891                  492
-slice me1   144                                  569                  568
-slice me2   143                                  578                  578
-slice me0   84                                   127                  127
-slice me3   1102                                 867                  867
-slice me4   1103                                 866                  866
-slice me5   716                                  1132                 1132
-slice me6   218                                  265                  265
-slice me6c  368                                  139                  139
-slice me5s  829                                  1271                 1271
-bias n1     115                                  570                  570
-bias n2     89                                   539                  539
-bias n3     306                                  846                  846
-bias n7     328                                  861                  861
-bias p1     117                                  229                  229
-bias p1c    942                                  586                  586
-bias p2     1057                                 846                  846
-bias p3     1049                                 787                  787
-bias p7     1087                                 840                  840
-bias p4     93                                   220                  220
-bias p4c    310                                  491                  491
-bias p5     256                                  543                  543
-bias p6     102                                  243                  243
-bias p6c    520                                  741                  741
-bias n4c    493                                  315                  315
-bias n4     100                                  103                  103
-bias n5     712                                  574                  574
-bias n6c    441                                  261                  261
-bias n6     101                                  107                  107
-bias r0     667                                  515                  515
+slice m1a   980                   979            1006                 1004
+slice m1b   980                   979            1006                 1004
+slice m0    112                   112            131                  131
+slice m3a   96                    95             230                  228
+slice m3b   96                    95             230                  228
+slice m4a   360                   337            597                  570
+slice m4b   360                   337            597                  570
+slice m5a   443                   422            201                  177
+slice m5b   443                   422            201                  177
+slice m6a   98                    98             100                  99
+slice m6b   98                    98             100                  99
+slice m7a   220                   219            268                  267
+slice m7b   220                   219            268                  267
+slice m8a   833                   424            809                  396
+slice m8b   833                   424            809                  396
+slice m9a   575                   175            891                  492
+slice m9b   575                   175            891                  492
+slice me1   144                   144            569                  568
+slice me2   143                   143            578                  578
+slice me0   84                    84             127                  127
+slice me3   1102                  1102           867                  867
+slice me4   1103                  1103           866                  866
+slice me5   716                   716            1132                 1132
+slice me6   218                   218            265                  265
+slice me6c  368                   368            139                  139
+slice me5s  829                   829            1271                 1271
+bias n1     115                   115            570                  570
+bias n2     89                    89             539                  539
+bias n3     306                   306            846                  846
+bias n7     328                   328            861                  861
+bias p1     117                   117            229                  229
+bias p1c    942                   942            586                  586
+bias p2     1057                  1057           846                  846
+bias p3     1049                  1049           787                  787
+bias p7     1087                  1087           840                  840
+bias p4     93                    93             220                  220
+bias p4c    310                   310            491                  491
+bias p5     256                   256            543                  543
+bias p6     102                   102            243                  243
+bias p6c    520                   520            741                  741
+bias n4c    493                   493            315                  315
+bias n4     100                   100            103                  103
+bias n5     712                   712            574                  574
+bias n6c    441                   441            261                  261
+bias n6     101                   101            107                  107
+bias r0     667                   667            515                  515
 ==========  ====================  =============  ===================  ============
 
 Quarter-rate
@@ -146,58 +146,55 @@ Quarter-rate
 ==========  ====================  =============  ===================  ============
 Device      ss_cold, common mode  ss_cold, step  ff_hot, common mode  ff_hot, step
 ==========  ====================  =============  ===================  ============
-slice m1a   980                                  1008                 1005
-slice m1b   980                                  1008                 1005
-slice m0    112                                  133                  133
-slice m3a   96                                   230                  228
-slice m3b   96                                   230                  228
-slice m4a   360                                  600                  570
-slice m4b   360                                  600                  570
-slice m5a   443                                  204                  176
-slice m5b   443                                  204                  176
-slice m6a   98                                   98                   98
-slice m6b   98                                   98                   98
-slice m7a   220                                  265                  265
-slice m7b   220                                  265                  265
-slice m8a   833                                  810                  395
-slice m8b   833                                  810                  395
-slice m9a   575                                  891                  493
-slice m9b   575                                  891                  493
-slice me1   144                                  569                  569
-slice me2   143                                  580                  580
-slice me0   84                                   129                  129
-slice me3   1102                                 867                  867
-slice me4   1103                                 865                  865
-slice me5   716                                  1134                 1134
-slice me6   218                                  263                  263
-slice me6c  368                                  141                  141
-slice me5s  829                                  1272                 1272
-bias n1     115                                  572                  572
-bias n2     89                                   542                  542
-bias n3     306                                  847                  847
-bias n7     328                                  861                  861
-bias p1     117                                  229                  229
-bias p1c    942                                  586                  586
-bias p2     1057                                 845                  845
-bias p3     1049                                 787                  787
-bias p7     1087                                 840                  840
-bias p4     93                                   220                  220
-bias p4c    310                                  496                  496
-bias p5     256                                  549                  549
-bias p6     102                                  243                  243
-bias p6c    520                                  745                  745
-bias n4c    493                                  316                  316
-bias n4     100                                  102                  102
-bias n5     712                                  573                  573
-bias n6c    441                                  261                  261
-bias n6     101                                  106                  106
-bias r0     667                                  515                  515
+slice m1a   980                   979            1008                 1005
+slice m1b   980                   979            1008                 1005
+slice m0    112                   112            133                  133
+slice m3a   96                    94             230                  228
+slice m3b   96                    94             230                  228
+slice m4a   360                   334            600                  570
+slice m4b   360                   334            600                  570
+slice m5a   443                   419            204                  176
+slice m5b   443                   419            204                  176
+slice m6a   98                    98             98                   98
+slice m6b   98                    98             98                   98
+slice m7a   220                   219            265                  265
+slice m7b   220                   219            265                  265
+slice m8a   833                   423            810                  395
+slice m8b   833                   423            810                  395
+slice m9a   575                   175            891                  493
+slice m9b   575                   175            891                  493
+slice me1   144                   144            569                  569
+slice me2   143                   143            580                  580
+slice me0   84                    84             129                  129
+slice me3   1102                  1102           867                  867
+slice me4   1103                  1103           865                  865
+slice me5   716                   716            1134                 1134
+slice me6   218                   218            263                  263
+slice me6c  368                   368            141                  141
+slice me5s  829                   829            1272                 1272
+bias n1     115                   115            572                  572
+bias n2     89                    89             542                  542
+bias n3     306                   306            847                  847
+bias n7     328                   328            861                  861
+bias p1     117                   117            229                  229
+bias p1c    942                   942            586                  586
+bias p2     1057                  1057           845                  845
+bias p3     1049                  1049           787                  787
+bias p7     1087                  1087           840                  840
+bias p4     93                    93             220                  220
+bias p4c    310                   310            496                  496
+bias p5     256                   256            549                  549
+bias p6     102                   102            243                  243
+bias p6c    520                   520            745                  745
+bias n4c    493                   493            316                  316
+bias n4     100                   100            102                  102
+bias n5     712                   712            573                  573
+bias n6c    441                   441            261                  261
+bias n6     101                   101            106                  106
+bias r0     667                   667            515                  515
 ==========  ====================  =============  ===================  ============
 
 Below 50 mV
 -----------
 
-- ss_cold, full-rate, vod +0.8 V: the servo did not hold the outputs (outp 1.487 V, outn 0.687 V), so this case has no margins.
-- ss_cold, full-rate, vod -0.8 V: the servo did not hold the outputs (outp 0.687 V, outn 1.487 V), so this case has no margins.
-- ss_cold, quarter-rate, vod +0.8 V: the servo did not hold the outputs (outp 1.487 V, outn 0.687 V), so this case has no margins.
-- ss_cold, quarter-rate, vod -0.8 V: the servo did not hold the outputs (outp 0.687 V, outn 1.487 V), so this case has no margins.
+No device is below 50 mV in any case.
