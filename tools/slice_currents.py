@@ -257,7 +257,7 @@ drain current of every amplifier transistor of slice 0 (the m and me devices)
 at the loop bench's operating point, in CT mode at full-rate, once with the
 core as schematic and once as extracted layout. The corners are
 {", ".join(corner_words(corner) for corner in CORNERS[:-1])} and {corner_words(CORNERS[-1])}.
-The last is a crossing as the crossings record defines it, and {CORNERS[1]} is the
+The last is a crossing as the record "Crossings of the corners" defines it, and {CORNERS[1]} is the
 typical process at that crossing's supply and temperature. All of them keep
 typical resistors and capacitors. The aim is a difference within
 {AIM_PCT:g} %. A difference beyond it is shown in bold and listed at the end.
