@@ -228,14 +228,16 @@ wake-up, steps in both ranges, a rate change and power-down, is
 
 (after `bash .ci/run` once, or with numpy, scipy and pytest on the path).
 
-Four records run outside CI and write their results into `doc/`, each with
+Five records run outside CI and write their results into `doc/`, each with
 the command and the state that made them: `make saturation` (VDS - VDSAT of
 every device meant to be saturated, record "Saturation margins"), `make
 crossings` (the loop and step benches at the crossings of the specification's
 ranges, record "Crossings of the corners"), `make yield` (200 mismatch
-samples per rate and mode at 1.62 V, slow, -40 C, record "Mismatch yield") and
+samples per rate and mode at 1.62 V, slow, -40 C, record "Mismatch yield"),
 `make supply_floor` (the lowest supply at which each CMFB mode still settles,
-gains and holds its common mode at ss, -40 C, record "Supply floor"). `make
+gains and holds its common mode at ss, -40 C, record "Supply floor") and
+`make slice_currents` (slice 0's device currents on the schematic and the
+extracted core, record "Slice currents, schematic and extracted"). `make
 layout` writes the GDS under `build/layout/`, and
 `$PYTHON_EXE layout/plot_layout.py` draws the picture above from it. After a
 whole run, `python3 doc/plot_datasheet.py build/signoff/ilmota/spec "RUN"`
@@ -259,7 +261,7 @@ that everything that failed stands in `signoff/pending`, which CI prints.
 | bench/ | ngspice decks: network, loop (and loop_core for the drawn core), step, step_mc, mc, power, ranges, noise, wake, ramp, system, pdfloat, saturation |
 | tb/ | the controller's benches: ctrl_sim (RTL in Icarus through d_cosim around the model) and ctrl_reset |
 | meas/ | Python: gm/ID tables and look-up, loop gain (Tian), settling, wake, mismatch, power-down, supply-ramp and system figures |
-| tools/ | scripts of the records outside CI (saturation, crossings, yield, supply floor) |
+| tools/ | scripts of the records outside CI (saturation, crossings, yield, supply floor, slice currents) |
 | tests/ | pytest; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | configuration, the locked copy of the specification's limits, open items |
 | doc/ | datasheet and its plot and table scripts, design review table, notes on design failures, the records, the layout picture |
