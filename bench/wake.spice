@@ -15,10 +15,14 @@
 .param t_release={t_wake + 1u + quarter*0.5u + sc*1.5u}
 .param t_step={t_release + 50n}
 .param t_change={t_step + 250n + quarter*750n}
-* After a change to full-rate in SC mode the refresh brings the output common mode back
-* over about a microsecond, while the controller holds ready low for its SC count, so in
-* SC mode the run goes on 2 us longer and the common mode is read about a count later.
-.param t_end={t_change + 500n + sc*2u}
+* The common mode is read where the controller's count after the rate change ends (40
+* cycles, 800 ns, to full-rate), as the system can use the output only from there. At
+* ss_cold a change from quarter- to full-rate in CT mode holds the outputs near vss for
+* about 400 ns while the three slices it enables come up, and the common mode is back
+* within 10 mV by 600 ns. In SC mode the refresh brings the output common mode back over
+* about a microsecond, while the controller holds ready low for its SC count, so there the
+* run goes on to 2.5 us after the change.
+.param t_end={t_change + 900n + sc*1.6u}
 
 * supplies and pins, each pin through 200 Ohm with 1 ns edges. pd, rst and quarter
 * follow vdd up, and every reference level ramps with it.

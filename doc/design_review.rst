@@ -399,9 +399,10 @@ work showed in the continuous mode, with what was done:
        each device's finger width, length and count in the extraction
        against the schematic, and the layout script draws each finger at the
        netlist's width and stops with an error on a device drawn with
-       another finger count than the netlist's. The operating-point difference is in
-       the record "Slice currents" where it was made, else listed in
-       signoff/pending.
+       another finger count than the netlist's. The record "Slice currents"
+       has every conducting device of slice 0 within 0.72 % between the
+       schematic and the extracted core at tt, at 1.62 V, -40 C, typical, and
+       at the crossing sf, 1.62 V, -40 C (commit 146d4ed).
      - ``tests/test_fingers.py``; LVS.
    * - 3. The model had no common-mode path, and missed model_settle at
        ss_cold, quarter-rate (48.8 %).

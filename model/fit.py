@@ -56,18 +56,13 @@ SLEW_BAND = (0.1, 0.5)
 SLEW_START = 2e-9
 SLEW_WINDOW = 12e-9
 # the held-output bench holds the outputs at HELD_LEVEL, then each of HELD_SWINGS above
-# and below; the switch law must pass the currents there to within SWITCH_TOLERANCE
+# and below; the sense resistors that the swings give must agree to within SWITCH_TOLERANCE
 HELD_LEVEL = 0.9
 HELD_SWINGS = (0.2, 0.4)
 SWITCH_TOLERANCE = 0.01
 # Where the sense node's current with the outputs apart stays below SWITCH_RESOLUTION of
-# one branch's current, the switches are taken as linear: an overdrive of LINEAR_OVERDRIVE
-# moves their resistance by about 2 % over the largest swing.
+# one branch's current, the branches are split by their drops at the smallest swing.
 SWITCH_RESOLUTION = 1e-3
-LINEAR_OVERDRIVE = 10.0
-LINEAR_WIDTH = 0.05
-# the model smooths the switch's |vds| in its DIBL term by this much (V)
-SWITCH_SMOOTH = 1e-3
 # The refresh capacitors' switches are read from SWITCHED_FROM up to FIT_TOP, where
 # their resistance in series with the capacitors shows.
 SWITCHED_FROM = 20e6
@@ -81,7 +76,6 @@ STAGE = ("gm1", "fold_pole", "g1", "c1", "cc", "rz", "gm2", "gate_pole", "g2", "
 TAIL = ("tail_g", "tail_c", "tail_follow", "tail_swing")
 CM = ("cm_gm", "cm_pole", "cm_g1", "cgate")
 SENSE = ("rsense", "csense", "rswitch", "csense_node")
-SWITCH = ("switch_vov", "switch_width", "switch_dibl")
 SC_SENSE = ("csense", "csense_node", "rpull")
 CONTROL = ("csc", "ccontrol", "rphase")
 LIMITS = ("tail", "i2", "sink_exponent", "o1_low", "o1_high")
@@ -421,84 +415,34 @@ def fit_sense_network(frequency, branch, admittance, sc, gates=None, top=FIT_TOP
     return network, misfit
 
 
-def switch_current(high, low, level, rswitch, overdrive, width, dibl):
-    """Current (A) through a mode switch from its end at high to its end at low.
-
-    The switch follows an EKV law, the difference of its two ends' squared
-    drives, whose pinch-off rises by dibl times its voltage (smoothed as the
-    model does), scaled so that its resistance with both ends at level is rswitch.
-    """
-    lowered = dibl * np.sqrt((high - low) ** 2 + SWITCH_SMOOTH ** 2)
-
-    def drive(voltage):
-        return width * np.logaddexp(0.0, (overdrive + lowered + level - voltage) / width)
-
-    scale = 2 * rswitch * width * np.logaddexp(0.0, overdrive / width) / (
-        1 + np.exp(-overdrive / width))
-    return (drive(low) ** 2 - drive(high) ** 2) / scale
-
-
-def switch_law(held, leakage, rtotal, swings=HELD_SWINGS, level=HELD_LEVEL):
-    """Sense resistor, mode switch's resistance and its EKV law from the held-apart runs.
+def sense_split(held, leakage, rtotal, swings=HELD_SWINGS, level=HELD_LEVEL):
+    """Sense resistor and mode switch of a branch from the held-apart runs.
 
     held holds, for each swing, the sense node's current (less leakage, the
-    current with the outputs together) and the levels between each resistor
-    and its switch, with the outputs at level +- swing and the sense node at
-    level. The resistors are linear, so what the two take together gives
-    their resistance, and the rest of rtotal is the switch's. Below the
-    resolution the switches are taken as linear.
+    current with the outputs together) and the levels between each switch and
+    its resistor, with the outputs at level +- swing and the sense node at
+    level. The resistors are linear, so the current that the two give together
+    over what the two drop gives their resistance, and the rest of rtotal is
+    the switch's. The switches are transmission gates, taken as linear.
     """
     swings = np.asarray(swings, dtype=float)
     currents = np.array([current for current, _, _ in held]) - leakage
     high_ends = np.array([high for _, high, _ in held])
     low_ends = np.array([low for _, _, low in held])
-    # A linear switch carries its resistor's current, so the drops across the two, at
-    # the smallest swing, split the branch.
     if np.max(np.abs(currents)) < SWITCH_RESOLUTION * max(swings) / rtotal:
-        ratio = np.mean([(high_ends[0] - level) / (level + swings[0] - high_ends[0]),
-                         (level - low_ends[0]) / (low_ends[0] - level + swings[0])])
+        # equal branches: the drops across switch and resistor, at the smallest swing
+        ratio = np.mean([(level + swings[0] - high_ends[0]) / (high_ends[0] - level),
+                         (low_ends[0] - level + swings[0]) / (level - low_ends[0])])
         if not 0 < ratio < 1:
             raise FitError(f"the switches drop {ratio:.3g} times what their resistors drop")
-        return {"rsense": float(rtotal / (1 + ratio)), "rswitch": float(rtotal * ratio / (1 + ratio)),
-                "switch_vov": LINEAR_OVERDRIVE, "switch_width": LINEAR_WIDTH, "switch_dibl": 0.0}
-    if not np.all(currents < 0):
-        raise FitError(
-            f"the sense node gives {', '.join(f'{c:.4g}' for c in currents)} A with the outputs "
-            "apart, where a switch whose resistance rises with its level gives less than zero")
-    drops = (level + swings - high_ends) + (level - swings - low_ends)
-    estimates = drops / currents
+        return {"rsense": float(rtotal / (1 + ratio)), "rswitch": float(rtotal * ratio / (1 + ratio))}
+    estimates = ((high_ends - level) + (low_ends - level)) / currents
     rsense = float(np.mean(estimates))
     if not 0 < rsense < rtotal or np.ptp(estimates) > SWITCH_TOLERANCE * rsense:
         raise FitError(
             f"the sense resistors come out at {', '.join(f'{r:.4g}' for r in estimates)} Ohm "
             f"against a branch of {rtotal:.4g} Ohm")
-    rswitch = rtotal - rsense
-    upper = (level + swings - high_ends) / rsense
-    lower = (level - swings - low_ends) / rsense
-
-    def residual(x):
-        overdrive, width, dibl = x[0], np.exp(x[1]), x[2]
-        return np.concatenate([
-            switch_current(high_ends, level, level, rswitch, overdrive, width, dibl) / upper - 1,
-            switch_current(low_ends, level, level, rswitch, overdrive, width, dibl) / lower - 1])
-
-    # the overdrive may fall below zero, where the switch runs in weak inversion
-    best = None
-    for overdrive in (-0.1, 0.0, 0.1, 0.3):
-        for width in (0.03, 0.05, 0.1):
-            for dibl in (0.0, 0.1):
-                try:
-                    result = least_squares(
-                        residual, [overdrive, np.log(width), dibl],
-                        bounds=([-0.5, np.log(5e-3), 0.0], [5.0, np.log(0.3), 1.0]))
-                except (ValueError, RuntimeError):
-                    continue
-                if best is None or result.cost < best.cost:
-                    best = result
-    if best is None or np.max(np.abs(best.fun)) > SWITCH_TOLERANCE:
-        raise FitError("no EKV switch law passes the switches' currents with the outputs apart")
-    return {"rsense": rsense, "rswitch": rswitch, "switch_vov": float(best.x[0]),
-            "switch_width": float(np.exp(best.x[1])), "switch_dibl": float(best.x[2])}
+    return {"rsense": rsense, "rswitch": rtotal - rsense}
 
 
 # ---- step comparison -------------------------------------------------------------
@@ -732,7 +676,7 @@ def fit_transistors(directory, values, quarter, sc=False):
                                    "isense_dm", "senp", "senn")
                       for index in range(1, len(HELD_SWINGS) + 1)]
         with wave.about(directory / "hold_dm1.txt"):
-            fit.update(switch_law(
+            fit.update(sense_split(
                 [(float(apart["isense_dm"][0]), float(apart["senp"][0]), float(apart["senn"][0]))
                  for apart in held_apart], float(held["isense"][0]), fit["rtotal"]))
         with wave.about(directory / "fit_cm.txt"):
@@ -791,7 +735,7 @@ def instance_parameters(fit, quarter):
         values.update({name: fit[name] for name in CONTROL + SC_SENSE})
     else:
         values = {f"{name}_{rate}": fit[name] for name in PER_RANGE}
-        values.update({name: fit[name] for name in SENSE + SWITCH + ("csc",)})
+        values.update({name: fit[name] for name in SENSE + ("csc",)})
     return " ".join(f"{name}={value:.6g}" for name, value in values.items())
 
 
@@ -895,9 +839,7 @@ def main():
         network |= {"rpull_kohm": fit["rpull"] / 1e3, "ccontrol_ff": fit["ccontrol"] * 1e15,
                     "cr_ff": fit["cr"] * 1e15, "rphase_kohm": fit["rphase"] / 1e3}
     else:
-        network |= {"rsense_kohm": fit["rsense"] / 1e3, "rswitch_kohm": fit["rswitch"] / 1e3,
-                    "switch_vov_v": fit["switch_vov"], "switch_width_v": fit["switch_width"],
-                    "switch_dibl": fit["switch_dibl"]}
+        network |= {"rsense_kohm": fit["rsense"] / 1e3, "rswitch_kohm": fit["rswitch"] / 1e3}
 
     wave.print_figures(network | {
         "gbw_mhz": fit["gbw"] / 1e6,

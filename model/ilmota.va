@@ -66,17 +66,14 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     (* type="instance" *) parameter real c2_full = 617.9e-15 from (0:inf);
     (* type="instance" *) parameter real c2_quarter = 588.7e-15 from (0:inf);
 
-    // CM loop of the continuous-time CMFB: sense resistor per side behind the
-    // mode switch, bypass capacitor per side straight to the sense node, the
+    // CM loop of the continuous-time CMFB: mode switch and sense resistor per
+    // side in series, bypass capacitor per side straight to the sense node, the
     // sense node's own capacitance and its pull to vss in SC mode, and per
     // range the error amplifiers' gate load, the correction's transconductance
     // per side into o1, its pole and the first stage's CM output conductance
     (* type="instance" *) parameter real rsense = 60.03e3 from (0:inf);
     (* type="instance" *) parameter real csense = 1.026e-12 from [0:inf);
     (* type="instance" *) parameter real rswitch = 407.6 from (0:inf);
-    (* type="instance" *) parameter real switch_vov = 10;
-    (* type="instance" *) parameter real switch_width = 0.05 from (0:inf);
-    (* type="instance" *) parameter real switch_dibl = 0 from [0:inf);
     (* type="instance" *) parameter real csense_node = 76.46e-15 from [0:inf);
     (* type="instance" *) parameter real rpull = 2.309e3 from (0:inf);
     (* type="instance" *) parameter real cgate_full = 107e-15 from (0:inf);
@@ -161,8 +158,7 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
     real cfold, rfold, cgate_node, rgate_node, ccm, rcm;
     real vid, x1, idm, shift, itail_cm, icm, o1cm;
     real xp, xn, isinkp, isinkn;
-    real clamp_p, clamp_n, vbias, switch_scale, dibl_p, dibl_n;
-    real drive_sense_p, drive_sense_n, drive_p, drive_n;
+    real clamp_p, clamp_n, vbias;
 
     analog begin
         // pin levels against half the supply
@@ -228,28 +224,18 @@ module ilmota(vdd, vss, inp, inn, outp, outn, vocm, ibias, pd, quarter, rst, sc,
         itail_cm = enable * tail_follow * (shift - V(tail_node));
 
         // CM loop: the sense network's midpoint against vocm, one pole, and a
-        // correction into both o1 nodes. In SC mode the switches cut the
-        // resistors from the sense node, which is pulled to vss, so the bypass
-        // capacitors load the outputs to vss, and the control node drives the
-        // correction instead.
-        I(outp, senp) <+ V(outp, senp) / rsense;
-        I(outn, senn) <+ V(outn, senn) / rsense;
+        // correction into both o1 nodes. Each output reaches its sense resistor
+        // through the mode switch, a transmission gate that one of its halves
+        // keeps well on over the whole swing, so it is a resistor, rswitch. In SC
+        // mode the switches cut the resistors from the outputs and the sense node
+        // is pulled to vss, so the bypass capacitors load the outputs to vss, and
+        // the control node drives the correction instead.
+        I(outp, senp) <+ ct_on * V(outp, senp) / rswitch;
+        I(outn, senn) <+ ct_on * V(outn, senn) / rswitch;
+        I(senp, sense) <+ V(senp, sense) / rsense;
+        I(senn, sense) <+ V(senn, sense) / rsense;
         I(outp, sense) <+ ddt(csense * V(outp, sense));
         I(outn, sense) <+ ddt(csense * V(outn, sense));
-
-        // The switches follow an EKV law about vocm whose pinch-off rises with
-        // their drain-source voltage (DIBL), so the branch of the higher output
-        // passes less during a large step. Their resistance at vocm is rswitch.
-        dibl_p = switch_dibl * sqrt(V(senp, sense) * V(senp, sense) + 1e-6);
-        dibl_n = switch_dibl * sqrt(V(senn, sense) * V(senn, sense) + 1e-6);
-        drive_sense_p = switch_width * softplus((switch_vov + dibl_p + V(vocm, sense)) / switch_width);
-        drive_sense_n = switch_width * softplus((switch_vov + dibl_n + V(vocm, sense)) / switch_width);
-        drive_p = switch_width * softplus((switch_vov + dibl_p + V(vocm, senp)) / switch_width);
-        drive_n = switch_width * softplus((switch_vov + dibl_n + V(vocm, senn)) / switch_width);
-        switch_scale = 2 * rswitch * switch_width * softplus(switch_vov / switch_width)
-            / (1 + exp(-switch_vov / switch_width));
-        I(senp, sense) <+ ct_on * (drive_sense_p * drive_sense_p - drive_p * drive_p) / switch_scale;
-        I(senn, sense) <+ ct_on * (drive_sense_n * drive_sense_n - drive_n * drive_n) / switch_scale;
         I(sense, vss) <+ ddt((cgate + csense_node) * V(sense, vss)) + sc_on * V(sense, vss) / rpull;
 
         // SC sense capacitors to the control node, which stands for the slices'

@@ -308,56 +308,39 @@ def test_sense_network_bypass_behind_the_switch_fails():
         fit.fit_sense_network(FREQUENCY, branch, admittance, False)
 
 
-def held_apart(rsense, rswitch, overdrive, width, dibl, swings=fit.HELD_SWINGS, level=0.9):
-    """Sense node current and the levels between resistors and switches, outputs held apart."""
-    def middle(output):
-        def balance(node):
-            return (output - node) / rsense - fit.switch_current(
-                node, level, level, rswitch, overdrive, width, dibl)
-        return brentq(balance, min(output, level), max(output, level))
-
+def held_apart(rsense, rswitch_p, rswitch_n, swings=fit.HELD_SWINGS, level=0.9):
+    """Sense node current and the levels between switches and resistors, outputs held apart."""
     runs = []
     for swing in swings:
-        high, low = middle(level + swing), middle(level - swing)
-        runs.append(((level + swing - high + level - swing - low) / rsense, high, low))
+        high = level + swing * rsense / (rsense + rswitch_p)
+        low = level - swing * rsense / (rsense + rswitch_n)
+        runs.append(((high - level + low - level) / rsense, high, low))
     return runs
 
 
-@pytest.mark.parametrize("overdrive, width, dibl",
-                         [(0.35, 0.05, 0.0), (0.06, 0.03, 0.02), (-0.06, 0.05, 0.06)])
-def test_switch_law_comes_back(overdrive, width, dibl):
-    # the branch of the higher output passes less, so the held sense node gives current
-    rsense, rswitch = 64e3, 25e3
-    runs = held_apart(rsense, rswitch, overdrive, width, dibl)
-    assert max(current for current, _, _ in runs) < 0
-    law = fit.switch_law([(current + 1e-11, high, low) for current, high, low in runs],
-                         1e-11, rsense + rswitch)
-    assert law == pytest.approx({"rsense": rsense, "rswitch": rswitch, "switch_vov": overdrive,
-                                 "switch_width": width, "switch_dibl": dibl},
-                                rel=1e-3, abs=1e-4)
+def test_sense_split_comes_back():
+    # the high output's switch passes less, so the held sense node gives current
+    rsense, rswitch_p, rswitch_n = 64e3, 1.2e3, 0.8e3
+    runs = held_apart(rsense, rswitch_p, rswitch_n)
+    split = fit.sense_split([(current + 1e-11, high, low) for current, high, low in runs],
+                            1e-11, rsense + 1e3)
+    assert split == pytest.approx({"rsense": rsense, "rswitch": 1e3}, rel=1e-6)
 
 
-def test_switch_law_below_resolution_is_linear():
-    # leakage-sized currents, far below what one branch carries; each switch drops 2 mV
+def test_sense_split_below_resolution_uses_the_drops():
+    # leakage-sized currents, far below what one branch carries; each switch drops 4 mV
     # of the 200 mV across its branch
-    law = fit.switch_law([(-1e-11, 0.902, 0.898), (-4e-11, 0.904, 0.896)], 0.0, 60e3)
-    assert law == pytest.approx({"rsense": 59.4e3, "rswitch": 0.6e3,
-                                 "switch_vov": fit.LINEAR_OVERDRIVE,
-                                 "switch_width": fit.LINEAR_WIDTH, "switch_dibl": 0.0}, rel=1e-3)
+    split = fit.sense_split([(-1e-11, 1.096, 0.704), (-4e-11, 1.292, 0.508)], 0.0, 60e3)
+    assert split == pytest.approx({"rsense": 58.8e3, "rswitch": 1.2e3}, rel=1e-2)
 
 
-def test_switch_law_with_current_above_zero_fails():
-    with pytest.raises(FitError, match="less than zero"):
-        fit.switch_law([(-1e-8, 0.902, 0.898), (1e-7, 0.904, 0.896)], 0.0, 63e3)
-
-
-def test_switch_law_with_nonlinear_resistors_fails():
+def test_sense_split_with_nonlinear_resistors_fails():
     # the two swings give resistors 10 % apart
-    runs = held_apart(64e3, 25e3, 0.06, 0.03, 0.02)
+    runs = held_apart(64e3, 1.2e3, 0.8e3)
     current, high, low = runs[1]
     runs[1] = (current / 1.1, high, low)
     with pytest.raises(FitError, match="sense resistors come out"):
-        fit.switch_law(runs, 0.0, 89e3)
+        fit.sense_split(runs, 0.0, 65e3)
 
 
 def test_sc_capacitances():

@@ -23,6 +23,15 @@ drives part of the first stage's sinks through a node of its own, so the CM
 loop has no switch and no long line in it. The core (the four slices and the
 shared devices) is drawn in Magic; the bias distribution stays a schematic.
 
+A second CMFB mode, selected by the pin sc, is switched-capacitor (SC): the
+continuous-time error amplifier and its sense resistors are cut off, and in
+each slice two sense capacitors from the outputs to a control node, refreshed
+against vocm and a replica reference vbe by two phases (p1, p2) from the
+controller, drive the CMFB diode through a PMOS (me5s). It is meant for a
+supply below the specification's. As drawn it does not yet meet its settling
+and ripple rows: each refresh kicks the differential output (see "State of
+this commit" below and signoff/pending).
+
 ```
            vdd   ibias (10 uA)   pd   quarter
             |         |           |      |
@@ -51,6 +60,9 @@ shared devices) is drawn in Magic; the bias distribution stays a schematic.
 | pd | input | 1 = power-down |
 | quarter | input | 1 = quarter-rate |
 | rst | input | 1 = equalise o1p/o1n and outp/outn; must stay high from pd release until the OTA has settled |
+| sc | input | 1 = SC CMFB mode |
+| p1, p2 | input | SC refresh phases, non-overlapping; p1 puts the refresh capacitors on vocm and vbe, p2 beside the sense capacitors |
+| pre | input | 1 = hold each control node at vbe (the SC mode's preset) |
 
 The controller drives pd, quarter, rst and the SC-mode pins:
 
