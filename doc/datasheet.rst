@@ -153,10 +153,10 @@ once when pd rises or the mode returns to CT.
      - Slowest measured wake (ss_cold)
    * - Full-rate
      - WAKE_FULL = 40 (800 ns)
-     - 629.7 ns
+     - 717.1 ns
    * - Quarter-rate
      - WAKE_QUARTER = 54 (1080 ns)
-     - 852.2 ns
+     - 905.7 ns
    * - Full-rate, SC mode
      - WAKE_FULL_SC = 125 (2500 ns)
      - 1987.3 ns
@@ -164,9 +164,10 @@ once when pd rises or the mode returns to CT.
      - WAKE_QUARTER_SC = 119 (2380 ns)
      - 1902.1 ns
 
-The SC-mode figures come from ``signoff sim signoff/ilmota.toml wake
---corner ss_cold --at quarter=0 --at sc=1`` (and ``quarter=1``) on commit
-ae966d7, extracted core. In SC mode the outputs come up through the refresh,
+The CT figures come from ``signoff sim signoff/ilmota.toml wake --corner
+ss_cold --at sc=0`` on commit f1910ed (the counts were set on an earlier core,
+whose slowest wake was 629.7 and 852.2 ns), the SC-mode figures from the same
+bench with ``--at sc=1`` on commit ae966d7, extracted core. In SC mode the outputs come up through the refresh,
 which removes part of the common-mode error in each 80 ns period, so the SC
 wake takes about three times as long as the CT wake.
 
@@ -185,6 +186,66 @@ first sample after a wake or a rate change starts on sample_rst's next fall.
    Wake from reset, a 5 ns pulse on en and a rate change, from the
    controller's own bench (ctrl_sim: the RTL in Icarus around the
    Verilog-A model in the test network).
+
+Switched-capacitor CMFB mode
+----------------------------
+
+With sc high the continuous-time error amplifier and its sense resistors are
+cut off, and each slice's CMFB is switched-capacitor: two sense capacitors
+(40 fF) from the outputs to a control node, and two refresh capacitors (35 fF)
+that p1 puts on vocm and on the replica reference vbe and p2 puts beside the
+sense capacitors. The control node drives the CMFB diode through a PMOS. pre
+holds each control node at vbe. The controller makes sc, p1, p2 and pre
+(section "Operation and timing").
+
+When to choose it: not yet. As drawn, the mode holds its gain, unity-gain
+frequency and phase margins at every corner run, but each p2 meets the
+outputs with the refresh capacitors' bottom plates at vocm and kicks the
+differential output by a share of vod (about 17 mV at tt for 0.8 V), so the
+mode's settling, overshoot and ripple rows are not met, and its output common
+mode sits 6 to 12 mV below vocm. The CT mode holds every row of the
+specification, and its supply floor at ss, -40 C is 1.60 V or lower (record
+"Supply floor", 1.62 and 1.60 V run); the SC mode holds no supply there yet,
+1.62 V included. The open rows and their figures are in ``signoff/pending``.
+
+Each p1 edge kicks the vocm pin through the refresh switches: behind the
+benches' 1 kOhm source the pin moves by tens of mV for a few nanoseconds.
+Drive vocm from a low impedance, or decouple it, when the mode is used.
+
+.. list-table:: SC mode, extracted core (``signoff sim``; loop on commit
+   146d4ed at tt and ff_cold and on f1910ed at ss_cold, step_sc on 146d4ed)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_cold
+   * - DC gain, full-rate
+     - 84.3 dB
+     - 84.0 dB (86.1 dB at 1.5 V)
+     - 82.6 dB
+   * - Unity-gain frequency, full / quarter
+     - 103.0 MHz / -
+     - 142.0 / 20.6 MHz (49.8 MHz at 1.5 V)
+     - 139.2 / 28.0 MHz
+   * - Phase margins DM / CM, full-rate
+     - 88.5 / 76.2 deg
+     - 89.1 / 76.5 deg
+     - 88.1 / 75.4 deg
+   * - Output common mode against vocm, full / quarter
+     - -7.7 mV / -
+     - -11.8 / -8.5 mV
+     - -6.4 / -8.0 mV
+   * - Settling to 0.1 %, full / quarter
+     - not settled in 250 / 1000 ns
+     - not settled (record "Supply floor")
+     - not run
+   * - Output CM ripple, full / quarter
+     - 14.5 / 4.6 mV
+     - 16.1 mV
+     - not run
+
+The SC mode's curves (its ripple and a step at 1.5 V) are not drawn yet.
 
 Operating conditions
 --------------------
@@ -214,7 +275,10 @@ Performance
 -----------
 
 The table holds every row of the specification and the project's own rows,
-from one whole sign-off run (the CI run on commit 333d3f2, 2026-12-25). "At
+from one whole sign-off run (the CI run on commit 333d3f2, 2026-12-25),
+before the SC mode and the changes to the core that came with it; the
+README's section "State of this commit" has the figures of the circuit as it
+stands. "At
 tt" gives the typical corner, both rates where a row has two (full-rate
 first); "Worst" is the worst corner or mismatch statistic, and "Where" names
 it. "Source" says what was simulated: the extracted core is the drawn core
@@ -551,7 +615,7 @@ Layout
 
    ilmota_core as drawn by ``layout/ilmota_core.tcl``, from the built GDS.
 
-The core is 206.6 x 210.5 um. Only the core is drawn; the bias distribution
+The core is 208.6 x 293.9 um. Only the core is drawn; the bias distribution
 and the controller are placed by the system (the controller's stock flow gives
 a 60 x 60 um block). Magic DRC and the kit's KLayout deck are clean and netgen
 LVS matches (``signoff run signoff/ilmota_core.toml``).
@@ -585,13 +649,11 @@ zero. The pair's tail node follows the input common mode and rises as the
 pair switches, and the first-stage outputs stay within the levels where the
 fold leaves saturation. The sc pin selects the CMFB mode:
 
-- In CT mode the sense resistors reach the sense node through the mode
-  switches and the bypass capacitors go straight to it. The switches follow
-  an EKV law whose pinch-off rises with their drain-source voltage, so
-  during a large step the branch of the higher output passes less and the
-  sense node sits below the outputs' midpoint, as it does in the circuit.
-  The sense node against vocm drives the correction into both first-stage
-  outputs through one pole.
+- In CT mode each output reaches its sense resistor through its mode
+  switch, a transmission gate that one half keeps well on over the whole
+  swing, so the model takes it as a resistor; the bypass capacitors go
+  straight to the sense node. The sense node against vocm drives the
+  correction into both first-stage outputs through one pole.
 - In SC mode the resistors are cut and the sense node is pulled to vss, so
   the bypass capacitors load each output to vss. The sense capacitors couple
   the outputs to a control node, which drives the correction. A refresh
@@ -656,7 +718,7 @@ is the fit of the extracted core at tt.
      - yes
      - SC
      - the same for SC mode, the gates at vss on the sense node
-   * - rsense, rswitch, switch_vov, switch_width, switch_dibl
+   * - rsense, rswitch
      - no
      - CT
      - sense resistor and mode switch per side
@@ -690,7 +752,8 @@ The bench ``model`` fits every parameter at the corner, rate and mode of its
 run from short runs of the transistors: the broken-loop DM gain at two
 loads, the CM loop broken at the sense node (CT) or at the sense capacitors
 (SC), the input CM response, the sense network's admittance with the
-outputs held, the outputs held apart for the switches' law, an open-loop
+outputs held, the outputs held apart to split each branch between its
+resistor and its switch, an open-loop
 slew, and in SC mode the held outputs' admittance in each phase, whose
 difference is the refresh capacitor behind its switches. The model and the
 transistors then take the same 0.8 V step in the test network. Rows

@@ -43,8 +43,39 @@ ripple over the last period):
    vss strap: cmc lost its coupling to p1kb, but the router moved p1kb next
    to cms (2.1 fF): mean +40.9 mV, ripple 55 mV.
 
-Not met. The rows that the ripple and the unsettled differential output miss
-in SC mode stand in signoff/pending with their figures. What the slice needs
-is a drawing of the SC network by hand rather than by the channel router:
-the phase lines and their complements routed as adjacent pairs, away from
-cms and cmc, with both nodes shielded over their whole run.
+Later attempts, each with the ones before it unless it says otherwise (same
+bench and corner; the loop bench's break resistors went from 1 mOhm to 1 Ohm
+at attempt 6, since its transient stopped on "timestep too small" at t = 0):
+
+6. me5s back beside me5 (cmc short), cms on a strap fixed between a vdd and a
+   vss strap at the slice's edge, shields kept: cms keeps 0.2 to 0.9 fF to
+   each phase line; mean +13.4 mV, ripple 17.8 mV. A slow swing remained,
+   from vbt, the error tail's bias, which took 2.7 fF per slice from p1k.
+7. The CT error tail's switches on vbt (sp21, sq25, sp22) moved out of the
+   logic rows, and vbe between rail tracks: mean +20.3 mV, ripple 11.3 mV.
+   The output common mode now moved only while p2 was high: the refresh
+   corrected each period what p2's falling edge put on cms.
+8. sw2 and sw8 at L = 0.15 um, sd1 too: mean +22.3 mV, ripple 9.4 mV.
+9. vbe decoupled to vdd by 2 pF (the refresh samples vbe on p1's fall, where
+   p1k kicked it by 20 mV): mean +23.6 mV, ripple 9.3 mV. Kept for vbe's
+   own sake.
+10. vocm decoupled by 2 pF on the core (the pin moved +10 / -24 mV as p1
+    fell): mean +20.4 mV, ripple 9.6 mV. Taken out again.
+11. sd1 1.2 um wide: mean +13.3 mV, ripple 7.1 mV.
+12. sd1 0.9 um: mean +16.2 mV, ripple 3.8 mV.
+13. A 0.8 um dummy on each refresh capacitor's top plate, on p1kb: mean
+    -44.7 mV, ripple 5.3 mV.
+14. One dummy, sd2 (0.42 um), on crp's top plate only: mean -7.7 mV, ripple
+    3.8 mV. Kept (commit 146d4ed).
+
+With attempt 14 the loop bench reads -11.8 and -8.5 mV at ss_cold (commit
+f1910ed, full- and quarter-rate) and -6.4 and -8.0 mV at ff_cold. Where the
+outputs carry a differential signal the ripple is larger: the SC step bench
+at tt reads 14.5 mV full-rate and 4.6 mV quarter-rate, and the outputs do not
+settle within the windows (249.5 and 999.6 ns), because each p2 meets the
+outputs with the refresh capacitors' bottom plates at vocm and kicks the
+differential output by a share of vod, about 17 mV at tt for 0.8 V. That is
+the topology's, not the drawing's: the fix is a refresh that meets the
+outputs only while rst holds them together, in the controller and the
+benches, not made. The rows missed stand in signoff/pending with their
+figures.

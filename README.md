@@ -94,10 +94,75 @@ low.
 
 ![ilmota_core as drawn: four slices below, the shared devices and MIM capacitors above](doc/layout.png)
 
-The core is 206.6 x 210.5 um (43,055 um2), drawn by `layout/ilmota_core.tcl`
-with the kit's device generators; the picture is drawn from the built GDS.
-Magic DRC and the kit's KLayout deck are clean and netgen LVS matches
-(`signoff run signoff/ilmota_core.toml`, SIGNOFF PASS).
+The core is 208.6 x 293.9 um (60,831 um2 by signoff's count), drawn by
+`layout/ilmota_core.tcl` with the kit's device generators; the picture is drawn
+from the built GDS. Magic DRC and the kit's KLayout deck are clean, netgen LVS
+matches and the row ugf_core is met (`signoff run signoff/ilmota_core.toml`,
+SIGNOFF PASS on commit f1910ed, 152 s).
+
+### State of this commit
+
+No whole run of `signoff/ilmota.toml` has been completed on the circuit as it
+stands, and so no CI run either. A whole run on commit 146d4ed was stopped
+after half an hour, far from its end: with the SC mode every bench runs in
+both modes, the SC mismatch rows alone add 80 loop runs with an 800 ns
+transient each, and the SC supply-ramp and system benches run for microseconds
+with the controller's netlist (row `ci:time` in signoff/pending). Three of its
+runs were killed for memory with the two configurations side by side, which
+`make signoff` no longer does. The figures of this section come from that
+run's finished benches and from single benches,
+`signoff sim signoff/ilmota.toml BENCH --corner C`, each on the extracted core
+and on the commit named.
+
+CT mode, the specification's rows, full-rate / quarter-rate. Loop and wake
+figures from the stopped whole run on 146d4ed (whose CT sense cut sat at the
+sense node's end), except the wake at ss_cold; step figures and the wake at
+ss_cold from single benches on the circuit of commit f1910ed (the cut at the
+outputs' end):
+
+| Corner | Gain (dB) | UGF (MHz) | PM DM / CM (deg) | Output CM (mV) | Settling (ns) | CM overshoot (%) | CM excursion, quarter (mV) | Wake (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 83.8 / - | 102.9 / - | 88.5 / 63.6 | 0.4 / - | 45.5 / 149.3 | 11.4 / 1.7 | 5.5 | 454 / 627 |
+| ss_cold | 83.5 / 82.3 | 141.3 / 20.4 | 89.1 / 64.9 | 1.2 / 1.2 | 47.6 / 155.0 | 11.7 / 2.4 | 5.5 | 717 / 906 |
+| ss_hot | - / 83.6 | - / 16.3 | 83.1 / 75.3 (quarter) | - / 3.9 | 57.2 / 188.3 | 9.9 / 1.4 | 5.5 | 583 / 780 |
+| ff_cold | 82.2 / 81.0 | 139.1 / 27.8 | 88.2 / 61.3 | 4.1 / 4.1 | 34.7 / 114.0 | 13.6 / 8.5 | 4.4 | 360 / 504 |
+| ff_hot | 80.9 / 78.6 | 97.9 / 21.3 | 86.2 / 60.7 | 3.9 / 4.1 | 42.7 / 144.3 | 13.1 / 1.4 | 5.5 | 399 / 550 |
+
+Limits: gain 60 dB, UGF 60 / 12 MHz, phase margins 55 / 50 deg, output CM
+10 mV (project row), settling 100 / 400 ns, CM overshoot 18.1 %, CM
+excursion 10 mV (project row). A "-" is a run that the stopped whole run
+had not finished (tt quarter-rate loop) or lost to memory (ss_hot full-rate
+loop). ff_cold quarter-rate step: commit 146d4ed, whose cut differs; the
+others are on f1910ed. The whole run also read ss_cold's wake common mode at
+38 mV after a quarter-to-full change, read before the controller's count had
+ended; the bench now reads it at the count's end (1.2 mV, note "Output common
+mode after a rate change, CT mode, ss, -40 C").
+
+SC mode (sc = 1), the same rows with `_sc`, from single benches (loop on
+commit 146d4ed at tt and ff_cold, on f1910ed at ss_cold; step_sc on 146d4ed at
+tt):
+
+| Corner | Gain (dB) | UGF (MHz) | PM DM / CM (deg) | Output CM, loop (mV) | Settling (ns) | DM overshoot (%) | CM ripple (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 84.3 | 103.0 | 88.5 / 76.2 | -7.7 | 249.5 / 999.6 (not settled) | 98.0 / 37.6 | 14.5 / 4.6 |
+| ss_cold | 84.0 / 84.0 | 142.0 / 20.6 | 89.1 / 76.5 | -11.8 / -8.5 | 249.6 (record "Supply floor") | 84.7 | 16.1 |
+| ff_cold | 82.6 / 82.6 | 139.2 / 28.0 | 88.1 / 75.4 | -6.4 / -8.0 | - | - | - |
+| ss_cold, 1.5 V | 86.1 | 49.8 | 77.2 / 72.5 | -11.0 | 249.5 at tt, 1.5 V | 91.8 at tt | 14.0 at tt |
+
+Limits as in CT mode, and CM ripple 5 mV. The mode's gain, UGF and phase
+margins hold; its settling, overshoot and ripple rows do not, because each p2
+meets the outputs with the refresh capacitors' bottom plates at vocm and
+kicks the differential output by a share of vod (note "SC mode's refresh
+ripple on the drawn core"). The planted fault of the SC network
+(`sc_refresh_phases_swapped`) was run once in a copy: the SC wake at tt ended
+with the outputs at a rail (output CM 794 mV from vocm), which row
+`wake_ready_sc` catches.
+
+
+The rows that these runs miss, and the parts not yet run, stand in
+signoff/pending, which CI prints.
+
+### Whole run on commit 333d3f2, before the SC mode
 
 Every figure below comes from one whole run, `signoff run signoff/ilmota.toml`
 in CI on a clean clone (the CI run on commit 333d3f2, 2026-12-25), simulated
@@ -190,8 +255,10 @@ carries and raised ready 17 cycles after pd's release instead of 40, about
 "Controller's count skipping at ff_cold in the supply-ramp bench" and the
 row `ctrl:count_ff_cold` in `signoff/pending` keep it.
 
-Four planted faults, each a patch that the sign-off applies to a copy, are
-caught in the same run:
+Six planted faults, each a patch that the sign-off applies to a copy. The
+first four were caught in the whole run on 333d3f2; `layout_mim_plates_swapped`
+also in `signoff run signoff/ilmota_core.toml` on f1910ed; the two new ones
+were run by hand in a patched copy, as the sign-off's faults check would:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -199,22 +266,15 @@ caught in the same run:
 | `cc_half_size` | each Miller capacitor drawn at half its size (W = L = 15.8 um) | row `pm_cm_full` (30.3 to 40.0 deg across the corners, 50 allowed); the model's fit moves with it: gain-bandwidth 91.5 to 176 MHz, second pole 233 to 107 MHz, slew 109 to 169 V/us at tt, full-rate |
 | `ctrl_pulse_unseen` | the controller's sticky pd flop set from the synchronised en | row `ctrl_bench` (a 5 ns pulse on en leaves ready high) |
 | `layout_mim_plates_swapped` | a MIM capacitor's plates swapped in the core's layout | LVS of `signoff/ilmota_core.toml` |
+| `ctrl_phase_gap_dropped` | p2 rises on the clock edge at which p1 falls, with no gap | row `ctrl_bench` (`ctrl_sim`: 196 failures, phase_gap and phase_spacing) |
+| `sc_refresh_phases_swapped` | one refresh capacitor's top plate with its phases swapped | row `wake_ready_sc` (the SC wake ends with the outputs at a rail) |
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME:
-packages, build, pytest and both sign-off runs) took 29 min 8 s (1748 s, 1734 s
-of it in `make check`) on this 8-core machine for commit 333d3f2, with nothing
-else running; the sign-off of ilmota took 24.0 min of it and its planted
-faults 3.6 min. The same run on the next commit (08ab765, a shared
-measurement helper and notes) took 36 min 23 s (sign-off 29.1 min, faults
-5.3 min) with the same figures, and an earlier one 32 min 13 s, so the run
-time varies by a fifth between runs here and the 30-minute aim is not met
-every time. Every bench simulates the extracted core, whose 893
-transistors (one per finger) and about 1,400 capacitors make each run several
-times slower than on the schematic. The longest single runs are the system
-bench (17 min, the whole circuit with the controller's netlist at tt) and the
-supply-ramp bench (5 to 7 min per corner), both held at a 0.25 ns time step
-by the standard cells (see the note "Controller's netlist miscounting in
-ngspice").
+The last complete CI run (`bash .ci/run` on a clean clone with an empty HOME:
+packages, build, pytest and both sign-off runs) was on commit 333d3f2, before
+the SC mode: 29 min 8 s on this 8-core machine, and 32 to 36 min on the
+commits after it. No CI run has been made on the circuit as it stands (row
+`ci:time` in signoff/pending); pytest alone passes (449 tests, 61 s, on
+the final commit's tree).
 
 ## Running it
 
@@ -232,7 +292,7 @@ as standard-cell SPICE) and runs the test command, `make check`: pytest, then
 `signoff run` whole on each configuration in `signoff/`: `ilmota.toml` (kind
 models: every row of the specification, with the core extracted and the bias
 as schematic) and `ilmota_core.toml` (kind analog: the drawn core's DRC, LVS,
-extraction and its row `ugf_core`), side by side. The main job at typical,
+extraction and its row `ugf_core`), one after the other. The main job at typical,
 the whole circuit with the controller's netlist through a supply ramp,
 wake-up, steps in both ranges, a rate change and power-down, is
 
