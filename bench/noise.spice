@@ -2,6 +2,7 @@
 .include ../spice/ilmota.spice
 .include network.spice
 .include phases.spice
+.include closure.spice
 .param vdd=1.8 quarter=0 sc=0 t_phases=0 t_pre=160n
 
 * supplies, pins and sources (200 Ohm source impedance, 1 kOhm on vocm)

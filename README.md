@@ -159,6 +159,13 @@ with the outputs at a rail (output CM 794 mV from vocm), which row
 `wake_ready_sc` catches.
 
 
+At tt (single benches on commit 4e8438a's circuit): power 2.84 mW full-rate
+and 0.72 mW quarter-rate in CT mode, 2.79 and 0.71 mW in SC mode (limits 4
+and 1.1 mW); power-down current 6 nA (CT) and 79 nA (SC), every node within
+0.08 mV of a rail 1 us after pd rises in both modes (`pd_float`, 50 mV); the
+quarter-rate current within 0.08 % of a quarter of full-rate; input noise
+25.8 nV/rtHz at 1 MHz in CT mode (stretch limit 15).
+
 The rows that these runs miss, and the parts not yet run, stand in
 signoff/pending, which CI prints.
 
