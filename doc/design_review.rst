@@ -466,8 +466,10 @@ What the drawn core showed, each in a note of doc/failures:
   dummy switches are in "SC mode's output common mode off by the control
   node's coupling" and "SC mode's refresh ripple on the drawn core".
 * Each p1 kicks the vocm pin through the refresh switches, and the refresh
-  capacitors sample it on that edge: vocm is decoupled on the core by 2 pF,
-  and so is vbe, the reference they sample beside it.
+  capacitors sample it on that edge. vbe, the reference they sample beside
+  it, is decoupled on the core by 2 pF; 2 pF on vocm moved the refreshed
+  output common mode by 3 mV only and were taken out again, and the
+  datasheet asks for vocm from a low impedance in SC mode.
 * At every p2 the refresh capacitors' bottom plates, at vocm since p1, meet
   the outputs, so each p2 kicks the differential output by a share of vod
   (17 mV at tt for a 0.8 V output): the mode's settling rows read the kick
