@@ -280,8 +280,9 @@ The last complete CI run (`bash .ci/run` on a clean clone with an empty HOME:
 packages, build, pytest and both sign-off runs) was on commit 333d3f2, before
 the SC mode: 29 min 8 s on this 8-core machine, and 32 to 36 min on the
 commits after it. No CI run has been made on the circuit as it stands (row
-`ci:time` in signoff/pending); pytest alone passes (449 tests, 61 s, on
-the final commit's tree).
+`ci:time` in signoff/pending); on a clean clone of
+the final commit with an empty HOME, the build from source and pytest (`make
+test`) pass: 449 tests, 2 min 27 s.
 
 ## Running it
 
