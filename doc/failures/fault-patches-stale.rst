@@ -10,5 +10,9 @@ that their hunks carry as context, the comment above the Miller capacitors
 on them, since a fault that cannot be planted is not caught.
 
 Fix: both patches made again against the tree as it stands, with the same
-slip and the same first lines. No whole run has judged them since; the
-other four patches applied.
+slip and the same first lines; the other four patches applied. No whole run
+has judged them since. Each was run once by hand in a patched copy, at tt,
+extracted core: with ``cc_half_size`` the loop bench reads the full-rate CM
+phase margin at 37.0 deg (row pm_cm_full, at least 50), with
+``cmfb_inputs_swapped`` the wake bench reads the output common mode 889 mV
+from vocm (row startup, at most 30).

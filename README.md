@@ -159,7 +159,10 @@ with the outputs at a rail (output CM 794 mV from vocm), which row
 `wake_ready_sc` catches.
 
 
-At tt (single benches on commit 4e8438a's circuit): power 2.84 mW full-rate
+At tt the supply-ramp bench with the controller's netlist counts 40 cycles
+from pd's release to ready and holds the output common mode 0.55 mV from
+vocm (row ramp_count and ramp_latch, CT mode). At tt (single benches on
+commit 4e8438a's circuit): power 2.84 mW full-rate
 and 0.72 mW quarter-rate in CT mode, 2.79 and 0.71 mW in SC mode (limits 4
 and 1.1 mW); power-down current 6 nA (CT) and 79 nA (SC), every node within
 0.08 mV of a rail 1 us after pd rises in both modes (`pd_float`, 50 mV); the
