@@ -266,9 +266,12 @@ carries and raised ready 17 cycles after pd's release instead of 40, about
 row `ctrl:count_ff_cold` in `signoff/pending` keep it.
 
 Six planted faults, each a patch that the sign-off applies to a copy. The
-first four were caught in the whole run on 333d3f2; `layout_mim_plates_swapped`
-also in `signoff run signoff/ilmota_core.toml` on f1910ed; the two new ones
-were run by hand in a patched copy, as the sign-off's faults check would:
+first four were caught in the whole run on 333d3f2; `cc_half_size` and
+`cmfb_inputs_swapped`, made again since their context had moved, once more in
+patched copies at tt (note "Planted faults that no longer applied");
+`layout_mim_plates_swapped` in `signoff run signoff/ilmota_core.toml` on
+f1910ed; the two new ones were run by hand in a patched copy, as the
+sign-off's faults check would:
 
 | Fault | Slip | Caught by |
 |---|---|---|
