@@ -432,9 +432,11 @@ work showed in the continuous mode, with what was done:
        NMOS at 0.9 V, all but opened on the high output's side at ss_cold:
        the output common mode rose 157 mV during a full-scale step.
      - Serious
-     - Transmission gates with a low-threshold PMOS of 32 um (note "CT
-       sense network's cut at full output swing, ss, -40 C"): 18.4 mV
-       full-rate, 3.9 mV quarter-rate.
+     - Transmission gates at the outputs' end of the resistors, where one
+       half has the whole swing as its gate drive (note "CT sense network's
+       cut at full output swing, ss, -40 C"): 18.5 mV full-rate, 5.5 mV
+       quarter-rate, CM overshoot 11.7 %; a 32 um PMOS at the sense end had
+       cured the swing but loaded sense (CM overshoot 26 % at ff_cold).
      - Rows ``cm_step`` and ``ovs_cm_*``; the saturation record.
    * - 7. (SC work) The first cut put its switches in the CT sense bypass's
        path, and the CM overshoot at ff_cold rose to 19.4 %.

@@ -30,11 +30,20 @@ pair passes the output range as a transmission gate. A standard PMOS of two
 step its branch on the high output still read about 30 kOhm against the
 resistor's 64 kOhm, since the PMOS at 0.9 to 1.05 V with its body at vdd sits
 near its threshold too, and the output common mode rose by 45 mV during the
-step (a copy of the step bench's deck that writes senp, senn and sense). The
-kept fix is a low-threshold PMOS of eight 4 um fingers, L = 0.35 um. Step
-bench at ss_cold, CT mode, extracted core, on the netlist of the commit that
-carries it (``signoff sim signoff/ilmota.toml step --corner ss_cold --at
-sc=0``): full-rate CM excursion 18.4 mV (157 mV before), CM overshoot
-17.9 %, settling 47.7 ns; quarter-rate CM excursion 3.9 mV (row cm_step,
-10 mV), CM overshoot 6.1 %, settling 155.4 ns. The saturation and supply
-floor records were not made again on the fixed core.
+step (a copy of the step bench's deck that writes senp, senn and sense). A
+low-threshold PMOS of eight 4 um fingers (L = 0.35 um) at the same place
+cured the swing (full-rate CM excursion 18.4 mV at ss_cold) but loaded the
+sense node, and the CM overshoot after a vocm step rose from 15.2 to 26 % at
+ff_cold and to 21 % at tt (whole run on commit 146d4ed, stopped; the same
+bench without the PMOS read 15.1 %).
+
+Kept: the cut moved to the outputs' end of each resistor, a transmission
+gate of a low-threshold NMOS (gate ctc) and a standard PMOS (gate sc), two
+4 um fingers each. With a full-scale output one half of each gate has the
+whole swing as its gate drive, and the sense node carries no switch. Step
+bench, CT mode, extracted core, on the circuit of commit f1910ed
+(``signoff sim signoff/ilmota.toml step --corner C --at sc=0``): at ss_cold
+full-rate CM excursion 18.5 mV (157 mV with the NMOS alone), CM overshoot
+11.7 %, settling 47.6 ns; quarter-rate CM excursion 5.5 mV (row cm_step,
+10 mV), settling 155.0 ns; at ff_cold full-rate CM overshoot 13.6 %. The
+saturation record was made on 146d4ed, with the PMOS at the sense end.
