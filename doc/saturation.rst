@@ -15,7 +15,7 @@ figure from the device models.
 The figures come from the schematic (the xschem netlists with junction areas,
 and estimated wire loads on the bias lines only, since the core's wiring comes
 from its extraction), simulated in ngspice 45 by ``signoff sim`` on 2026-12-26
-09:14 UTC, commit 1a87c8a (netlist digest b17af85c4dbd). The command was
+10:13 UTC, commit 6e3b844 (netlist digest 1bbf3bc002cc). The command was
 ``make saturation``, which runs::
 
     signoff sim build/saturation/saturation.toml saturation --corner ss_cold,ff_hot --at quarter=0,1 --at vod=0,0.8,-0.8 --schematic -j 2 --out build/saturation/run
@@ -39,17 +39,17 @@ case counts as held when vod is within 5 mV and the output common mode within
 Corner   Rate          vod     outp (V)  outn (V)  Held
 =======  ============  ======  ========  ========  ====
 ss_cold  full-rate     0       0.899     0.899     yes
-ss_cold  full-rate     +0.8 V  1.299     0.499     yes
-ss_cold  full-rate     -0.8 V  0.499     1.299     yes
+ss_cold  full-rate     +0.8 V  1.302     0.502     yes
+ss_cold  full-rate     -0.8 V  0.502     1.302     yes
 ss_cold  quarter-rate  0       0.899     0.899     yes
-ss_cold  quarter-rate  +0.8 V  1.299     0.499     yes
-ss_cold  quarter-rate  -0.8 V  0.499     1.299     yes
+ss_cold  quarter-rate  +0.8 V  1.302     0.502     yes
+ss_cold  quarter-rate  -0.8 V  0.502     1.302     yes
 ff_hot   full-rate     0       0.904     0.904     yes
-ff_hot   full-rate     +0.8 V  1.304     0.505     yes
-ff_hot   full-rate     -0.8 V  0.505     1.304     yes
+ff_hot   full-rate     +0.8 V  1.306     0.506     yes
+ff_hot   full-rate     -0.8 V  0.506     1.306     yes
 ff_hot   quarter-rate  0       0.905     0.905     yes
-ff_hot   quarter-rate  +0.8 V  1.305     0.505     yes
-ff_hot   quarter-rate  -0.8 V  0.505     1.305     yes
+ff_hot   quarter-rate  +0.8 V  1.306     0.506     yes
+ff_hot   quarter-rate  -0.8 V  0.506     1.306     yes
 =======  ============  ======  ========  ========  ====
 
 Devices
@@ -105,10 +105,10 @@ slice m6a   98                    98             100                  99
 slice m6b   98                    98             100                  99
 slice m7a   220                   219            268                  267
 slice m7b   220                   219            268                  267
-slice m8a   833                   424            809                  396
-slice m8b   833                   424            809                  396
-slice m9a   575                   175            891                  492
-slice m9b   575                   175            891                  492
+slice m8a   833                   427            809                  398
+slice m8b   833                   427            809                  398
+slice m9a   575                   172            891                  491
+slice m9b   575                   172            891                  491
 slice me1   144                   144            569                  568
 slice me2   143                   143            578                  578
 slice me0   84                    84             127                  127
@@ -159,10 +159,10 @@ slice m6a   98                    98             98                   98
 slice m6b   98                    98             98                   98
 slice m7a   220                   219            265                  265
 slice m7b   220                   219            265                  265
-slice m8a   833                   423            810                  395
-slice m8b   833                   423            810                  395
-slice m9a   575                   175            891                  493
-slice m9b   575                   175            891                  493
+slice m8a   833                   426            810                  396
+slice m8b   833                   426            810                  396
+slice m9a   575                   172            891                  491
+slice m9b   575                   172            891                  491
 slice me1   144                   144            569                  569
 slice me2   143                   143            580                  580
 slice me0   84                    84             129                  129

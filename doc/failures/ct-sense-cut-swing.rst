@@ -46,4 +46,5 @@ bench, CT mode, extracted core, on the circuit of commit f1910ed
 full-rate CM excursion 18.5 mV (157 mV with the NMOS alone), CM overshoot
 11.7 %, settling 47.6 ns; quarter-rate CM excursion 5.5 mV (row cm_step,
 10 mV), settling 155.0 ns; at ff_cold full-rate CM overshoot 13.6 %. The
-saturation record was made on 146d4ed, with the PMOS at the sense end.
+saturation record (``make saturation``) holds every full-scale case on commit
+6e3b844.
