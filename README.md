@@ -159,9 +159,13 @@ with the outputs at a rail (output CM 794 mV from vocm), which row
 `wake_ready_sc` catches.
 
 
-At tt the supply-ramp bench with the controller's netlist counts 40 cycles
-from pd's release to ready and holds the output common mode 0.55 mV from
-vocm (row ramp_count and ramp_latch, CT mode). At tt (single benches on
+At tt, CT mode, with the controller's netlist: the supply-ramp bench counts 40
+cycles from pd's release to ready and holds the output common mode 0.55 mV
+from vocm (rows ramp_count and ramp_latch), and the system bench (wake, steps
+at both rates, a rate change, power-down) settles its steps in 45.4 and
+149.3 ns with a settled error of 0.028 % (row function_tt, 1 %), counting 40
+cycles for the wake and 54 for the change to quarter-rate; both on commit
+a12ac56's circuit. At tt (single benches on
 commit 4e8438a's circuit): power 2.84 mW full-rate
 and 0.72 mW quarter-rate in CT mode, 2.79 and 0.71 mW in SC mode (limits 4
 and 1.1 mW); power-down current 6 nA (CT) and 79 nA (SC), every node within
