@@ -2,6 +2,7 @@
 
 import csv
 import hashlib
+import re
 import shlex
 import subprocess
 import sys
@@ -118,6 +119,29 @@ def read_values(folder):
             except ValueError:
                 raise RecordError(f"{path}: not a number for {record['row']}: {record['value']!r}") from None
             values.append((record["row"], record["where"], value, record["unit"], record["netlist"]))
+    return values
+
+
+def read_printed(path, log):
+    """The values that a deck printed as 'name = value' lines into path, by lower-case name.
+
+    A missing file, a run whose log shows a failed operating point, or a line
+    that is not a name and a number is an error.
+    """
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file; see {log}")
+    text = log.read_text() if log.is_file() else ""
+    if "Transient op" in text or re.search(r"(?m)^Error", text):
+        raise RecordError(f"{log}: the operating point did not converge cleanly")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise RecordError(f"{path}:{number}: unexpected line {line!r}")
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number: {match[2]!r}") from None
     return values
 
 

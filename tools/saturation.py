@@ -6,7 +6,7 @@ import sys
 import time
 import tomllib
 
-from record import ROOT, RecordError, fail, netlist_digest, reflow, signoff, stamp, table, unchanged
+from record import ROOT, RecordError, fail, netlist_digest, read_printed, reflow, signoff, stamp, table, unchanged
 
 CORNERS = ["ss_cold", "ff_hot"]
 RATES = {0: "full-rate", 1: "quarter-rate"}
@@ -148,20 +148,7 @@ def write_deck(probes):
 
 def read_run(folder, probes):
     path = folder / "saturation.txt"
-    if not path.is_file():
-        raise RecordError(f"{path}: no such file; see {folder / 'run.log'}")
-    log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
-    if "Transient op" in log or re.search(r"(?m)^Error", log):
-        raise RecordError(f"{folder / 'run.log'}: the operating point did not converge cleanly")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise RecordError(f"{path}:{number}: unexpected line {line!r}")
-        try:
-            values[match[1].lower()] = float(match[2])
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number: {match[2]!r}") from None
+    values = read_printed(path, folder / "run.log")
     wanted = ["v(target)", "v(quarter)", "v(vdd)", "v(outp)", "v(outn)"]
     wanted += [f"@m.{probe['path']}[{name}]" for probe in probes for name in ("vds", "vdsat")]
     if missing := [name for name in wanted if name not in values]:

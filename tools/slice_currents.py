@@ -7,7 +7,7 @@ import time
 import tomllib
 
 from crossings import CROSSINGS
-from record import ROOT, RecordError, fail, netlist_digest, reflow, signoff, stamp, table, unchanged
+from record import ROOT, RecordError, fail, netlist_digest, read_printed, reflow, signoff, stamp, table, unchanged
 from saturation import CORE_NETLIST, SLICE_NETLIST, is_mosfet, subcircuits
 
 CORNERS = ["tt", "tt_1v62_cold", "sf_1v62_cold"]
@@ -143,18 +143,7 @@ def write_decks(devices, extracted):
 
 def read_run(folder, corner):
     path = folder / "currents.txt"
-    log = folder / "run.log"
-    if not path.is_file():
-        raise RecordError(f"{path.relative_to(ROOT)}: no such file; see {log.relative_to(ROOT)}")
-    text = log.read_text() if log.is_file() else ""
-    if "Transient op" in text or re.search(r"(?m)^Error", text):
-        raise RecordError(f"{log.relative_to(ROOT)}: the operating point did not converge cleanly")
-    values = {}
-    for count, line in enumerate(path.read_text().splitlines(), 1):
-        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise RecordError(f"{path.relative_to(ROOT)}:{count}: unexpected line {line!r}")
-        values[match[1].lower()] = float(match[2])
+    values = read_printed(path, folder / "run.log")
     if abs(values.get("v(vdd)", 0) - corner["vdd"]) > 1e-6 or abs(values.get("v(quarter)", 1)) > 1e-6 \
             or abs(values.get("v(sc)", 1)) > 1e-6:
         raise RecordError(f"{path.relative_to(ROOT)}: not the corner's supply in CT mode at full-rate")
