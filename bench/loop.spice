@@ -98,9 +98,12 @@ xbias vdd 0 ibias pd quarter vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0
 xcore vdd 0 inp inn outp outn vocm rst sense sensg vbn vbnc vbp vbpc vbpo vbt vbe en0 en1 en2 en3 enb0 enb1 enb2 enb3
 + scp scn sc p1 p2 pre ilmota_core
 
-* start the operating point near the working state
-.nodeset v(inp)=1.0 v(inn)=1.0 v(ninp)=1.0 v(ninn)=1.0 v(outp)=0.9 v(outn)=0.9
-+ v(xcore.o1p)=0.83 v(xcore.o1n)=0.83 v(sense)=0.9 v(sensg)=0.9
+* Nodesets on the bench's nodes, the bias and slice 0's amplifier, each a parameter:
+* the first operating point starts from the typical one, and the control block then
+* sets them to the operating point found, so that each sweep's own operating point
+* (every ac analysis solves one) converges in a few Newton steps instead of a thousand
+* of gmin stepping (about 13 s of the 15 s that each took).
+.include loop_nodeset.spice
 
 .control
 * points per decade of every sweep; the mismatch bench sets its own
@@ -114,18 +117,28 @@ op
 print v(outp) v(outn) v(inp) v(inn) v(sense) v(vbn) v(vbnc) v(vbp) v(vbpc) v(vbpo) v(vbt)
 
 * offset and output common mode, which the mismatch bench reads. An op plot
-* has no scale, so it gets one. In SC mode the output common mode comes from ten
+* has no scale, so it gets one. In SC mode the output common mode comes from eight
 * refresh periods of a transient that starts from the operating point (the last period
 * averaged), since the operating point only holds what the DC closure puts there.
+* From the closure's operating point the average of each period approaches its final
+* value by about 0.4 per period (tt, quarter-rate: 0.25 mV away in the fifth period,
+* 0.04 mV in the seventh, 0.004 mV between the ninth and tenth), so eight periods are run.
 set op_plot = $curplot
 let ocm = (v(outp) + v(outn))/2
+
+* this operating point as the nodesets of all that follows. A reset rebuilds the
+* circuit with them and keeps the mismatch sample; the direct Newton steps that the
+* mismatch bench skips then converge from the nodesets.
+.include loop_nodeset_ctl.spice
+reset
+option noopiter=0
 if sc_mode > 0.5
   * Gear integration: with trapezoidal steps this transient stopped on "timestep too
   * small" in its first 20 ns at ff_cold and at 1.5 V, tt; with Gear it runs through
   option method=gear
-  tran 0.5n 800n
+  tran 0.5n 640n
   let ocm_tran = (v(outp) + v(outn))/2
-  meas tran ocm_refreshed avg ocm_tran from=720n to=800n
+  meas tran ocm_refreshed avg ocm_tran from=560n to=640n
   set tran_plot = $curplot
   setplot $op_plot
   let ocm = {$tran_plot}.ocm_refreshed

@@ -37,4 +37,7 @@ xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 .meas tran power_mw param='-irun*vdd*1e3'
 .meas tran ipd_ua param='-ipd*1e6'
 .meas tran ocm_v avg par('(v(outp)+v(outn))/2') from=0.5u to=1u
+* the outputs' common mode against vocm (0.9 V here) while the current is read: the
+* power rows hold only if the amplifier is in its working state, not latched at a rail
+.meas tran ocm_err_mv param='abs(ocm_v - 0.9)*1e3'
 .end

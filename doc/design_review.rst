@@ -358,7 +358,11 @@ before the design work.
    * - 12. The plan gave no CPU figure for about 110 more runs against the
        30-minute CI aim.
      - Minor
-     - Measured on the whole run once built; see the README's CI time.
+     - Measured once built: a whole run took over two hours, past CI's
+       limit. KLU, nodesets that the loop bench takes from its own first
+       operating point, the longest runs first and two faults aimed at short
+       rows brought it down (note "CI past its two hours"); see the README's
+       CI time.
      - ``.ci/run``.
 
 Review of the drawn core, the model and the controller

@@ -6,6 +6,11 @@
 .param mode_sc=@SC@
 .csparam sc_mode=@SC@
 
+* Under KLU (the sign-off's solver) the operating points of these sweeps in SC mode
+* failed dynamic gmin stepping at ff_cold full-rate and ss_cold quarter-rate and took
+* minutes in the slower steppings; SPARSE 1.3 converges in the first
+.option sparse
+
 * slew: the drive's step and its window, filled in for the rate
 .param tstep=@SLEW_START@ tw=@SLEW_WINDOW@
 

@@ -4,6 +4,11 @@
 .include @NETLIST@
 .include @ROOT@/bench/network.spice
 .param mode_sc=@SC@
+
+* With the outputs and gates held apart the operating point needs gmin stepping, and
+* under KLU (the sign-off's solver) every stepping failed at tt, quarter-rate, CT mode,
+* and ngspice fell back to a transient operating point; SPARSE 1.3 converges
+.option sparse
 .csparam sc_mode=@SC@
 
 vdd vdd 0 {vdd}

@@ -5,6 +5,10 @@
 .include network.spice
 .include ctrl_wake.spice
 
+* SPARSE 1.3, not the sign-off's KLU: under KLU the d_cosim bridge's control node
+* (nota#control) left the matrix singular and the transient stopped at 210 ns
+.option sparse
+
 * Events sit 7 ns after a rising clock edge. Each phase lasts its wake count plus eight cycles.
 .param tc=20n
 .param t_ramp=1u

@@ -279,12 +279,12 @@ sign-off's faults check would:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `cmfb_inputs_swapped` | the CMFB error pair's inputs swapped in the slice | row `startup` (outputs latched at a rail) |
+| `cmfb_inputs_swapped` | the CMFB error pair's inputs swapped in the slice | row `pm_cm_full` (the CM loop turns positive: -109.6 deg at tt in a patched copy; in wake runs the outputs latch at a rail) |
 | `cc_half_size` | each Miller capacitor drawn at half its size (W = L = 15.8 um) | row `pm_cm_full` (30.3 to 40.0 deg across the corners, 50 allowed); the model's fit moves with it: gain-bandwidth 91.5 to 176 MHz, second pole 233 to 107 MHz, slew 109 to 169 V/us at tt, full-rate |
 | `ctrl_pulse_unseen` | the controller's sticky pd flop set from the synchronised en | row `ctrl_bench` (a 5 ns pulse on en leaves ready high) |
 | `layout_mim_plates_swapped` | a MIM capacitor's plates swapped in the core's layout | LVS of `signoff/ilmota_core.toml` |
 | `ctrl_phase_gap_dropped` | p2 rises on the clock edge at which p1 falls, with no gap | row `ctrl_bench` (`ctrl_sim`: 196 failures, phase_gap and phase_spacing) |
-| `sc_refresh_phases_swapped` | one refresh capacitor's top plate with its phases swapped | row `wake_ready_sc` (the SC wake ends with the outputs at a rail) |
+| `sc_refresh_phases_swapped` | one refresh capacitor's top plate with its phases swapped | row `power_ocm_sc` (the outputs at vdd, 899 mV from vocm, while the power bench reads the idle current; the SC wake ends with them at a rail too) |
 
 The last complete CI run (`bash .ci/run` on a clean clone with an empty HOME:
 packages, build, pytest and both sign-off runs) was on commit 333d3f2, before
