@@ -40,6 +40,10 @@ xnet vdd 0 cinp cinn inp inn outp outn vcmi rst network
 xdut vdd 0 inp inn outp outn vocm_pin ibias pd quarter rst sc p1 p2 pre ilmota
 
 * time step 0.4 ns full-rate and 0.8 ns quarter-rate, about 1 % of the settling times
+* Only the vectors written out are kept: with every node kept, the long runs grew
+* to several GB each (the SC system bench to 5.7 GB in 47 minutes) and the kernel
+* killed runs for memory in a whole run
+.save v(outp) v(outn) v(srcp) v(srcn) v(vocm) v(rst)
 .tran {0.4n*(1 + quarter)} {tend}
 
 .control

@@ -82,6 +82,10 @@ xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * The clock's edges hold the steps short where the flops switch (see clock.spice),
 * so the rest of the run takes up to 1 ns, as the wake bench does.
+* Only the vectors written out are kept: with every node kept, the long runs grew
+* to several GB each (the SC system bench to 5.7 GB in 47 minutes) and the kernel
+* killed runs for memory in a whole run
+.save v(vdd) v(clk) v(pd) v(rst) v(quarter) v(ready) v(sc) v(outp) v(outn) v(vocm) v(srcp) v(srcn)
 .tran 1n {t_end} uic
 
 .control

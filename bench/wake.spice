@@ -50,6 +50,10 @@ xnet vdd 0 netp netn inp inn outp outn vcmi rst network
 xdut vdd 0 inp inn outp outn vocm ibias pd quarter rst sc p1 p2 pre ilmota
 
 * 1 ns steps resolve the 0.8 mV wake band and the step's settled value
+* Only the vectors written out are kept: with every node kept, the long runs grew
+* to several GB each (the SC system bench to 5.7 GB in 47 minutes) and the kernel
+* killed runs for memory in a whole run
+.save v(vdd) v(pd) v(rst) v(quarter) v(sc) v(outp) v(outn) v(vocm) v(srcp) v(srcn)
 .tran 1n {t_end} uic
 
 .control

@@ -175,6 +175,77 @@ def timing(run, run_name, out):
     figure.savefig(out / "datasheet_timing.png", dpi=90)
 
 
+def run_folder(run, bench, name):
+    path = run / bench / name
+    if not path.is_dir():
+        raise PlotError(f"{path}: no such run folder")
+    return path
+
+
+def sc_mode(run, run_name, out):
+    """SC mode: the output CM against vocm through the step bench at tt, full-rate (the
+    refresh's ripple and kicks), and the first large step at ss_cold, 1.5 V."""
+    figure, (cm_axis, wave_axis) = plt.subplots(2, 1, figsize=(6.4, 5.6))
+    path = run_folder(run, "step_sc", "tt_quarter_0_sc_1") / "step.txt"
+    data = wave.read(path, scale="time")
+    data.require("outp", "outn", "vocm")
+    ocm = (data["outp"] + data["outn"]) / 2
+    cm_axis.plot(data.scale * 1e9, (ocm - data["vocm"]) * 1e3, linewidth=0.8)
+    cm_axis.set_ylabel("output CM - vocm (mV)")
+    cm_axis.set_xlabel("time (ns)")
+    cm_axis.set_title("SC mode, tt, full-rate: output common mode through the step bench", fontsize=9)
+    cm_axis.grid(True, alpha=0.3)
+    elapsed, vod, final = first_large_step(run_folder(run, "step_sc", "ss_cold_quarter_0_sc_1_vdd_1.5"))
+    wave_axis.plot(elapsed, vod)
+    wave_axis.set_ylabel("vod (V)")
+    wave_axis.set_xlabel("time after the input step (ns)")
+    wave_axis.set_title("SC mode, ss_cold at 1.5 V, full-rate: 0.8 V differential output step", fontsize=9)
+    wave_axis.grid(True, alpha=0.3)
+    caption(figure, run_name, f"bench step_sc, {SOURCE}")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "datasheet_sc.png", dpi=90)
+
+
+def sc_timing(run, run_name, out):
+    """The controller's first change into SC mode in ctrl_sim, and three refresh periods."""
+    found = sorted((run / "ctrl_sim").glob("*/ctrl_sim.txt"))
+    if len(found) != 1:
+        raise PlotError(f"{run / 'ctrl_sim'}: {len(found)} runs of ctrl_sim, one expected")
+    data = wave.read(found[0], scale="time")
+    traces = ("sc_req", "sc", "pre", "p1", "p2", "rst", "ready")
+    data.require("vdd", "clk", *traces, "outp", "outn")
+    time = data.scale
+    level = data["vdd"].max() / 2
+    rising = np.flatnonzero((data["sc_req"][:-1] < level) & (data["sc_req"][1:] >= level))
+    if not len(rising):
+        raise PlotError(f"{found[0]}: sc_req never rises")
+    start = time[rising[0]]
+    pre_falls = np.flatnonzero((time > start) & (np.r_[data["pre"][1:] < level, False]) & (data["pre"] >= level))
+    if not len(pre_falls):
+        raise PlotError(f"{found[0]}: pre never falls after the mode change")
+    zoom = time[pre_falls[0]]
+    figure, axes = plt.subplots(len(traces), 2, figsize=(8.4, 5.6), sharex="col")
+    for column, (begin, end, unit, scale) in enumerate(((start - 0.2e-6, start + 3.0e-6, "us", 1e6),
+                                                       (zoom - 20e-9, zoom + 260e-9, "ns", 1e9))):
+        inside = (time >= begin) & (time <= end)
+        for axis, name in zip(axes[:, column], traces):
+            axis.plot(time[inside] * scale, data[name][inside] / data["vdd"].max(), linewidth=0.9)
+            axis.set_ylim(-0.2, 1.3)
+            axis.set_yticks([])
+            if column == 0:
+                axis.set_ylabel(name, rotation=0, ha="right", va="center", fontsize=8)
+        if column == 1:
+            clock = data["clk"][inside] / data["vdd"].max()
+            for axis in axes[3:5, 1]:
+                axis.plot(time[inside] * scale, 0.5 * clock - 0.1, linewidth=0.5, color="0.6")
+        axes[-1, column].set_xlabel(f"time ({unit})")
+    axes[0, 0].set_title("change into SC mode", fontsize=9)
+    axes[0, 1].set_title("after the preset: p1, p2 over the clock (grey)", fontsize=9)
+    caption(figure, run_name, "bench ctrl_sim, RTL in Icarus around the Verilog-A model")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out / "datasheet_timing_sc.png", dpi=90)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) not in (2, 3):
@@ -183,7 +254,7 @@ def main(argv=None):
     run, run_name = Path(argv[0]), argv[1]
     out = Path(argv[2]) if len(argv) == 3 else ROOT / "doc"
     try:
-        for plot in (open_loop, settling, mismatch, noise, timing):
+        for plot in (open_loop, settling, mismatch, noise, timing, sc_mode, sc_timing):
             plot(run, run_name, out)
     except (PlotError, wave.MeasureError, OSError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)

@@ -13,6 +13,7 @@ CONFIGS = ["signoff/ilmota.limits.toml", "signoff/ilmota.toml"]
 SOURCES = {
     "model": "model against extracted core",
     "system": "extracted core, controller netlist",
+    "system_sc": "extracted core, controller netlist",
     "ramp": "extracted core, controller netlist",
     "ctrl_sim": "RTL around the model",
     "ctrl_reset": "RTL in Icarus",

@@ -348,10 +348,10 @@ that everything that failed stands in `signoff/pending`, which CI prints.
 | rtl/ | the controller, ilmota_ctrl (SystemVerilog) |
 | flow/ | the controller's stock-flow configuration, constraints, the flow script (bench ctrl_flow) and the netlist-to-SPICE script |
 | model/ | the Verilog-A model and its command bench (fit at the corner, then compare with the transistors) |
-| bench/ | ngspice decks: network, loop (and loop_core for the drawn core), step, step_mc, mc, power, ranges, noise, wake, ramp, system, pdfloat, saturation |
+| bench/ | ngspice decks: network, loop (and loop_core for the drawn core, and its nodeset files written by tools/nodeset.py), step, step_mc, step_sc, step_sc_mc, mc, power, ranges, noise, wake, ramp, system, system_sc, pdfloat, saturation |
 | tb/ | the controller's benches: ctrl_sim (RTL in Icarus through d_cosim around the model) and ctrl_reset |
 | meas/ | Python: gm/ID tables and look-up, loop gain (Tian), settling, wake, mismatch, power-down, supply-ramp and system figures |
-| tools/ | scripts of the records outside CI (saturation, crossings, yield, supply floor, slice currents) |
+| tools/ | scripts of the records outside CI (saturation, crossings, yield, supply floor, slice currents), and the writer of the loop bench's nodeset files |
 | tests/ | pytest; test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | configuration, the locked copy of the specification's limits, open items |
 | doc/ | datasheet and its plot and table scripts, design review table, notes on design failures, the records, the layout picture |
