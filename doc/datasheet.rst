@@ -159,17 +159,19 @@ once when pd rises or the mode returns to CT.
      - 905.7 ns
    * - Full-rate, SC mode
      - WAKE_FULL_SC = 125 (2500 ns)
-     - 1987.3 ns
+     - 1925.4 ns
    * - Quarter-rate, SC mode
      - WAKE_QUARTER_SC = 119 (2380 ns)
-     - 1902.1 ns
+     - 2220.8 ns (ff_hot: not settled in the bench's 3 us reset)
 
-The CT figures come from ``signoff sim signoff/ilmota.toml wake --corner
-ss_cold --at sc=0`` on commit f1910ed (the counts were set on an earlier core,
-whose slowest wake was 629.7 and 852.2 ns), the SC-mode figures from the same
-bench with ``--at sc=1`` on commit ae966d7, extracted core. In SC mode the outputs come up through the refresh,
-which removes part of the common-mode error in each 80 ns period, so the SC
-wake takes about three times as long as the CT wake.
+The figures come from the wake bench in the whole run of the README's
+section "State of this commit", extracted core (the CT counts were set on an
+earlier core, whose slowest wake was 629.7 and 852.2 ns). In SC mode the
+outputs come up through the refresh, which removes part of the common-mode
+error in each 80 ns period, so the SC wake takes about three times as long as
+the CT wake. At ff_hot, quarter-rate, the SC-mode outputs do not settle to the
+wake band within the bench's 3 us reset, which the SC count does not cover
+either (row wake_ready_sc in ``signoff/pending``): the refresh's kicks, below.
 
 The network's reset switches should take the controller's rst, as the
 amplifier does, so the inputs sit at their reset level while the amplifier
@@ -199,11 +201,12 @@ holds each control node at vbe. The controller makes sc, p1, p2 and pre
 (section "Operation and timing").
 
 When to choose it: not yet. As drawn, the mode holds its gain, unity-gain
-frequency and phase margins at every corner run, but each p2 meets the
-outputs with the refresh capacitors' bottom plates at vocm and kicks the
-differential output by a share of vod (about 17 mV at tt for 0.8 V), so the
-mode's settling, overshoot and ripple rows are not met, and its output common
-mode sits 6 to 12 mV below vocm. The CT mode holds every row of the
+frequency, phase margins, settled error, start-up, power and mismatch rows at
+every corner, but each p2 meets the outputs with the refresh capacitors'
+bottom plates at vocm and kicks the differential output by a share of vod
+(about 17 mV at tt for 0.8 V), so the mode's settling, overshoot and ripple
+rows are not met, and its settled output common mode is 1 to 14 mV from
+vocm. The CT mode holds every row of the
 specification, and its supply floor at ss, -40 C is 1.60 V or lower (record
 "Supply floor", 1.62 and 1.60 V run); the SC mode holds no supply there yet,
 1.62 V included. The open rows and their figures are in ``signoff/pending``.
@@ -212,8 +215,8 @@ Each p1 edge kicks the vocm pin through the refresh switches: behind the
 benches' 1 kOhm source the pin moves by tens of mV for a few nanoseconds.
 Drive vocm from a low impedance, or decouple it, when the mode is used.
 
-.. list-table:: SC mode, extracted core (``signoff sim``; loop on commit
-   146d4ed at tt and ff_cold and on f1910ed at ss_cold, step_sc on 146d4ed)
+.. list-table:: SC mode, extracted core (the whole run of the README's section
+   "State of this commit"; benches loop and step_sc)
    :header-rows: 1
 
    * - Figure
@@ -225,27 +228,46 @@ Drive vocm from a low impedance, or decouple it, when the mode is used.
      - 84.0 dB (86.1 dB at 1.5 V)
      - 82.6 dB
    * - Unity-gain frequency, full / quarter
-     - 103.0 MHz / -
+     - 103.5 / 21.0 MHz
      - 142.0 / 20.6 MHz (49.8 MHz at 1.5 V)
-     - 139.2 / 28.0 MHz
+     - 139.9 / 28.1 MHz
    * - Phase margins DM / CM, full-rate
      - 88.5 / 76.2 deg
      - 89.1 / 76.5 deg
-     - 88.1 / 75.4 deg
-   * - Output common mode against vocm, full / quarter
-     - -7.7 mV / -
-     - -11.8 / -8.5 mV
-     - -6.4 / -8.0 mV
+     - 88.1 / 75.5 deg
+   * - Output CM against vocm, settled in the step bench, full / quarter
+     - 1.1 / 7.4 mV
+     - 4.5 / 7.3 mV (8.9 mV at 1.5 V)
+     - 3.2 / 3.1 mV
    * - Settling to 0.1 %, full / quarter
      - not settled in 250 / 1000 ns
-     - not settled (record "Supply floor")
-     - not run
+     - not settled
+     - not settled
+   * - Settled error of a 0.8 V step, full / quarter
+     - 0.035 / 0.33 %
+     - 0.043 / 0.30 %
+     - 0.038 / 0.32 %
    * - Output CM ripple, full / quarter
      - 14.5 / 4.6 mV
-     - 16.1 mV
-     - not run
+     - 16.1 / 11.9 mV
+     - 10.7 / 3.8 mV
 
-The SC mode's curves (its ripple and a step at 1.5 V) are not drawn yet.
+.. figure:: datasheet_sc.png
+
+   SC mode: the output common mode against vocm through the step bench at
+   tt, full-rate (0.4 V input steps at 270, 520 and 770 ns, a reset from 1020
+   to 1120 ns, steps at 1130 and 1380 ns, the charge step on the control nodes
+   at 1630 ns with the refresh held, then a 20 mV vocm step at 1880 ns), and the first 0.8 V step at ss_cold and 1.5 V (bench step_sc,
+   extracted core). Each p2 shows as a kick.
+
+.. figure:: datasheet_timing_sc.png
+
+   The controller's first change into SC mode in its own bench (ctrl_sim:
+   the RTL in Icarus around the Verilog-A model): sc follows sc_req through
+   the synchroniser, pre holds the control nodes for 8 cycles, rst and ready
+   wait out WAKE_FULL_SC, and p1 and p2 each take one clock cycle of four with
+   a cycle between them. The model has no refresh, so its outputs show no
+   kicks.
 
 Operating conditions
 --------------------
@@ -563,12 +585,13 @@ rows (noise, wakeup) are aims beyond the specification's binding rows.
      - extracted core
      - met
 
-At tt the amplifier draws 2.02 mW full-rate and 0.52 mW quarter-rate from
-1.8 V with the 10 uA reference, and 5 nA in power-down. The controller is 68
-logic cells; with the tap cells they take 858 um2, 35 % of a 50 x 50 um core
-in a 60 x 60 um block. At 50 MHz it has 3.48 ns of setup slack and 0.13 ns
-of hold slack at the slow (1.60 V, 100 C) and fast (1.95 V, -40 C) Liberty
-corners with a 5 % derate; the kit has no Liberty view at 1.98 V.
+At tt the amplifier draws 2.84 mW full-rate and 0.72 mW quarter-rate from
+1.8 V with the 10 uA reference in CT mode, 2.79 and 0.71 mW in SC mode, and
+6 nA (CT) or 79 nA (SC) in power-down. The controller is 110 standard cells;
+they take 1336 um2, 55 % of a 50 x 50 um core in a 60 x 60 um block. At 50 MHz
+it has 3.49 ns of setup slack and 0.11 ns of hold slack at the slow (1.60 V,
+100 C) and fast (1.95 V, -40 C) Liberty corners with a 5 % derate; the kit
+has no Liberty view at 1.98 V.
 
 In that run one row was not met: the model's settling time at ss_cold,
 quarter-rate, 48.8 % from the transistors' against 15 % allowed. The model
@@ -759,10 +782,14 @@ difference is the refresh capacitor behind its switches. The model and the
 transistors then take the same 0.8 V step in the test network. Rows
 ``model_settle`` (CT) and ``model_settle_sc`` (SC) hold the model's
 settling time within 15 % of the transistors' in the worst direction.
-Runs of the bench at every corner and rate put the model's settling
-within 3.8 % of the transistors' in CT mode and within 9.4 % in SC mode
-(note "Model settling at ss_cold, quarter-rate", section "Results", which
-gives every corner). In SC mode at quarter-rate the bench's rising step
+In the whole run of the README's section "State of this commit" the
+model's settling is within 3.2 % of the transistors' in CT mode at every
+corner and rate. In SC mode it is within 9.6 % at every corner but two: at
+ff_hot, full-rate, the transistors' fall settles only after the window's last
+refresh kick, 124.5 ns against the model's 42.9 ns (65.5 %), and at ss_cold,
+quarter-rate, the fit stops because the model's CM excursion cannot reach
+the transistors', which the kicks enlarge (row model_settle_sc in
+``signoff/pending``). The model has no refresh. In SC mode at quarter-rate the bench's rising step
 ends 10 ns after a phase2 kick, so the row there judges the falling step
 alone.
 

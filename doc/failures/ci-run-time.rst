@@ -58,6 +58,13 @@ Fix:
   Row wake_ready_sc now fails without the fault anyway (ff_hot, quarter-rate),
   so it could catch nothing.
 
+- The long benches keep only the vectors they write (``.save``). With every
+  node kept, memory grows with the run: the SC system bench reached 5.7 GB
+  after 47 minutes, the system bench 3.6 GB and each SC supply ramp 2.7 GB, and
+  the eight runs of a CI run and one SC system run beside them held 21 of
+  this machine's 23 GB when the kernel killed that one (5.7 GB) for memory;
+  the CI run was stopped there, as its own long runs were still growing.
+
 What it did not fix: the SC benches still take two to three times the CT
 ones, since every refresh edge is a breakpoint. The time of the whole run
 after the fix is in the README.

@@ -238,8 +238,8 @@ run's `spec/table.md` and `spec/values.csv` by `doc/results_table.py`.
 The open-loop figures (gain, UGF) are read with the loop broken at the OTA's
 gates and both ends loaded as in the network. Read with the loop closed, the
 crossing also counts the signal that Cf passes from the gates to the outputs;
-the loop bench prints that figure too (`ugf_closed_mhz`): at tt the loop broken reads 101.4 MHz full-rate and
-19.0 MHz quarter-rate, the loop closed 136.0 and 21.7 MHz (same run).
+the loop bench prints that figure too (`ugf_closed_mhz`): at tt the loop broken reads 102.9 MHz full-rate and
+20.7 MHz quarter-rate, the loop closed 128.3 and 22.7 MHz (same run).
 
 Mismatch at 1.62 V, slow, -40 C, from `make yield` (200 samples per rate, on
 the schematic core; record "Mismatch yield"): the input offset sigma is
