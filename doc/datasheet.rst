@@ -297,16 +297,14 @@ Performance
 -----------
 
 The table holds every row of the specification and the project's own rows,
-from one whole sign-off run (the CI run on commit 333d3f2, 2026-12-25),
-before the SC mode and the changes to the core that came with it; the
-README's section "State of this commit" has the figures of the circuit as it
-stands. "At
-tt" gives the typical corner, both rates where a row has two (full-rate
-first); "Worst" is the worst corner or mismatch statistic, and "Where" names
-it. "Source" says what was simulated: the extracted core is the drawn core
-(Magic, capacitance only) with the bias distribution as schematic; "controller
-netlist" adds the controller's routed netlist as standard-cell SPICE. Stretch
-rows (noise, wakeup) are aims beyond the specification's binding rows.
+both CMFB modes (rows with ``_sc`` are the SC mode's), from one whole sign-off
+run: the CI run on commit 3a97b60, 2026-12-26. "At tt" gives the typical
+corner, both rates where a row has two (full-rate first); "Worst" is the
+worst corner or mismatch statistic, and "Where" names it. "Source" says what
+was simulated: the extracted core is the drawn core (Magic, capacitance only)
+with the bias distribution as schematic; "controller netlist" adds the
+controller's routed netlist as standard-cell SPICE. Stretch rows (noise,
+wakeup) are aims beyond the specification's binding rows.
 
 .. list-table::
    :header-rows: 1
@@ -320,163 +318,163 @@ rows (noise, wakeup) are aims beyond the specification's binding rows.
      - Status
    * - gain_full: DC differential gain, full-rate
      - at least 60 dB
-     - 83.4
-     - 80.68 dB
+     - 83.83
+     - 80.95 dB
      - ff_hot quarter=0
      - extracted core
      - met
    * - gain_quarter: DC differential gain, quarter-rate
      - at least 60 dB
-     - 81.2
-     - 77.3 dB
+     - 82.61
+     - 78.56 dB
      - ff_hot quarter=1
      - extracted core
      - met
    * - ugf_full: Open-loop unity-gain frequency with the network connected, full-rate
      - at least 60 MHz
-     - 101.4
-     - 80.11 MHz
+     - 102.9
+     - 82.55 MHz
      - ss_hot quarter=0
      - extracted core
      - met
    * - ugf_quarter: Open-loop unity-gain frequency with the network connected, quarter-rate
      - at least 12 MHz
-     - 19.03
-     - 14.89 MHz
+     - 20.7
+     - 16.31 MHz
      - ss_hot quarter=1
      - extracted core
      - met
    * - pm_dm_full: Phase margin of the differential loop (Tian), full-rate
      - at least 55 deg
-     - 86.56
-     - 83.77 deg
+     - 88.52
+     - 86.18 deg
      - ff_hot quarter=0
      - extracted core
      - met
    * - pm_dm_quarter: Phase margin of the differential loop (Tian), quarter-rate
      - at least 55 deg
-     - 77.76
-     - 77.17 deg
-     - ss_cold quarter=1
+     - 82.9
+     - 82.41 deg
+     - ff_hot quarter=1
      - extracted core
      - met
    * - pm_cm_full: Phase margin of the common-mode loop (Tian), full-rate
      - at least 50 deg
-     - 64.58
-     - 60.29 deg
+     - 62.89
+     - 59.83 deg
      - ff_hot quarter=0
      - extracted core
      - met
    * - pm_cm_quarter: Phase margin of the common-mode loop (Tian), quarter-rate
      - at least 50 deg
-     - 74.72
-     - 73.5 deg
+     - 77.05
+     - 75.97 deg
      - ff_hot quarter=1
      - extracted core
      - met
    * - settle_full: Settling of a 0.8 V differential output step to 0.1 %, full-rate
      - at most 100 ns
-     - 43.17
-     - 54.53 ns
+     - 45.49
+     - 57.18 ns
      - ss_hot quarter=0
      - extracted core
      - met
    * - settle_quarter: Settling of a 0.8 V differential output step to 0.1 %, quarter-rate
      - at most 400 ns
-     - 125.7
-     - 158.8 ns
+     - 149.3
+     - 188.3 ns
      - ss_hot quarter=1
      - extracted core
      - met
    * - ovs_dm_full: Differential small-step overshoot, cross-check of pm_dm, full-rate
      - at most 13.3 %
-     - 1.124e-05
-     - 2.148e-05 %
-     - ff_cold quarter=0
+     - 0.0003272
+     - 0.0003586 %
+     - ff_hot quarter=0
      - extracted core
      - met
    * - ovs_dm_quarter: Differential small-step overshoot, cross-check of pm_dm, quarter-rate
      - at most 13.3 %
-     - 1.52e-05
-     - 3.789e-05 %
+     - 2.083e-06
+     - 0.0001924 %
      - ff_cold quarter=1
      - extracted core
      - met
    * - ovs_cm_full: Common-mode small-step overshoot, cross-check of pm_cm, full-rate
      - at most 18.1 %
-     - 9.038
-     - 12.29 %
-     - ff_hot quarter=0
+     - 11.41
+     - 13.58 %
+     - ff_cold quarter=0
      - extracted core
      - met
    * - ovs_cm_quarter: Common-mode small-step overshoot, cross-check of pm_cm, quarter-rate
      - at most 18.1 %
-     - 1.444
-     - 1.816 %
-     - ff_cold quarter=1
+     - 1.747
+     - 2.394 %
+     - ss_cold quarter=1
      - extracted core
      - met
    * - function: Main function at every corner: settled output within 1 % of twice the input step, both rates
      - at most 1 %
-     - 0.02929 / 0.03214
-     - 0.08095 %
-     - ss_cold quarter=0
+     - 0.02813 / 0.02725
+     - 0.04398 %
+     - ff_hot quarter=1
      - extracted core
      - met
    * - function_tt: Whole circuit with its controller: wake, steps at both rates, rate change, power-down; worst settled error
      - at most 1 %
-     - 0.03214
-     - 0.03214 %
+     - 0.02824
+     - 0.02824 %
      - tt
      - extracted core, controller netlist
      - met
    * - startup: Output common mode within 30 mV of 0.9 V after supply ramp and power-down release
      - at most 30 mV
-     - 3.513 / 2.292
-     - 21.32 mV
-     - ss_cold quarter=1
+     - 5.866 / 0.7268
+     - 9.691 mV
+     - ff_cold quarter=0
      - extracted core
      - met
    * - wakeup: Wake-up from power-down to an output settled to 0.1 %, full-rate
      - at most 200 ns
-     - 422.5
-     - 629.9 ns
+     - 428
+     - 717.1 ns
      - ss_cold quarter=0
      - extracted core
      - missed (stretch)
    * - offset_sigma: Input offset sigma, untrimmed, 40 mismatch samples at 1.62 V, slow, -40 C
      - at most 3 mV
      - -
-     - 2.265 mV
+     - 1.836 mV
      - ss_cold quarter=1, sigma of 40 samples
      - extracted core
      - met
    * - mc_yield: Share of 40 mismatch samples meeting gain, both phase margins and output common mode (38 of 40)
      - at least 0.95
      - -
-     - 0.975
-     - ss_cold quarter=1, mean of 40 samples
+     - 1
+     - ss_cold quarter=0, mean of 40 samples
      - extracted core
      - met
    * - power_full: Power from vdd with the 10 uA reference, full-rate
      - at most 4 mW
-     - 2.02
-     - 2.02 mW
+     - 2.838
+     - 2.838 mW
      - tt quarter=0
      - extracted core
      - met
    * - power_quarter: Power from vdd with the 10 uA reference, quarter-rate
      - at most 1.1 mW
-     - 0.5184
-     - 0.5184 mW
+     - 0.7229
+     - 0.7229 mW
      - tt quarter=1
      - extracted core
      - met
    * - pd_current: Current from vdd in power-down
      - at most 2 uA
-     - 0.004762 / 0.004765
-     - 0.004765 uA
-     - tt quarter=1
+     - 0.006034 / 0.006031
+     - 0.006033 uA
+     - tt quarter=0
      - extracted core
      - met
    * - noise: Input-referred noise density at 1 MHz, full-rate, from .noise
@@ -488,11 +486,11 @@ rows (noise, wakeup) are aims beyond the specification's binding rows.
      - missed (stretch)
    * - model_settle: Verilog-A model's settling time against the transistors', worst direction
      - at most 15 %
-     - 2.67 / 8.003
-     - 48.81 %
-     - ss_cold quarter=1
+     - 1.512 / 2.522
+     - 3.125 %
+     - ff_cold quarter=1
      - model against extracted core
-     - missed
+     - met
    * - ctrl_bench: Failures of the self-checking controller bench around the model
      - at most 0
      - 0
@@ -516,15 +514,15 @@ rows (noise, wakeup) are aims beyond the specification's binding rows.
      - met
    * - ctrl_setup: Worst setup slack, slow and fast corners, 5 % derate
      - at least 0 ns
-     - 3.477
-     - 3.477 ns
+     - 3.489
+     - 3.489 ns
      - tt
      - routed netlist
      - met
    * - ctrl_hold: Worst hold slack, slow and fast corners, 5 % derate
      - at least 0 ns
-     - 0.1296
-     - 0.1296 ns
+     - 0.1126
+     - 0.1126 ns
      - tt
      - routed netlist
      - met
@@ -542,48 +540,349 @@ rows (noise, wakeup) are aims beyond the specification's binding rows.
      - tt
      - routed netlist
      - met
+   * - function_tt_sc: Whole circuit with its controller in SC mode: wake, steps at both rates, rate change, mode change each way, power-down; worst settled error
+     - at most 1 %
+     - 0.03544
+     - 0.03544 %
+     - tt
+     - extracted core, controller netlist
+     - met
+   * - ramp_latch_sc: Output common mode against 0.9 V after a 1 us supply ramp, SC mode, the controller's netlist driving pd, quarter, rst and the SC-mode pins
+     - at most 30 mV
+     - 6.463
+     - 12.4 mV
+     - ss_hot quarter=0 sc=1
+     - extracted core, controller netlist
+     - met
+   * - ramp_count_sc: Clock cycles from pd's release to ready in the supply-ramp bench, SC mode, off the controller's WAKE_FULL_SC
+     - at most 0 cycles
+     - 0
+     - 0 cycles
+     - tt quarter=0 sc=1
+     - extracted core, controller netlist
+     - met
    * - ramp_latch: Output common mode against 0.9 V after a 1 us supply ramp, the controller's netlist driving pd, quarter and rst
      - at most 30 mV
-     - 0.5731
-     - 16.31 mV
+     - 0.55
+     - 4.241 mV
      - ff_cold quarter=0
+     - extracted core, controller netlist
+     - met
+   * - ramp_count: Clock cycles from pd's release to ready in the supply-ramp bench, off the controller's WAKE_FULL
+     - at most 0 cycles
+     - 0
+     - 0 cycles
+     - tt quarter=0
      - extracted core, controller netlist
      - met
    * - mismatch_settle: Full-rate settling of a 0.8 V step to 0.1 % on 8 mismatch samples at 1.62 V, slow, -40 C
      - at most 100 ns
      - -
-     - 46.44 ns
-     - ss_cold quarter=0 sample 3
+     - 48.82 ns
+     - ss_cold quarter=0 sample 1
      - extracted core
      - met
    * - wake_ready: Controller's wake count for the rate (cycles of 20 ns) less the measured wake time from pd release
      - at least 0 ns
-     - 377.5 / 505.5
-     - 170.1 ns
+     - 372 / 489.9
+     - 82.9 ns
      - ss_cold quarter=0
      - extracted core
      - met
    * - quarter_current: Quarter-rate supply current against a quarter of full-rate, reference excluded (disabled slices draw nothing)
      - at most 10 %
-     - 0.001999
-     - 0.7341 %
+     - 0.002503
+     - 0.7188 %
      - ff_hot
      - extracted core
      - met
    * - bias_lines: Largest shift of a bias line between full-rate and quarter-rate (disabled slices leave the lines alone)
      - at most 10 mV
-     - 0.02984
-     - 4.847 mV
+     - 0.03046
+     - 4.832 mV
      - ff_hot
      - extracted core
      - met
    * - pd_float: Largest distance of any node of the core and bias from its nearer rail, 1 us after pd rises
      - at most 50 mV
-     - 0.2203 / 0.1612
-     - 0.3503 mV
-     - ff_hot quarter=0
+     - 0.00153 / 0.001529
+     - 0.2457 mV
+     - ff_hot quarter=1
      - extracted core
      - met
+   * - ocm_corners: Output common mode against vocm at the operating point, both rates
+     - at most 10 mV
+     - 0.4122 / 0.4146
+     - 4.132 mV
+     - ff_cold quarter=1
+     - extracted core
+     - met
+   * - cm_step: Output common-mode excursion during a 0.8 V differential step, quarter-rate
+     - at most 10 mV
+     - 5.478
+     - 5.527 mV
+     - ff_hot quarter=1
+     - extracted core
+     - met
+   * - gain_full_sc: DC differential gain, SC mode, full-rate
+     - at least 60 dB
+     - 84.28
+     - 81.41 dB
+     - ff_hot quarter=0 sc=1
+     - extracted core
+     - met
+   * - gain_quarter_sc: DC differential gain, SC mode, quarter-rate
+     - at least 60 dB
+     - 84.27
+     - 80.26 dB
+     - ff_hot quarter=1 sc=1
+     - extracted core
+     - met
+   * - ugf_full_sc: Open-loop unity-gain frequency with the network connected, SC mode, full-rate
+     - at least 60 MHz
+     - 103.5
+     - 83.02 MHz
+     - ss_hot quarter=0 sc=1
+     - extracted core
+     - met
+   * - ugf_quarter_sc: Open-loop unity-gain frequency with the network connected, SC mode, quarter-rate
+     - at least 12 MHz
+     - 20.95
+     - 16.5 MHz
+     - ss_hot quarter=1 sc=1
+     - extracted core
+     - met
+   * - pm_dm_full_sc: Phase margin of the differential loop (Tian), SC mode, full-rate
+     - at least 55 deg
+     - 88.53
+     - 86.19 deg
+     - ff_hot quarter=0 sc=1
+     - extracted core
+     - met
+   * - pm_dm_quarter_sc: Phase margin of the differential loop (Tian), SC mode, quarter-rate
+     - at least 55 deg
+     - 82.74
+     - 82.21 deg
+     - ff_hot quarter=1 sc=1
+     - extracted core
+     - met
+   * - pm_cm_full_sc: Phase margin of the common-mode loop (Tian, amplify phase), SC mode, full-rate
+     - at least 50 deg
+     - 76.23
+     - 74.82 deg
+     - ff_hot quarter=0 sc=1
+     - extracted core
+     - met
+   * - pm_cm_quarter_sc: Phase margin of the common-mode loop (Tian, amplify phase), SC mode, quarter-rate
+     - at least 50 deg
+     - 81.83
+     - 81.07 deg
+     - ss_cold quarter=1 sc=1
+     - extracted core
+     - met
+   * - settle_full_sc: Settling of a 0.8 V differential output step to 0.1 %, SC mode, full-rate
+     - at most 100 ns
+     - 249.5
+     - 249.6 ns
+     - ss_cold quarter=0 sc=1
+     - extracted core
+     - missed
+   * - settle_quarter_sc: Settling of a 0.8 V differential output step to 0.1 %, SC mode, quarter-rate
+     - at most 400 ns
+     - 999.6
+     - 999.6 ns
+     - tt quarter=1 sc=1
+     - extracted core
+     - missed
+   * - ovs_dm_full_sc: Differential small-step overshoot, SC mode, full-rate
+     - at most 13.3 %
+     - 97.57
+     - 111.5 %
+     - ff_hot quarter=0 sc=1
+     - extracted core
+     - missed
+   * - ovs_dm_quarter_sc: Differential small-step overshoot, SC mode, quarter-rate
+     - at most 13.3 %
+     - 37.64
+     - 43.19 %
+     - ff_cold quarter=1 sc=1
+     - extracted core
+     - missed
+   * - ovs_cm_full_sc: Common-mode overshoot after a charge step on the control nodes, SC mode, full-rate
+     - at most 18.1 %
+     - 23.51
+     - 47.87 %
+     - ss_hot quarter=0 sc=1
+     - extracted core
+     - missed
+   * - ovs_cm_quarter_sc: Common-mode overshoot after a charge step on the control nodes, SC mode, quarter-rate
+     - at most 18.1 %
+     - 5.247
+     - 8.031 %
+     - ss_cold quarter=1 sc=1
+     - extracted core
+     - met
+   * - function_sc: Settled output within 1 % of twice the input step, SC mode, both rates
+     - at most 1 %
+     - 0.03479 / 0.325
+     - 0.365 %
+     - ff_hot quarter=1 sc=1
+     - extracted core
+     - met
+   * - ocm_corners_sc: Output common mode against vocm over a refresh period, settled, SC mode, both rates
+     - at most 10 mV
+     - 1.113 / 7.36
+     - 14.17 mV
+     - ff_hot quarter=1 sc=1
+     - extracted core
+     - missed
+   * - cm_ripple_sc: Peak-to-peak output CM ripple that the refresh leaves after a large step, SC mode, both rates
+     - at most 5 mV
+     - 14.52 / 4.6
+     - 26.55 mV
+     - ss_hot quarter=0 sc=1
+     - extracted core
+     - missed
+   * - cm_step_sc: Output common-mode excursion during a 0.8 V differential step, SC mode, quarter-rate
+     - at most 10 mV
+     - 15.35
+     - 38.14 mV
+     - ss_cold quarter=1 sc=1
+     - extracted core
+     - missed
+   * - startup_sc: Output common mode within 30 mV of 0.9 V after supply ramp and power-down release, SC mode
+     - at most 30 mV
+     - 4.016 / 6.604
+     - 29.61 mV
+     - ss_cold quarter=0 sc=1
+     - extracted core
+     - met
+   * - wake_ready_sc: Controller's SC-mode wake count for the rate less the measured wake time from pd release
+     - at least 0 ns
+     - 1333 / 1045
+     - -620 ns
+     - ff_hot quarter=1 sc=1
+     - extracted core
+     - missed
+   * - wakeup_sc: Wake-up from power-down to an output settled to 0.1 %, SC mode, full-rate
+     - at most 200 ns
+     - 1167
+     - 1925 ns
+     - ss_cold quarter=0 sc=1
+     - extracted core
+     - missed (stretch)
+   * - offset_sigma_sc: Input offset sigma, untrimmed, 40 mismatch samples at 1.62 V, slow, -40 C, SC mode
+     - at most 3 mV
+     - -
+     - 1.836 mV
+     - ss_cold quarter=1 sc=1, sigma of 40 samples
+     - extracted core
+     - met
+   * - mc_yield_sc: Share of 40 mismatch samples meeting gain, both phase margins and output common mode, SC mode
+     - at least 0.95
+     - -
+     - 0.975
+     - ss_cold quarter=1 sc=1, mean of 40 samples
+     - extracted core
+     - met
+   * - mismatch_settle_sc: Full-rate settling of a 0.8 V step to 0.1 % on 8 mismatch samples at 1.62 V, slow, -40 C, SC mode
+     - at most 100 ns
+     - -
+     - 249.6 ns
+     - ss_cold quarter=0 sc=1 sample 3
+     - extracted core
+     - missed
+   * - power_full_sc: Power from vdd with the 10 uA reference, SC mode, full-rate
+     - at most 4 mW
+     - 2.786
+     - 2.786 mW
+     - tt quarter=0 sc=1
+     - extracted core
+     - met
+   * - power_quarter_sc: Power from vdd with the 10 uA reference, SC mode, quarter-rate
+     - at most 1.1 mW
+     - 0.7104
+     - 0.7104 mW
+     - tt quarter=1 sc=1
+     - extracted core
+     - met
+   * - pd_current_sc: Current from vdd in power-down, sc high
+     - at most 2 uA
+     - 0.07937 / 0.07937
+     - 0.07937 uA
+     - tt quarter=0 sc=1
+     - extracted core
+     - met
+   * - power_ocm: Output common mode against vocm while the idle power is read, both rates
+     - at most 30 mV
+     - -
+     - -
+     - -
+     - extracted core
+     - not measured
+   * - power_ocm_sc: Output common mode against vocm while the idle power is read, SC mode, both rates
+     - at most 30 mV
+     - 9.577 / 7.132
+     - 9.577 mV
+     - tt quarter=0 sc=1
+     - extracted core
+     - met
+   * - pd_float_sc: Largest distance of any node of the core and bias from its nearer rail, 1 us after pd rises, sc high
+     - at most 50 mV
+     - 0.07676 / 0.07676
+     - 0.2457 mV
+     - ff_hot quarter=1 sc=1
+     - extracted core
+     - met
+   * - quarter_current_sc: Quarter-rate supply current against a quarter of full-rate, SC mode
+     - at most 10 %
+     - 0.08182
+     - 0.6003 %
+     - ff_hot sc=1
+     - extracted core
+     - met
+   * - bias_lines_sc: Largest shift of a bias line between full-rate and quarter-rate, SC mode
+     - at most 10 mV
+     - 0.03526
+     - 4.841 mV
+     - ff_hot sc=1
+     - extracted core
+     - met
+   * - noise_sc: Input-referred noise density at 1 MHz, full-rate, SC mode, from .noise
+     - at most 15 nV/rtHz
+     - 25.76
+     - 25.76 nV/rtHz
+     - tt quarter=0 sc=1
+     - extracted core
+     - missed (stretch)
+   * - gain_1v5_sc: DC differential gain at 1.5 V, SC mode, full-rate
+     - at least 60 dB
+     - -
+     - 86.11 dB
+     - ss_cold quarter=0 sc=1 vdd=1.5
+     - extracted core
+     - met
+   * - settle_1v5_sc: Settling of a 0.8 V differential output step to 0.1 % at 1.5 V, SC mode, full-rate
+     - at most 100 ns
+     - -
+     - 249.5 ns
+     - ss_cold quarter=0 sc=1 vdd=1.5
+     - extracted core
+     - missed
+   * - ocm_1v5_sc: Output common mode against vocm at 1.5 V, settled, SC mode, full-rate
+     - at most 10 mV
+     - -
+     - 8.899 mV
+     - ss_cold quarter=0 sc=1 vdd=1.5
+     - extracted core
+     - met
+   * - model_settle_sc: Verilog-A model's settling time against the transistors', worst direction, SC mode
+     - at most 15 %
+     - -
+     - -
+     - -
+     - model against extracted core
+     - not measured
 
 At tt the amplifier draws 2.84 mW full-rate and 0.72 mW quarter-rate from
 1.8 V with the 10 uA reference in CT mode, 2.79 and 0.71 mW in SC mode, and
@@ -593,17 +892,17 @@ it has 3.49 ns of setup slack and 0.11 ns of hold slack at the slow (1.60 V,
 100 C) and fast (1.95 V, -40 C) Liberty corners with a 5 % derate; the kit
 has no Liberty view at 1.98 V.
 
-In that run one row was not met: the model's settling time at ss_cold,
-quarter-rate, 48.8 % from the transistors' against 15 % allowed. The model
-has since taken the circuit's structure, and the model bench's later runs
-meet the row at every corner and rate in both CMFB modes (section "Using the
-model in a system simulation").
+The rows that this run misses are the SC mode's, from the refresh's kicks
+(section "Switched-capacitor CMFB mode"); ``signoff/pending`` lists each with
+its figure. Row power_ocm read 0.41 mV at tt in both rates, which the
+sign-off took for a unit slip and marked not measured; the power bench now
+names that figure as printed in mV.
 
 Curves
 ------
 
 Every curve below comes from the data of one whole sign-off run, the CI run on
-commit 333d3f2, 2026-12-25, drawn by ``doc/plot_datasheet.py``; the caption
+commit 3a97b60, 2026-12-26, drawn by ``doc/plot_datasheet.py``; the caption
 under each plot names its bench and what it simulates.
 
 .. figure:: datasheet_open_loop.png

@@ -56,7 +56,13 @@ Fix:
   the idle power is read (899 mV from vocm under the fault at tt, 9.6 and
   7.1 mV without it), which also holds the power rows in their working state.
   Row wake_ready_sc now fails without the fault anyway (ff_hot, quarter-rate),
-  so it could catch nothing.
+  so it could catch nothing. In the CI run on commit 3a97b60 the second was
+  caught; the first was not: at ss_cold the loop bench's operating point
+  latched under it and gave no value, which the sign-off does not count as a
+  catch (a listed miss in signoff/pending).
+
+The CI run on commit 3a97b60 took 101 min 14 s: the ilmota spec check
+5614 s, its faults 186 s, the drawn core's run about two minutes.
 
 - The long benches keep only the vectors they write (``.save``). With every
   node kept, memory grows with the run: the SC system bench reached 5.7 GB
@@ -66,5 +72,5 @@ Fix:
   the CI run was stopped there, as its own long runs were still growing.
 
 What it did not fix: the SC benches still take two to three times the CT
-ones, since every refresh edge is a breakpoint. The time of the whole run
-after the fix is in the README.
+ones, since every refresh edge is a breakpoint, and the run stays over the
+aims of 40 and 50 minutes.
