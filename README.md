@@ -114,8 +114,11 @@ signoff/ilmota.toml` ended `SIGNOFF FAIL` on two items: row power_ocm, a
 figure that signoff took for a unit slip (below), and the planted fault
 `cmfb_inputs_swapped`, which its row did not catch (below). Every other row
 that failed stands in `signoff/pending`, which CI prints; with the bench's
-as_printed fixed and the fault listed there as a miss, the verdict is
-`SIGNOFF OPEN`. `signoff run signoff/ilmota_core.toml` ended `SIGNOFF PASS`
+as_printed fixed and the fault listed there as a miss, the verdict should be
+`SIGNOFF OPEN`; the whole run was not made again after those two changes
+(the power bench alone was: `signoff sim signoff/ilmota.toml power --corner
+tt` on commit 9f1856d reads power_ocm met, 0.41 mV in CT mode and 9.6 mV in
+SC mode, with no complaint about its unit). `signoff run signoff/ilmota_core.toml` ended `SIGNOFF PASS`
 (DRC, LVS, extraction, row ugf_core and its fault).
 
 The column "Source" says what each row simulates: "extracted core" is the
