@@ -29,12 +29,23 @@ class PlotError(Exception):
     pass
 
 
-def folder(run, bench, corner, quarter, sample=None):
-    name = f"{corner}_quarter_{quarter}" + (f"_sample_{sample}" if sample else "")
+def run_folder(run, bench, name):
     path = run / bench / name
     if not path.is_dir():
         raise PlotError(f"{path}: no such run folder")
     return path
+
+
+def folder(run, bench, corner, quarter, sample=None):
+    return run_folder(run, bench, f"{corner}_quarter_{quarter}" + (f"_sample_{sample}" if sample else ""))
+
+
+def ctrl_sim_data(run):
+    """The path and waveforms of the run's one ctrl_sim run."""
+    found = sorted((run / "ctrl_sim").glob("*/ctrl_sim.txt"))
+    if len(found) != 1:
+        raise PlotError(f"{run / 'ctrl_sim'}: {len(found)} runs of ctrl_sim, one expected")
+    return found[0], wave.read(found[0], scale="time")
 
 
 def caption(figure, run_name, what):
@@ -149,10 +160,7 @@ def noise(run, run_name, out):
 
 
 def timing(run, run_name, out):
-    found = sorted((run / "ctrl_sim").glob("*/ctrl_sim.txt"))
-    if len(found) != 1:
-        raise PlotError(f"{run / 'ctrl_sim'}: {len(found)} runs of ctrl_sim, one expected")
-    data = wave.read(found[0], scale="time")
+    path, data = ctrl_sim_data(run)
     traces = ("rst_n", "en", "rate", "sample_rst", "pd", "quarter", "rst", "ready")
     data.require("vdd", *traces, "outp", "outn", "vocm")
     time = data.scale * 1e6
@@ -173,13 +181,6 @@ def timing(run, run_name, out):
     caption(figure, run_name, "bench ctrl_sim, RTL in Icarus around the Verilog-A model")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out / "datasheet_timing.png", dpi=90)
-
-
-def run_folder(run, bench, name):
-    path = run / bench / name
-    if not path.is_dir():
-        raise PlotError(f"{path}: no such run folder")
-    return path
 
 
 def sc_mode(run, run_name, out):
@@ -208,21 +209,18 @@ def sc_mode(run, run_name, out):
 
 def sc_timing(run, run_name, out):
     """The controller's first change into SC mode in ctrl_sim, and three refresh periods."""
-    found = sorted((run / "ctrl_sim").glob("*/ctrl_sim.txt"))
-    if len(found) != 1:
-        raise PlotError(f"{run / 'ctrl_sim'}: {len(found)} runs of ctrl_sim, one expected")
-    data = wave.read(found[0], scale="time")
+    path, data = ctrl_sim_data(run)
     traces = ("sc_req", "sc", "pre", "p1", "p2", "rst", "ready")
     data.require("vdd", "clk", *traces, "outp", "outn")
     time = data.scale
     level = data["vdd"].max() / 2
     rising = np.flatnonzero((data["sc_req"][:-1] < level) & (data["sc_req"][1:] >= level))
     if not len(rising):
-        raise PlotError(f"{found[0]}: sc_req never rises")
+        raise PlotError(f"{path}: sc_req never rises")
     start = time[rising[0]]
     pre_falls = np.flatnonzero((time > start) & (np.r_[data["pre"][1:] < level, False]) & (data["pre"] >= level))
     if not len(pre_falls):
-        raise PlotError(f"{found[0]}: pre never falls after the mode change")
+        raise PlotError(f"{path}: pre never falls after the mode change")
     zoom = time[pre_falls[0]]
     figure, axes = plt.subplots(len(traces), 2, figsize=(8.4, 5.6), sharex="col")
     for column, (begin, end, unit, scale) in enumerate(((start - 0.2e-6, start + 3.0e-6, "us", 1e6),
