@@ -112,11 +112,18 @@ Pins
      - 1 = SC CMFB mode requested. Asynchronous; synchronised in two flops.
    * - pd, quarter, rst
      - output
-     - To the amplifier's pins of the same names.
-   * - sc, p1, p2, pre
+     - To the amplifier's pins of the same names. quarter follows rate
+       through its two flops on every clock edge, in power-down too; rst_n
+       clears it.
+   * - sc
      - output
-     - To the amplifier's sc, phase1, phase2 and preset pins. All low in CT
-       mode and in power-down.
+     - To the amplifier's sc pin. Follows sc_req through its two flops on
+       every clock edge, in power-down too, so it keeps the requested mode
+       while pd is high; rst_n clears it.
+   * - p1, p2, pre
+     - output
+     - To the amplifier's phase1, phase2 and preset pins. Low in CT mode and
+       in power-down.
    * - ready
      - output
      - 1 once the amplifier has settled after a wake, a rate change or a
@@ -290,6 +297,24 @@ Operating conditions
    * - Load
      - The test network: 2 pF input and 1 pF feedback capacitors
        (cap_mim_m3_1), 1 pF load per output
+   * - Network reset switches
+     - One transmission gate of low-threshold devices from the 1.0 V input
+       common-mode source to each amplifier input, on rst and its inverse:
+       nfet_01v8_lvt W 10 um (2 fingers) L 0.15 um, pfet_01v8_lvt W 20 um
+       (4 fingers) L 0.35 um. Standard-threshold gates barely conduct near
+       1.0 V at 1.62 V and -40 C.
+   * - Network reset time
+     - As long as the rate's settling limit: 100 ns full-rate, 400 ns
+       quarter-rate (step benches, which give the settling, settled-error
+       and overshoot rows). The system benches (function rows, tt) hold
+       sample_rst 100 ns between two samples of one rate, full- or
+       quarter-rate, and the controller holds rst through its count after a
+       wake or a change; the wake bench holds rst from pd's release for 1 us
+       full-rate, 1.5 us quarter-rate, 1.5 us more in SC mode.
+       Standard-threshold 2/4 um switches with a 50 ns reset left 13.6 %
+       error on the sample after a full-scale one (first step bench,
+       schematic core, tt; failure note "Reset residue from the network's
+       switches").
    * - Controller clock
      - 50 MHz
 

@@ -53,7 +53,7 @@ this commit" below and signoff/pending).
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| inp, inn | input | OTA inputs, common mode 1.0 V set by the network's reset |
+| inp, inn | input | OTA inputs, common mode 1.0 V set by the network's reset (its switches and reset time: the datasheet, section Operating conditions) |
 | outp, outn | output | common mode 0.9 V, each 0.5 to 1.3 V for a 0.8 V differential step |
 | vocm | input | output common-mode reference, 0.9 V, drives gates only |
 | ibias | input | 10 uA sunk into the reference diode; the path opens in power-down |
@@ -73,8 +73,9 @@ The controller drives pd, quarter, rst and the SC-mode pins:
 | en, rate | input | 1 = OTA on, 1 = quarter-rate requested; asynchronous, each through two flops |
 | sample_rst | input | the system's per-sample reset, passed to rst while ready |
 | sc_req | input | 1 = SC CMFB mode requested; asynchronous, through two flops |
-| pd, quarter, rst | output | to the OTA |
-| sc, p1, p2, pre | output | the OTA's mode, refresh phases and preset; low in CT mode and in power-down |
+| pd, quarter, rst | output | to the OTA; quarter follows rate through its two flops, in power-down too, and rst_n clears it |
+| sc | output | the OTA's mode: follows sc_req through its two flops on every clock edge, in power-down too, so it keeps the requested mode while pd is high; rst_n clears it |
+| p1, p2, pre | output | the OTA's refresh phases and preset; low in CT mode and in power-down |
 | ready | output | 1 once the OTA has settled after a wake, a rate change or a mode change |
 
 pd rises at once when en falls or rst_n is low and falls on a clock edge once
