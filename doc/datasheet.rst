@@ -305,16 +305,12 @@ Operating conditions
        1.0 V at 1.62 V and -40 C.
    * - Network reset time
      - As long as the rate's settling limit: 100 ns full-rate, 400 ns
-       quarter-rate (step benches, which give the settling, settled-error
-       and overshoot rows). The system benches (function rows, tt) hold
-       sample_rst 100 ns between two samples of one rate, full- or
-       quarter-rate, and the controller holds rst through its count after a
-       wake or a change; the wake bench holds rst from pd's release for 1 us
-       full-rate, 1.5 us quarter-rate, 1.5 us more in SC mode.
-       Standard-threshold 2/4 um switches with a 50 ns reset left 13.6 %
-       error on the sample after a full-scale one (first step bench,
-       schematic core, tt; failure note "Reset residue from the network's
-       switches").
+       quarter-rate (step benches: the settling, settled-error and overshoot
+       rows). The function rows (system benches, tt) reset 100 ns between
+       samples at both rates. Standard-threshold 2/4 um switches with a
+       50 ns reset left 13.6 % error on the sample after a full-scale one
+       (first step bench, schematic core, tt; failure note "Reset residue
+       from the network's switches").
    * - Controller clock
      - 50 MHz
 
